@@ -1,0 +1,119 @@
+"""The cells arwire characterises, with their functions, arcs and loads."""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    sense: str
+    states: tuple  # side states that sensitise the arc, each a tuple of (pin, value)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    output: str
+    liberty_function: str
+    verilog_function: str
+    logic: object = field(repr=False, compare=False)
+    max_capacitance_ff: float = 0.0
+
+    @property
+    def short(self):
+        return self.name.split("__", 1)[1]
+
+    @property
+    def netlist(self):
+        return ROOT / "cells" / f"{self.name}.spice"
+
+    def value(self, state):
+        return bool(self.logic(**state))
+
+    def arcs(self):
+        result = []
+        for related in self.inputs:
+            others = [pin for pin in self.inputs if pin != related]
+            states, senses = [], set()
+            for values in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, values))
+                low = self.value({**state, related: 0})
+                high = self.value({**state, related: 1})
+                if low != high:
+                    states.append(tuple(sorted(state.items())))
+                    senses.add("positive_unate" if high else "negative_unate")
+            if not states:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            result.append(Arc(related, self.output, sense, tuple(states)))
+        return result
+
+
+# max_capacitance is the load at which the slower output transition, at the fastest input slew,
+# reaches the library's max_transition (1.5 ns), rounded down to 10 fF. It was found with a load
+# sweep of `arwire characterize` decks and is checked against each written table by the tests.
+CELLS = {
+    cell.short: cell
+    for cell in (
+        Cell("sky130_fd_sc_hd__inv_1", ("A",), "Y", "(!A)", "~A",
+             lambda A: not A, max_capacitance_ff=180.0),
+        Cell("sky130_fd_sc_hd__nand2_1", ("A", "B"), "Y", "(!(A&B))", "~(A & B)",
+             lambda A, B: not (A and B), max_capacitance_ff=180.0),
+    )
+}
+
+
+def cell(name):
+    short = name.split("__", 1)[1] if name.startswith("sky130_fd_sc_hd__") else name
+    try:
+        return CELLS[short]
+    except KeyError:
+        raise CellError(f"unknown cell {name!r}; built: {', '.join(CELLS)}") from None
+
+
+def subckt_ports(path, name):
+    """Port order of a subcircuit as its netlist gives it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"netlist not found: {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(word for word in words[2:] if "=" not in word)
+    raise CellError(f"{path}: no .subckt {name}")
+
+
+def instance(cell, nodes, name="xdut"):
+    """An instance line of a cell, with supplies tied and signal pins on the given nodes."""
+    ports = subckt_ports(cell.netlist, cell.name)
+    words = []
+    for port in ports:
+        if port in nodes:
+            words.append(nodes[port])
+        elif port in SUPPLIES:
+            words.append(SUPPLIES[port])
+        else:
+            raise CellError(f"{cell.name}: port {port} has no node")
+    return f"{name} {' '.join(words)} {cell.name}"
+
+
+def state_label(state):
+    return "_".join(f"{pin}{value}" for pin, value in state) or "none"
+
+
+def check_name(text):
+    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
+        raise CellError(f"bad name {text!r}")
+    return text

@@ -1,0 +1,19 @@
+* arwire pin capacitance: {{cell}} pin {{related}}, side state {{state}}, corner {{corner}}
+* The input rises and falls once and the charge the source delivers is taken over each edge's swing.
+.include "{{models}}"
+.include "{{netlist}}"
+
+vvdd vdd 0 {{vdd}}
+vin in 0 pulse(0 {{vdd}} {{start}} {{ramp}} {{ramp}} {{width}} {{period}})
+{{side}}
+{{instance}}
+cload out 0 {{load}}
+
+.control
+set num_threads=1
+set wr_singlescale
+tran {{step}} {{stop}} 0 {{maximum_step}}
+wrdata pincap.txt v(in) v(out) i(vin)
+quit
+.endc
+.end
