@@ -61,16 +61,23 @@ class Cell:
         return result
 
 
-# max_capacitance is the load at which the slower output transition, at the fastest input slew,
-# reaches the library's max_transition (1.5 ns), rounded down to 10 fF. It was found with a load
-# sweep of `arwire characterize` decks and is checked against each written table by the tests.
+# max_capacitance is the load at which the largest output transition of any arc and side state, at
+# the slowest input slew of the tables (1.5 ns), reaches the library's max_transition (1.5 ns),
+# rounded down to 5 fF. It was found with a load sweep of the table deck, and the tests check it
+# against each written table.
 CELLS = {
     cell.short: cell
     for cell in (
         Cell("sky130_fd_sc_hd__inv_1", ("A",), "Y", "(!A)", "~A",
-             lambda A: not A, max_capacitance_ff=180.0),
+             lambda A: not A, max_capacitance_ff=175.0),
+        Cell("sky130_fd_sc_hd__inv_4", ("A",), "Y", "(!A)", "~A",
+             lambda A: not A, max_capacitance_ff=705.0),
         Cell("sky130_fd_sc_hd__nand2_1", ("A", "B"), "Y", "(!(A&B))", "~(A & B)",
-             lambda A, B: not (A and B), max_capacitance_ff=180.0),
+             lambda A, B: not (A and B), max_capacitance_ff=175.0),
+        Cell("sky130_fd_sc_hd__nor2_1", ("A", "B"), "Y", "(!(A|B))", "~(A | B)",
+             lambda A, B: not (A or B), max_capacitance_ff=85.0),
+        Cell("sky130_fd_sc_hd__a21oi_1", ("A1", "A2", "B1"), "Y", "(!((A1&A2)|B1))", "~((A1 & A2) | B1)",
+             lambda A1, A2, B1: not ((A1 and A2) or B1), max_capacitance_ff=85.0),
     )
 }
 

@@ -128,7 +128,8 @@ class Characterizer:
         deck = render("table.sp", {
             "cell": cell.name, "related": arc.related, "output": arc.output, "state": state_label(state),
             "corner": self.corner.name, "models": self.models, "netlist": cell.netlist, "vdd": f"{vdd:g}",
-            "start": seconds(first.start), "ramp": seconds(first.rise_ramp), "width": seconds(first.width),
+            "start": seconds(first.start), "rise_ramp": seconds(first.rise_ramp),
+            "fall_ramp": seconds(first.fall_ramp), "width": seconds(first.width),
             "period": seconds(2 * first.stop), "side": side_sources(state, vdd),
             "instance": instance(cell, nodes(arc.related, arc.output, state)), "load": farads(points[0][1]),
             "points": "\n".join(lines),
@@ -210,7 +211,8 @@ class Characterizer:
             deck = render("pincap.sp", {
                 "cell": cell.name, "related": pin, "state": state_label(state), "corner": self.corner.name,
                 "models": self.models, "netlist": cell.netlist, "vdd": f"{vdd:g}",
-                "start": seconds(times.start), "ramp": seconds(times.rise_ramp), "width": seconds(times.width),
+                "start": seconds(times.start), "rise_ramp": seconds(times.rise_ramp),
+                "fall_ramp": seconds(times.fall_ramp), "width": seconds(times.width),
                 "period": seconds(2 * times.stop), "side": side_sources(state, vdd),
                 "instance": instance(cell, nodes(pin, output, state)), "load": farads(PINCAP_LOAD_FF),
                 "step": seconds(times.maximum_step), "stop": seconds(times.stop),
@@ -219,11 +221,17 @@ class Characterizer:
             folder = self.build / "runs" / self.corner.name / cell.short / f"pincap_{pin}_{state_label(state)}"
             runs.append(Run(folder, deck, ["pincap.txt"]))
         rise, fall = [], []
-        for run in runs:
+        for state, run in zip(states, runs):
             execute(run)
             self.report(run.folder)
-            t, _, _, current = read_columns(run.folder / "pincap.txt", 3)
+            t, _, vout, current = read_columns(run.folder / "pincap.txt", 3)
             t = t * 1e12
+            try:
+                for at in (times.second_edge, times.stop):
+                    high = cell.value({**dict(state), pin: 1 if at == times.second_edge else 0})
+                    measure.settled(t, vout, at, vdd if high else 0.0, vdd)
+            except measure.MeasureError as error:
+                raise CharacterizeError(f"{run.deck_path}: {error}") from None
             charged, discharged = edge_charges(t, current, times)
             rise.append(charged / vdd)
             fall.append(discharged / vdd)
@@ -271,33 +279,32 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
 
 
 def edge_charges(t_ps, current, times):
-    """Charge in fC (A times ps is 1000 fC) that the input source gives while it rises and takes back while it falls.
+    """Charge in fC (A times ps is 1000 fC) that the input source gives on its rising edge and takes back on its falling edge.
 
-    The window is the input ramp itself, from 0 to 100% of the swing, because that is the charge a
-    driving cell sees while it switches this pin.
+    Each window runs from the start of the input ramp until the next edge, after the output has
+    settled, so the Miller charge that flows after the ramp has ended is counted too.
     """
-    rising = -measure.charge(t_ps, current, times.start, times.start + times.rise_ramp) * 1e3
-    falling = measure.charge(t_ps, current, times.second_edge, times.second_edge + times.fall_ramp) * 1e3
+    rising = -measure.charge(t_ps, current, times.start, times.second_edge) * 1e3
+    falling = measure.charge(t_ps, current, times.second_edge, times.stop) * 1e3
     if rising <= 0 or falling <= 0:
         raise CharacterizeError(f"input charge has the wrong sign ({rising:.4g} fC, {falling:.4g} fC)")
     return rising, falling
 
 
 def slowest(by_state, slews, loads, points=None):
-    """Pick, entry by entry, the side state whose delay is largest; its transition goes with it.
+    """Pick, entry by entry and table by table, the side state with the largest value.
 
+    Delays and transitions are picked apart. Where two states are close in delay, taking the
+    transition of whichever state is slower would jump between states from one entry to the next,
+    and no grid can interpolate that jump. The largest transition is continuous and bounds both.
     With `slews` and `loads` the result is a table of lists [slew][load] per quantity; with `points`
     it is a list in the order of the points.
     """
     if not by_state:
         raise CharacterizeError("no side state to pick from")
     keys = [(s, c) for s in slews for c in loads] if points is None else list(points)
-    picked = {quantity: [] for quantity in QUANTITIES}
-    for key in keys:
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            best = max(by_state, key=lambda state: by_state[state][key][delay])
-            picked[delay].append(by_state[best][key][delay])
-            picked[transition].append(by_state[best][key][transition])
+    picked = {quantity: [max(by_state[state][key][quantity] for state in by_state) for key in keys]
+              for quantity in QUANTITIES}
     if points is not None:
         return picked
     return {quantity: [values[i * len(loads):(i + 1) * len(loads)] for i in range(len(slews))]
@@ -309,6 +316,8 @@ def bilinear(xs, ys, table, x, y):
     xs, ys, table = np.asarray(xs, float), np.asarray(ys, float), np.asarray(table, float)
     if table.shape != (len(xs), len(ys)) or len(xs) < 2 or len(ys) < 2:
         raise CharacterizeError(f"table of shape {table.shape} does not fit indices {len(xs)} by {len(ys)}")
+    if np.any(np.diff(xs) <= 0) or np.any(np.diff(ys) <= 0):
+        raise CharacterizeError("table indices do not increase")
     i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
     j = int(np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2))
     u = (x - xs[i]) / (xs[i + 1] - xs[i])

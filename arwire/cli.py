@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, kit, liberty, verilog
+from . import characterize, kit, liberty, mapping, verilog
 from .cells import CELLS, cell as find_cell
 from .run import RunError
 
@@ -41,6 +41,14 @@ def command_characterize(arguments):
     return 0
 
 
+def command_map(arguments):
+    counts = mapping.map_design(arguments.design, arguments.lib, arguments.build, top=arguments.top)
+    for name, count in counts.items():
+        print(f"{name} {count}")
+    print(f"{sum(counts.values())} cells, netlist in {Path(arguments.build) / mapping.NETLIST}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arwire", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,9 +61,16 @@ def main(argv=None):
     run.add_argument("-v", "--verbose", action="store_true", help="print a line per finished run")
     run.set_defaults(handler=command_characterize)
 
+    mapping = commands.add_parser("map", help="map a Verilog design onto a Liberty with Yosys and count the cells")
+    mapping.add_argument("design", help="Verilog design")
+    mapping.add_argument("--lib", required=True, help="Liberty file")
+    mapping.add_argument("--top", help="top module (default: the design file's stem)")
+    mapping.add_argument("-o", "--build", default="build/map")
+    mapping.set_defaults(handler=command_map)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, RunError, characterize.CharacterizeError) as error:
+    except (kit.KitError, RunError, characterize.CharacterizeError, mapping.MappingError) as error:
         print(f"arwire: {error}", file=sys.stderr)
         return 1

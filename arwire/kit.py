@@ -112,8 +112,8 @@ def write_model_header(corner_name, folder):
 @dataclass(frozen=True)
 class Header:
     corner: str
-    time_unit_ns: float
-    cap_unit_pf: float
+    time_unit: str
+    cap_unit: tuple
     voltage: float
     temperature: float
     process: float
@@ -128,6 +128,14 @@ class Header:
     slew_derate: float
     max_transition_ns: float
     voltage_map: tuple
+
+    @property
+    def time_unit_ns(self):
+        return TIME_UNITS_NS[self.time_unit]
+
+    @property
+    def cap_unit_pf(self):
+        return self.cap_unit[0] * CAP_UNITS_PF[self.cap_unit[1]]
 
 
 TIME_UNITS_NS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}
@@ -190,10 +198,10 @@ def read_header(corner_name, path=None):
 
     maps = tuple((_text(name), float(value)) for name, value in library.get_attributes("voltage_map"))
 
-    return Header(
+    header = Header(
         corner=corner_name,
-        time_unit_ns=TIME_UNITS_NS[time_unit],
-        cap_unit_pf=float(load_unit[0]) * CAP_UNITS_PF[unit],
+        time_unit=time_unit,
+        cap_unit=(float(load_unit[0]), unit),
         voltage=float(condition["voltage"]),
         temperature=float(condition["temperature"]),
         process=float(condition["process"]),
@@ -209,6 +217,14 @@ def read_header(corner_name, path=None):
         max_transition_ns=number("default_max_transition"),
         voltage_map=maps,
     )
+    for edge in ("rise", "fall"):
+        lower, upper = getattr(header, f"slew_lower_{edge}"), getattr(header, f"slew_upper_{edge}")
+        middle = (getattr(header, f"delay_{edge}"), getattr(header, f"input_{edge}"))
+        if not (0 < lower < upper < 1 and all(0 < value < 1 for value in middle)):
+            raise KitError(f"{path}: {edge} thresholds out of order ({lower}, {upper}, {middle})")
+    if header.slew_derate <= 0:
+        raise KitError(f"{path}: slew_derate_from_library is {header.slew_derate}")
+    return header
 
 
 # cell area from the kit's LEF
@@ -224,6 +240,8 @@ def cell_area(cell, path=None):
             inside = True
         elif inside and words[:1] == ["SIZE"]:
             try:
+                if words[2] != "BY":
+                    raise ValueError
                 return float(words[1]) * float(words[3])
             except (IndexError, ValueError):
                 raise KitError(f"{path}:{number}: garbled SIZE line") from None

@@ -45,6 +45,10 @@ def crossing(t, v, level, rising, after=None):
 def settled(t, v, at, target, swing, tolerance=0.01):
     """Fail unless the waveform lies within `tolerance` of the swing from `target` at time `at`."""
     t, v = check_waveform(t, v)
+    # the deck's stop time is written with 7 digits, so its last point may fall a hair short of `at`
+    slack = 1e-6 * (t[-1] - t[0])
+    if not t[0] - slack <= at <= t[-1] + slack:
+        raise MeasureError(f"{at:.4g} lies outside the waveform ({t[0]:.4g} to {t[-1]:.4g})")
     value = float(np.interp(at, t, v))
     if abs(value - target) > tolerance * swing:
         raise MeasureError(f"not settled at {at:.4g}: {value:.4g} V against {target:.4g} V")

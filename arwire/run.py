@@ -63,6 +63,9 @@ def execute(run):
     """Run one deck in its own folder and return the folder; raise RunError naming the deck on any failure."""
     folder = Path(run.folder)
     if folder.exists():
+        # only an earlier run's folder is cleared, never a folder that holds anything else
+        if any(folder.iterdir()) and not (folder / "deck.sp").is_file():
+            raise RunError(f"{folder} exists and is not a run folder")
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -8,8 +8,8 @@ module sky130_fd_sc_hd__inv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.487 fF (index_2 entry 7)
-        (A => Y) = (0.1085, 0.0803);
+        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.354 fF (index_2 entry 7)
+        (A => Y) = (0.1078, 0.0797);
     endspecify
 endmodule
 `endcelldefine

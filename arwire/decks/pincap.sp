@@ -1,10 +1,10 @@
 * arwire pin capacitance: {{cell}} pin {{related}}, side state {{state}}, corner {{corner}}
-* The input rises and falls once and the charge the source delivers is taken over each edge's swing.
+* The input rises and falls once; the charge the source delivers is taken from each edge until the output has settled.
 .include "{{models}}"
 .include "{{netlist}}"
 
 vvdd vdd 0 {{vdd}}
-vin in 0 pulse(0 {{vdd}} {{start}} {{ramp}} {{ramp}} {{width}} {{period}})
+vin in 0 pulse(0 {{vdd}} {{start}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}})
 {{side}}
 {{instance}}
 cload out 0 {{load}}

@@ -3,7 +3,7 @@
 .include "{{netlist}}"
 
 vvdd vdd 0 {{vdd}}
-vin in 0 pulse(0 {{vdd}} {{start}} {{ramp}} {{ramp}} {{width}} {{period}})
+vin in 0 pulse(0 {{vdd}} {{start}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}})
 {{side}}
 {{instance}}
 cload out 0 {{load}}

@@ -1,0 +1,117 @@
+Design review findings
+======================
+
+The plan was read by three reviewers before any code was written, and a second review later added two
+cases. Each finding that holds is listed here with the fix it led to and the test or run that covers
+it. Most findings concern the reduction flow, which is not built yet; their rows say so, and each
+such part has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A ROM projected on the symmetric MNA stamp gets a right half-plane pole (+1.93/ps on a
+       three-segment ladder), and with PRIMA's sign alone the poles turn complex, which one R and C
+       per Foster branch can't realise.
+     - PRIMA's sign on the source rows, a basis split by MNA block (``V = diag(Vv, 1)``), and the
+       source current eliminated before the eigen-solve.
+     - Not built yet (``project:poles``). The planned test checks every case net at the 16 unseen
+       and 4 range corners for real negative poles, positive Foster elements and a step response
+       that settles to 1.
+   * - R2
+     - A check of driver pin to sink alone misses an admittance error: twice the true admittance
+       moved that figure 2.4% while the stage delay was 85% off.
+     - The unseen-corner check compares the stage delay from the driving cell's input, the driver
+       pin's delay and slew, and each sink's slew.
+     - Not built yet (``project:unseen-corner-check``, ``project:fault-admittance``).
+   * - R3
+     - The pi model's capacitances were written into ``*C2_R1_C1`` in the wrong order, so OpenSTA
+       saw a driver-pin delay 33% high.
+     - ``c_near`` and ``c_far``, written as ``*C2_R1_C1 c_near r c_far``.
+     - Not built yet (``project:spef-rnet``). OpenSTA's ``report_dcalc`` on our D_NET and R_NET of
+       one net must agree within 1%.
+   * - R4
+     - A kOhm fault patch that ignores ``*R_UNIT`` either crashes the reader or changes nothing.
+     - The patch parses the line and applies the Ohm factor.
+     - Not built yet (``project:fault-kohm``).
+   * - R5
+     - Short nets stay under the 2 ps floor, so no scaling fault shows on them.
+     - ``arwire cases`` asserts that a fixed share of nets has 10 ps or more at (0.7, 0), and the CI
+       sample holds such a net written in kOhm.
+     - Not built yet (``project:cases``).
+   * - R6
+     - Without ``netlist``, signoff simulates the kit's hvt netlists against our standard-threshold
+       tables (121 ps against 109 ps at one point).
+     - ``netlist = "cells/{cell}.spice"`` in ``[library]`` of ``signoff/arwire.toml``.
+     - Every ``signoff run`` in CI; its logic check prints "run with the configured netlist" for
+       inv_1 and nand2_1.
+   * - R7
+     - Deflation relative to a vector's own norm keeps rounding noise, fills the basis with NaN when
+       there is no coupling, empties later Method 2 groups, and puts kept moments 5.8e-5 off when
+       sequences continue from vectors orthogonalised against other groups.
+     - An absolute floor, zero norm counted as deflated, structurally zero words not formed, each
+       sequence continued from its own vectors and merged afterwards.
+     - Not built yet (``project:method2``, ``project:method3``, ``project:moment-proof``).
+   * - R8
+     - A rho range of [0.5, 2] at K = 5 makes the truncated series zero at rho = 2.
+     - A range is refused when ``|e| >= 1`` or the series is over 1% off at either end, naming the
+       K that would serve.
+     - Not built yet (``project:mna-taylor``).
+   * - R9
+     - Counting only s operators in the moment floor fails the proof 131x at a sink next to the
+       driver.
+     - n counts s and kappa operators together.
+     - Not built yet (``project:moment-proof``).
+   * - R10
+     - The dropped-cross-term fault passes on evenly coupled nets (2.6 ps against 3.6 ps).
+     - The CI sample holds a ladder coupled only on its first fifth; each fault run prints its
+       worst error over the bound.
+     - Not built yet (``project:fault-cross-term``).
+   * - R11
+     - Feeding the whole previous block into each Method 3 level reaches orders 33 and 49 only by
+       chance.
+     - A column limit per level, documented defaults, refusal over half the unknowns, and
+       not-applicable rows.
+     - Not built yet (``project:method3``, ``project:method-comparison``).
+   * - R12
+     - CI came near the hour, with three fault runs each repeating the whole unseen-corner sample.
+     - One deck per net, driver and slew for all 16 corners, and a smaller fixed fault sample.
+     - Partly: ``.ci/run`` prints the wall time of each step. The fault runs are not built yet.
+
+Second review
+-------------
+
+Both cases were worked from the plan's own numbers; neither part is built, so no simulation could
+show them yet. Each rule below is part of the description of the part it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Rule
+     - Covered by
+   * - S1
+     - The unseen-corner check never compares the wire delay itself. With the reference driver pin at
+       180 ps and the sink at 200 ps, a ROM giving 180 ps and 190.5 ps is 47% off on the 20 ps that
+       SDF INTERCONNECT carries, yet its stage error of 9.5 ps is inside the 10 ps bound.
+     - The check also compares each sink's delay from the driver pin's 50% crossing, within 5% or
+       2 ps of that delay itself, and applies the same comparison to the SDF values.
+     - Not built yet (``project:wire-delay-gate``).
+   * - S2
+     - A net of three resistors has five unknowns, and the smallest useful basis (the all-ones
+       vector, one s moment and the current column) is three columns, over half, so the net is
+       refused and gets no R_NET and no INTERCONNECT. Most nets of a placed design are that short.
+     - Where the basis would exceed half the unknowns, the corner model is built from the full
+       matrices, every view is written, and the net is reported as unreduced. The cases gain nets
+       of one to five resistors.
+     - Not built yet (``project:short-nets``).

@@ -1,0 +1,188 @@
+"""The committed Liberty and Verilog, read back with liberty-parser, and the writer's units."""
+
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from arwire import kit, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def vector(group, name):
+    return group.get_array(name).ravel()
+
+
+@pytest.fixture(scope="module")
+def library():
+    return parse_liberty(LIB.read_text())
+
+
+def arcs(library):
+    """(cell, output pin, timing group) for every timing arc."""
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                yield cell, pin, timing
+
+
+def find(groups, name):
+    return next(group for group in groups if text(group.args[0]) == name)
+
+
+# committed Liberty
+
+def test_tables_fit_their_indices(library):
+    for cell, pin, timing in arcs(library):
+        for kind in TABLES:
+            table = timing.get_group(kind)
+            slews, loads = vector(table, "index_1"), vector(table, "index_2")
+            assert table.get_array("values").shape == (len(slews), len(loads)), (text(cell.args[0]), kind)
+            assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
+            assert (slews[0], slews[-1]) == (0.01, 1.5)
+            assert (loads[0], loads[-1]) == (0.0005, float(pin["max_capacitance"]))
+
+
+def test_transitions_positive(library):
+    for _, _, timing in arcs(library):
+        for kind in ("rise_transition", "fall_transition"):
+            assert np.all(timing.get_group(kind).get_array("values") > 0)
+
+
+def test_negative_delays_only_under_slow_inputs(library):
+    # The output can pass 50% before a slow input does (inv_1's cell_fall at 1.5 ns and 0.5 fF), but
+    # only where the input's transition is slower than the output's own.
+    for _, _, timing in arcs(library):
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            table = timing.get_group(delay)
+            values = table.get_array("values")
+            slews = vector(table, "index_1")
+            outputs = timing.get_group(transition).get_array("values")
+            for i, j in zip(*np.nonzero(values <= 0)):
+                assert slews[i] > outputs[i, j], (delay, slews[i], outputs[i, j])
+
+
+def test_arcs_negative_unate(library):
+    for _, _, timing in arcs(library):
+        assert text(timing["timing_sense"]) == "negative_unate"
+
+
+def test_area_from_lef(library):
+    for cell in library.get_groups("cell"):
+        assert float(cell["area"]) == pytest.approx(kit.cell_area(text(cell.args[0])), abs=1e-6)
+
+
+def test_input_capacitances(library):
+    for cell in library.get_groups("cell"):
+        inputs = [pin for pin in cell.get_groups("pin") if text(pin["direction"]) == "input"]
+        assert inputs
+        for pin in inputs:
+            assert float(pin["rise_capacitance"]) > 0
+            assert float(pin["fall_capacitance"]) > 0
+
+
+def test_max_capacitance_meets_max_transition(library):
+    # At the largest load every transition, at any slew, stays under the limit, and the largest of a
+    # cell's lies within 10% of it (the rule rounds max_capacitance down to 5 fF).
+    limit = float(library["default_max_transition"])
+    largest = {}
+    for cell, _, timing in arcs(library):
+        name = text(cell.args[0])
+        for kind in ("rise_transition", "fall_transition"):
+            column = timing.get_group(kind).get_array("values")[:, -1]
+            assert column.max() <= limit, (name, text(timing["related_pin"]), kind, column.max())
+            largest[name] = max(largest.get(name, 0.0), column.max())
+    for name, value in largest.items():
+        assert value >= 0.9 * limit, (name, value)
+
+
+# committed Verilog against the committed Liberty
+
+COMMENT = re.compile(r"// cell_rise and cell_fall at slew ([\d.]+) ps \(index_1 entry (\d+)\) "
+                     r"and load ([\d.]+) fF \(index_2 entry (\d+)\)")
+DELAY = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);")
+
+
+def specify_lines(path):
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    for comment, delay in zip(lines, lines[1:]):
+        if COMMENT.fullmatch(comment):
+            yield COMMENT.fullmatch(comment).groups(), DELAY.fullmatch(delay).groups()
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "verilog").glob("*.v")), ids=lambda path: path.stem)
+def test_verilog_delays_match_liberty(library, path):
+    cell = find(library.get_groups("cell"), path.stem)
+    count = 0
+    for (slew, i, load, j), (related, output, rise, fall) in specify_lines(path):
+        pin = find(cell.get_groups("pin"), output)
+        timing = next(timing for timing in pin.get_groups("timing") if text(timing["related_pin"]) == related)
+        i, j = int(i) - 1, int(j) - 1
+        rise_table, fall_table = timing.get_group("cell_rise"), timing.get_group("cell_fall")
+        assert float(rise) == pytest.approx(rise_table.get_array("values")[i, j], abs=1e-4)
+        assert float(fall) == pytest.approx(fall_table.get_array("values")[i, j], abs=1e-4)
+        assert float(slew) == pytest.approx(vector(rise_table, "index_1")[i] * 1000, rel=1e-3)
+        assert float(load) == pytest.approx(vector(rise_table, "index_2")[j] * 1000, rel=1e-3)
+        count += 1
+    assert count == sum(len(pin.get_groups("timing")) for pin in cell.get_groups("pin"))
+
+
+# writer units
+
+SLEWS_PS = [10.0, 100.0]
+LOADS_FF = [0.5, 5.0, 50.0]
+
+
+def hand_table(base):
+    return [[base + 10 * i + j for j in range(len(LOADS_FF))] for i in range(len(SLEWS_PS))]
+
+
+HAND_TABLES = {kind: hand_table(100 * (k + 1) + 0.25) for k, kind in enumerate(TABLES)}
+
+HAND_RESULT = {
+    "cell": "sky130_fd_sc_hd__inv_1", "corner": "tt_025C_1v80", "area": 3.7536, "max_capacitance_ff": 50.0,
+    "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "states": ["none"],
+              "slews_ps": SLEWS_PS, "loads_ff": LOADS_FF, "tables": HAND_TABLES}],
+    "pins": {"A": {"rise": 2.5, "fall": 1.75}},
+}
+
+
+def test_written_units(tmp_path):
+    header = kit.read_header("tt_025C_1v80")
+    path = liberty.write([HAND_RESULT], header, tmp_path / "hand.lib", "test", lambda name, output: "(!A)")
+    written = parse_liberty(path.read_text())
+
+    cell = find(written.get_groups("cell"), "sky130_fd_sc_hd__inv_1")
+    assert float(cell["area"]) == 3.7536
+    pin = find(cell.get_groups("pin"), "A")
+    assert float(pin["rise_capacitance"]) == pytest.approx(0.0025)
+    assert float(pin["fall_capacitance"]) == pytest.approx(0.00175)
+    assert float(pin["capacitance"]) == pytest.approx(0.0025)
+    output = find(cell.get_groups("pin"), "Y")
+    assert float(output["max_capacitance"]) == pytest.approx(0.05)
+
+    timing = output.get_groups("timing")[0]
+    assert text(timing["related_pin"]) == "A"
+    for kind in TABLES:
+        table = timing.get_group(kind)
+        assert vector(table, "index_1") == pytest.approx(np.array(SLEWS_PS) / 1000)
+        assert vector(table, "index_2") == pytest.approx(np.array(LOADS_FF) / 1000)
+        assert table.get_array("values") == pytest.approx(np.array(HAND_TABLES[kind]) / 1000)
+
+    assert kit.read_header("tt_025C_1v80", path) == header
+
+
+def test_written_load_unit_round_trips(tmp_path):
+    header = replace(kit.read_header("tt_025C_1v80"), cap_unit=(10.0, "ff"))
+    path = liberty.write([HAND_RESULT], header, tmp_path / "hand.lib", "test", lambda name, output: "(!A)")
+    assert kit.read_header("tt_025C_1v80", path).cap_unit_pf == 0.01

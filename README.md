@@ -1,0 +1,44 @@
+# arwire
+
+arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
+
+This first release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Everything else in the design, `ebufn_1` and the other two corners among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`.
+
+## Set-up
+
+On a fresh machine with the tools below on PATH, from the repository's root.
+
+Run the main job on the embedded default (characterise the built cells at tt and write `build/lib` and `build/verilog`):
+
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/arwire characterize
+
+Install and pass the tests (pytest, a fresh characterisation into `build/`, then sign-off):
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && bash tests/run
+
+CI (`.ci/run`) checks the tools, installs the package the same way and runs the second command.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every characterisation run |
+| OpenSTA (`sta`) | reading our Liberty and, later, SPEF and SDF |
+| Yosys | mapping a small design onto our Liberty |
+| Icarus Verilog (`iverilog`) | simulating the mapped design against its RTL |
+| `signoff` | the project's sign-off |
+| sky130A under `$PDK_ROOT` | device models, the Liberty header of each corner, cell areas from the LEF |
+
+`signoff run signoff/arwire.toml` is the project's sign-off. It simulates our netlists again and judges the Liberty and Verilog against them and against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run ends `SIGNOFF OPEN`, and no release is cut.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `cli` |
+| `arwire/decks/` | SPICE deck templates |
+| `cells/` | our transistor netlists |
+| `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
+| `signoff/` | `arwire.toml`, the locked `arwire.limits.toml` and `pending` |
+| `tests/` | pytest, `cases/` (inputs we write), `fixtures/` (files from elsewhere), `run` (the test command) |
+| `doc/` | characterisation notes and the design review table |
