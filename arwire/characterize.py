@@ -8,7 +8,6 @@ probe at the centre of every grid cell agrees with bilinear interpolation of the
 
 import json
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +16,7 @@ import numpy as np
 
 from . import kit, measure
 from .cells import instance, state_label
-from .run import STEP_LIMIT, Run, execute, read_columns, render
+from .run import STEP_LIMIT, Run, cores, execute, read_columns, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -252,7 +251,7 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
 
     own = executor is None
     if own:
-        executor = ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1)
+        executor = ThreadPoolExecutor(max_workers=jobs or cores())
     try:
         futures = []
         for cell, kind, item in tasks:

@@ -1,4 +1,4 @@
-"""ngspice runs: deck templates, run folders and a thin pool.
+"""ngspice runs: deck templates and run folders.
 
 Each run gets its own folder with a `.spiceinit`, one thread and a step-count limit on every
 transient. A run that ngspice did not finish, or that left an output missing, is an error that
@@ -9,7 +9,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -87,23 +86,9 @@ def execute(run):
     return folder
 
 
-def run_all(runs, executor=None, jobs=None, progress=None):
-    """Run independent decks on a pool; any concurrent.futures.Executor can be passed in."""
-    runs = list(runs)
-    own = executor is None
-    if own:
-        executor = ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1)
-    try:
-        futures = [executor.submit(execute, run) for run in runs]
-        folders = []
-        for count, future in enumerate(futures, 1):
-            folders.append(future.result())
-            if progress:
-                progress(f"[{count}/{len(runs)}] {folders[-1]}")
-        return folders
-    finally:
-        if own:
-            executor.shutdown(wait=True, cancel_futures=True)
+def cores():
+    """Cores this process may use, which under CI's affinity can be fewer than the machine has."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
 def read_columns(path, columns):
