@@ -1,7 +1,6 @@
 """The cells arwire characterises, with their functions, arcs and loads."""
 
 import itertools
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -118,9 +117,3 @@ def instance(cell, nodes, name="xdut"):
 
 def state_label(state):
     return "_".join(f"{pin}{value}" for pin, value in state) or "none"
-
-
-def check_name(text):
-    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
-        raise CellError(f"bad name {text!r}")
-    return text

@@ -7,7 +7,6 @@ probe at the centre of every grid cell agrees with bilinear interpolation of the
 """
 
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -350,11 +349,3 @@ def save(result, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1))
     return path
-
-
-def load(path):
-    return json.loads(Path(path).read_text())
-
-
-def worst_probe(result):
-    return max((arc["probe"][-1]["worst"]["ratio"] for arc in result["arcs"]), default=math.nan)

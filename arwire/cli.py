@@ -14,7 +14,7 @@ def command_characterize(arguments):
     started = time.monotonic()
     cells = [find_cell(name) for name in arguments.cells.split(",")] if arguments.cells else list(CELLS.values())
     build = Path(arguments.build)
-    command = f"arwire characterize --corner {arguments.corner}"
+    command = f"arwire characterize --corner {arguments.corner}" + (f" --cells {arguments.cells}" if arguments.cells else "")
     header = kit.read_header(arguments.corner)
 
     results = characterize.characterize(arguments.corner, cells, build, jobs=arguments.jobs,

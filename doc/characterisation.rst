@@ -116,7 +116,8 @@ Results at tt_025C_1v80
 
 Made by ``arwire characterize --corner tt_025C_1v80`` (143 s on 8 cores of this machine, 6 min 24 s
 of processor time) and ``signoff run signoff/arwire.toml -v`` (3.5 s), both on the commit that added
-this table. The midpoint probe is the worst ratio of error to the 5% or 2 ps bound over the centres
+this table. In ``.ci/run`` on a clean clone held to 2 cores with ``taskset -c 0,1``, the
+characterisation took 258 s and the whole run 303 s. The midpoint probe is the worst ratio of error to the 5% or 2 ps bound over the centres
 of every grid cell in the last round.
 
 .. list-table::
