@@ -225,8 +225,8 @@ class Characterizer:
             t, _, vout, current = read_columns(run.folder / "pincap.txt", 3)
             t = t * 1e12
             try:
-                for at in (times.second_edge, times.stop):
-                    high = cell.value({**dict(state), pin: 1 if at == times.second_edge else 0})
+                for at, level in ((times.second_edge, 1), (times.stop, 0)):
+                    high = cell.value({**dict(state), pin: level})
                     measure.settled(t, vout, at, vdd if high else 0.0, vdd)
             except measure.MeasureError as error:
                 raise CharacterizeError(f"{run.deck_path}: {error}") from None

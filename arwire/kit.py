@@ -239,11 +239,11 @@ def cell_area(cell, path=None):
         if words[:2] == ["MACRO", cell]:
             inside = True
         elif inside and words[:1] == ["SIZE"]:
+            if len(words) < 4 or words[2] != "BY":
+                raise KitError(f"{path}:{number}: garbled SIZE line")
             try:
-                if words[2] != "BY":
-                    raise ValueError
                 return float(words[1]) * float(words[3])
-            except (IndexError, ValueError):
+            except ValueError:
                 raise KitError(f"{path}:{number}: garbled SIZE line") from None
         elif inside and words[:2] == ["END", cell]:
             break
