@@ -4,11 +4,13 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import ArwireError
+
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
-class CellError(Exception):
+class CellError(ArwireError):
     pass
 
 

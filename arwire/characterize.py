@@ -7,7 +7,7 @@ probe at the centre of every grid cell agrees with bilinear interpolation of the
 """
 
 import json
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +15,7 @@ import numpy as np
 
 from . import kit, measure
 from .cells import instance, state_label
+from .errors import ArwireError
 from .run import STEP_LIMIT, Run, cores, execute, read_columns, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -39,7 +40,7 @@ PINCAP_SLEW_PS = 100.0
 PINCAP_LOAD_FF = 5.0
 
 
-class CharacterizeError(Exception):
+class CharacterizeError(ArwireError):
     pass
 
 
@@ -96,17 +97,17 @@ def nodes(related, output, state):
 
 
 class Characterizer:
-    def __init__(self, corner_name, build, progress=None):
+    def __init__(self, corner_name, build, note=None):
         self.corner = kit.corner(corner_name)
         self.header = kit.read_header(corner_name)
         self.build = Path(build).resolve()
         self.models = kit.write_model_header(corner_name, self.build / "models")
-        self.progress = progress
+        self.note = note
         self.cache = {}
 
     def report(self, folder):
-        if self.progress:
-            self.progress(f"done {folder}")
+        if self.note:
+            self.note(f"done {folder}")
 
     # decks
 
@@ -236,9 +237,12 @@ class Characterizer:
         return {"rise": max(rise), "fall": max(fall)}
 
 
-def characterize(corner_name, cells, build, jobs=None, executor=None, progress=None):
-    """Characterise cells at one corner; every arc table and pin capacitance is one task on the pool."""
-    worker = Characterizer(corner_name, build, progress)
+def characterize(corner_name, cells, build, jobs=None, executor=None, progress=None, note=None):
+    """Characterise cells at one corner; every arc's tables and every pin capacitance is one task on the pool.
+
+    `progress` (a `progress.Progress`) hears of each finished task, and `note` gets a line per ngspice run.
+    """
+    worker = Characterizer(corner_name, build, note)
     tasks = []
     for cell in cells:
         for arc in cell.arcs():
@@ -251,6 +255,8 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
     own = executor is None
     if own:
         executor = ThreadPoolExecutor(max_workers=jobs or cores())
+    if progress:
+        progress.start(len(tasks))
     try:
         futures = []
         for cell, kind, item in tasks:
@@ -258,10 +264,25 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
                 futures.append(executor.submit(worker.arc_tables, cell, item))
             else:
                 futures.append(executor.submit(worker.pin_capacitance, cell, item, cell.arcs()))
+        position = {future: index for index, future in enumerate(futures)}
+        waiting = set(futures)
+        while waiting:
+            if progress:
+                progress.running([task_label(*tasks[position[future]]) for future in futures
+                                  if future in waiting and future.running()])
+            finished, waiting = wait(waiting, timeout=progress.refresh_s if progress else None,
+                                     return_when=FIRST_COMPLETED)
+            for future in sorted(finished, key=position.get):
+                outcome = future.result()
+                if progress:
+                    task = tasks[position[future]]
+                    progress.done(task_label(*task), task_detail(task[1], outcome))
         outcomes = [future.result() for future in futures]
     finally:
         if own:
             executor.shutdown(wait=True, cancel_futures=True)
+        if progress:
+            progress.close()
 
     results = {}
     for (cell, kind, item), outcome in zip(tasks, outcomes):
@@ -274,6 +295,21 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
         else:
             result["pins"][item] = outcome
     return [results[cell.name] for cell in cells]
+
+
+def task_label(cell, kind, item):
+    if kind == "arc":
+        return f"{cell.short} {item.related}->{item.output} tables"
+    return f"{cell.short} {item} pin capacitance"
+
+
+def task_detail(kind, outcome):
+    if kind == "arc":
+        rounds = len(outcome["probe"])
+        verdict = "probe passed" if outcome["passed"] else "probe MISS"
+        return (f"{len(outcome['slews_ps'])} x {len(outcome['loads_ff'])} after {rounds} "
+                f"round{'s' if rounds > 1 else ''}, {verdict}")
+    return f"rise {outcome['rise']:.3f} fF, fall {outcome['fall']:.3f} fF"
 
 
 def edge_charges(t_ps, current, times):

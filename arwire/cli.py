@@ -7,18 +7,22 @@ from pathlib import Path
 
 from . import characterize, kit, liberty, mapping, verilog
 from .cells import CELLS, cell as find_cell
-from .run import RunError
+from .errors import ArwireError
+from .progress import Progress
 
 
 def command_characterize(arguments):
     started = time.monotonic()
-    cells = [find_cell(name) for name in arguments.cells.split(",")] if arguments.cells else list(CELLS.values())
+    # a cell named twice would have two workers in one run folder
+    names = arguments.cells.split(",") if arguments.cells else CELLS
+    cells = list(dict.fromkeys(find_cell(name) for name in names))
     build = Path(arguments.build)
     command = f"arwire characterize --corner {arguments.corner}" + (f" --cells {arguments.cells}" if arguments.cells else "")
     header = kit.read_header(arguments.corner)
 
-    results = characterize.characterize(arguments.corner, cells, build, jobs=arguments.jobs,
-                                        progress=print if arguments.verbose else None)
+    progress = None if arguments.quiet else Progress(f"characterize {arguments.corner}")
+    results = characterize.characterize(arguments.corner, cells, build, jobs=arguments.jobs, progress=progress,
+                                        note=progress.note if arguments.verbose else None)
     kept, missed = [], []
     for result in results:
         characterize.save(result, build / "char" / arguments.corner / f"{result['cell']}.json")
@@ -49,28 +53,55 @@ def command_map(arguments):
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse, with a usage error given as one `arwire:` line and exit status 1 like any other refusal."""
+
+    def error(self, message):
+        command = self.prog.removeprefix("arwire").strip()
+        self.exit(1, f"arwire: {command + ': ' if command else ''}{message}\n")
+
+
+def one_line(error):
+    if isinstance(error, OSError) and error.filename:
+        return f"{error.filename}: {error.strerror}"
+    return "; ".join(line.strip() for line in str(error).splitlines() if line.strip())
+
+
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a positive count")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="arwire", description=__doc__)
+    parser = Parser(prog="arwire", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("characterize", help="characterise cells at one corner and write Liberty and Verilog")
-    run.add_argument("--corner", default="tt_025C_1v80", choices=sorted(kit.CORNERS))
-    run.add_argument("--cells", help="comma-separated cells (default: every built cell)")
-    run.add_argument("-o", "--build", default="build")
-    run.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default: one per core)")
-    run.add_argument("-v", "--verbose", action="store_true", help="print a line per finished run")
-    run.set_defaults(handler=command_characterize)
+    characterize_command = commands.add_parser(
+        "characterize", help="characterise cells at one corner and write Liberty and Verilog")
+    characterize_command.add_argument("--corner", default="tt_025C_1v80", choices=sorted(kit.CORNERS))
+    characterize_command.add_argument("--cells", help="comma-separated cells (default: every built cell)")
+    characterize_command.add_argument("-o", "--build", default="build")
+    characterize_command.add_argument("-j", "--jobs", type=positive, help="ngspice runs at once (default: one per core)")
+    chatter = characterize_command.add_mutually_exclusive_group()
+    chatter.add_argument("-v", "--verbose", action="store_true", help="also print a line per finished ngspice run")
+    chatter.add_argument("-q", "--quiet", action="store_true", help="print no progress on stderr")
+    characterize_command.set_defaults(handler=command_characterize)
 
-    mapping = commands.add_parser("map", help="map a Verilog design onto a Liberty with Yosys and count the cells")
-    mapping.add_argument("design", help="Verilog design")
-    mapping.add_argument("--lib", required=True, help="Liberty file")
-    mapping.add_argument("--top", help="top module (default: the design file's stem)")
-    mapping.add_argument("-o", "--build", default="build/map")
-    mapping.set_defaults(handler=command_map)
+    map_command = commands.add_parser("map", help="map a Verilog design onto a Liberty with Yosys and count the cells")
+    map_command.add_argument("design", help="Verilog design")
+    map_command.add_argument("--lib", required=True, help="Liberty file")
+    map_command.add_argument("--top", help="top module (default: the design file's stem)")
+    map_command.add_argument("-o", "--build", default="build/map")
+    map_command.set_defaults(handler=command_map)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, RunError, characterize.CharacterizeError, mapping.MappingError) as error:
-        print(f"arwire: {error}", file=sys.stderr)
+    except (ArwireError, OSError) as error:
+        print(f"arwire: {one_line(error)}", file=sys.stderr)
         return 1

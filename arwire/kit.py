@@ -12,11 +12,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .errors import ArwireError
+
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 
 
-class KitError(Exception):
+class KitError(ArwireError):
     pass
 
 

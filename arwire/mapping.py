@@ -13,10 +13,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .errors import ArwireError
+
 SCRIPT = "map.ys"
 LOG = "yosys.log"
 NETLIST = "mapped.v"
 STATISTICS = "stat.json"
+SCL_CACHE = "scl_cache"
 
 # ABC's default script ends in &nf, which stops with "status B" on a library without a buffer, as
 # ours is until a buffer is characterised. The classic mapper `map` serves such a library.
@@ -30,7 +33,7 @@ EXPECTED_WARNINGS = {
 }
 
 
-class MappingError(Exception):
+class MappingError(ArwireError):
     pass
 
 
@@ -52,9 +55,10 @@ def quoted(path):
     return '"' + str(Path(path).resolve()) + '"'
 
 
-def script_text(verilog_path, liberty_path, top):
+def script_text(verilog_path, liberty_path, top, cache):
     liberty = quoted(liberty_path)
     return "\n".join([
+        f"libcache -scl -dir {quoted(cache)}",
         f"read_verilog {quoted(verilog_path)}",
         f"read_liberty -lib {liberty}",
         f"synth -flatten -top {top}",
@@ -100,11 +104,22 @@ def map_design(verilog_path, liberty_path, folder, top=None):
         raise MappingError("yosys is not on PATH")
     top = top or verilog_path.stem
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    # ABC's mapper cuts a library path at the first blank, and the merged library lives in this folder
+    if any(character.isspace() for character in str(folder)):
+        raise MappingError(f"mapping folder {str(folder)!r} holds a blank, which ABC cannot read; choose another -o")
     folder.mkdir(parents=True, exist_ok=True)
     for name in (LOG, NETLIST, STATISTICS):
         (folder / name).unlink(missing_ok=True)
-    (folder / SCRIPT).write_text(script_text(verilog_path, liberty_path, top))
+
+    # Yosys keeps the Liberty merged for ABC in an on-disk cache, by default one folder in /tmp shared
+    # by every run of this user. Ours lives in the run folder and is cleared first: Yosys 0.69 reused
+    # the merged file when the Liberty was rewritten within a second of the last run, and mapped
+    # cells that the new Liberty no longer held.
+    cache = folder / SCL_CACHE
+    if cache.is_dir():
+        shutil.rmtree(cache)
+    (folder / SCRIPT).write_text(script_text(verilog_path, liberty_path, top, cache))
 
     # ABC can hang when TMPDIR is a long path
     environment = dict(os.environ, TMPDIR="/tmp")

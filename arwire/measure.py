@@ -2,8 +2,10 @@
 
 import numpy as np
 
+from .errors import ArwireError
 
-class MeasureError(Exception):
+
+class MeasureError(ArwireError):
     pass
 
 

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import ArwireError
+
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -22,7 +24,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 STEP_LIMIT = 20000
 
 
-class RunError(Exception):
+class RunError(ArwireError):
     pass
 
 

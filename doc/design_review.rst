@@ -115,3 +115,40 @@ show them yet. Each rule below is part of the description of the part it concern
        matrices, every view is written, and the net is reported as unreduced. The cases gain nets
        of one to five resistors.
      - Not built yet (``project:short-nets``).
+
+Found in use
+------------
+
+These cases were found by running the built commands, not by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - Every refusal of the ``arwire`` command, tried as a new user would on a clean clone of
+       59eafc1, ended in a traceback with ``AttributeError: 'ArgumentParser' object has no attribute
+       'MappingError'``. The ``map`` subparser was held in a local name ``mapping``, which hid the
+       module, so the ``except`` clause of ``main()`` failed while it was being evaluated. The unit
+       tests called the inner functions and never ``main()``.
+     - Subparser names are kept apart from module names. Every refusal derives from one
+       ``ArwireError``, and ``main()`` prints it, or an ``OSError``, as one ``arwire:`` line with exit
+       status 1. Usage errors take the same form. Any other exception keeps its traceback.
+     - ``tests/test_cli.py``: ``main()`` with a ``PDK_ROOT`` that holds no kit, the cell
+       ``nokit_cell``, a missing and a garbage Liberty, a missing design, a missing top module, a
+       folder under a file, seven usage errors and a refusal raised in a worker thread; the
+       installed script in a subprocess; and a test that a program fault is not turned into a line.
+   * - U2
+     - Yosys kept the Liberty merged for ABC in one folder under ``/tmp`` for every run of the user,
+       so two runs at once shared it. Yosys 0.69 also reused a merged file when the Liberty was
+       rewritten within a second of the last run, and mapped cells the new Liberty no longer held.
+     - The merged file lives in the run's own folder (``libcache -scl -dir``) and is cleared at the
+       start of each run. ABC's mapper cuts a library path at a blank, so a run folder whose path
+       holds one is refused.
+     - ``tests/test_mapping.py``: two runs at once each keep their own merged file, a Liberty
+       rewritten with its old time stamp maps without the removed cell, and a folder with a blank is
+       refused.

@@ -1,12 +1,14 @@
 """Mapping a small design onto our Liberty with Yosys, and the mapped netlist against its RTL."""
 
+import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from arwire.mapping import NETLIST, MappingError, liberty_cells, map_design
+from arwire.mapping import NETLIST, SCL_CACHE, MappingError, liberty_cells, map_design
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
@@ -123,3 +125,36 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MappingError, match="not on PATH"):
         map_design(DESIGN, LIBERTY, tmp_path / "map")
+
+
+# the merged Liberty that Yosys keeps for ABC
+
+def test_merged_liberty_stays_in_the_run_folder(tmp_path):
+    folders = [tmp_path / "first", tmp_path / "second"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        counts = list(pool.map(lambda folder: map_design(DESIGN, LIBERTY, folder), folders))
+    assert counts[0] == counts[1]
+    for folder in folders:
+        assert len(list((folder / SCL_CACHE).glob("yosys_merged_*.scl"))) == 1
+        assert f'libcache -scl -dir "{folder / SCL_CACHE}"' in (folder / "map.ys").read_text()
+
+
+def test_rewritten_liberty_is_not_read_from_the_cache(tmp_path):
+    liberty = tmp_path / "library.lib"
+    text = LIBERTY.read_text()
+    liberty.write_text(text)
+    assert "sky130_fd_sc_hd__nand2_1" in map_design(DESIGN, liberty, tmp_path / "map")
+
+    # Yosys takes its merged file as current when the Liberty is not newer, as after a rewrite
+    # within the same second; the time stamp is set back to make that case certain
+    stamp = liberty.stat()
+    liberty.write_text(without_cell(text, "sky130_fd_sc_hd__nand2_1"))
+    os.utime(liberty, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    counts = map_design(DESIGN, liberty, tmp_path / "map")
+    assert "sky130_fd_sc_hd__nand2_1" not in counts and counts
+
+
+def test_folder_with_a_blank_fails(tmp_path):
+    folder = tmp_path / "with blank"
+    with pytest.raises(MappingError, match="with blank"):
+        map_design(DESIGN, LIBERTY, folder)

@@ -18,6 +18,12 @@ Install and pass the tests (pytest, a fresh characterisation into `build/`, then
 
 CI (`.ci/run`) checks the tools, installs the package the same way and runs the second command.
 
+## Use
+
+`arwire characterize` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished table, counting an arc's tables and each pin capacitance as one table each. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
+
+A refusal of either command is one line on stderr starting `arwire:`, with exit status 1.
+
 ## Tools
 
 | Tool | Used for |
@@ -35,7 +41,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 | Path | Contents |
 |---|---|
-| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `cli` |
+| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `progress`, `errors`, `cli` |
 | `arwire/decks/` | SPICE deck templates |
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
