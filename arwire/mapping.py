@@ -92,8 +92,8 @@ def cell_counts(path, top):
 def map_design(verilog_path, liberty_path, folder, top=None):
     """Map a Verilog design onto a Liberty and return the mapped cell counts by cell name.
 
-    The top module defaults to the Verilog file's stem. The script, log, statistics and netlist are
-    left in folder.
+    The top module defaults to the Verilog file's stem. The script, log, statistics, netlist and the
+    Liberty merged for ABC are left in folder.
     """
     verilog_path = Path(verilog_path)
     if not verilog_path.is_file():
