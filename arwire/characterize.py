@@ -243,6 +243,8 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
     `progress` (a `progress.Progress`) hears of each finished task, and `note` gets a line per ngspice run.
     """
     worker = Characterizer(corner_name, build, note)
+    # a cell named twice would put two workers in one run folder
+    cells = list(dict.fromkeys(cells))
     tasks = []
     for cell in cells:
         for arc in cell.arcs():

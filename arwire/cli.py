@@ -13,9 +13,8 @@ from .progress import Progress
 
 def command_characterize(arguments):
     started = time.monotonic()
-    # a cell named twice would have two workers in one run folder
     names = arguments.cells.split(",") if arguments.cells else CELLS
-    cells = list(dict.fromkeys(find_cell(name) for name in names))
+    cells = [find_cell(name) for name in names]
     build = Path(arguments.build)
     command = f"arwire characterize --corner {arguments.corner}" + (f" --cells {arguments.cells}" if arguments.cells else "")
     header = kit.read_header(arguments.corner)
@@ -41,7 +40,7 @@ def command_characterize(arguments):
         print(f"wrote {verilog.write(result, by_name[result['cell']], build / 'verilog', command)}")
     for result in missed:
         print(f"MISS {result['cell']} at {arguments.corner}: left out of the library (midpoint probe over the bound)")
-    print(f"characterised {len(cells)} cells at {arguments.corner} in {time.monotonic() - started:.1f} s")
+    print(f"characterised {len(results)} cells at {arguments.corner} in {time.monotonic() - started:.1f} s")
     return 0
 
 

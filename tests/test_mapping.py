@@ -145,8 +145,8 @@ def test_rewritten_liberty_is_not_read_from_the_cache(tmp_path):
     liberty.write_text(text)
     assert "sky130_fd_sc_hd__nand2_1" in map_design(DESIGN, liberty, tmp_path / "map")
 
-    # Yosys takes its merged file as current when the Liberty is not newer, as after a rewrite
-    # within the same second; the time stamp is set back to make that case certain
+    # Yosys 0.69 reused its merged file after a rewrite within the same second; the time stamp is
+    # set back so that this case comes about on every run
     stamp = liberty.stat()
     liberty.write_text(without_cell(text, "sky130_fd_sc_hd__nand2_1"))
     os.utime(liberty, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
