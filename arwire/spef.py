@@ -83,7 +83,11 @@ class Spef:
 
 def read(path):
     path = Path(path)
-    return reads(path.read_text(), str(path))
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise SpefError(f"{path}: not a text file ({error.reason} at byte {error.start})") from None
+    return reads(text, str(path))
 
 
 def reads(text, source="<text>"):

@@ -424,3 +424,10 @@ def test_writer_refuses_nodes_that_read_back_otherwise():
                 (Coupling("2", "u9:A", "v1:2", "agg", 0.1),))
     with pytest.raises(SpefError, match="as one to net v1, not agg"):
         spef.dumps([victim, wrong], "bad")
+
+
+def test_file_that_is_not_text(tmp_path):
+    binary = tmp_path / "binary.spef"
+    binary.write_bytes(b"\xff\xfe\x00\x01garbled")
+    with pytest.raises(SpefError, match="not a text file"):
+        spef.read(binary)
