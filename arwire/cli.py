@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cases, characterize, kit, liberty, mapping, verilog
+from . import cases, characterize, kit, liberty, mapping, proof, reduce, spef, verilog
 from .cells import CELLS, cell as find_cell
 from .errors import ArwireError
 from .progress import Progress
@@ -61,6 +61,146 @@ def command_cases(arguments):
     slow = sum(item.slow for item in summaries)
     print(f"wrote {len(summaries)} nets to {arguments.output} in {time.monotonic() - started:.1f} s; "
           f"{slow} reach {cases.SLOW_PS:g} ps at the fastest corner")
+    return 0
+
+
+# reduce
+
+def group_counts(text):
+    """`s=8,kappa=2` as {"s": 8, "kappa": 2}; the group names are checked by the reduction."""
+    result = {}
+    for item in text.split(","):
+        name, equals, count = item.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise argparse.ArgumentTypeError(f"{item!r} is not group=count")
+        if name in result:
+            raise argparse.ArgumentTypeError(f"{name} is given twice")
+        result[name] = whole(count.strip())
+    return result
+
+
+def nesting_order(text):
+    names = tuple(name.strip() for name in text.split(","))
+    for name in names:
+        if name not in reduce.GROUPS:
+            raise argparse.ArgumentTypeError(f"{name!r} is not a parameter group ({', '.join(reduce.GROUPS)})")
+        if names.count(name) > 1:
+            raise argparse.ArgumentTypeError(f"{name} is given twice")
+    return names
+
+
+def value_range(text):
+    try:
+        low, high = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a range low:high") from None
+    return low, high
+
+
+def pole_span(corner_poles):
+    """The slowest and the fastest pole over (corner, poles) pairs, each as (pole, corner), or None if none."""
+    slowest = fastest = None
+    for corner, poles in corner_poles:
+        for pole in poles:
+            if slowest is None or pole > slowest[0]:
+                slowest = (float(pole), corner)
+            if fastest is None or pole < fastest[0]:
+                fastest = (float(pole), corner)
+    return slowest, fastest
+
+
+def listed(names, most=10):
+    shown = ", ".join(names[:most])
+    return shown + (f" and {len(names) - most} more" if len(names) > most else "")
+
+
+def pick_net(path, name):
+    nets = spef.read(path).nets
+    names = list(nets)
+    if name is None and len(nets) == 1:
+        return nets[names[0]]
+    if name is None:
+        raise spef.SpefError(f"{path} holds {len(nets)} nets ({listed(names)}); name one with --net")
+    if name not in nets:
+        raise spef.SpefError(f"{path} holds no net {name}; its nets are {listed(names)}")
+    return nets[name]
+
+
+def corner_text(corner):
+    return f"rho {corner[0]:g}, kappa {corner[1]:g}"
+
+
+def command_reduce(arguments):
+    method = arguments.method
+    if method == 2:
+        for option, value in (("--order", arguments.nesting), ("--columns", arguments.columns)):
+            if value is not None:
+                raise reduce.ReduceError(f"{option} applies to Method 3 only")
+    output = Path(arguments.output)
+    if not output.parent.is_dir():
+        state = "is not a folder" if output.parent.exists() else "does not exist"
+        raise reduce.ReduceError(f"{output}: the folder {output.parent} {state}")
+    net = pick_net(arguments.spef, arguments.net)
+
+    nesting = reduce.NESTING if arguments.nesting is None else arguments.nesting
+    expansion = {}
+    if arguments.taylor is not None:
+        expansion["order"] = arguments.taylor
+    if arguments.rho is not None:
+        expansion["rho_range"] = arguments.rho
+    if arguments.kappa is not None:
+        expansion["kappa_range"] = arguments.kappa
+    rom, system = reduce.build(net, method, arguments.moments, nesting, arguments.columns, **expansion)
+    result = proof.prove(rom, system)
+
+    # poles at every corner
+    corners = rom.corners()
+    corner_poles = []
+    for corner in corners:
+        model = rom.at(*corner)
+        poles = model.poles()
+        model.settle(poles)
+        corner_poles.append((corner, poles.poles))
+    slowest, fastest = pole_span(corner_poles)
+
+    # report
+    settings = rom.settings
+    moments = " ".join(f"{name}={count}" for name, count in settings["moments"].items())
+    used = f"method {method}, moments {moments}"
+    if method == 3:
+        columns = " ".join(f"{name}={settings['columns'].get(name, 'all')}" for name in settings["nesting"][:-1])
+        used += f", nesting {','.join(settings['nesting'])}, columns {columns or 'none'}"
+    (rho_low, rho_high), (kappa_low, kappa_high) = rom.ranges["rho"], rom.ranges["kappa"]
+    used += (f", K = {settings['taylor']} about rho0 {settings['rho0']:g} and kappa0 {settings['kappa0']:g}, "
+             f"rho {rho_low:g}:{rho_high:g}, kappa {kappa_low:g}:{kappa_high:g}")
+    counts = rom.counts
+    words = len(rom.words) + len(rom.deflated)
+    worst = result.worst
+    misses = result.misses
+    verdict = f"{len(misses)} of {len(result.rows)} over the bound" if misses else "all within the bound"
+    print(f"net {net.name}: {reduce.classify(net)}, {rom.size} unknowns")
+    print(used)
+    print(f"order {rom.order}")
+    print(f"vectors: {counts['formed']} formed, {counts['deflated']} deflated in their own sequence, "
+          f"{counts['merged']} merged away, {counts['structural']} not formed (zero by structure)")
+    print(f"proof: {words} words x {len(rom.outputs)} outputs, {verdict}, worst {worst.ratio:.3g} of the bound "
+          f"at {proof.text(worst.word)}, output {worst.output}")
+    at_corners = f"{len(corners)} corner{'s' if len(corners) != 1 else ''}"
+    if slowest is None:
+        print(f"poles: none finite at {at_corners}")
+    else:
+        print(f"poles at {at_corners}, all real and negative: slowest {slowest[0]:.4g}/ps at "
+              f"{corner_text(slowest[1])}, fastest {fastest[0]:.4g}/ps at {corner_text(fastest[1])}")
+    print(f"reduced in {rom.seconds:.3g} s")
+
+    if misses:
+        for row in misses:
+            print(f"MISS {proof.text(row.word)} at {row.output}: error {row.error:.3e}, bound {row.bound:.3e}")
+        raise proof.ProofError(f"net {net.name}: {len(misses)} kept moments miss their bound, "
+                               f"so {output} was not written")
+    rom.save(output)
+    print(f"wrote {output}")
     return 0
 
 
@@ -122,6 +262,25 @@ def main(argv=None):
     cases_command.add_argument("--seed", type=whole, default=cases.SEED)
     cases_command.add_argument("--lef", help="technology LEF (default: the kit's nominal one)")
     cases_command.set_defaults(handler=command_cases)
+
+    reduce_command = commands.add_parser(
+        "reduce", help="reduce one SPEF net by Method 2 or 3, prove its kept moments and write the ROM")
+    reduce_command.add_argument("spef", help="SPEF file")
+    reduce_command.add_argument("--method", type=int, choices=(2, 3), required=True,
+                                help="2: one Krylov sequence a parameter group, 3: nested spaces")
+    reduce_command.add_argument("--net", help="net to reduce, needed when the file holds several")
+    reduce_command.add_argument("--moments", type=group_counts,
+                                help="moment counts, for example s=8,kappa=2,rho=1 (default: the net class's)")
+    reduce_command.add_argument("--order", dest="nesting", type=nesting_order,
+                                help="Method 3 nesting, outer first (default: s,rho,kappa)")
+    reduce_command.add_argument("--columns", type=group_counts,
+                                help="Method 3 column limits of the outer groups, for example s=2,rho=1 "
+                                     "(default: the net class's)")
+    reduce_command.add_argument("--rho", type=value_range, help="rho range low:high (default 0.7:1.4)")
+    reduce_command.add_argument("--kappa", type=value_range, help="kappa range low:high (default 0:2)")
+    reduce_command.add_argument("--taylor", type=positive, help="K, the last power of the 1/rho series (default 5)")
+    reduce_command.add_argument("-o", "--output", required=True, help="ROM file to write (.npz)")
+    reduce_command.set_defaults(handler=command_reduce)
 
     arguments = parser.parse_args(argv)
     try:

@@ -219,22 +219,8 @@ class ResistanceGroup(Group):
 
 # Parametric system
 
-@dataclass(frozen=True, eq=False)
-class ParametricSystem:
-    """`E0 + sum over groups of parameter times matrix`, evaluated at a corner given by keywords.
-
-    A corner names every group's keyword, for example `matrix(s, rho=1.2, kappa=0.5)`. The truncated
-    system refuses a corner outside the ranges. With `exact=True` it uses 1/rho itself and takes any
-    rho > 0 and kappa >= 0.
-    """
-
-    E0: sparse.csc_matrix
-    b: np.ndarray
-    L: np.ndarray
-    outputs: tuple
-    nodes: tuple
-    order: int  # K, the last power of e
-    groups: list
+class Grouped:
+    """Lookups shared by every system that holds a list of parameter groups."""
 
     @property
     def point(self):
@@ -249,6 +235,24 @@ class ParametricSystem:
             if group.name == name:
                 return group
         raise MnaError(f"no parameter group {name}; the system has {', '.join(g.name for g in self.groups)}")
+
+
+@dataclass(frozen=True, eq=False)
+class ParametricSystem(Grouped):
+    """`E0 + sum over groups of parameter times matrix`, evaluated at a corner given by keywords.
+
+    A corner names every group's keyword, for example `matrix(s, rho=1.2, kappa=0.5)`. The truncated
+    system refuses a corner outside the ranges. With `exact=True` it uses 1/rho itself and takes any
+    rho > 0 and kappa >= 0.
+    """
+
+    E0: sparse.csc_matrix
+    b: np.ndarray
+    L: np.ndarray
+    outputs: tuple
+    nodes: tuple
+    order: int  # K, the last power of e
+    groups: list
 
     def conductance(self, exact=False, **corner):
         return self.part(False, exact, corner)

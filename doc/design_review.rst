@@ -3,9 +3,9 @@ Design review findings
 
 The plan was read by three reviewers before any code was written, and a second review later added two
 cases. Each finding that holds is listed here with the fix it led to and the test or run that covers
-it. Most findings concern the reduction flow, of which only the first step (SPEF, the MNA form and
-the test nets) is built; the rows say which parts are not, and each such part has a row in
-``signoff/pending``.
+it. Most findings concern the reduction flow, of which the first two steps (SPEF, the MNA form and
+the test nets, then the two methods, the reduced model and the moment proof) are built; the rows say
+which parts are not, and each such part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -24,11 +24,14 @@ First review
        per Foster branch can't realise.
      - PRIMA's sign on the source rows, a basis split by MNA block (``V = diag(Vv, 1)``), and the
        source current eliminated before the eigen-solve.
-     - Partly. The source rows carry PRIMA's sign, and ``tests/test_mna.py`` checks every entry of
-       ``S`` on a three-segment ladder and that ``E + E^T`` is positive semidefinite at the four
-       range corners. The split basis and the pole check are not built yet (``project:poles``); the
-       planned test checks every case net at the 16 unseen and 4 range corners for real negative
-       poles, positive Foster elements and a step response that settles to 1.
+     - Partly. ``tests/test_mna.py`` checks every entry of ``S`` on a three-segment ladder and that
+       ``E + E^T`` is positive semidefinite at the four range corners. ``reduce`` builds
+       ``V = diag(Vv, 1)``, and ``CornerSystem.poles`` eliminates the current and solves the
+       symmetric definite problem. ``tests/test_rom.py::test_every_corner_has_real_negative_poles_and_settles``
+       checks every case net with both methods' defaults at the 16 unseen corners (the range corners
+       are among them), truncated and exact: every pole is real and negative and every sink settles
+       to 1. ``test_single_rc_by_hand`` checks one pole and its residues against a hand calculation.
+       Positive Foster elements are not built yet (``project:realize``).
    * - R2
      - A check of driver pin to sink alone misses an admittance error: twice the true admittance
        moved that figure 2.4% while the stage delay was 85% off.
@@ -65,7 +68,14 @@ First review
        sequences continue from vectors orthogonalised against other groups.
      - An absolute floor, zero norm counted as deflated, structurally zero words not formed, each
        sequence continued from its own vectors and merged afterwards.
-     - Not built yet (``project:method2``, ``project:method3``, ``project:moment-proof``).
+     - ``tests/test_arnoldi.py``: the rho word on a uniform ladder is exactly zero and deflates
+       (``test_uniform_ladder_rho_word_is_exactly_zero``), on an unequal ladder it is noise that
+       only the absolute floor deflates (``test_unequal_ladder_rho_word_is_noise_under_the_absolute_floor``),
+       and each floor is tried just inside and just past. ``tests/test_reduce.py``: without coupling
+       there is no NaN and the kappa word deflates (``test_no_coupling_gives_no_kappa_column_and_no_nan``),
+       and on ``ladder_100`` the s and kappa groups of Method 2 each add their counts
+       (``test_method2_groups_add_their_counts``). ``tests/test_proof.py::test_proof_passes_on_every_case``
+       runs the moment proof on every case net with both methods.
    * - R8
      - A rho range of [0.5, 2] at K = 5 makes the truncated series zero at rho = 2.
      - A range is refused when ``|e| >= 1`` or the series is over 1% off at either end, naming the
@@ -77,7 +87,11 @@ First review
      - Counting only s operators in the moment floor fails the proof 131x at a sink next to the
        driver.
      - n counts s and kappa operators together.
-     - Not built yet (``project:moment-proof``).
+     - ``tests/test_reduce.py::test_proof_passes_with_a_sink_one_via_from_the_driver`` (a sink 5 Ohm
+       from the driver, with coupling on it, for both methods). The 131x miss itself did not show on
+       that net: counting only s operators, its worst kappa word is 7.7e-6 (Method 2) and 3.9e-6
+       (Method 3) of the bound. ``test_floor_counting_only_s_would_miss_a_kappa_word`` stays in as an
+       expected failure with those figures.
    * - R10
      - The dropped-cross-term fault passes on evenly coupled nets (2.6 ps against 3.6 ps).
      - The CI sample holds a ladder coupled only on its first fifth; each fault run prints its
@@ -90,7 +104,12 @@ First review
        chance.
      - A column limit per level, documented defaults, refusal over half the unknowns, and
        not-applicable rows.
-     - Not built yet (``project:method3``, ``project:method-comparison``).
+     - Partly. ``tests/test_reduce.py`` checks the Method 3 vector and column counts worked out by
+       hand for the ladder defaults, a column limit of one and no limit, and that a basis one column
+       over half the unknowns is refused while one at half is kept
+       (``test_basis_over_half_the_unknowns_refused``). The defaults per class and their orders are in
+       ``doc/reduction.rst``. The not-applicable rows of the method comparison are not built yet
+       (``project:method-comparison``).
    * - R12
      - CI came near the hour, with three fault runs each repeating the whole unseen-corner sample.
      - One deck per net, driver and slew for all 16 corners, and a smaller fixed fault sample.

@@ -239,3 +239,267 @@ def test_cell_named_twice_runs_once(capsys, fake_simulations, tmp_path):
     assert cli.main(["characterize", "--cells", "inv_1,sky130_fd_sc_hd__inv_1", "-o", str(tmp_path)]) == 0
     lines = capsys.readouterr().err.splitlines()
     assert [line.split("]")[0] for line in lines] == ["characterize tt_025C_1v80 [1/2", "characterize tt_025C_1v80 [2/2"]
+
+
+# reduce
+
+from arwire import proof, rom, spef  # noqa: E402
+
+NETS = ROOT / "tests" / "cases" / "nets"
+SMALLEST = NETS / "ladder_uniform.spef"  # 21 nodes, 22 unknowns
+
+
+def printed_order(out):
+    [line] = [line for line in out.splitlines() if line.startswith("order ")]
+    return int(line.split()[1])
+
+
+@pytest.mark.parametrize("method", [2, 3])
+def test_reduce_writes_the_rom(capsys, tmp_path, method):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(NETS / "tree_03.spef"), "--method", str(method), "-o", str(path)]) == 0
+    out = capsys.readouterr().out
+    model = rom.load(path)
+    assert model.order == printed_order(out) and model.settings["method"] == method
+    assert out.startswith("net tree_03: tree, 61 unknowns\n")
+    assert "all within the bound" in out and "poles at 16 corners" in out
+    assert out.endswith(f"wrote {path}\n")
+
+
+def test_reduce_takes_every_setting(capsys, tmp_path):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(SMALLEST), "--method", "3", "--moments", "kappa=1,s=2,rho=1", "--order",
+                     "kappa,s,rho", "--columns", "kappa=1,s=1", "--rho", "0.8:1.2", "--kappa", "0.5:1.5",
+                     "--taylor", "3", "-o", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "nesting kappa,s,rho, columns kappa=1 s=1, K = 3" in out and "rho 0.8:1.2, kappa 0.5:1.5" in out
+    model = rom.load(path)
+    assert model.settings["nesting"] == ["kappa", "s", "rho"] and model.settings["taylor"] == 3
+    assert model.ranges == {"rho": (0.8, 1.2), "kappa": (0.5, 1.5)}
+    # 0.85 and 1.2 of the unseen rho, 0.5 and 1.5 of kappa, and the range corners (0.8, 0.5), (0.8, 1.5)
+    assert "poles at 6 corners" in out
+
+
+def test_reduce_one_net_of_several(capsys, tmp_path):
+    two = tmp_path / "two.spef"
+    nets = [next(iter(spef.read(NETS / f"{name}.spef").nets.values())) for name in ("ladder_uniform", "tree_03")]
+    spef.write(two, nets, "two")
+    assert cli.main(["reduce", str(two), "--net", "tree_03", "--method", "2", "-o", str(tmp_path / "r.npz")]) == 0
+    assert rom.load(tmp_path / "r.npz").net == "tree_03"
+    assert "ladder_uniform, tree_03" in refused(capsys, ["reduce", str(two), "--method", "2",
+                                                         "-o", str(tmp_path / "r.npz")])
+    line = refused(capsys, ["reduce", str(two), "--net", "nokit", "--method", "2", "-o", str(tmp_path / "r.npz")])
+    assert "no net nokit" in line and "ladder_uniform, tree_03" in line
+
+
+def test_reduce_basis_at_half_the_unknowns(capsys, tmp_path):
+    # Method 2 on the uniform ladder: E0^-1 b, seven s and two kappa columns and the current make order 11
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--moments", "s=7,kappa=2,rho=1",
+                     "-o", str(path)]) == 0
+    assert printed_order(capsys.readouterr().out) == 11 and rom.load(path).order == 11
+    line = refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "--moments", "s=8,kappa=2,rho=1",
+                            "-o", str(tmp_path / "over.npz")])
+    assert "12 columns is more than half of the net's 22 unknowns" in line
+    assert not (tmp_path / "over.npz").exists()
+
+
+def test_reduce_no_finite_pole(capsys, tmp_path):
+    # only E0^-1 b and the current: order 2, and every eigenvalue is a pole at infinity
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--moments", "s=0,kappa=0,rho=0",
+                     "-o", str(tmp_path / "rom.npz")]) == 0
+    out = capsys.readouterr().out
+    assert printed_order(out) == 2 and "poles: none finite at 16 corners" in out
+
+
+def test_reduce_at_one_corner(capsys, tmp_path):
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--rho", "1:1", "--kappa", "0:0",
+                     "-o", str(tmp_path / "rom.npz")]) == 0
+    assert "poles at 1 corner, all real and negative" in capsys.readouterr().out
+
+
+def test_reduce_least_taylor_order(capsys, tmp_path):
+    # K = 1 serves a range of 5% about rho0 (0.25% off)
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--taylor", "1", "--rho", "0.95:1.05",
+                     "-o", str(tmp_path / "rom.npz")]) == 0
+    assert rom.load(tmp_path / "rom.npz").settings["taylor"] == 1
+
+
+def test_reduce_rho_range_inside_the_series_limit(capsys, tmp_path):
+    # at K = 5, 1.46 is 0.95% off and 1.47 (refused below) 1.08%
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--rho", "0.7:1.46",
+                     "-o", str(tmp_path / "rom.npz")]) == 0
+    assert rom.load(tmp_path / "rom.npz").ranges["rho"] == (0.7, 1.46)
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--moments", "s=x"], "'x' is not a whole number"),
+    (["--moments", "s"], "'s' is not group=count"),
+    (["--moments", "s=2,,kappa=1"], "'' is not group=count"),
+    (["--moments", "s=1,s=2"], "s is given twice"),
+    (["--moments", "s=-1"], "-1 is negative"),
+    (["--rho", "0.7"], "'0.7' is not a range"),
+    (["--rho", "a:b"], "'a:b' is not a range"),
+    (["--kappa", "0:1:2"], "'0:1:2' is not a range"),
+    (["--taylor", "0"], "0 is not a positive count"),
+    (["--order", "s,s,kappa"], "s is given twice"),
+    (["--order", "s,nokit,kappa"], "'nokit' is not a parameter group"),
+    (["--order", ""], "'' is not a parameter group"),
+    (["--method", "4"], "invalid choice"),
+    ([], "--method"),
+])
+def test_reduce_usage_errors(capsys, tmp_path, options, named):
+    argv = ["reduce", str(SMALLEST), "-o", str(tmp_path / "rom.npz")] + options
+    if "--method" not in options and options:
+        argv += ["--method", "2"]
+    assert named in usage_refused(capsys, argv)
+    assert not (tmp_path / "rom.npz").exists()
+
+
+def test_reduce_output_missing(capsys):
+    assert "-o/--output" in usage_refused(capsys, ["reduce", str(SMALLEST), "--method", "2"])
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--method", "2", "--moments", "q=2"], "no parameter group 'q'"),
+    (["--method", "3", "--moments", "s=2,q=2"], "no parameter group 'q'"),
+    (["--method", "2", "--rho", "1.4:0.7"], "runs backwards"),
+    (["--method", "2", "--rho", "0.5:2"], "diverges"),
+    (["--method", "2", "--rho", "0.7:1.47"], "K = 6 would serve"),
+    (["--method", "2", "--kappa=-1:2"], "negative kappa"),
+    (["--method", "2", "--rho", "nan:1"], "finite"),
+    (["--method", "2", "--taylor", "1"], "K = 5 would serve"),
+    (["--method", "2", "--moments", "s=40"], "more than half of the net's 22 unknowns"),
+    (["--method", "2", "--order", "s,rho,kappa"], "--order applies to Method 3 only"),
+    (["--method", "2", "--columns", "s=2"], "--columns applies to Method 3 only"),
+    (["--method", "3", "--order", "s,kappa", "--moments", "s=2,rho=1,kappa=1"],
+     "group rho has a count but is not in the nesting"),
+    (["--method", "3", "--columns", "kappa=1"], "kappa is not one of s,rho"),
+    (["--method", "3", "--columns", "s=0"], "at least 1"),
+])
+def test_reduce_settings_refused(capsys, tmp_path, options, named):
+    path = tmp_path / "rom.npz"
+    assert named in refused(capsys, ["reduce", str(SMALLEST), "-o", str(path)] + options)
+    assert not path.exists()
+
+
+def test_reduce_spef_missing(capsys, tmp_path):
+    missing = tmp_path / "nokit.spef"
+    line = refused(capsys, ["reduce", str(missing), "--method", "2", "-o", str(tmp_path / "rom.npz")])
+    assert str(missing) in line
+
+
+@pytest.mark.parametrize("content", [b"this is not SPEF\n", b"\xff\xfe\x00\x01garbled", b""])
+def test_reduce_spef_garbled(capsys, tmp_path, content):
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_bytes(content)
+    line = refused(capsys, ["reduce", str(garbled), "--method", "2", "-o", str(tmp_path / "rom.npz")])
+    assert str(garbled) in line
+    assert not (tmp_path / "rom.npz").exists()
+
+
+def test_reduce_spef_cut_short(capsys, tmp_path):
+    cut = tmp_path / "cut.spef"
+    text = SMALLEST.read_text()
+    cut.write_text(text[:text.index("*END")])
+    assert "before the *END" in refused(capsys, ["reduce", str(cut), "--method", "2", "-o", str(tmp_path / "r.npz")])
+
+
+def test_reduce_single_net_named_wrongly(capsys, tmp_path):
+    line = refused(capsys, ["reduce", str(SMALLEST), "--net", "nokit", "--method", "2",
+                            "-o", str(tmp_path / "rom.npz")])
+    assert "no net nokit" in line and "ladder_uniform" in line
+
+
+def test_reduce_rom_folder_missing(capsys, tmp_path):
+    path = tmp_path / "absent" / "rom.npz"
+    line = refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "-o", str(path)])
+    assert str(tmp_path / "absent") in line and "does not exist" in line
+
+
+def test_reduce_rom_folder_is_a_file(capsys, tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    assert "is not a folder" in refused(capsys, ["reduce", str(SMALLEST), "--method", "2",
+                                                 "-o", str(blocker / "rom.npz")])
+
+
+def test_reduce_own_nesting_with_fitting_defaults(capsys, tmp_path):
+    # s and rho stay outer, so the class's limits s=2,rho=1 still apply
+    assert cli.main(["reduce", str(SMALLEST), "--method", "3", "--order", "rho,s,kappa",
+                     "-o", str(tmp_path / "rom.npz")]) == 0
+    assert rom.load(tmp_path / "rom.npz").settings["columns"] == {"rho": 1, "s": 2}
+
+
+def test_reduce_rom_path_is_a_folder(capsys, tmp_path):
+    assert str(tmp_path) in refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "-o", str(tmp_path)])
+
+
+def fake_proof(ratios):
+    """A proof of the uniform ladder with one row per ratio of error to bound, in the order given."""
+    def prove(model, system, limit=proof.LIMIT):
+        rows = [proof.Row(("s",) * k, "ladder_uniform_ld1:A", 1.0 + ratio * 1e-9, 1.0, 1e-9, False)
+                for k, ratio in enumerate(ratios)]
+        return proof.Proof(model.net, 1.0, rows)
+    return prove
+
+
+@pytest.mark.parametrize("ratios, worst", [([0.2, 0.7], "M_s E0^-1 b"), ([0.7, 0.2], "E0^-1 b")])
+def test_reduce_prints_the_worst_proof_row(capsys, monkeypatch, tmp_path, ratios, worst):
+    monkeypatch.setattr(proof, "prove", fake_proof(ratios))
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "-o", str(tmp_path / "rom.npz")]) == 0
+    assert f"worst 0.7 of the bound at {worst}, output ladder_uniform_ld1:A" in capsys.readouterr().out
+
+
+def test_reduce_proof_miss(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(proof, "prove", fake_proof([0.5, 3.0, 0.9, 2.0]))
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "-o", str(path)]) == 1
+    captured = capsys.readouterr()
+    misses = [line for line in captured.out.splitlines() if line.startswith("MISS")]
+    assert misses == ["MISS M_s E0^-1 b at ladder_uniform_ld1:A: error 3.000e-09, bound 1.000e-09",
+                      "MISS M_s M_s M_s E0^-1 b at ladder_uniform_ld1:A: error 2.000e-09, bound 1.000e-09"]
+    assert "2 of 4 over the bound, worst 3 of the bound" in captured.out and "wrote" not in captured.out
+    assert captured.err.splitlines() == [f"arwire: net ladder_uniform: 2 kept moments miss their bound, "
+                                         f"so {path} was not written"]
+    assert not path.exists()
+
+
+def test_reduce_pole_refusal(capsys, monkeypatch, tmp_path):
+    def unstable(self):
+        raise rom.RomError(f"{self.name()}: a pole at +1.93/ps is not negative")
+
+    monkeypatch.setattr(rom.CornerSystem, "poles", unstable)
+    path = tmp_path / "rom.npz"
+    line = refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "-o", str(path)])
+    assert "at rho 0.7, kappa 0: a pole at +1.93/ps is not negative" in line
+    assert not path.exists()
+
+
+def test_reduce_settle_refusal(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(rom, "SETTLE_LIMIT", -1.0)
+    path = tmp_path / "rom.npz"
+    assert "not 1" in refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "-o", str(path)])
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("first, second", [([-1.0, -10.0], [-0.5, -5.0]), ([-0.5, -5.0], [-1.0, -10.0])])
+def test_pole_span_picks_either_order(first, second):
+    slowest, fastest = cli.pole_span([("first", first), ("second", second)])
+    assert slowest == (-0.5, "first" if -0.5 in first else "second")
+    assert fastest == (-10.0, "first" if -10.0 in first else "second")
+
+
+def test_pole_span_of_no_pole():
+    assert cli.pole_span([((1.0, 1.0), [])]) == (None, None)
+
+
+@pytest.mark.parametrize("order, settings", [
+    ("kappa,s,rho", "moments kappa=1 s=2 rho=1, nesting kappa,s,rho, columns kappa=all s=2"),
+    ("s,kappa", "moments s=2 kappa=1, nesting s,kappa, columns s=2"),
+])
+def test_reduce_own_nesting_keeps_the_class_defaults_it_can(capsys, tmp_path, order, settings):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(SMALLEST), "--method", "3", "--order", order, "-o", str(path)]) == 0
+    assert settings in capsys.readouterr().out
+    assert rom.load(path).settings["nesting"] == order.split(",")

@@ -1,0 +1,269 @@
+"""The reduced model of one net, its .npz file, and its evaluation at a corner.
+
+A `ReducedModel` holds the projected matrix of every parameter group, so `at(rho, kappa)` evaluates the
+truncated system exactly as the paper's linear parametric system does (`exact=True` uses 1/rho itself).
+The result is a `CornerSystem` of small dense matrices whose last unknown is the source current. Its poles
+come from the symmetric definite eigenproblem left once that current is eliminated through the constraint.
+"""
+
+import json
+import math
+import zipfile
+from dataclasses import dataclass
+
+import numpy as np
+import scipy.linalg
+
+from . import mna
+from .errors import ArwireError
+
+FORMAT = "arwire-rom-1"
+KINDS = {"s": mna.FrequencyGroup, "kappa": mna.CouplingGroup, "rho": mna.ResistanceGroup}
+UNSEEN_RHO = (0.7, 0.85, 1.2, 1.4)
+UNSEEN_KAPPA = (0.0, 0.5, 1.5, 2.0)
+SETTLE_LIMIT = 1e-9  # a sink's step response must end within this of 1
+INFINITE_POLE = 1e-12  # an eigenvalue of C against G below this share of the largest is a pole at infinity
+
+
+class RomError(ArwireError):
+    pass
+
+
+def group_record(group, matrices):
+    """A group of the parametric system with its matrices replaced by their projections."""
+    return KINDS[group.name](group.name, tuple(np.asarray(matrix, dtype=float) for matrix in matrices),
+                             tuple(group.capacitive), group.keyword, group.point,
+                             None if group.bounds is None else tuple(group.bounds))
+
+
+@dataclass(frozen=True, eq=False)
+class ReducedModel(mna.Grouped):
+    net: str
+    size: int  # unknowns of the full system
+    E0: np.ndarray
+    groups: list
+    b: np.ndarray
+    L: np.ndarray
+    outputs: tuple
+    words: list  # words whose vectors were put into the basis
+    deflated: list  # words whose vectors were already in their own sequence's span
+    settings: dict
+    counts: dict
+    orthogonality: float
+    seconds: float = 0.0
+
+    @property
+    def order(self):
+        return self.E0.shape[0]
+
+    def at(self, rho, kappa, exact=False):
+        """The corner system at (rho, kappa): the truncated series, or exact 1/rho with `exact`."""
+        corner = {"rho": rho, "kappa": kappa}
+        for keyword, value in corner.items():
+            value = mna.number(value, keyword)
+            low, high = self.ranges[keyword]
+            if not low <= value <= high:
+                raise RomError(f"{keyword} = {value!r} lies outside the ROM's range [{low:g}, {high:g}]")
+        G = self.E0.copy()
+        C = np.zeros_like(self.E0)
+        for group in self.groups:
+            for matrix, value, capacitive in zip(group.matrices, group.coefficients(exact, **corner),
+                                                 group.capacitive):
+                if capacitive:
+                    C += value * matrix
+                else:
+                    G += value * matrix
+        return CornerSystem(G, C, self.b.copy(), self.L.copy(), self.outputs, self.net, (float(rho), float(kappa)))
+
+    def corners(self):
+        """The unseen corners inside the ROM's ranges, then any of the four range corners not among them."""
+        (rho_low, rho_high), (kappa_low, kappa_high) = self.ranges["rho"], self.ranges["kappa"]
+        result = [(rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA
+                  if rho_low <= rho <= rho_high and kappa_low <= kappa <= kappa_high]
+        for corner in [(rho, kappa) for rho in (rho_low, rho_high) for kappa in (kappa_low, kappa_high)]:
+            if corner not in result:
+                result.append(corner)
+        return result
+
+    # File
+
+    def save(self, path):
+        arrays = {"E0": self.E0, "b": self.b, "L": self.L}
+        groups = []
+        for index, group in enumerate(self.groups):
+            arrays[f"group{index}"] = np.stack(group.matrices)
+            groups.append({"name": group.name, "capacitive": list(group.capacitive), "keyword": group.keyword,
+                           "point": group.point, "bounds": None if group.bounds is None else list(group.bounds)})
+        header = {"format": FORMAT, "net": self.net, "size": self.size, "outputs": list(self.outputs),
+                  "groups": groups, "words": [list(word) for word in self.words],
+                  "deflated": [list(word) for word in self.deflated], "settings": self.settings,
+                  "counts": self.counts, "orthogonality": self.orthogonality, "seconds": self.seconds}
+        with open(path, "wb") as stream:
+            np.savez(stream, header=np.array(json.dumps(header)), **arrays)
+        return path
+
+
+def load(path):
+    """A ReducedModel from its .npz file; a file that is not one, or is cut short, is refused."""
+    try:
+        data = np.load(path, allow_pickle=False)
+        if not isinstance(data, np.lib.npyio.NpzFile):
+            raise RomError(f"{path}: not an arwire ROM (a single array, not an .npz archive)")
+        with data:
+            header = json.loads(str(data["header"]))
+            if not isinstance(header, dict) or header.get("format") != FORMAT:
+                raise RomError(f"{path}: not an arwire ROM (format "
+                               f"{header.get('format') if isinstance(header, dict) else None!r})")
+            arrays = {name: np.array(data[name], dtype=float) for name in data.files if name != "header"}
+    except RomError:
+        raise
+    except FileNotFoundError:
+        raise
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, json.JSONDecodeError) as error:
+        raise RomError(f"{path}: not a readable ROM file ({type(error).__name__}: {error})") from None
+
+    try:
+        order = arrays["E0"].shape[0]
+        groups = []
+        for index, record in enumerate(header["groups"]):
+            numbers = [record["point"]] if record["point"] is not None else []
+            numbers += list(record["bounds"] or [])
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+                raise RomError(f"{path}: group {record['name']} has a point or range that is not a finite number")
+            matrices = arrays[f"group{index}"]
+            if matrices.shape != (len(record["capacitive"]), order, order):
+                raise RomError(f"{path}: group {record['name']} has matrices of shape {matrices.shape}")
+            groups.append(KINDS[record["name"]](record["name"], tuple(matrices), tuple(record["capacitive"]),
+                                                record["keyword"], record["point"],
+                                                None if record["bounds"] is None else tuple(record["bounds"])))
+        model = ReducedModel(net=header["net"], size=int(header["size"]), E0=arrays["E0"], groups=groups,
+                             b=arrays["b"], L=arrays["L"], outputs=tuple(header["outputs"]),
+                             words=[tuple(word) for word in header["words"]],
+                             deflated=[tuple(word) for word in header["deflated"]], settings=header["settings"],
+                             counts=header["counts"], orthogonality=float(header["orthogonality"]),
+                             seconds=float(header.get("seconds", 0.0)))
+    except (KeyError, TypeError, IndexError) as error:
+        raise RomError(f"{path}: the ROM file lacks {error}") from None
+    if model.E0.shape != (order, order) or model.b.shape != (order,) or model.L.shape[0] != order \
+            or model.L.shape[1] != len(model.outputs):
+        raise RomError(f"{path}: the ROM's matrices do not agree in size")
+    if not all(np.all(np.isfinite(array)) for array in arrays.values()):
+        raise RomError(f"{path}: the ROM holds a value that is not finite")
+    return model
+
+
+# Corner system and poles
+
+@dataclass(frozen=True, eq=False)
+class Poles:
+    """Each output as d0 + d1 s + sum of residues[o, k] / (s - poles[k])."""
+
+    poles: np.ndarray  # 1/ps, real and negative
+    residues: np.ndarray  # outputs x poles
+    d0: np.ndarray
+    d1: np.ndarray
+    infinite: int  # eigenvalues dropped as poles at infinity
+
+    def dc(self):
+        return self.d0 - self.residues @ (1.0 / self.poles)
+
+    def moments(self, count):
+        """m_0 .. m_{count-1} of every output, from the pole and residue form."""
+        result = np.zeros((count, len(self.d0)))
+        for j in range(count):
+            result[j] = -self.residues @ (self.poles ** (-(j + 1)))
+        result[0] += self.d0
+        if count > 1:
+            result[1] += self.d1
+        return result
+
+    def step(self, t):
+        """The step response of every output at times t (ps), outputs x times."""
+        t = np.atleast_1d(np.asarray(t, dtype=float))
+        decay = np.exp(np.outer(self.poles, t))
+        return self.dc()[:, None] + (self.residues / self.poles) @ decay
+
+
+@dataclass(frozen=True, eq=False)
+class CornerSystem:
+    """(G + sC) x = b at one corner; the last unknown is the current from the driver node into the source."""
+
+    G: np.ndarray
+    C: np.ndarray
+    b: np.ndarray
+    L: np.ndarray
+    outputs: tuple
+    net: str = ""
+    corner: tuple = None
+
+    def name(self):
+        corner = "" if self.corner is None else f" at rho {self.corner[0]:g}, kappa {self.corner[1]:g}"
+        return f"net {self.net}{corner}" if self.net else f"the corner system{corner}"
+
+    def moments(self, count):
+        """m_0 .. m_{count-1} of every output by recursive solves, count x outputs."""
+        factor = scipy.linalg.lu_factor(self.G)
+        x = scipy.linalg.lu_solve(factor, self.b)
+        result = [self.L.T @ x]
+        for _ in range(count - 1):
+            x = -scipy.linalg.lu_solve(factor, self.C @ x)
+            result.append(self.L.T @ x)
+        return np.array(result)
+
+    def poles(self):
+        """Poles and residues of every output; a pole that is not real and negative is refused."""
+        n = self.G.shape[0] - 1
+        A, d = self.G[:n, :n], self.G[:n, n]
+        C = self.C[:n, :n]
+        if np.any(self.G[n, :n] != -d) or self.G[n, n] != 0 or np.any(self.C[n, :] != 0) \
+                or np.any(self.C[:, n] != 0):
+            raise RomError(f"{self.name()}: the source rows do not have the constraint's form")
+
+        # DC solution and the null space of the constraint d^T z = 1
+        x0 = np.linalg.solve(self.G, self.b)
+        z0, i0 = x0[:n], x0[n]
+        N = scipy.linalg.null_space(d[None, :])
+        Gn = N.T @ A @ N
+        Cn = N.T @ C @ N
+        Gn, Cn = (Gn + Gn.T) / 2, (Cn + Cn.T) / 2
+        try:
+            mu, W = scipy.linalg.eigh(Cn, Gn)
+        except np.linalg.LinAlgError as error:
+            raise RomError(f"{self.name()}: the conductance left with the driver held is not definite ({error})") \
+                from None
+        largest = max(float(np.max(np.abs(mu))), 0.0) if len(mu) else 0.0
+        if len(mu) and np.min(mu) < -INFINITE_POLE * largest:
+            worst = float(np.min(mu))
+            raise RomError(f"{self.name()}: a pole at {-1 / worst:+.4g}/ps is not negative")
+        finite = mu > INFINITE_POLE * largest
+        mu, W = mu[finite], W[:, finite]
+
+        # per mode: alpha for each output's node part, beta for the charge drawn from z0
+        beta = W.T @ (N.T @ (C @ z0))
+        cz, ci = self.L[:n, :], self.L[n, :]
+        alpha = (N @ W).T @ cz  # modes x outputs
+        total = z0 @ C @ z0
+        residues = (alpha * (beta / mu ** 2)[:, None] + np.outer(beta ** 2 / mu ** 3, ci)).T
+        d0 = cz.T @ z0 - alpha.T @ (beta / mu) + ci * i0 - ci * np.sum(beta ** 2 / mu ** 2)
+        d1 = ci * (-total + np.sum(beta ** 2 / mu))
+        poles = -1.0 / mu
+        result = Poles(poles, residues, d0, d1, int(np.count_nonzero(~finite)))
+        if not np.all(np.isfinite(poles)) or not np.all(np.isfinite(residues)):
+            raise RomError(f"{self.name()}: the poles or residues are not finite")
+        return result
+
+    def settle(self, poles=None):
+        """Check that every sink's step response settles to 1; the worst deviation is returned."""
+        poles = poles or self.poles()
+        sinks = [index for index, name in enumerate(self.outputs) if not name.startswith("I(")]
+        worst, where, value = 0.0, None, 1.0
+        for index in sinks:
+            final = poles.dc()[index]
+            deviation = abs(final - 1.0)
+            if not math.isfinite(deviation):
+                raise RomError(f"{self.name()}: the step response at {self.outputs[index]} settles at {final}")
+            if deviation > worst:
+                worst, where, value = deviation, self.outputs[index], final
+        if worst > SETTLE_LIMIT:
+            raise RomError(f"{self.name()}: the step response at {where} settles at {value:.12g}, not 1")
+        return worst

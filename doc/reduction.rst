@@ -1,0 +1,174 @@
+Reduction
+=========
+
+``arwire reduce`` builds one reduced model (ROM) of a net from its parametric system, with Method 2
+or Method 3 of *Parameter independent model order reduction* (Sections 3.2 and 3.3, applied to the
+Taylor-expanded system as in Section 4.2). Both methods build a projection basis ``V`` from Krylov
+sequences of the operators ``M_g = -E0^-1 E_g`` of the parameter groups, starting from ``E0^-1 b``.
+The ROM is the congruence ``V^T E V`` of every matrix of the system, so it keeps the paper's
+parameter groups and can be evaluated at any corner in its ranges.
+
+The operators
+-------------
+
+There is one operator per group. ``M_s`` uses ``Es = Cg + kappa0 Cc``, ``M_kappa`` uses ``Cc`` and
+``M_rho`` uses ``E1 = -Gw/rho0``. The matrices ``E2`` to ``EK`` of the rho group are ``E1`` up to
+sign, so they span nothing new and no operator is made for them. ``E0`` is factorised once by
+``splu`` and every operator application is one solve with that factor.
+
+``E0^-1 b`` is the all-ones node vector with zero source current, so ``M_rho E0^-1 b`` is zero, and
+on any vector whose driver voltage is zero (every Krylov vector after the first) ``M_rho`` only
+drops the source current. The rho group therefore never adds a direction of its own. Words that
+apply ``M_rho`` to ``E0^-1 b`` directly are not formed, and are counted as vanishing by structure.
+The rho dependence is kept exactly anyway, because scaling every resistor by rho scales every time
+constant by rho, and the split basis below preserves that. What is left of rho is the truncation of
+the 1/rho series, which ``at(..., exact=True)`` removes.
+
+Arnoldi and deflation
+---------------------
+
+``arwire/arnoldi.py`` has an explicit Arnoldi process and a block Arnoldi process. Every Krylov
+sequence, and every block of a Method 3 level, keeps its own orthonormal vectors. A new vector is
+orthogonalised against the earlier vectors of its own sequence by modified Gram-Schmidt, twice. It
+is deflated, counted and left out when what is left is exactly zero, below 1e-10 of its norm
+before, or below ``1e-12 ||M|| ||v||``, where ``||M||`` is estimated by five power steps from a fixed
+random vector. The absolute floor catches words that are zero in exact arithmetic but come out as
+rounding noise. A sequence whose new vectors all deflate stops.
+
+The sequences are merged afterwards into one basis of the node voltages, again by modified
+Gram-Schmidt twice, dropping a vector below 1e-10 of its norm before. The merged basis ``Vv`` must
+be orthonormal to 1e-12 (``||Vv^T Vv - I||``, checked at every build). The source current keeps its
+own unit column, so ``V = diag(Vv, 1)``. A sequence is never continued from vectors that had other
+groups removed, because the operator would then act on those parts too and their images would not
+be in the basis.
+
+Every vector carries the word of operators that made it (``("s", "kappa")`` is
+``M_kappa M_s E0^-1 b``). In the Arnoldi process the span of a sequence's first ``j`` vectors is the
+span of their words, so the word list of the ROM states what the basis holds. A word whose vector
+deflated in its own sequence is kept in a second list, since its vector is in the span too.
+
+Method 2
+--------
+
+Method 2 puts ``E0^-1 b`` in the basis and runs one sequence per group, ``M_g E0^-1 b`` then
+``q_g - 1`` further Arnoldi steps, which spans ``K_{q+1}(M_g, E0^-1 b)`` with the first vector. The
+counts are given per group (``--moments s=6,kappa=2,rho=1``). Without coupling the kappa sequence
+deflates at once, and the rho sequence is never formed.
+
+Method 3
+--------
+
+Method 3 nests the groups in a given order, outer first (``--order s,rho,kappa`` by default). The
+innermost group gets a block Krylov space of ``q`` steps on a start block. A group further out has
+``q`` levels: level 0 is the nested space on the start block, and level ``i`` feeds the next nested
+space with the cross term, ``M_outer`` applied to the first ``n`` vectors of level ``i - 1``, in
+the order they were made. ``n`` is the column limit of that group (``--columns s=2,rho=1``); without
+a limit the whole previous level is fed, which about triples the vector count per level. Each
+level's block is its own Arnoldi block, and only the merge compares it with the other levels, so
+the rho levels, which only repeat earlier directions, are dropped there.
+
+A basis of more than half the net's unknowns (node voltages and the source current) is refused,
+since it is no longer a reduction. A construction that forms more than 20 times the net's unknowns
+in vectors is refused before the merge, to stop a setting without column limits from running away.
+
+Defaults
+--------
+
+Counts and limits left out come from the net's class: a ladder is a chain to one sink, a tree has
+no resistor loop, and a mesh has at least one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Method 2 counts
+     - Method 3 counts
+     - Method 3 column limits
+   * - ladder
+     - s 6, kappa 2, rho 1
+     - s 2, rho 1, kappa 1
+     - s 2, rho 1
+   * - tree, mesh
+     - s 8, kappa 3, rho 1
+     - s 3, rho 1, kappa 2
+     - s 2, rho 1
+
+The orders they give on the case nets, from ``arwire reduce tests/cases/nets/NAME.spef --method M``
+on each net, are below. Order counts ``Vv``'s columns and the current column. Merged counts the
+vectors dropped when the sequences were joined. No vector deflated inside its own sequence with
+these settings, and every net had one word vanish by structure (``M_rho E0^-1 b``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Unknowns
+     - Method 2 order
+     - Method 3 order (merged)
+   * - ladder_uniform
+     - 22
+     - 10
+     - 11 (4)
+   * - ladder_050, ladder_100, ladder_200
+     - 52, 102, 202
+     - 10
+     - 11 (4)
+   * - ladder_folded
+     - 152
+     - 9 (1 merged)
+     - 8 (7)
+   * - ladder_near
+     - 202
+     - 10
+     - 10 (5)
+   * - tree_03, tree_08, tree_12
+     - 61, 201, 301
+     - 13
+     - 22 (9)
+   * - tree_05
+     - 121
+     - 13
+     - 21 (10)
+   * - mesh_300
+     - 301
+     - 13
+     - 22 (9)
+
+The ladder defaults are small enough that the 20-segment ``ladder_uniform`` (22 unknowns) is still
+reduced. Building any of these ROMs takes a few milliseconds.
+
+The ROM and its corners
+-----------------------
+
+A ``ReducedModel`` holds ``Ê0``, the projection of every matrix of every group, ``b̂``, ``L̂``, the
+group definitions with their expansion points and ranges, the word lists, the settings and the
+deflation counts. ``save`` writes it as ``.npz`` with a JSON header, and ``rom.load`` refuses a file
+that is cut short, of another format, or holds a value that is not finite.
+
+``at(rho, kappa)`` evaluates the truncated series exactly as the paper's system does, and
+``at(rho, kappa, exact=True)`` uses 1/rho itself. A corner outside the ROM's ranges is refused.
+Both give a ``CornerSystem`` of small dense matrices whose last unknown is the source current.
+
+Poles and residues come from eliminating that current through the constraint. The node voltages
+are written as the DC solution plus the null space ``N`` of the constraint row, which leaves
+``(N^T A N + s N^T C N) y = -s N^T C z0`` with ``N^T A N`` positive definite. The symmetric definite
+eigenproblem ``N^T C N w = mu N^T A N w`` gives the poles ``-1/mu``, and each output is written as
+``d0 + d1 s + sum of r_k / (s - p_k)``. An eigenvalue below -1e-12 of the largest would be a pole
+that is not negative and is refused, naming the net and corner; one within 1e-12 is a pole at
+infinity and carries no residue. A sink's step response must settle within 1e-9 of 1.
+
+The kept-moment proof
+---------------------
+
+``arwire/proof.py`` checks every word in the ROM's lists at every output (each sink voltage and the
+source current) against the full system, solved densely in ``numpy.longdouble`` by our own
+Gaussian elimination with partial pivoting. A word's moment passes when
+``|m_rom - m_full| <= 1e-9 max(|m_full|, tau^n)``, where ``n`` counts the word's s and kappa
+operators and ``tau`` is the net's largest Elmore delay at the expansion point, in ps. The word list
+comes from the construction, so a word the basis does not hold would show as a miss.
+
+``arwire reduce`` runs the proof on every ROM it writes, and ``tests/test_proof.py`` runs it on
+every case net with both methods' defaults in CI. With those settings the worst error on any net
+was 1.2e-3 of its bound (``ladder_folded``, Method 2, the sixth s moment of the source current),
+and every corner of every case net, at the 16 unseen corners truncated and exact, had only real
+negative poles (from -0.0071/ps on ``tree_12`` to -4585/ps on ``ladder_near``) and settled to 1.
