@@ -75,7 +75,11 @@ First review
        there is no NaN and the kappa word deflates (``test_no_coupling_gives_no_kappa_column_and_no_nan``),
        and on ``ladder_100`` the s and kappa groups of Method 2 each add their counts
        (``test_method2_groups_add_their_counts``). ``tests/test_proof.py::test_proof_passes_on_every_case``
-       runs the moment proof on every case net with both methods.
+       runs the moment proof on every case net with both methods, and
+       ``test_proof_catches_sequences_continued_against_the_shared_basis`` applies a patch to a copy
+       of the package that continues each Method 2 group from vectors orthogonalised against the
+       groups before it. On ``ladder_200`` the proof then misses a kappa word at the sink by about
+       1.9e4 times its bound.
    * - R8
      - A rho range of [0.5, 2] at K = 5 makes the truncated series zero at rho = 2.
      - A range is refused when ``|e| >= 1`` or the series is over 1% off at either end, naming the

@@ -168,7 +168,8 @@ operators and ``tau`` is the net's largest Elmore delay at the expansion point, 
 comes from the construction, so a word the basis does not hold would show as a miss.
 
 ``arwire reduce`` runs the proof on every ROM it writes, and ``tests/test_proof.py`` runs it on
-every case net with both methods' defaults in CI. With those settings the worst error on any net
-was 1.2e-3 of its bound (``ladder_folded``, Method 2, the sixth s moment of the source current),
-and every corner of every case net, at the 16 unseen corners truncated and exact, had only real
-negative poles (from -0.0071/ps on ``tree_12`` to -4585/ps on ``ladder_near``) and settled to 1.
+every case net with both methods' defaults in CI. In the ``arwire reduce`` runs of the table above,
+the worst error on any net was 1.2e-3 of its bound (``ladder_200``, Method 2, the fourth s moment of
+the source current). The same runs found only real negative poles at the 16 unseen corners of the
+truncated system, from -0.0071/ps (``tree_12``) to -4582/ps (``ladder_near``), and every sink
+settled to 1. ``tests/test_rom.py`` repeats the pole and settling check with ``exact=True``.

@@ -2,6 +2,11 @@
 
 import dataclasses
 import functools
+import json
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -304,3 +309,35 @@ def test_worst_is_a_miss_whenever_there_is_one():
 def test_row_at_the_bound_passes_and_just_past_misses():
     assert Row(("s",), "snk", 1.0, 0.0, 1.0, False).passed
     assert not Row(("s",), "snk", np.nextafter(1.0, 2.0), 0.0, 1.0, False).passed
+
+
+# planted fault
+
+FAULT = Path(__file__).resolve().parent / "cases" / "faults" / "method2_shared_sequence.patch"
+PACKAGE = Path(proof.__file__).resolve().parent
+FAULT_RUN = """
+import json, arwire
+from arwire import proof, reduce, spef
+net = spef.read(NET).nets["ladder_200"]
+result = proof.prove(*reduce.build(net, 2))
+worst = result.worst
+print(json.dumps({"package": arwire.__file__, "misses": len(result.misses), "ratio": worst.ratio,
+                  "word": list(worst.word), "output": worst.output}))
+"""
+
+
+def test_proof_catches_sequences_continued_against_the_shared_basis(tmp_path):
+    shutil.copytree(PACKAGE, tmp_path / "arwire", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True, capture_output=True)
+    assert "shared" in (tmp_path / "arwire" / "reduce.py").read_text()
+
+    environment = {**os.environ, "PYTHONPATH": str(tmp_path)}
+    script = f"NET = {str(NETS / 'ladder_200.spef')!r}\n" + FAULT_RUN
+    run = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True,
+                         check=True, cwd=tmp_path)
+    result = json.loads(run.stdout)
+    assert Path(result["package"]).resolve().is_relative_to(tmp_path.resolve())
+    assert result["misses"] >= 1
+    assert result["ratio"] > 100, result
+    assert "kappa" in result["word"]
+
