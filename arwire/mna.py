@@ -133,6 +133,11 @@ def assemble(net, loads=None):
                Cg=sparse_matrix(grounded, size), Cc=sparse_matrix(coupled, size), b=b, L=L, outputs=outputs)
 
 
+def sink_outputs(outputs):
+    """Indices of the sink voltages among the outputs of `assemble`, leaving out the source current."""
+    return [index for index, name in enumerate(outputs) if not name.startswith("I(")]
+
+
 def sparse_matrix(entries, size):
     rows = np.array([entry[0] for entry in entries], dtype=int)
     columns = np.array([entry[1] for entry in entries], dtype=int)

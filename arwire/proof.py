@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg
 
+from . import mna
 from .errors import ArwireError
 
 LIMIT = 1e-9
@@ -157,7 +158,7 @@ class Proof:
 def elmore(system, full):
     """The largest Elmore delay of the sinks at the expansion point, in ps: minus the first s moment."""
     first = np.array(system.L, dtype=np.longdouble).T @ full.vector(("s",))
-    sinks = [index for index, name in enumerate(system.outputs) if not name.startswith("I(")]
+    sinks = mna.sink_outputs(system.outputs)
     if not sinks:
         raise ProofError("the system has no sink output")
     return float(max(-first[index] for index in sinks))

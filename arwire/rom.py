@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg
+import scipy.sparse
 
 from . import mna
 from .errors import ArwireError
@@ -115,9 +116,7 @@ def load(path):
                 raise RomError(f"{path}: not an arwire ROM (format "
                                f"{header.get('format') if isinstance(header, dict) else None!r})")
             arrays = {name: np.array(data[name], dtype=float) for name in data.files if name != "header"}
-    except RomError:
-        raise
-    except FileNotFoundError:
+    except (RomError, FileNotFoundError):
         raise
     except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, json.JSONDecodeError) as error:
         raise RomError(f"{path}: not a readable ROM file ({type(error).__name__}: {error})") from None
@@ -202,13 +201,7 @@ class CornerSystem:
 
     def moments(self, count):
         """m_0 .. m_{count-1} of every output by recursive solves, count x outputs."""
-        factor = scipy.linalg.lu_factor(self.G)
-        x = scipy.linalg.lu_solve(factor, self.b)
-        result = [self.L.T @ x]
-        for _ in range(count - 1):
-            x = -scipy.linalg.lu_solve(factor, self.C @ x)
-            result.append(self.L.T @ x)
-        return np.array(result)
+        return mna.moments(scipy.sparse.csc_matrix(self.G), self.C, self.b, count) @ self.L
 
     def poles(self):
         """Poles and residues of every output; a pole that is not real and negative is refused."""
@@ -255,7 +248,7 @@ class CornerSystem:
     def settle(self, poles=None):
         """Check that every sink's step response settles to 1; the worst deviation is returned."""
         poles = poles or self.poles()
-        sinks = [index for index, name in enumerate(self.outputs) if not name.startswith("I(")]
+        sinks = mna.sink_outputs(self.outputs)
         worst, where, value = 0.0, None, 1.0
         for index in sinks:
             final = poles.dc()[index]
