@@ -66,8 +66,11 @@ def command_cases(arguments):
 
 # reduce
 
-def group_counts(text):
-    """`s=8,kappa=2` as {"s": 8, "kappa": 2}; the group names are checked by the reduction."""
+def group_counts(text, lift=None):
+    """`s=8,kappa=2` as {"s": 8, "kappa": 2}; the group names are checked by the reduction.
+
+    With `lift` set, that word stands for no limit and is read as None.
+    """
     result = {}
     for item in text.split(","):
         name, equals, count = item.partition("=")
@@ -76,8 +79,18 @@ def group_counts(text):
             raise argparse.ArgumentTypeError(f"{item!r} is not group=count")
         if name in result:
             raise argparse.ArgumentTypeError(f"{name} is given twice")
-        result[name] = whole(count.strip())
+        count = count.strip()
+        if lift is not None and count == lift:
+            result[name] = None
+            continue
+        if lift is not None and not count.lstrip("-").isdigit():
+            raise argparse.ArgumentTypeError(f"{count!r} is neither a whole number nor {lift}")
+        result[name] = whole(count)
     return result
+
+
+def column_limits(text):
+    return group_counts(text, lift="all")
 
 
 def nesting_order(text):
@@ -270,12 +283,13 @@ def main(argv=None):
                                 help="2: one Krylov sequence a parameter group, 3: nested spaces")
     reduce_command.add_argument("--net", help="net to reduce, needed when the file holds several")
     reduce_command.add_argument("--moments", type=group_counts,
-                                help="moment counts, for example s=8,kappa=2,rho=1 (default: the net class's)")
+                                help="moment counts, for example s=8,kappa=2,rho=1; a group not named keeps the "
+                                     "net class's count")
     reduce_command.add_argument("--order", dest="nesting", type=nesting_order,
                                 help="Method 3 nesting, outer first (default: s,rho,kappa)")
-    reduce_command.add_argument("--columns", type=group_counts,
-                                help="Method 3 column limits of the outer groups, for example s=2,rho=1 "
-                                     "(default: the net class's)")
+    reduce_command.add_argument("--columns", type=column_limits,
+                                help="Method 3 column limits of the outer groups, for example s=2,rho=all; "
+                                     "a group not named keeps the net class's limit")
     reduce_command.add_argument("--rho", type=value_range, help="rho range low:high (default 0.7:1.4)")
     reduce_command.add_argument("--kappa", type=value_range, help="kappa range low:high (default 0:2)")
     reduce_command.add_argument("--taylor", type=positive, help="K, the last power of the 1/rho series (default 5)")

@@ -74,6 +74,12 @@ def counts(moments, allowed=GROUPS):
     return result
 
 
+def some_s(moments):
+    # without an s moment the basis holds E0^-1 b alone and the ROM has no finite pole
+    if moments.get("s", 0) < 1:
+        raise ReduceError("a ROM needs at least one s moment, so the count of s must be at least 1")
+
+
 class Construction:
     """The operators of one system, from one LU of E0, and the blocks built with them."""
 
@@ -114,6 +120,7 @@ def method2(system, moments, net=None):
     """One Krylov sequence per group, K_{q+1}(M_g, E0^-1 b), merged into one basis."""
     started = time.perf_counter()
     moments = counts(moments)
+    some_s(moments)
     build = Construction(system)
     build.keep(arnoldi.Block("start", [build.start], [()]))
     for name in GROUPS:
@@ -146,6 +153,7 @@ def method3(system, moments, nesting=NESTING, columns=None, net=None):
     for name in moments:
         if name not in nesting:
             raise ReduceError(f"group {name} has a count but is not in the nesting order {','.join(nesting)}")
+    some_s(moments)
     columns = counts(columns or {})
     for name, limit in columns.items():
         if name not in nesting[:-1]:
@@ -219,26 +227,30 @@ def finish(build, settings, net, started):
 
 
 def build(net, method, moments=None, nesting=NESTING, columns=None, **expansion):
-    """Assemble, expand and reduce one net; counts and column limits left out come from its class.
+    """Assemble, expand and reduce one net; a count or column limit not given comes from its class.
 
-    With Method 3 the class's counts and limits are kept for the groups that the nesting holds, and a
-    limit only for a group that is outer in it.
+    With Method 3 the class's counts are kept for the groups that the nesting holds, and its limits for
+    the groups that are outer in it. A column limit given as None lifts the class's limit of that group.
     `expansion` passes rho0, kappa0, order (K), rho_range and kappa_range to `mna.expand`.
     Returns the ROM and the parametric system it was built from.
     """
     kind = classify(net)
     if isinstance(method, bool) or not isinstance(method, int) or method not in DEFAULTS:
         raise ReduceError(f"method {method!r} is not 2 or 3")
+    for name, given in (("counts", moments), ("column limits", columns)):
+        if given is not None and not isinstance(given, Mapping):
+            raise ReduceError(f"{name} must map group names to whole numbers, not {given!r}")
     default_moments, default_columns = defaults(method, kind)
     if method == 3:
-        # a nesting of the user's own takes the defaults of the groups it holds
         nesting = tuple(nesting)
         default_moments = {name: count for name, count in default_moments.items() if name in nesting}
         default_columns = {name: limit for name, limit in default_columns.items() if name in nesting[:-1]}
+    moments = {**default_moments, **(moments or {})}
+    columns = {name: limit for name, limit in {**default_columns, **(columns or {})}.items() if limit is not None}
+
     system = mna.expand(mna.assemble(net), **expansion)
     if method == 2:
-        rom = method2(system, default_moments if moments is None else moments, net=net.name)
+        rom = method2(system, moments, net=net.name)
     else:
-        rom = method3(system, default_moments if moments is None else moments, nesting,
-                      default_columns if columns is None else columns, net=net.name)
+        rom = method3(system, moments, nesting, columns, net=net.name)
     return rom, system

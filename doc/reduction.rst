@@ -74,8 +74,11 @@ in vectors is refused before the merge, to stop a setting without column limits 
 Defaults
 --------
 
-Counts and limits left out come from the net's class: a ladder is a chain to one sink, a tree has
-no resistor loop, and a mesh has at least one.
+Counts and limits left out come from the net's class, group by group: a ladder is a chain to one
+sink, a tree has no resistor loop, and a mesh has at least one. So ``--moments s=4`` on a tree keeps
+kappa 3 and rho 1 under Method 2, and the printed settings line shows every count used. A count of 0
+for kappa or rho is allowed, but s needs at least 1, because a basis of ``E0^-1 b`` alone gives a ROM
+with no finite pole. ``--columns rho=all`` lifts the class's limit of one group.
 
 .. list-table::
    :header-rows: 1

@@ -244,6 +244,7 @@ def test_cell_named_twice_runs_once(capsys, fake_simulations, tmp_path):
 # reduce
 
 from arwire import proof, rom, spef  # noqa: E402
+from arwire.net import Capacitor, Coupling, Net, Pin, Resistor  # noqa: E402
 
 NETS = ROOT / "tests" / "cases" / "nets"
 SMALLEST = NETS / "ladder_uniform.spef"  # 21 nodes, 22 unknowns
@@ -304,9 +305,91 @@ def test_reduce_basis_at_half_the_unknowns(capsys, tmp_path):
     assert not (tmp_path / "over.npz").exists()
 
 
+def printed_settings(out):
+    [line] = [line for line in out.splitlines() if line.startswith("method ")]
+    return line
+
+
+def write_net(path, net):
+    spef.write(path, [net], net.name)
+    return path
+
+
+@pytest.mark.parametrize("method", ["2", "3"])
+def test_reduce_needs_an_s_moment(capsys, tmp_path, method):
+    path = tmp_path / "rom.npz"
+    line = refused(capsys, ["reduce", str(NETS / "tree_12.spef"), "--method", method, "--moments", "s=0",
+                            "-o", str(path)])
+    assert line == "arwire: a ROM needs at least one s moment, so the count of s must be at least 1"
+    assert not path.exists()
+
+
+def test_reduce_nesting_without_s_refused(capsys, tmp_path):
+    assert "at least one s moment" in refused(capsys, ["reduce", str(SMALLEST), "--method", "3", "--order",
+                                                       "rho,kappa", "-o", str(tmp_path / "rom.npz")])
+
+
+# tree_03 is a tree: Method 2 counts s=8 kappa=3 rho=1, Method 3 s=3 rho=1 kappa=2 with limits s=2 rho=1
+@pytest.mark.parametrize("method, moments, used", [
+    ("2", "s=1", "method 2, moments s=1 kappa=3 rho=1,"),
+    ("2", "kappa=0", "method 2, moments s=8 kappa=0 rho=1,"),
+    ("2", "s=1,kappa=0,rho=0", "method 2, moments s=1 kappa=0 rho=0,"),
+    ("3", "s=1", "method 3, moments s=1 rho=1 kappa=2, nesting s,rho,kappa, columns s=2 rho=1,"),
+    ("3", "rho=0,kappa=0", "method 3, moments s=3 rho=0 kappa=0,"),
+])
+def test_reduce_groups_not_named_keep_the_class_counts(capsys, tmp_path, method, moments, used):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(NETS / "tree_03.spef"), "--method", method, "--moments", moments,
+                     "-o", str(path)]) == 0
+    assert printed_settings(capsys.readouterr().out).startswith(used)
+    written = rom.load(path).settings["moments"]
+    assert " ".join(f"{name}={count}" for name, count in written.items()) in used
+
+
+@pytest.mark.parametrize("columns, used", [
+    ("s=1", "columns s=1 rho=1,"),
+    ("rho=all", "columns s=2 rho=all,"),
+    ("s=all,rho=all", "columns s=all rho=all,"),
+])
+def test_reduce_limits_not_named_keep_the_class_limits(capsys, tmp_path, columns, used):
+    assert cli.main(["reduce", str(NETS / "tree_03.spef"), "--method", "3", "--moments", "s=1,kappa=1",
+                     "--columns", columns, "-o", str(tmp_path / "rom.npz")]) == 0
+    assert used in printed_settings(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("moments, named", [
+    ("kappa=-1", "-1 is negative"),
+    ("rho=-1", "-1 is negative"),
+    ("s=all", "'all' is not a whole number"),
+])
+def test_reduce_counts_just_below_zero(capsys, tmp_path, moments, named):
+    assert named in usage_refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "--moments", moments,
+                                           "-o", str(tmp_path / "rom.npz")])
+
+
+def one_resistor(capacitance=True):
+    pins = (Pin("in", "I", port=True), Pin("out", "I", load=0.8 if capacitance else 0.0))
+    resistors = (Resistor("1", "in", "out", 0.3),)
+    if not capacitance:
+        return Net("bare", pins, (Resistor("1", "in", "bare:1", 0.3), Resistor("2", "bare:1", "out", 0.2)), (), ())
+    return Net("one", pins, resistors, (Capacitor("1", "in", 1.1), Capacitor("2", "out", 2.4)),
+               (Coupling("3", "out", "agg:1", "agg", 0.6),))
+
+
+# On one resistor (3 unknowns, so 60 vectors at most) nesting s, kappa with kappa 0 forms E0^-1 b and
+# one vector for each of the n s levels. Any basis of that net is over half of it.
+@pytest.mark.parametrize("levels, named", [(59, "more than half of the net's 3 unknowns"),
+                                           (60, "formed 61 vectors, over 20 times the net's 3 unknowns")])
+def test_reduce_vector_limit(capsys, tmp_path, levels, named):
+    path = write_net(tmp_path / "one.spef", one_resistor())
+    assert named in refused(capsys, ["reduce", str(path), "--method", "3", "--order", "s,kappa", "--moments",
+                                     f"s={levels},kappa=0", "--columns", "s=all", "-o", str(tmp_path / "r.npz")])
+
+
 def test_reduce_no_finite_pole(capsys, tmp_path):
-    # only E0^-1 b and the current: order 2, and every eigenvalue is a pole at infinity
-    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--moments", "s=0,kappa=0,rho=0",
+    # a net with no capacitance: E0^-1 b and the current, and every eigenvalue is a pole at infinity
+    path = write_net(tmp_path / "bare.spef", one_resistor(capacitance=False))
+    assert cli.main(["reduce", str(path), "--method", "2", "--moments", "s=1,kappa=0,rho=0",
                      "-o", str(tmp_path / "rom.npz")]) == 0
     out = capsys.readouterr().out
     assert printed_order(out) == 2 and "poles: none finite at 16 corners" in out
@@ -342,6 +425,9 @@ def test_reduce_rho_range_inside_the_series_limit(capsys, tmp_path):
     (["--rho", "a:b"], "'a:b' is not a range"),
     (["--kappa", "0:1:2"], "'0:1:2' is not a range"),
     (["--taylor", "0"], "0 is not a positive count"),
+    (["--method", "3", "--columns", "rho=al"], "'al' is neither a whole number nor all"),
+    (["--method", "3", "--columns", "rho=1.5"], "'1.5' is neither a whole number nor all"),
+    (["--method", "3", "--columns", "rho=-1"], "-1 is negative"),
     (["--order", "s,s,kappa"], "s is given twice"),
     (["--order", "s,nokit,kappa"], "'nokit' is not a parameter group"),
     (["--order", ""], "'' is not a parameter group"),

@@ -255,6 +255,39 @@ def test_method2_bad_counts_refused(moments):
         reduce.method2(system_of(ladder()), moments)
 
 
+@pytest.mark.parametrize("method", [2, 3])
+@pytest.mark.parametrize("moments", [{"s": 0, "kappa": 1, "rho": 1}, {"kappa": 1}])
+def test_no_s_moment_refused(method, moments):
+    build = reduce.method2 if method == 2 else reduce.method3
+    with pytest.raises(reduce.ReduceError, match="at least one s moment"):
+        build(system_of(ladder()), moments)
+
+
+@pytest.mark.parametrize("method", [2, 3])
+def test_one_s_moment_accepted(method):
+    build = reduce.method2 if method == 2 else reduce.method3
+    rom = build(system_of(ladder()), {"s": 1, "kappa": 0, "rho": 0})
+    assert rom.words == [(), ("s",)] and rom.order == 3
+
+
+# ladder() is a ladder: Method 3 counts s=2 rho=1 kappa=1 and limits s=2 rho=1
+@pytest.mark.parametrize("given, moments, columns", [
+    (dict(moments={"kappa": 0}), {"s": 2, "rho": 1, "kappa": 0}, {"s": 2, "rho": 1}),
+    (dict(columns={"s": 1}), {"s": 2, "rho": 1, "kappa": 1}, {"s": 1, "rho": 1}),
+    (dict(moments={"s": 2, "kappa": 0}, columns={"rho": None}), {"s": 2, "rho": 1, "kappa": 0}, {"s": 2}),
+    (dict(moments={"s": 1}, columns={"s": None, "rho": 1}), {"s": 1, "rho": 1, "kappa": 1}, {"rho": 1}),
+])
+def test_build_fills_what_is_not_given_from_the_class(given, moments, columns):
+    rom, _ = reduce.build(ladder(), 3, **given)
+    assert rom.settings["moments"] == moments and rom.settings["columns"] == columns
+
+
+@pytest.mark.parametrize("given", [dict(moments="s=2"), dict(moments=[("s", 2)]), dict(columns=5)])
+def test_build_refuses_garbled_counts(given):
+    with pytest.raises(reduce.ReduceError, match="must map group names"):
+        reduce.build(ladder(), 3, **given)
+
+
 @pytest.mark.parametrize("settings", [
     dict(moments="s=2"),
     dict(moments=5),
