@@ -260,3 +260,53 @@ class CornerSystem:
         if worst > SETTLE_LIMIT:
             raise RomError(f"{self.name()}: the step response at {where} settles at {value:.12g}, not 1")
         return worst
+
+
+def full_corner(system, rho, kappa, exact=False, net=""):
+    """The unreduced parametric system at (rho, kappa), as a dense `CornerSystem`."""
+    G = system.conductance(exact, rho=rho, kappa=kappa).toarray()
+    C = system.capacitance(exact, rho=rho, kappa=kappa).toarray()
+    return CornerSystem(G, C, np.asarray(system.b, dtype=float).copy(), np.asarray(system.L, dtype=float).copy(),
+                        tuple(system.outputs), net, (float(rho), float(kappa)))
+
+
+# Direct terms
+
+@dataclass(frozen=True)
+class DirectTerm:
+    """The jump at t = 0+ of one sink's step response, in the ROM and in the full net."""
+
+    corner: tuple
+    output: str
+    reduced: float
+    full: float
+
+    @property
+    def gap(self):
+        return abs(self.reduced - self.full)
+
+
+def full_direct_terms(system, corners, net=""):
+    """d0 of every output of the full net at each corner, by corner."""
+    return {corner: full_corner(system, *corner, net=net).poles().d0 for corner in corners}
+
+
+def direct_terms(model, full):
+    """A `DirectTerm` for every sink at every corner of `full` (as from `full_direct_terms`)."""
+    rows = []
+    for corner, full_d0 in full.items():
+        reduced = model.at(*corner).poles().d0
+        rows += [DirectTerm(corner, model.outputs[index], float(reduced[index]), float(full_d0[index]))
+                 for index in mna.sink_outputs(model.outputs)]
+    return rows
+
+
+def widest(rows):
+    """The row whose ROM direct term lies furthest from the full net's, the first of equal ones."""
+    if not rows:
+        raise RomError("no direct terms to compare")
+    for row in rows:
+        if not math.isfinite(row.gap):
+            raise RomError(f"the direct term at {row.output} is {row.reduced} in the ROM and {row.full} "
+                           f"in the full net")
+    return max(rows, key=lambda row: row.gap)

@@ -176,3 +176,66 @@ the worst error on any net was 1.2e-3 of its bound (``ladder_200``, Method 2, th
 the source current). The same runs found only real negative poles at the 16 unseen corners of the
 truncated system, from -0.0071/ps (``tree_12``) to -4582/ps (``ladder_near``), and every sink
 settled to 1. ``tests/test_rom.py`` repeats the pole and settling check with ``exact=True``.
+
+The direct term at the sinks
+----------------------------
+
+Each sink's transfer in pole and residue form has a direct term ``d0``, the jump of its step response
+at t = 0+ when the driver pin steps. In the full net a sink jumps only where it is reached from the
+driver through nodes with no capacitance to ground, as the first sink of ``tree_05`` is (it jumps to
+1), or through floating capacitors, as on ``ladder_folded`` (0.94, 0.64, 0.39 and 0.33 at kappa 0,
+0.5, 1.5 and 2). The ROM matches moments at s = 0 and not the response at t = 0+, so its ``d0`` can
+differ from the full net's in either direction, and it is a property of the ROM that users of the
+corner model must carry.
+
+The table gives, for each case net and method at the default counts, the sink and kappa where the
+ROM's ``d0`` lies furthest from the full net's over the 16 unseen corners. The full net's ``d0``
+comes from its own poles and residues, on the same truncated 1/rho series. ``d0`` does not move with
+rho (by under 1e-12 in these runs), because rho scales every resistor alike, so no rho is given.
+
+.. direct-term-table
+
+==============  ======  =====  ====  =====  ======  ======  =====
+Net             Method  Order  Sink  Kappa  ROM     Full    Gap
+==============  ======  =====  ====  =====  ======  ======  =====
+ladder_050      2       10     ld1   0      -0.025  0.000   0.025
+ladder_050      3       11     ld1   2      -0.026  0.000   0.026
+ladder_100      2       10     ld1   0.5    0.005   0.000   0.005
+ladder_100      3       11     ld1   0.5    -0.010  0.000   0.010
+ladder_200      2       10     ld1   1.5    -0.006  0.000   0.006
+ladder_200      3       11     ld1   0.5    -0.003  0.000   0.003
+ladder_folded   2       9      ld1   0      0.547   0.941   0.393
+ladder_folded   3       8      ld1   0.5    0.253   0.640   0.387
+ladder_near     2       10     ld1   2      0.017   0.000   0.017
+ladder_near     3       10     ld1   2      0.003   0.000   0.003
+ladder_uniform  2       10     ld1   2      -0.011  0.000   0.011
+ladder_uniform  3       11     ld1   2      0.011   0.000   0.011
+mesh_300        2       13     ld3   2      0.015   0.000   0.015
+mesh_300        3       22     ld3   2      -0.005  0.000   0.005
+tree_03         2       13     ld1   0      -0.019  0.000   0.019
+tree_03         3       22     ld2   0      -0.022  0.000   0.022
+tree_05         2       13     ld4   2      0.043   0.000   0.043
+tree_05         3       21     ld4   2      -0.069  0.000   0.069
+tree_08         2       13     ld4   0      -0.037  0.000   0.037
+tree_08         3       22     ld2   2      -0.089  0.000   0.089
+tree_12         2       13     ld8   2      0.092   0.000   0.092
+tree_12         3       22     ld4   0      0.132   0.000   0.132
+==============  ======  =====  ====  =====  ======  ======  =====
+
+The table is checked by ``tests/test_rom.py::test_direct_term_table``, which computes every row and
+fails when the table is off by more than its last digit. In that run the ROMs of every net but
+``ladder_folded`` jump by at most 0.132 of the step (``tree_12``, Method 3) where the full net jumps
+0, and both ROMs of ``tree_05`` give its first sink the full net's jump to 1. On ``ladder_folded`` the
+ROM's jump is 0.39 short of the full net's under both methods. As a second calculation, the tests
+compare ``d0`` with the transfer at s = 1e9/ps from a dense solve of the corner system, to 1e-6, on
+``tree_12``'s sink ld4 under Method 3 and ``ladder_folded``'s sink under Method 2; and the full net's
+``d0`` on ``tree_05``'s first sink and on ``ladder_folded`` the same way at s = 1e10/ps, since that
+net's poles reach -6.6e4/ps.
+
+Putting the driver node's unit vector and the t = 0+ response into the basis was tried in the third
+round of *Design review of the arwire plan*. It made the jumps agree at the corners tried, but it
+gained nothing on the figures the unseen-corner check gates (``tree_12`` under Method 3 at (1.4, 0):
+20-80% slew error 0.0116 of the bound before, 0.0107 after), it cost an order on every net, and the
+t = 0+ response changes with kappa where floating capacitors form a chain, so one vector can't serve
+the range. The basis is left as it is and the direct term is carried instead. The realisation must
+give each sink's source its ``d0``, or the first sink of ``tree_05`` would settle at 0.

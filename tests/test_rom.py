@@ -11,7 +11,8 @@ import pytest
 from arwire import mna, reduce, spef
 from arwire.errors import ArwireError
 from arwire.net import Capacitor, Net, Pin, Resistor
-from arwire.rom import SETTLE_LIMIT, UNSEEN_KAPPA, UNSEEN_RHO, CornerSystem, Poles, RomError, load
+from arwire.rom import (SETTLE_LIMIT, UNSEEN_KAPPA, UNSEEN_RHO, CornerSystem, DirectTerm, Poles, RomError,
+                        direct_terms, full_corner, full_direct_terms, load, widest)
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))
@@ -374,3 +375,122 @@ def test_settle_names_the_worst_sink_in_either_order():
     for gains in ((1 + 0.3e-9, 1 - 0.8e-9), (1 - 0.8e-9, 1 + 0.3e-9)):
         system, poles = settling(*gains)
         assert system.settle(poles) == pytest.approx(0.8e-9, rel=1e-6)
+
+
+# Direct terms
+
+UNSEEN = [(rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA]
+REDUCTION_DOC = Path(__file__).resolve().parents[1] / "doc" / "reduction.rst"
+
+
+@functools.lru_cache(maxsize=None)
+def full_terms(name):
+    _, system = case(name, 2)
+    return full_direct_terms(system, UNSEEN, name)
+
+
+def documented_direct_terms():
+    """The rows of the direct-term table in the reduction document, by (net, method)."""
+    text = REDUCTION_DOC.read_text()
+    start = text.index(".. direct-term-table")
+    lines = text[start:].splitlines()
+    rules = [index for index, line in enumerate(lines) if line.startswith("====")]
+    rows = {}
+    for line in lines[rules[1] + 1:rules[2]]:
+        net, method, order, sink, kappa, reduced, full, gap = line.split()
+        rows[net, int(method)] = (int(order), sink, float(kappa), float(reduced), float(full), float(gap))
+    return rows
+
+
+def response(system, s):
+    """Every output at one s, by a dense solve."""
+    return system.L.T @ np.linalg.solve(system.G + s * system.C, system.b)
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_direct_term_table(name):
+    # d0 does not move with rho (below 1e-12 here), so the table gives the kappa of the worst row only
+    table = documented_direct_terms()
+    for method in METHODS:
+        model, _ = case(name, method)
+        worst = widest(direct_terms(model, full_terms(name)))
+        order, sink, kappa, reduced, full, gap = table[name, method]
+        assert (order, sink, kappa) == (model.order, worst.output.removeprefix(f"{name}_").removesuffix(":A"),
+                                        worst.corner[1])
+        for documented, computed in ((reduced, worst.reduced), (full, worst.full), (gap, worst.gap)):
+            assert documented == pytest.approx(computed, abs=6e-4)
+
+
+def test_direct_term_table_holds_every_case_net():
+    assert sorted(documented_direct_terms()) == sorted((name, method) for name in CASES for method in METHODS)
+
+
+# The second calculation: the transfer at s = 1e9/ps, where every pole's term is below 1e-8.
+@pytest.mark.parametrize("name, method, corner, sink", [
+    ("tree_12", 3, (0.7, 0.0), "tree_12_ld4:A"),
+    ("ladder_folded", 2, (0.85, 0.0), "ladder_folded_ld1:A"),
+])
+def test_direct_term_of_the_rom_by_a_dense_solve(name, method, corner, sink):
+    model, _ = case(name, method)
+    system = model.at(*corner)
+    index = model.outputs.index(sink)
+    d0 = system.poles().d0[index]
+    assert abs(d0) > 0.1
+    assert d0 == pytest.approx(response(system, 1e9)[index], abs=1e-6)
+
+
+# The full ladder_folded has poles out to -6.6e4/ps, so its terms fall below 1e-7 only at s = 1e10/ps
+@pytest.mark.parametrize("name, corner, sink, jump", [
+    ("tree_05", (1.0, 1.0), "tree_05_ld1:A", 1.0),
+    ("ladder_folded", (0.7, 0.0), "ladder_folded_ld1:A", 0.94),
+    ("ladder_folded", (1.4, 2.0), "ladder_folded_ld1:A", 0.33),
+])
+def test_direct_term_of_the_full_net_by_a_dense_solve(name, corner, sink, jump):
+    _, system = case(name, 2)
+    full = full_corner(system, *corner, net=name)
+    index = full.outputs.index(sink)
+    d0 = full.poles().d0[index]
+    assert d0 == pytest.approx(jump, abs=0.005)
+    assert d0 == pytest.approx(response(full, 1e10)[index], abs=1e-6)
+
+
+def term(output, reduced, full):
+    return DirectTerm((1.0, 1.0), output, reduced, full)
+
+
+@pytest.mark.parametrize("rows, output", [
+    ([term("a", 0.1, 0.0), term("b", 0.0, 0.3)], "b"),
+    ([term("b", 0.0, 0.3), term("a", 0.1, 0.0)], "b"),
+    ([term("a", -0.2, 0.0), term("b", 0.1, 0.0)], "a"),
+    ([term("b", 0.1, 0.0), term("a", -0.2, 0.0)], "a"),
+    ([term("a", 0.5, 0.25), term("b", 0.25, 0.0)], "a"),
+])
+def test_widest_picks_the_largest_gap_in_either_order(rows, output):
+    assert widest(rows).output == output
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "no direct terms"),
+    ([term("a", 0.1, 0.0), term("b", float("nan"), 0.0)], "at b is nan"),
+    ([term("a", 0.1, float("inf"))], "at a is 0.1 in the ROM and inf"),
+])
+def test_widest_refuses_what_it_cannot_compare(rows, message):
+    with pytest.raises(RomError, match=message):
+        widest(rows)
+
+
+def test_direct_terms_cover_every_sink_at_every_corner():
+    model, _ = case("tree_03", 2)
+    rows = direct_terms(model, full_terms("tree_03"))
+    sinks = [model.outputs[index] for index in mna.sink_outputs(model.outputs)]
+    assert [(row.corner, row.output) for row in rows] == [(corner, sink) for corner in UNSEEN for sink in sinks]
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_first_sink_of_tree_05_settles_by_its_direct_term(method):
+    # without d0 the residues alone would leave this sink at 0
+    model, _ = case("tree_05", method)
+    poles = model.at(1.0, 1.0).poles()
+    index = model.outputs.index("tree_05_ld1:A")
+    assert poles.d0[index] == pytest.approx(1.0, abs=1e-9)
+    assert poles.dc()[index] - poles.d0[index] == pytest.approx(0.0, abs=1e-9)
