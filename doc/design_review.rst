@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The plan was read by three reviewers before any code was written, and a second review later added two
-cases. Each finding that holds is listed here with the fix it led to and the test or run that covers
-it. Most findings concern the reduction flow, of which the first two steps (SPEF, the MNA form and
-the test nets, then the two methods, the reduced model and the moment proof) are built; the rows say
-which parts are not, and each such part has a row in ``signoff/pending``.
+The plan was read by three reviewers before any code was written. A second review later added two
+cases, and two more rounds of *Design review of the arwire plan* added R13 to R21. Each finding that
+holds is listed here with the fix it led to and the test or run that covers it. Most findings concern
+the reduction flow, of which the first two steps (SPEF, the MNA form and the test nets, then the two
+methods, the reduced model and the moment proof) are built; the rows say which parts are not, and each
+such part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -149,6 +150,91 @@ show them yet. Each rule below is part of the description of the part it concern
        of one to five resistors.
      - Not built yet (``project:short-nets``).
 
+Second round of the plan review
+-------------------------------
+
+These findings concern the corner views, the unseen-corner check and the tri-state buffer, none of
+which is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - OpenSTA 3.1.0 keeps an ``*R_NET``'s pi model under the rise transition only, so an inv_1
+       falling output on a 1 mm ladder gave 25.3 ps against 277.6 ps with the full ``*D_NET``.
+     - A reduced ``*D_NET`` with the pi model's admittance moments is the form given to OpenSTA. The
+       ``*R_NET`` is still written and read back by our own reader.
+     - Not built yet (``project:opensta-spef``, ``project:spef-rnet``).
+   * - R14
+     - One SDF value per edge can't serve two input slews, and a ramp driver misses the
+       transistor-driven wire delay by 1.86 times the bound.
+     - Each SDF file names its driver and slew, and its wire delays come from ngspice runs of the
+       driving cell on the realised corner model. ``delaycalc`` is reported, not gated.
+     - Not built yet (``project:sdf-interconnect``, ``project:delaycalc``).
+   * - R15
+     - The ROM deck never sees the pi model's ``c_far``, so doubling it moved no compared figure.
+     - The admittance fault doubles the Foster branch capacitances in ``realize``, and the pi model
+       gets its own fault, caught by the ``report_dcalc`` comparison.
+     - Not built yet (``project:fault-admittance``, ``project:fault-pi-model``).
+   * - R16
+     - A static 10 kOhm pull holds ebufn_1's output 28% to 47% of the swing off its rail, so the
+       disable crossing never comes and an enable arc held by it never reaches 50%.
+     - The enable arc starts from the other rail by an initial condition or a released switch; the
+       disable arc uses a pull switched in at the edge or the output current falling to 10%.
+     - Not built yet (``project:three-state``).
+   * - R17
+     - A rho-inverted patch written as ``at(1/rho)`` is refused as out of range at rho = 0.7, and
+       the refusal stopped the check, so the fault counted as missed.
+     - The patch inverts rho inside ``at`` after the range check; a refused corner is a failed
+       figure and the check goes on.
+     - Not built yet (``project:fault-rho-inverted``).
+
+Third round of the plan review
+------------------------------
+
+This round read a change that put the driver node's unit vector and the net's t = 0+ response into
+the basis, so that a ROM's sinks would jump at t = 0+ as the full net's do. Its findings stopped the
+change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - The t = 0+ response changes with kappa where floating capacitors form a chain
+       (``ladder_folded`` with one more floating capacitor jumps 0.849 at (1, 0), where the changed
+       ROMs gave 0.688 and 0.741), so one vector can't serve the range.
+     - The change is not made.
+     - No test of the basis is needed. The direct term is reported per case net (R20).
+   * - R19
+     - A realisation without a direct source from driver to sink settles at the wrong value where
+       the full net jumps (0 instead of 1 at the first sink of ``tree_05``).
+     - Each sink's behavioural source carries its ``d0``.
+     - Not built yet (``project:realize-direct-term``): a realisation test on the first sink of
+       ``tree_05`` and the sink of ``ladder_folded``. ``tests/test_rom.py`` checks that without
+       ``d0`` the residues alone leave that sink of ``tree_05`` at 0.
+   * - R20
+     - The change gained nothing on the gated figures (``tree_12``, Method 3, at (1.4, 0): slew error
+       0.0116 of the bound before and 0.0107 after) and cost an order on every net.
+     - The basis stays as it is. The reduction document gives each case net's worst ``d0`` against
+       the full net's.
+     - ``tests/test_rom.py::test_direct_term_table`` computes the table and fails when the document
+       differs; its second calculation is the transfer at s = 1e9/ps by a dense solve, to 1e-6.
+   * - R21
+     - The change's t = 0+ rule has no answer where the capacitance matrix of the other nodes is
+       singular (two nodes joined only by a floating capacitor).
+     - Moot, as the change is not made.
+     - None.
+
 Found in use
 ------------
 
@@ -200,3 +286,26 @@ These cases were found by running the built commands, not by reading the plan.
      - Not ours to fix. Our MNA stamps such a capacitor as floating in ``Cg``.
      - ``tests/test_sta_spef.py``, two failing tests kept with their reason, and
        ``project:opensta-floating`` in ``signoff/pending``.
+   * - U5
+     - ``arwire reduce tree_12.spef --method 2 --moments s=0`` wrote a ROM of order 2 with no finite
+       pole and exited 0.
+     - A ROM needs at least one s moment, so both methods refuse a count of 0 for s, and a Method 3
+       nesting without s.
+     - ``tests/test_cli.py``: s=0 refused under both methods, s=1 accepted, a nesting without s
+       refused; ``tests/test_reduce.py`` for the two methods called directly.
+   * - U6
+     - ``--moments s=1`` set kappa and rho to 0, where the help gave the net class's counts as the
+       default.
+     - Groups the user does not name keep the class's counts and column limits, and the printed line
+       shows every count used. An explicit 0 for kappa or rho stays allowed, and ``--columns
+       rho=all`` lifts a limit.
+     - ``tests/test_cli.py``: the printed counts for five settings on ``tree_03``, three column
+       settings, counts just below zero, and the vector limit met and just passed through
+       ``main()``.
+   * - U7
+     - A ROM's sink can jump at t = 0+ where the full net does not (0.132 of the step at a
+       ``tree_12`` sink under Method 3), and less than the full net where it does
+       (``ladder_folded``).
+     - None to the basis (R18, R20). The direct term is a documented property of the ROM, and the
+       realisation must carry it (R19).
+     - ``tests/test_rom.py::test_direct_term_table`` and its second calculation.
