@@ -246,7 +246,12 @@ def build(net, method, moments=None, nesting=NESTING, columns=None, **expansion)
         default_moments = {name: count for name, count in default_moments.items() if name in nesting}
         default_columns = {name: limit for name, limit in default_columns.items() if name in nesting[:-1]}
     moments = {**default_moments, **(moments or {})}
-    columns = {name: limit for name, limit in {**default_columns, **(columns or {})}.items() if limit is not None}
+    columns = {**default_columns, **(columns or {})}
+    for name, limit in columns.items():
+        if limit is None and (method == 2 or name not in nesting[:-1]):
+            raise ReduceError(f"only an outer group of a Method 3 nesting has a column limit to lift, and {name} "
+                              f"is not one")
+    columns = {name: limit for name, limit in columns.items() if limit is not None}
 
     system = mna.expand(mna.assemble(net), **expansion)
     if method == 2:

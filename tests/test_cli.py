@@ -462,6 +462,7 @@ def test_reduce_output_missing(capsys):
      "group rho has a count but is not in the nesting"),
     (["--method", "3", "--columns", "kappa=1"], "kappa is not one of s,rho"),
     (["--method", "3", "--columns", "s=0"], "at least 1"),
+    (["--method", "3", "--columns", "kappa=all"], "kappa is not one"),
 ])
 def test_reduce_settings_refused(capsys, tmp_path, options, named):
     path = tmp_path / "rom.npz"

@@ -282,6 +282,12 @@ def test_build_fills_what_is_not_given_from_the_class(given, moments, columns):
     assert rom.settings["moments"] == moments and rom.settings["columns"] == columns
 
 
+@pytest.mark.parametrize("method, columns", [(3, {"kappa": None}), (3, {"q": None}), (2, {"s": None})])
+def test_build_lifts_only_an_outer_limit(method, columns):
+    with pytest.raises(reduce.ReduceError, match="column limit to lift"):
+        reduce.build(ladder(), method, columns=columns)
+
+
 @pytest.mark.parametrize("given", [dict(moments="s=2"), dict(moments=[("s", 2)]), dict(columns=5)])
 def test_build_refuses_garbled_counts(given):
     with pytest.raises(reduce.ReduceError, match="must map group names"):
