@@ -226,7 +226,7 @@ The table is checked by ``tests/test_rom.py::test_direct_term_table``, which com
 fails when the table is off by more than its last digit. In that run the ROMs of every net but
 ``ladder_folded`` jump by at most 0.132 of the step (``tree_12``, Method 3) where the full net jumps
 0, and both ROMs of ``tree_05`` give its first sink the full net's jump to 1. On ``ladder_folded`` the
-ROM's jump is 0.39 short of the full net's under both methods. As a second calculation, the tests
+ROM's jump falls up to 0.39 short of the full net's under both methods. As a second calculation, the tests
 compare ``d0`` with the transfer at s = 1e9/ps from a dense solve of the corner system, to 1e-6, on
 ``tree_12``'s sink ld4 under Method 3 and ``ladder_folded``'s sink under Method 2; and the full net's
 ``d0`` on ``tree_05``'s first sink and on ``ladder_folded`` the same way at s = 1e10/ps, since that
