@@ -224,13 +224,13 @@ tree_12         3       22     ld4   0      0.132   0.000   0.132
 
 The table is checked by ``tests/test_rom.py::test_direct_term_table``, which computes every row and
 fails when the table is off by more than its last digit. In that run the ROMs of every net but
-``ladder_folded`` jump by at most 0.132 of the step (``tree_12``, Method 3) where the full net jumps
-0, and both ROMs of ``tree_05`` give its first sink the full net's jump to 1. On ``ladder_folded`` the
-ROM's jump falls up to 0.39 short of the full net's under both methods. As a second calculation, the tests
-compare ``d0`` with the transfer at s = 1e9/ps from a dense solve of the corner system, to 1e-6, on
-``tree_12``'s sink ld4 under Method 3 and ``ladder_folded``'s sink under Method 2; and the full net's
-``d0`` on ``tree_05``'s first sink and on ``ladder_folded`` the same way at s = 1e10/ps, since that
-net's poles reach -6.6e4/ps.
+``ladder_folded`` jump by at most 0.132 of the step in either direction (``tree_12``, Method 3) where
+the full net jumps 0, and both ROMs of ``tree_05`` give its first sink the full net's jump to 1. On
+``ladder_folded`` the ROM's jump falls up to 0.39 short of the full net's under both methods. As a
+second calculation, the tests compare ``d0`` with the transfer at s = 1e9/ps from a dense solve of
+the corner system, to 1e-6, on ``tree_12``'s sink ld4 under Method 3 and ``ladder_folded``'s sink
+under Method 2. The full net's ``d0`` is checked the same way on ``tree_05``'s first sink and on
+``ladder_folded`` at s = 1e10/ps, since that net's poles reach -6.6e4/ps.
 
 Putting the driver node's unit vector and the t = 0+ response into the basis was tried in the third
 round of *Design review of the arwire plan*. It made the jumps agree at the corners tried, but it
