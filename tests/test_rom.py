@@ -281,11 +281,16 @@ def test_pole_moments_match_recursive_moments(name, method, corner):
     assert np.allclose(poles.dc(), reference[0], rtol=0, atol=1e-9)
 
 
+def response(system, s):
+    """Every output at one s, by a dense solve."""
+    return system.L.T @ np.linalg.solve(system.G + s * system.C, system.b)
+
+
 def test_poles_reproduce_the_transfer():
     system = case("tree_05", 3)[0].at(1.2, 0.5)
     poles = system.poles()
     for s in (1e-3, 0.1, 1.0, 10.0):
-        direct = system.L.T @ np.linalg.solve(system.G + s * system.C, system.b)
+        direct = response(system, s)
         form = poles.d0 + poles.d1 * s + poles.residues @ (1 / (s - poles.poles))
         assert np.allclose(form, direct, rtol=1e-11, atol=1e-12), s
 
@@ -400,11 +405,6 @@ def documented_direct_terms():
         net, method, order, sink, kappa, reduced, full, gap = line.split()
         rows[net, int(method)] = (int(order), sink, float(kappa), float(reduced), float(full), float(gap))
     return rows
-
-
-def response(system, s):
-    """Every output at one s, by a dense solve."""
-    return system.L.T @ np.linalg.solve(system.G + s * system.C, system.b)
 
 
 @pytest.mark.parametrize("name", CASES)
