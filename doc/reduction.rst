@@ -191,7 +191,8 @@ corner model must carry.
 The table gives, for each case net and method at the default counts, the sink and kappa where the
 ROM's ``d0`` lies furthest from the full net's over the 16 unseen corners. The full net's ``d0``
 comes from its own poles and residues, on the same truncated 1/rho series. ``d0`` does not move with
-rho (by under 1e-12 in these runs), because rho scales every resistor alike, so no rho is given.
+rho (by under 1e-11 in the same test), because rho scales every resistor alike, so no rho is
+given.
 
 .. direct-term-table
 

@@ -409,11 +409,17 @@ def documented_direct_terms():
 
 @pytest.mark.parametrize("name", CASES)
 def test_direct_term_table(name):
-    # d0 does not move with rho (below 1e-12 here), so the table gives the kappa of the worst row only
+    # d0 does not move with rho, so the table gives the kappa of the worst row only
     table = documented_direct_terms()
     for method in METHODS:
         model, _ = case(name, method)
-        worst = widest(direct_terms(model, full_terms(name)))
+        rows = direct_terms(model, full_terms(name))
+        for output in {row.output for row in rows}:
+            for kappa in UNSEEN_KAPPA:
+                same = [row for row in rows if row.output == output and row.corner[1] == kappa]
+                for values in ([row.reduced for row in same], [row.full for row in same]):
+                    assert max(values) - min(values) < 1e-11, (output, kappa)
+        worst = widest(rows)
         order, sink, kappa, reduced, full, gap = table[name, method]
         assert (order, sink, kappa) == (model.order, worst.output.removeprefix(f"{name}_").removesuffix(":A"),
                                         worst.corner[1])
@@ -443,6 +449,8 @@ def test_direct_term_of_the_rom_by_a_dense_solve(name, method, corner, sink):
 @pytest.mark.parametrize("name, corner, sink, jump", [
     ("tree_05", (1.0, 1.0), "tree_05_ld1:A", 1.0),
     ("ladder_folded", (0.7, 0.0), "ladder_folded_ld1:A", 0.94),
+    ("ladder_folded", (1.2, 0.5), "ladder_folded_ld1:A", 0.64),
+    ("ladder_folded", (0.85, 1.5), "ladder_folded_ld1:A", 0.39),
     ("ladder_folded", (1.4, 2.0), "ladder_folded_ld1:A", 0.33),
 ])
 def test_direct_term_of_the_full_net_by_a_dense_solve(name, corner, sink, jump):
@@ -452,6 +460,11 @@ def test_direct_term_of_the_full_net_by_a_dense_solve(name, corner, sink, jump):
     d0 = full.poles().d0[index]
     assert d0 == pytest.approx(jump, abs=0.005)
     assert d0 == pytest.approx(response(full, 1e10)[index], abs=1e-6)
+
+
+def test_fastest_pole_of_the_full_ladder_folded():
+    _, system = case("ladder_folded", 2)
+    assert full_corner(system, 0.7, 0.0).poles().poles.min() == pytest.approx(-6.6e4, rel=0.01)
 
 
 def term(output, reduced, full):
