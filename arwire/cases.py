@@ -1,4 +1,5 @@
-"""The generated test nets: RC ladders, trees and a mesh of sky130 metal, each as SPEF and as a reference subcircuit.
+"""The generated test nets: RC ladders, trees, a mesh and short nets of sky130 metal, each as SPEF and as a reference
+subcircuit.
 
 Resistance and capacitance per micron are read from the kit's technology LEF when the cases are
 written. Each net is first laid out as a plain description (resistors, node capacitances and
@@ -357,6 +358,33 @@ def mesh(name, units, technology, rows, columns, pitch, sink_points):
     return case
 
 
+def short(name, units, technology, rng, route):
+    """A few pieces of local routing, as between neighbouring cells of a placed design.
+
+    Each step of `route` is (a, b, "via") for one cut, or (a, b, layer, shortest, longest) with an optional
+    sides tuple as for Case.wire, for a piece whose length in um is drawn between the two. Node "drv" is the
+    driver pin, "ld1" and "ld2" are sinks and any other name is an inner node.
+    """
+    used = list(dict.fromkeys(step[2] for step in route))
+    case = Case(name, "short", units, "; ".join(
+        f"{technology[layer].name} {technology[layer].ohms:g} ohm" if layer == "via" else _layer_note(technology, layer)
+        for layer in used))
+    case.driver = pin(case, "drv", "Y")
+    labels = sorted({label for step in route for label in step[:2] if label.startswith("ld")})
+    case.sinks = [pin(case, label, "A") for label in labels]
+    nodes = dict(zip(["drv", *labels], [case.driver, *case.sinks]))
+    for a, b, layer, *piece in route:
+        for label in (a, b):
+            if label not in nodes:
+                nodes[label] = case.node()
+        if layer == "via":
+            case.resistors.append((nodes[a], nodes[b], technology[layer].resistance))
+        else:
+            shortest, longest, *sides = piece
+            case.wire(nodes[a], nodes[b], technology[layer], rng.uniform(shortest, longest), *sides)
+    return case
+
+
 def _unequal(rng, count, length):
     pieces = rng.uniform(0.5, 1.5, count)
     return pieces * (length / pieces.sum())
@@ -394,6 +422,18 @@ def generate(technology, seed=SEED):
         tree("tree_08", ohm_pf, technology, 8, 200, rng),
         tree("tree_12", kohm_ff, technology, 12, 300, rng),
         mesh("mesh_300", ohm_pf, technology, 15, 20, 20.0, [(14, 19), (0, 19), (14, 0), (7, 10), (3, 15), (11, 4)]),
+
+        # short nets come last, so the draws of the nets above stay as they were
+        short("short_1", ohm_ff, technology, rng, [("drv", "ld1", "met1", 4.0, 30.0)]),
+        short("short_2", kohm_pf, technology, rng, [("drv", "a", "via"), ("a", "ld1", "met1", 10.0, 40.0)]),
+        short("short_3", ohm_pf, technology, rng, [
+            ("drv", "a", "met1", 2.0, 8.0), ("a", "ld1", "met1", 5.0, 25.0), ("a", "ld2", "met1", 5.0, 25.0)]),
+        short("short_4", kohm_ff, technology, rng, [
+            ("drv", "a", "met1", 3.0, 10.0), ("a", "ld1", "met1", 5.0, 20.0), ("a", "b", "via"),
+            ("b", "ld2", "met2", 20.0, 60.0, (0, None))]),
+        short("short_5", ohm_ff, technology, rng, [
+            ("drv", "a", "met1", 2.0, 6.0), ("a", "b", "via"), ("b", "c", "met2", 30.0, 80.0, (0, 1)),
+            ("c", "d", "via"), ("d", "ld1", "met1", 2.0, 6.0)]),
     ]
 
 
@@ -433,11 +473,13 @@ def summarise(case, net):
 
 def check_set(summaries):
     """The set must hold the slow share, with a slow net written in kOhm."""
-    slow = [summary for summary in summaries if summary.slow]
-    share = len(slow) / len(summaries) if summaries else 0.0
+    # short nets are left out of the share, since they can never show a scaling fault and are never reduced
+    counted = [summary for summary in summaries if summary.kind != "short"]
+    slow = [summary for summary in counted if summary.slow]
+    share = len(slow) / len(counted) if counted else 0.0
     if share < SLOW_SHARE:
-        raise CaseError(f"{len(slow)} of {len(summaries)} nets reach {SLOW_PS:g} ps at rho {FASTEST['rho']}, "
-                        f"kappa {FASTEST['kappa']}; at least {SLOW_SHARE:.0%} must")
+        raise CaseError(f"{len(slow)} of {len(counted)} nets reach {SLOW_PS:g} ps at rho {FASTEST['rho']}, "
+                        f"kappa {FASTEST['kappa']}; at least {SLOW_SHARE:.0%} of the nets other than short ones must")
     if not any(summary.units.startswith("KOHM") for summary in slow):
         raise CaseError(f"no net in KOHM reaches {SLOW_PS:g} ps at rho {FASTEST['rho']}, kappa {FASTEST['kappa']}")
     return slow

@@ -165,16 +165,16 @@ def command_reduce(arguments):
     if arguments.kappa is not None:
         expansion["kappa_range"] = arguments.kappa
     rom, system = reduce.build(net, method, arguments.moments, nesting, arguments.columns, **expansion)
-    result = proof.prove(rom, system)
+    result = None if rom.unreduced else proof.prove(rom, system)
 
     # poles at every corner
     corners = rom.corners()
     corner_poles = []
-    for corner in corners:
-        model = rom.at(*corner)
+    for point in corners:
+        model = rom.at(*point)
         poles = model.poles()
         model.settle(poles)
-        corner_poles.append((corner, poles.poles))
+        corner_poles.append((point, poles.poles))
     slowest, fastest = pole_span(corner_poles)
 
     # report
@@ -187,25 +187,32 @@ def command_reduce(arguments):
     (rho_low, rho_high), (kappa_low, kappa_high) = rom.ranges["rho"], rom.ranges["kappa"]
     used += (f", K = {settings['taylor']} about rho0 {settings['rho0']:g} and kappa0 {settings['kappa0']:g}, "
              f"rho {rho_low:g}:{rho_high:g}, kappa {kappa_low:g}:{kappa_high:g}")
-    counts = rom.counts
-    words = len(rom.words) + len(rom.deflated)
-    worst = result.worst
-    misses = result.misses
-    verdict = f"{len(misses)} of {len(result.rows)} over the bound" if misses else "all within the bound"
     print(f"net {net.name}: {reduce.classify(net)}, {rom.size} unknowns")
     print(used)
-    print(f"order {rom.order}")
-    print(f"vectors: {counts['formed']} formed, {counts['deflated']} deflated in their own sequence, "
-          f"{counts['merged']} merged away, {counts['structural']} not formed (zero by structure)")
-    print(f"proof: {words} words x {len(rom.outputs)} outputs, {verdict}, worst {worst.ratio:.3g} of the bound "
-          f"at {proof.text(worst.word)}, output {worst.output}")
+    if rom.unreduced:
+        print(f"not reduced: the basis of {settings['basis']} columns would be more than half of the net's "
+              f"{rom.size} unknowns, so the full net is kept and its corners take exact 1/rho")
+        print("proof: not run, since nothing was projected")
+        misses = []
+    else:
+        counts = rom.counts
+        words = len(rom.words) + len(rom.deflated)
+        worst = result.worst
+        misses = result.misses
+        verdict = f"{len(misses)} of {len(result.rows)} over the bound" if misses else "all within the bound"
+        print(f"order {rom.order}")
+        print(f"vectors: {counts['formed']} formed, {counts['deflated']} deflated in their own sequence, "
+              f"{counts['merged']} merged away, {counts['structural']} not formed (zero by structure)")
+        print(f"proof: {words} words x {len(rom.outputs)} outputs, {verdict}, worst {worst.ratio:.3g} of the bound "
+              f"at {proof.text(worst.word)}, output {worst.output}")
     at_corners = f"{len(corners)} corner{'s' if len(corners) != 1 else ''}"
     if slowest is None:
         print(f"poles: none finite at {at_corners}")
     else:
         print(f"poles at {at_corners}, all real and negative: slowest {slowest[0]:.4g}/ps at "
               f"{corner_text(slowest[1])}, fastest {fastest[0]:.4g}/ps at {corner_text(fastest[1])}")
-    print(f"reduced in {rom.seconds:.3g} s")
+    if not rom.unreduced:
+        print(f"reduced in {rom.seconds:.3g} s")
 
     if misses:
         for row in misses:

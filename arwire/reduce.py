@@ -16,7 +16,7 @@ from scipy.sparse.linalg import splu
 
 from . import arnoldi, mna
 from .errors import ArwireError
-from .rom import ReducedModel, group_record
+from .rom import ReducedModel, full_model, group_record
 
 GROUPS = ("s", "kappa", "rho")
 NESTING = ("s", "rho", "kappa")
@@ -39,6 +39,15 @@ DEFAULTS = {
 
 class ReduceError(ArwireError):
     pass
+
+
+class NotReduced(ReduceError):
+    """The basis would hold more than half of the net's unknowns."""
+
+    def __init__(self, message, columns, settings):
+        super().__init__(message)
+        self.columns = columns
+        self.settings = settings
 
 
 def classify(net):
@@ -201,8 +210,8 @@ def finish(build, settings, net, started):
     basis = arnoldi.merge(vectors, build.nodes)
     order = basis.matrix.shape[1] + 1
     if 2 * order > build.size:
-        raise ReduceError(f"{'net ' + net + ': ' if net else ''}the basis of {order} columns is more than half "
-                          f"of the net's {build.size} unknowns, so the net is not reduced")
+        raise NotReduced(f"{'net ' + net + ': ' if net else ''}the basis of {order} columns is more than half "
+                         f"of the net's {build.size} unknowns, so the net is not reduced", order, settings)
 
     # V = diag(Vv, 1)
     V = np.zeros((build.size, order))
@@ -232,6 +241,8 @@ def build(net, method, moments=None, nesting=NESTING, columns=None, **expansion)
     With Method 3 the class's counts are kept for the groups that the nesting holds, and its limits for
     the groups that are outer in it. A column limit given as None lifts the class's limit of that group.
     `expansion` passes rho0, kappa0, order (K), rho_range and kappa_range to `mna.expand`.
+    A net whose basis would hold more than half of its unknowns is kept whole (`rom.full_model`), and the
+    columns its basis would have had are in its settings as "basis".
     Returns the ROM and the parametric system it was built from.
     """
     kind = classify(net)
@@ -254,8 +265,11 @@ def build(net, method, moments=None, nesting=NESTING, columns=None, **expansion)
     columns = {name: limit for name, limit in columns.items() if limit is not None}
 
     system = mna.expand(mna.assemble(net), **expansion)
-    if method == 2:
-        rom = method2(system, moments, net=net.name)
-    else:
-        rom = method3(system, moments, nesting, columns, net=net.name)
+    try:
+        if method == 2:
+            rom = method2(system, moments, net=net.name)
+        else:
+            rom = method3(system, moments, nesting, columns, net=net.name)
+    except NotReduced as refusal:
+        rom = full_model(system, net.name, {**refusal.settings, "basis": refusal.columns})
     return rom, system

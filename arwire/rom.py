@@ -52,13 +52,18 @@ class ReducedModel(mna.Grouped):
     counts: dict
     orthogonality: float
     seconds: float = 0.0
+    unreduced: bool = False  # the full net's own matrices, kept because its basis would pass half of it
 
     @property
     def order(self):
         return self.E0.shape[0]
 
     def at(self, rho, kappa, exact=False):
-        """The corner system at (rho, kappa): the truncated series, or exact 1/rho with `exact`."""
+        """The corner system at (rho, kappa): the truncated series, or exact 1/rho with `exact`.
+
+        An unreduced model always takes exact 1/rho.
+        """
+        exact = exact or self.unreduced
         corner = {"rho": rho, "kappa": kappa}
         for keyword, value in corner.items():
             value = mna.number(value, keyword)
@@ -98,7 +103,8 @@ class ReducedModel(mna.Grouped):
         header = {"format": FORMAT, "net": self.net, "size": self.size, "outputs": list(self.outputs),
                   "groups": groups, "words": [list(word) for word in self.words],
                   "deflated": [list(word) for word in self.deflated], "settings": self.settings,
-                  "counts": self.counts, "orthogonality": self.orthogonality, "seconds": self.seconds}
+                  "counts": self.counts, "orthogonality": self.orthogonality, "seconds": self.seconds,
+                  "unreduced": self.unreduced}
         with open(path, "wb") as stream:
             np.savez(stream, header=np.array(json.dumps(header)), **arrays)
         return path
@@ -107,6 +113,10 @@ class ReducedModel(mna.Grouped):
 def load(path):
     """A ReducedModel from its .npz file; a file that is not one, or is cut short, is refused."""
     try:
+        with open(path, "rb") as stream:
+            magic = stream.read(6)
+        if magic[:4] != b"PK\x03\x04" and magic != b"\x93NUMPY":
+            raise RomError(f"{path}: not an arwire ROM (not an .npz archive)")
         data = np.load(path, allow_pickle=False)
         if not isinstance(data, np.lib.npyio.NpzFile):
             raise RomError(f"{path}: not an arwire ROM (a single array, not an .npz archive)")
@@ -140,9 +150,13 @@ def load(path):
                              words=[tuple(word) for word in header["words"]],
                              deflated=[tuple(word) for word in header["deflated"]], settings=header["settings"],
                              counts=header["counts"], orthogonality=float(header["orthogonality"]),
-                             seconds=float(header.get("seconds", 0.0)))
+                             seconds=float(header.get("seconds", 0.0)), unreduced=header.get("unreduced", False))
     except (KeyError, TypeError, IndexError) as error:
         raise RomError(f"{path}: the ROM file lacks {error}") from None
+    if not isinstance(model.unreduced, bool):
+        raise RomError(f"{path}: the ROM's unreduced flag is {model.unreduced!r}, not true or false")
+    if model.unreduced and model.order != model.size:
+        raise RomError(f"{path}: an unreduced model of {model.size} unknowns has matrices of order {model.order}")
     if model.E0.shape != (order, order) or model.b.shape != (order,) or model.L.shape[0] != order \
             or model.L.shape[1] != len(model.outputs):
         raise RomError(f"{path}: the ROM's matrices do not agree in size")
@@ -260,6 +274,19 @@ class CornerSystem:
         if worst > SETTLE_LIMIT:
             raise RomError(f"{self.name()}: the step response at {where} settles at {value:.12g}, not 1")
         return worst
+
+
+def full_model(system, net, settings):
+    """The parametric system itself as an unreduced model, for a net whose basis would pass half of it."""
+    groups = [group_record(group, [matrix.toarray() for matrix in group.matrices]) for group in system.groups]
+    settings = {**settings, "taylor": system.order, "rho0": system.group("rho").point,
+                "kappa0": system.group("kappa").point}
+    size = system.E0.shape[0]
+    return ReducedModel(net=net, size=size, E0=system.E0.toarray(), groups=groups,
+                        b=np.asarray(system.b, dtype=float).copy(), L=np.asarray(system.L, dtype=float).copy(),
+                        outputs=tuple(system.outputs), words=[], deflated=[], settings=settings,
+                        counts={"formed": 0, "deflated": 0, "merged": 0, "structural": 0}, orthogonality=0.0,
+                        unreduced=True)
 
 
 def full_corner(system, rho, kappa, exact=False, net=""):

@@ -122,22 +122,24 @@ evenly between its ends. The values in use are:
      - 0.8929 ohm/um
      - 0.003609 fF/um
      - 0.04057 fF/um
-     - ladders, tree branches, mesh rows
+     - ladders, tree branches, mesh rows, short nets
    * - met2
      - 0.8929 ohm/um
      - 0.002372 fF/um
      - 0.03776 fF/um
-     - the folded ladder, tree trunks, mesh columns
+     - the folded ladder, tree trunks, mesh columns, short nets
    * - via
      - 4.5 ohm a cut
      -
      -
-     - each branch's joint to its trunk, each mesh column piece, the sink next to the driver
+     - each branch's joint to its trunk, each mesh column piece, the sink next to the driver, each
+       change of layer in a short net
 
-Every net couples to two aggressor nets named ``<net>_agg1`` and ``<net>_agg2``. A ladder other
-than ``ladder_near`` runs beside each aggressor for a stretch of 40% to 60% of its length, a tree's
-trunk runs beside the first for such a stretch and some of its branches beside the second, and the
-mesh has the first along its first row and the second along its first column. The set is:
+The aggressor nets of a net are named ``<net>_agg1`` and ``<net>_agg2``, and every net but the
+short ones couples to both. A ladder other than ``ladder_near`` runs beside each aggressor for a
+stretch of 40% to 60% of its length, a tree's trunk runs beside the first for such a stretch and
+some of its branches beside the second, and the mesh has the first along its first row and the
+second along its first column. The set is:
 
 .. list-table::
    :header-rows: 1
@@ -168,18 +170,36 @@ mesh has the first along its first row and the second along its first column. Th
    * - ``mesh_300``
      - 15 met1 rows by 20 met2 columns at a 20 um pitch, driven at one corner, six sinks
      - OHM, PF
+   * - ``short_1`` to ``short_5``
+     - local routing of one to five resistors (the digit), 2 to 68 um pieces of met1 and met2 with
+       vias, one or two sinks; ``short_2``'s driver pin reaches its wire through a via
+     - OHM FF, KOHM PF, OHM PF, KOHM FF, OHM FF
 
 Only nets whose delay is well over the 2 ps floor can show a scaling fault, so ``arwire cases``
 refuses to write a set in which fewer than half the nets reach an Elmore delay of 10 ps at the
 fastest corner (rho = 0.7, kappa = 0, wire alone), or in which no such net is written in KOHM. The
-committed set has seven such nets, four of them in KOHM (``cases.txt``, from ``arwire cases --seed
-1``). The command writes all eleven nets in 0.1 s (1.0 s with Python's start), and reading, assembling
-and expanding the largest net (``mesh_300``, 300 nodes and 565 resistors) takes 16 ms, the mean of
-20 timed runs here.
+short nets are not counted, slow or not, because they can never show a scaling fault and are never
+reduced. The committed set has seven such nets among the eleven that count, four of them in KOHM
+(``cases.txt``, from ``arwire cases --seed 1``). The command writes all sixteen nets in 0.3 s (2.2
+to 2.6 s with Python's start), and reading, assembling and expanding the largest net (``mesh_300``,
+300 nodes and 565 resistors) takes 16 ms, the mean of 20 timed runs here.
+
+The short nets are there for the path that does not reduce. A net of three resistors has five
+unknowns, and the smallest useful basis of three columns is over half of them, so such a net gets
+its corner model from the full matrices and is reported as unreduced (finding S2 of the second
+review in *Design review of the arwire plan*). ``short_2`` has no capacitance at all at its driver
+node, neither to ground nor to an aggressor. On such a net the direct capacitance of the Foster form
+is zero in exact arithmetic and comes out as rounding noise of either sign (*arwire architecture*,
+From a ROM to timing figures), so the realisation's test for that zero can be tried on it.
+``short_4`` couples to one aggressor, ``short_5`` to both and the other three to none. Their Elmore
+delays are all under 1 ps, the largest being 0.59 ps on ``short_5`` at the slowest corner.
 
 The reference subcircuit of ``ladder_100``, driven by an ideal step in ngspice at rho = 1.2 and
 kappa = 0.5, reaches 50% at its sink at 26.149 ps, and the eigen-solution of our assembled matrices
-gives 26.149 ps (``tests/test_cases.py``).
+gives 26.149 ps (``tests/test_cases.py``). The short nets settle far too fast for a transient, so
+their subcircuits are compared in AC instead, at three frequencies around 1/(2 pi tau) for the
+slowest sink's Elmore delay tau, at the same corner. Every sink voltage agrees with a dense solve of
+our assembled system within 1e-6 relative, and the largest difference seen was 1.1e-9.
 
 OpenSTA and our SPEF
 --------------------

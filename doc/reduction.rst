@@ -67,8 +67,12 @@ a limit the whole previous level is fed, which about triples the vector count pe
 level's block is its own Arnoldi block, and only the merge compares it with the other levels, so
 the rho levels, which only repeat earlier directions, are dropped there.
 
-A basis of more than half the net's unknowns (node voltages and the source current) is refused,
-since it is no longer a reduction. A construction that forms more than 20 times the net's unknowns
+A basis of more than half the net's unknowns (node voltages and the source current) is no longer a
+reduction. Each method refuses it, and ``reduce.build`` (and so ``arwire reduce``) then keeps the net
+whole: the file holds the net's own parametric system, is marked unreduced with the basis it would
+have had, and its corners always take exact 1/rho. Most nets of a placed design are that short, and
+the cases ``short_1`` to ``short_5`` (one to five resistors) are kept whole with both methods'
+defaults. A construction that forms more than 20 times the net's unknowns
 in vectors is refused before the merge, to stop a setting without column limits from running away.
 
 Defaults
@@ -138,7 +142,7 @@ these settings, and every net had one word vanish by structure (``M_rho E0^-1 b`
      - 22 (9)
 
 The ladder defaults are small enough that the 20-segment ``ladder_uniform`` (22 unknowns) is still
-reduced. Building any of these ROMs takes a few milliseconds.
+reduced. The short nets (3 to 7 unknowns) are not. Building any of these ROMs takes a few milliseconds.
 
 The ROM and its corners
 -----------------------
@@ -188,7 +192,7 @@ driver through nodes with no capacitance to ground, as the first sink of ``tree_
 differ from the full net's in either direction, and it is a property of the ROM that users of the
 corner model must carry.
 
-The table gives, for each case net and method at the default counts, the sink and kappa where the
+The table gives, for each reduced case net and method at the default counts, the sink and kappa where the
 ROM's ``d0`` lies furthest from the full net's over the 16 unseen corners. The full net's ``d0``
 comes from its own poles and residues, on the same truncated 1/rho series. ``d0`` does not move with
 rho (by under 1e-11 in the same test), because rho scales every resistor alike, so no rho is
@@ -238,5 +242,6 @@ round of *Design review of the arwire plan*. It made the jumps agree at the corn
 gained nothing on the figures the unseen-corner check gates (``tree_12`` under Method 3 at (1.4, 0):
 20-80% slew error 0.0116 of the bound before, 0.0107 after), it cost an order on every net, and the
 t = 0+ response changes with kappa where floating capacitors form a chain, so one vector can't serve
-the range. The basis is left as it is and the direct term is carried instead. The realisation must
-give each sink's source its ``d0``, or the first sink of ``tree_05`` would settle at 0.
+the range. The basis is left as it is and the direct term is carried instead: the realisation gives
+each sink's source its ``d0``, without which the first sink of ``tree_05`` would settle at 0. A
+short net is kept whole, so its ``d0`` is the full net's own.

@@ -79,7 +79,8 @@ def test_classes_and_sizes(generated):
     kinds = {}
     for case, net in generated.values():
         kinds.setdefault(case.kind, []).append(net)
-        assert len(net.aggressors) == 2, case.name
+        if case.kind != "short":
+            assert len(net.aggressors) == 2, case.name
     assert all(20 <= len(net.resistors) <= 200 for net in kinds["ladder"])
     assert {len(net.resistors) for net in kinds["ladder"]} >= {20, 200}
     assert all(3 <= len(net.sinks) <= 12 and len(net.nodes) <= 300 for net in kinds["tree"])
@@ -87,6 +88,33 @@ def test_classes_and_sizes(generated):
     assert len(kinds["mesh"]) == 1 and 200 <= len(kinds["mesh"][0].nodes) <= 400
     units = {(case.units.resistance, case.units.capacitance) for case, _ in generated.values()}
     assert units == {("OHM", "FF"), ("KOHM", "FF"), ("OHM", "PF"), ("KOHM", "PF")}
+
+
+def test_short_nets(generated):
+    short = {name: (case, net) for name, (case, net) in generated.items() if case.kind == "short"}
+    assert list(short) == [f"short_{count}" for count in range(1, 6)]
+    assert list(generated)[-5:] == list(short)
+    for count, (case, net) in enumerate(short.values(), 1):
+        assert len(net.resistors) == count, case.name
+        assert len(net.nodes) == count + 1 and len(net.sinks) in (1, 2), case.name
+    assert {len(net.sinks) for _, net in short.values()} == {1, 2}
+    assert {len(net.aggressors) for _, net in short.values()} == {0, 1, 2}
+    units = {(case.units.resistance, case.units.capacitance) for case, _ in short.values()}
+    assert units == {("OHM", "FF"), ("KOHM", "FF"), ("OHM", "PF"), ("KOHM", "PF")}
+
+
+def test_short_net_with_nothing_on_its_driver_node(technology):
+    """short_2's driver pin reaches its met1 through one via, so the driver node has no capacitance at all."""
+    net = spef.read(NETS / "short_2.spef").nets["short_2"]
+    driver = net.driver.node
+    assert not [c for c in net.capacitors if c.node == driver]
+    assert not [c for c in net.couplings if driver in (c.node, c.other)]
+    assert all(pin.load == 0.0 for pin in net.pins if pin.node == driver)
+    assert [r.value for r in net.resistors if driver in (r.a, r.b)] == [technology["via"].resistance]
+
+    system = mna.assemble(net)
+    capacitance = (system.Cg + system.Cc).toarray()
+    assert not capacitance[0].any() and not capacitance[:, 0].any()
 
 
 def test_near_ladder_couples_on_its_first_fifth_only(generated):
@@ -114,8 +142,8 @@ def test_floating_and_via_sink_cases(generated):
     assert [r for r in net.resistors if {r.a, r.b} == {net.driver.node, sink}]
 
 
-def summary(name, units, fastest):
-    return cases.Summary(name, "ladder", 10, 9, 1, units, fastest, 2 * fastest)
+def summary(name, units, fastest, kind="ladder"):
+    return cases.Summary(name, kind, 10, 9, 1, units, fastest, 2 * fastest)
 
 
 def test_slow_share_just_met_and_just_missed():
@@ -130,10 +158,23 @@ def test_slow_net_in_kohm_needed():
         cases.check_set([summary("a", "OHM FF", 12.0), summary("b", "KOHM PF", 9.99)])
 
 
+def test_short_nets_left_out_of_the_slow_share():
+    half = [summary("a", "KOHM FF", 10.0), summary("b", "OHM FF", 9.99)]
+    fast = summary("s", "OHM FF", 0.01, kind="short")
+    slow = summary("t", "KOHM FF", 12.0, kind="short")
+    assert [item.name for item in cases.check_set(half + 3 * [fast])] == ["a"]
+    with pytest.raises(cases.CaseError, match="1 of 3 nets reach 10 ps"):
+        cases.check_set(half + [summary("c", "OHM FF", 9.99)] + 2 * [slow])
+    with pytest.raises(cases.CaseError, match="no net in KOHM"):
+        cases.check_set([summary("a", "OHM FF", 12.0), slow])
+
+
 def test_set_as_written_holds_its_rules(generated):
     summaries = [cases.summarise(case, net) for case, net in generated.values()]
     slow = cases.check_set(summaries)
     assert "ladder_200" in {item.name for item in slow}
+    assert len(slow) == 7 and sum(item.units.startswith("KOHM") for item in slow) == 4
+    assert not [item for item in summaries if item.kind == "short" and item.slow]
 
 
 # committed files
@@ -210,3 +251,45 @@ def test_reference_against_the_assembled_system(tmp_path):
     assert solved > 10.0
     print(f"ngspice {simulated:.4f} ps, dense solve {solved:.4f} ps")
     assert simulated == pytest.approx(solved, rel=0.02)
+
+
+def dense_transfer(net, rho, kappa, frequency):
+    """Each sink's voltage for a unit AC source at the driver, frequency in Hz, from a dense solve of the system."""
+    system = mna.assemble(net)
+    s = 2j * np.pi * frequency * 1e-12
+    matrix = (system.S + system.Gw / rho + s * (system.Cg + kappa * system.Cc)).toarray()
+    solved = np.linalg.solve(matrix, system.b)
+    return np.array([solved[system.nodes.index(sink.node)] for sink in net.sinks])
+
+
+@pytest.mark.parametrize("name", [f"short_{count}" for count in range(1, 6)])
+def test_short_reference_against_the_assembled_system(tmp_path, name):
+    """The short nets settle in under a picosecond, far below a transient's resolution, so they are compared in AC.
+
+    The three frequencies straddle 1/(2 pi tau) for the slowest sink's Elmore delay tau, where the sink
+    is well off the driver's voltage.
+    """
+    rho, kappa = 1.2, 0.5
+    net = spef.read(NETS / f"{name}.spef").nets[name]
+    sinks = [f"ld{index}" for index in range(1, len(net.sinks) + 1)]
+    corner = 1 / (2 * np.pi * cases.elmore(net, rho, kappa).max() * 1e-12)
+    deck = "\n".join([
+        f"* unit AC source on the reference {name}",
+        f'.include "{NETS / f"{name}.sp"}"',
+        f".param rho={rho} kappa={kappa}",
+        "vin drv 0 dc 0 ac 1",
+        f"x1 drv {' '.join(sinks)} 0 0 {name}",
+        ".control",
+        "set wr_singlescale",
+        f"ac lin 3 {0.5 * corner:.6e} {2 * corner:.6e}",
+        "wrdata ac.txt " + " ".join(f"real(v({sink})) imag(v({sink}))" for sink in sinks),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = execute(Run(tmp_path / "ac", deck, ["ac.txt"]))
+    frequency, *parts = read_columns(folder / "ac.txt", 2 * len(sinks))
+    simulated = np.array(parts[0::2]) + 1j * np.array(parts[1::2])
+    solved = np.array([dense_transfer(net, rho, kappa, f) for f in frequency]).T
+    assert len(frequency) == 3 and np.abs(solved).min() < 0.9
+    print(f"{name}: largest difference {np.abs(simulated / solved - 1).max():.2g}")
+    assert np.allclose(simulated, solved, rtol=1e-6, atol=0)

@@ -73,7 +73,7 @@ def test_cases_folder_under_a_file(capsys, tmp_path):
 def test_cases_written(capsys, tmp_path):
     assert cli.main(["cases", "-o", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "wrote 11 nets" in out and (tmp_path / "ladder_200.spef").is_file()
+    assert "wrote 16 nets" in out and (tmp_path / "ladder_200.spef").is_file()
 
 
 def test_map_liberty_missing(capsys, tmp_path):
@@ -299,10 +299,15 @@ def test_reduce_basis_at_half_the_unknowns(capsys, tmp_path):
     assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--moments", "s=7,kappa=2,rho=1",
                      "-o", str(path)]) == 0
     assert printed_order(capsys.readouterr().out) == 11 and rom.load(path).order == 11
-    line = refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "--moments", "s=8,kappa=2,rho=1",
-                            "-o", str(tmp_path / "over.npz")])
-    assert "12 columns is more than half of the net's 22 unknowns" in line
-    assert not (tmp_path / "over.npz").exists()
+    # one column more and the net is kept whole, reported as not reduced with its size
+    over = tmp_path / "over.npz"
+    assert cli.main(["reduce", str(SMALLEST), "--method", "2", "--moments", "s=8,kappa=2,rho=1",
+                     "-o", str(over)]) == 0
+    out = capsys.readouterr().out
+    assert "not reduced: the basis of 12 columns would be more than half of the net's 22 unknowns" in out
+    assert "proof: not run" in out and "order " not in out
+    kept = rom.load(over)
+    assert kept.unreduced and kept.order == kept.size == 22
 
 
 def printed_settings(out):
@@ -378,12 +383,13 @@ def one_resistor(capacitance=True):
 
 # On one resistor (3 unknowns, so 60 vectors at most) nesting s, kappa with kappa 0 forms E0^-1 b and
 # one vector for each of the n s levels. Any basis of that net is over half of it.
-@pytest.mark.parametrize("levels, named", [(59, "more than half of the net's 3 unknowns"),
-                                           (60, "formed 61 vectors, over 20 times the net's 3 unknowns")])
-def test_reduce_vector_limit(capsys, tmp_path, levels, named):
+def test_reduce_vector_limit(capsys, tmp_path):
     path = write_net(tmp_path / "one.spef", one_resistor())
-    assert named in refused(capsys, ["reduce", str(path), "--method", "3", "--order", "s,kappa", "--moments",
-                                     f"s={levels},kappa=0", "--columns", "s=all", "-o", str(tmp_path / "r.npz")])
+    options = ["--method", "3", "--order", "s,kappa", "--columns", "s=all", "-o", str(tmp_path / "r.npz")]
+    assert cli.main(["reduce", str(path), "--moments", "s=59,kappa=0"] + options) == 0
+    assert "would be more than half of the net's 3 unknowns" in capsys.readouterr().out
+    assert "formed 61 vectors, over 20 times the net's 3 unknowns" in refused(
+        capsys, ["reduce", str(path), "--moments", "s=60,kappa=0"] + options)
 
 
 def test_reduce_no_finite_pole(capsys, tmp_path):
@@ -455,7 +461,6 @@ def test_reduce_output_missing(capsys):
     (["--method", "2", "--kappa=-1:2"], "negative kappa"),
     (["--method", "2", "--rho", "nan:1"], "finite"),
     (["--method", "2", "--taylor", "1"], "K = 5 would serve"),
-    (["--method", "2", "--moments", "s=40"], "more than half of the net's 22 unknowns"),
     (["--method", "2", "--order", "s,rho,kappa"], "--order applies to Method 3 only"),
     (["--method", "2", "--columns", "s=2"], "--columns applies to Method 3 only"),
     (["--method", "3", "--order", "s,kappa", "--moments", "s=2,rho=1,kappa=1"],
@@ -590,3 +595,4 @@ def test_reduce_own_nesting_keeps_the_class_defaults_it_can(capsys, tmp_path, or
     assert cli.main(["reduce", str(SMALLEST), "--method", "3", "--order", order, "-o", str(path)]) == 0
     assert settings in capsys.readouterr().out
     assert rom.load(path).settings["nesting"] == order.split(",")
+

@@ -19,6 +19,8 @@ from arwire.rom import group_record
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))
+# the short nets are kept whole, so there is nothing projected to prove
+REDUCED = [name for name in CASES if not name.startswith("short_")]
 METHODS = (2, 3)
 
 
@@ -119,7 +121,7 @@ def test_long_double_solve_of_a_large_system():
 # Proof on the case nets
 
 @pytest.mark.parametrize("method", METHODS)
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", REDUCED)
 def test_proof_passes_on_every_case(name, method):
     rom, _ = case(name, method)
     result = proved(name, method)

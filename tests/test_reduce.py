@@ -11,6 +11,9 @@ from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
 
 NETS = Path(__file__).parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))
+REDUCED = [name for name in CASES if not name.startswith("short_")]
+# the short nets by their topology, each of one to five resistors
+SHORT = {"short_1": "ladder", "short_2": "ladder", "short_3": "tree", "short_4": "tree", "short_5": "ladder"}
 
 
 def case(name):
@@ -105,7 +108,12 @@ def test_one_resistor_more_than_a_tree_is_a_mesh(closing):
 
 @pytest.mark.parametrize("name", CASES)
 def test_case_nets_classify_as_named(name):
-    assert reduce.classify(case(name)) == name.split("_")[0]
+    assert reduce.classify(case(name)) == SHORT.get(name, name.split("_")[0])
+
+
+def test_short_nets_are_the_cases_of_one_to_five_resistors():
+    assert sorted(SHORT) == [name for name in CASES if name not in REDUCED]
+    assert sorted(len(case(name).resistors) for name in SHORT) == [1, 2, 3, 4, 5]
 
 
 # Method 2
@@ -206,6 +214,18 @@ def test_basis_over_half_the_unknowns_refused(segments, refused):
             reduce.method3(system, **settings)
     else:
         assert reduce.method3(system, **settings).order == 7
+
+
+@pytest.mark.parametrize("segments, unreduced", [(12, False), (11, True)])
+def test_build_keeps_the_net_whole_one_column_past_half(segments, unreduced):
+    settings = dict(moments={"s": 2, "kappa": 1}, nesting=("s", "kappa"), columns={"s": 1})
+    built, system = reduce.build(ladder(segments), 3, **settings)
+    assert built.unreduced == unreduced and built.size == segments + 2
+    if unreduced:
+        assert built.order == built.size and built.settings["basis"] == 7 and not built.words
+        assert np.array_equal(built.E0, system.E0.toarray()) and built.settings["taylor"] == 5
+    else:
+        assert built.order == 7 and "basis" not in built.settings
 
 
 def one_resistor():
@@ -398,7 +418,15 @@ def test_build_takes_the_class_defaults(name, method):
     assert rom.words == explicit.words and rom.order == explicit.order
 
 
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", SHORT)
+@pytest.mark.parametrize("method", [2, 3])
+def test_every_short_net_is_kept_whole_with_the_defaults(name, method):
+    rom, system = reduce.build(case(name), method)
+    assert rom.unreduced and rom.order == rom.size == system.E0.shape[0] <= 7
+    assert 2 * rom.settings["basis"] > rom.size and rom.settings["method"] == method
+
+
+@pytest.mark.parametrize("name", REDUCED)
 @pytest.mark.parametrize("method", [2, 3])
 def test_every_case_net_reduces_with_the_defaults(name, method):
     rom, system = reduce.build(case(name), method)

@@ -16,6 +16,7 @@ from arwire.rom import (SETTLE_LIMIT, UNSEEN_KAPPA, UNSEEN_RHO, CornerSystem, Di
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))
+REDUCED = [name for name in CASES if not name.startswith("short_")]
 METHODS = (2, 3)
 R, C, C_DRIVER = 0.3, 7.0, 2.0  # kOhm, fF, fF
 
@@ -407,7 +408,7 @@ def documented_direct_terms():
     return rows
 
 
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", REDUCED)
 def test_direct_term_table(name):
     # d0 does not move with rho, so the table gives the kappa of the worst row only
     table = documented_direct_terms()
@@ -427,8 +428,17 @@ def test_direct_term_table(name):
             assert documented == pytest.approx(computed, abs=6e-4)
 
 
-def test_direct_term_table_holds_every_case_net():
-    assert sorted(documented_direct_terms()) == sorted((name, method) for name in CASES for method in METHODS)
+def test_direct_term_table_holds_every_reduced_case_net():
+    assert sorted(documented_direct_terms()) == sorted((name, method) for name in REDUCED for method in METHODS)
+
+
+@pytest.mark.parametrize("name", sorted(set(CASES) - set(REDUCED)))
+def test_short_nets_have_the_full_nets_direct_term(name):
+    for method in METHODS:
+        model, _ = case(name, method)
+        assert model.unreduced
+        rows = direct_terms(model, full_terms(name))
+        assert widest(rows).gap < 1e-12
 
 
 # The second calculation: the transfer at s = 1e9/ps, where every pole's term is below 1e-8.
