@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cases, characterize, kit, liberty, mapping, proof, reduce, spef, verilog
+from . import cases, characterize, corner, kit, liberty, mapping, proof, realize, reduce, rom as roms, spef, verilog
 from .cells import CELLS, cell as find_cell
 from .errors import ArwireError
 from .progress import Progress
@@ -224,6 +224,61 @@ def command_reduce(arguments):
     return 0
 
 
+# corner
+
+def wrapped(values, per_line=8, indent="  "):
+    return "\n".join(indent + " ".join(f"{value:.4g}" for value in values[start:start + per_line])
+                     for start in range(0, len(values), per_line))
+
+
+def command_corner(arguments):
+    if arguments.subckt is not None:
+        folder = Path(arguments.subckt).parent
+        if not folder.is_dir():
+            raise corner.CornerError(f"{arguments.subckt}: the folder {folder} does not exist")
+    rom = roms.load(arguments.rom)
+    model = corner.of_rom(rom, arguments.rho, arguments.kappa, exact=arguments.exact)
+    foster = model.foster()
+    pi = model.pi
+    timing = model.timing()
+
+    series = "exact 1/rho" if model.exact else "truncated 1/rho series"
+    if model.unreduced:
+        kind = f"not reduced, the full net of {model.size} unknowns"
+    else:
+        kind = f"ROM of order {model.order} from {model.size} unknowns, Method {rom.settings['method']}"
+    y1, y2, y3 = model.admittance
+    print(f"net {model.net}: {kind}, at rho {model.corner[0]:g}, kappa {model.corner[1]:g} ({series})")
+    print(f"driver {model.driver}: y1 {y1:.6g} fF, y2 {y2:.6g} fF ps, y3 {y3:.6g} fF ps^2")
+    print(f"pi model: c_near {pi.c_near:.6g} fF, r {pi.r:.6g} kOhm, c_far {pi.c_far:.6g} fF")
+    direct = f"direct capacitance {foster.direct:.6g} fF" if foster.direct else \
+        f"no direct capacitance (computed {foster.computed:.3g} fF, within {corner.DIRECT_NOISE:g} of y1)"
+    print(f"Foster form: {len(foster.branches)} branches, {direct}")
+    print(f"poles, 1/ps ({len(model.poles)}, all real and negative):")
+    print(wrapped(model.poles))
+    print(f"{'sink':24} {'m0':>9} {'m1 ps':>11} {'m2 ps^2':>11} {'m3 ps^3':>11} {'Elmore ps':>11} {'d0':>10} "
+          f"{'delay ps':>10} {'slew ps':>10}")
+    for index, sink in enumerate(model.sinks):
+        m0, m1, m2, m3 = model.moments[:, index]
+        print(f"{sink:24} {m0:9.6f} {m1:11.5g} {m2:11.5g} {m3:11.5g} {model.elmore[index]:11.5g} "
+              f"{model.d0[index]:10.4g} {timing[index].delay:10.5g} {timing[index].slew:10.5g}")
+    print("delay and slew: a unit step at the driver pin, 50% and 20% to 80% at the sink")
+    if arguments.subckt is not None:
+        command = (f"arwire corner {arguments.rom} --rho {arguments.rho:g} --kappa {arguments.kappa:g}"
+                   + (" --exact" if arguments.exact else ""))
+        Path(arguments.subckt).write_text(realize.subckt(model, command))
+        print(f"wrote {arguments.subckt}")
+    return 0
+
+
+def real(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    return value
+
+
 class Parser(argparse.ArgumentParser):
     """argparse, with a usage error given as one `arwire:` line and exit status 1 like any other refusal."""
 
@@ -302,6 +357,16 @@ def main(argv=None):
     reduce_command.add_argument("--taylor", type=positive, help="K, the last power of the 1/rho series (default 5)")
     reduce_command.add_argument("-o", "--output", required=True, help="ROM file to write (.npz)")
     reduce_command.set_defaults(handler=command_reduce)
+
+    corner_command = commands.add_parser(
+        "corner", help="a ROM's moments, pi model, poles and step delays at one corner, and its SPICE realisation")
+    corner_command.add_argument("rom", help="ROM file (.npz) written by arwire reduce")
+    corner_command.add_argument("--rho", type=real, required=True, help="wire resistance scale")
+    corner_command.add_argument("--kappa", type=real, required=True, help="coupling capacitance scale")
+    corner_command.add_argument("--exact", action="store_true",
+                                help="use 1/rho itself, not the ROM's truncated series")
+    corner_command.add_argument("--subckt", help="write the realisation as an ngspice subcircuit to this file")
+    corner_command.set_defaults(handler=command_corner)
 
     arguments = parser.parse_args(argv)
     try:

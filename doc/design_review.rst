@@ -4,9 +4,9 @@ Design review findings
 The plan was read by three reviewers before any code was written. A second review later added two
 cases, and two more rounds of *Design review of the arwire plan* added R13 to R21. Each finding that
 holds is listed here with the fix it led to and the test or run that covers it. Most findings concern
-the reduction flow, of which the first two steps (SPEF, the MNA form and the test nets, then the two
-methods, the reduced model and the moment proof) are built; the rows say which parts are not, and each
-such part has a row in ``signoff/pending``.
+the reduction flow, of which the first steps (SPEF, the MNA form and the test nets, the two methods,
+the reduced model and the moment proof, then the corner model and its realisation) are built; the
+rows say which parts are not, and each such part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -32,7 +32,11 @@ First review
        checks every case net with both methods' defaults at the 16 unseen corners (the range corners
        are among them), truncated and exact: every pole is real and negative and every sink settles
        to 1. ``test_single_rc_by_hand`` checks one pole and its residues against a hand calculation.
-       Positive Foster elements are not built yet (``project:realize``).
+       ``tests/test_corner.py::test_every_corner_of_every_case_net`` builds the corner model of every
+       case net, short nets included, with both methods at the 16 unseen and the four range corners,
+       truncated and exact, and checks real negative poles, settling to 1 and a Foster form whose
+       every R and C is positive and whose capacitances add up to ``y1``.
+       ``tests/test_realize.py`` runs the realisation in ngspice (AC at five frequencies, a ramp).
    * - R2
      - A check of driver pin to sink alone misses an admittance error: twice the true admittance
        moved that figure 2.4% while the stage delay was 85% off.
@@ -55,7 +59,8 @@ First review
        sample holds such a net written in kOhm.
      - ``arwire cases`` refuses a set in which fewer than half the nets reach 10 ps or none of those
        is in KOHM; ``tests/test_cases.py`` checks the rule just met and just missed, and that the
-       committed set (seven of eleven, four in KOHM) holds it. The CI sample is not built yet
+       committed set (seven of the eleven that count, four in KOHM) holds it. The five short nets of
+       S2 are left out of the count, since they are the nets this finding says can't show a fault. The CI sample is not built yet
        (``project:unseen-corner-check``).
    * - R6
      - Without ``netlist``, signoff simulates the kit's hvt netlists against our standard-threshold
@@ -111,8 +116,9 @@ First review
        not-applicable rows.
      - Partly. ``tests/test_reduce.py`` checks the Method 3 vector and column counts worked out by
        hand for the ladder defaults, a column limit of one and no limit, and that a basis one column
-       over half the unknowns is refused while one at half is kept
-       (``test_basis_over_half_the_unknowns_refused``). The defaults per class and their orders are in
+       over half the unknowns is refused by the method while one at half is kept
+       (``test_basis_over_half_the_unknowns_refused``). Since S2, ``reduce.build`` then keeps such a
+       net whole (``test_build_keeps_the_net_whole_one_column_past_half``). The defaults per class and their orders are in
        ``doc/reduction.rst``. The not-applicable rows of the method comparison are not built yet
        (``project:method-comparison``).
    * - R12
@@ -148,7 +154,14 @@ show them yet. Each rule below is part of the description of the part it concern
      - Where the basis would exceed half the unknowns, the corner model is built from the full
        matrices, every view is written, and the net is reported as unreduced. The cases gain nets
        of one to five resistors.
-     - Not built yet (``project:short-nets``).
+     - ``reduce.build`` keeps a net whole when its basis would pass half its unknowns, and ``arwire
+       reduce`` prints "not reduced" with its size and the basis it would have had. Its corner model
+       takes exact 1/rho. ``arwire cases`` writes ``short_1`` to ``short_5`` (one to five resistors,
+       ``short_2`` with no capacitance at the driver node); ``tests/test_reduce.py`` checks that
+       every short net is kept whole with both methods' defaults, ``tests/test_corner.py`` gives each
+       its corner model at every corner, ``tests/test_realize.py`` runs ``short_2``'s realisation in
+       ngspice, and ``tests/test_cli.py`` prints its report through ``arwire corner``. The views
+       written from it are not built yet (``project:sdf-interconnect``, ``project:spef-rnet``).
 
 Second round of the plan review
 -------------------------------
@@ -219,9 +232,12 @@ change.
      - A realisation without a direct source from driver to sink settles at the wrong value where
        the full net jumps (0 instead of 1 at the first sink of ``tree_05``).
      - Each sink's behavioural source carries its ``d0``.
-     - Not built yet (``project:realize-direct-term``): a realisation test on the first sink of
-       ``tree_05`` and the sink of ``ladder_folded``. ``tests/test_rom.py`` checks that without
-       ``d0`` the residues alone leave that sink of ``tree_05`` at 0.
+     - ``tests/test_realize.py::test_sink_source_carries_the_direct_term`` drives the realisation of
+       the first sink of ``tree_05`` (d0 = 1) and of ``ladder_folded``'s sink under Method 2 at
+       (0.7, 0) (d0 = 0.547) with a 1 fs ramp in ngspice, and the sink stands at the model's ``d0``
+       at the end of the ramp. ``tests/test_rom.py`` checks that without ``d0`` the residues alone
+       leave that sink of ``tree_05`` at 0. The ROM's own ``d0`` on ``ladder_folded`` stays 0.39 short
+       of the full net's (U7).
    * - R20
      - The change gained nothing on the gated figures (``tree_12``, Method 3, at (1.4, 0): slew error
        0.0116 of the bound before and 0.0107 after) and cost an order on every net.
@@ -307,5 +323,11 @@ These cases were found by running the built commands, not by reading the plan.
        ``tree_12`` sink under Method 3), and less than the full net where it does
        (``ladder_folded``).
      - None to the basis (R18, R20). The direct term is a documented property of the ROM, and the
-       realisation must carry it (R19).
+       realisation carries it (R19).
      - ``tests/test_rom.py::test_direct_term_table`` and its second calculation.
+   * - U8
+     - ``arwire corner`` given a SPEF file in place of a ROM answered with numpy's advice on loading
+       pickled data.
+     - A file that does not open as an ``.npz`` archive or a NumPy file is refused as not an arwire
+       ROM before numpy reads it.
+     - ``tests/test_cli.py::test_corner_refuses_a_file_that_is_not_a_rom``.

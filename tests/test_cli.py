@@ -243,7 +243,7 @@ def test_cell_named_twice_runs_once(capsys, fake_simulations, tmp_path):
 
 # reduce
 
-from arwire import proof, rom, spef  # noqa: E402
+from arwire import corner, proof, rom, spef  # noqa: E402
 from arwire.net import Capacitor, Coupling, Net, Pin, Resistor  # noqa: E402
 
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -596,3 +596,108 @@ def test_reduce_own_nesting_keeps_the_class_defaults_it_can(capsys, tmp_path, or
     assert settings in capsys.readouterr().out
     assert rom.load(path).settings["nesting"] == order.split(",")
 
+
+# corner
+
+@pytest.fixture(scope="module")
+def roms(tmp_path_factory):
+    """ROM files of a ladder, a tree, the mesh and the two-resistor short net, by net name."""
+    folder = tmp_path_factory.mktemp("roms")
+    result = {}
+    for name, method in (("ladder_200", "2"), ("tree_05", "3"), ("mesh_300", "3"), ("short_2", "2")):
+        path = folder / f"{name}.npz"
+        assert cli.main(["reduce", str(NETS / f"{name}.spef"), "--method", method, "-o", str(path)]) == 0
+        result[name] = path
+    return result
+
+
+def report_rows(out, sinks):
+    rows = {}
+    for line in out.splitlines():
+        words = line.split()
+        if words and words[0] in sinks:
+            rows[words[0]] = [float(word) for word in words[1:]]
+    return rows
+
+
+@pytest.mark.parametrize("name, sinks, kind", [
+    ("ladder_200", 1, "ROM of order"), ("tree_05", 5, "ROM of order"), ("mesh_300", 6, "ROM of order"),
+    ("short_2", 1, "not reduced, the full net of 4 unknowns"),
+])
+def test_corner_report(capsys, roms, name, sinks, kind):
+    capsys.readouterr()
+    assert cli.main(["corner", str(roms[name]), "--rho", "1.2", "--kappa", "0.5"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith(f"net {name}: {kind}") and "at rho 1.2, kappa 0.5" in out
+    assert "pi model: c_near " in out and "Foster form: " in out and "all real and negative" in out
+
+    # each sink's row against the corner model itself
+    model = corner.of_rom(rom.load(roms[name]), 1.2, 0.5)
+    timing = model.timing()
+    rows = report_rows(out, model.sinks)
+    assert list(rows) == list(model.sinks) and len(rows) == sinks
+    for index, sink in enumerate(model.sinks):
+        m0, m1, m2, m3, elmore, d0, delay, slew = rows[sink]
+        assert elmore == pytest.approx(model.elmore[index], rel=1e-4, abs=1e-9)
+        assert m1 == pytest.approx(-elmore, rel=1e-4, abs=1e-9)
+        assert delay == pytest.approx(timing[index].delay, rel=1e-4, abs=1e-9)
+        assert slew == pytest.approx(timing[index].slew, rel=1e-4, abs=1e-9)
+
+
+def test_corner_exact_and_subckt(capsys, roms, tmp_path):
+    path = tmp_path / "tree.sub"
+    assert cli.main(["corner", str(roms["tree_05"]), "--rho", "0.7", "--kappa", "2", "--exact",
+                     "--subckt", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "(exact 1/rho)" in out and f"wrote {path}" in out
+    text = path.read_text()
+    assert f"* written by arwire corner {roms['tree_05']} --rho 0.7 --kappa 2 --exact" in text
+    assert ".subckt tree_05_corner drv ld1 ld2 ld3 ld4 ld5" in text
+
+
+def test_corner_unreduced_always_exact(capsys, roms):
+    assert cli.main(["corner", str(roms["short_2"]), "--rho", "1.4", "--kappa", "0"]) == 0
+    out = capsys.readouterr().out
+    assert "(exact 1/rho)" in out and "no direct capacitance (computed" in out
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--rho", "1.41", "--kappa", "1"], "rho = 1.41 lies outside the ROM's range [0.7, 1.4]"),
+    (["--rho", "1", "--kappa", "-0.01"], "kappa = -0.01 lies outside"),
+    (["--rho", "nan", "--kappa", "1"], "rho is nan, it must be finite"),
+    (["--rho", "1", "--kappa", "1", "--subckt", "/nonexistent/x.sub"], "the folder /nonexistent does not exist"),
+])
+def test_corner_refusals(capsys, roms, options, named):
+    assert named in refused(capsys, ["corner", str(roms["tree_05"])] + options)
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--rho", "x", "--kappa", "1"], "'x' is not a number"),
+    (["--rho", "1", "--kappa", "1e"], "'1e' is not a number"),
+    (["--rho", "1"], "required: --kappa"),
+])
+def test_corner_usage_refusals(capsys, roms, options, named):
+    assert named in usage_refused(capsys, ["corner", str(roms["tree_05"])] + options)
+
+
+def test_corner_refuses_a_rom_cut_short(capsys, roms, tmp_path):
+    data = roms["tree_05"].read_bytes()
+    cut = tmp_path / "cut.npz"
+    cut.write_bytes(data[:len(data) // 2])
+    assert "cut.npz: not a readable ROM file" in refused(capsys, ["corner", str(cut), "--rho", "1", "--kappa", "1"])
+
+
+def test_corner_refuses_a_file_that_is_not_a_rom(capsys):
+    line = refused(capsys, ["corner", str(NETS / "tree_05.spef"), "--rho", "1", "--kappa", "1"])
+    assert "not an arwire ROM (not an .npz archive)" in line
+    assert "No such file" in refused(capsys, ["corner", "absent.npz", "--rho", "1", "--kappa", "1"])
+
+
+def test_corner_through_the_installed_script(roms):
+    script = Path(sys.executable).parent / "arwire"
+    good = subprocess.run([str(script), "corner", str(roms["short_2"]), "--rho", "1", "--kappa", "1"],
+                          capture_output=True, text=True)
+    assert good.returncode == 0 and good.stdout.startswith("net short_2: not reduced")
+    bad = subprocess.run([str(script), "corner", str(roms["short_2"]), "--rho", "9", "--kappa", "1"],
+                         capture_output=True, text=True)
+    assert bad.returncode == 1 and bad.stderr.count("\n") == 1 and bad.stderr.startswith("arwire: ")

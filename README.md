@@ -2,7 +2,7 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Of the reduction flow it has the first two steps: the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, and then Methods 2 and 3 with the reduced model, its poles at any corner and the kept-moment proof. Everything else in the design, `ebufn_1`, the other two corners and the timing views of a reduced net among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, and how they are reduced is in `doc/reduction.rst`.
+This release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, and the corner model of a net at any (rho, kappa) with its SPICE realisation. Everything else in the design, `ebufn_1`, the other two corners and the timing views (SDF and SPEF) of a net among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced is in `doc/reduction.rst`, and the corner model is in `doc/corner.rst`.
 
 ## Set-up
 
@@ -24,7 +24,9 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. The committed files are its output, and a test checks that they still are.
 
-`arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1.
+`arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1. A net whose basis would hold more than half of its unknowns is not reduced: the command says so, with the net's size, and writes the full net in the same file format.
+
+`arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
 A refusal of any command is one line on stderr starting `arwire:`, with exit status 1.
 
@@ -45,11 +47,11 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 
 | Path | Contents |
 |---|---|
-| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `net`, `spef`, `mna`, `cases`, `arnoldi`, `reduce`, `rom`, `proof`, `sta`, `progress`, `errors`, `cli` |
+| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `net`, `spef`, `mna`, `cases`, `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize`, `sta`, `progress`, `errors`, `cli` |
 | `arwire/decks/` | SPICE deck templates |
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | `arwire.toml`, the locked `arwire.limits.toml` and `pending` |
 | `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/`), `fixtures/` (files from elsewhere), `run` (the test command) |
-| `doc/` | characterisation notes, nets and the MNA form, the reduction, and the design review table |
+| `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, and the design review table |
