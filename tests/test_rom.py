@@ -127,6 +127,8 @@ GARBLED = {
     "NaN in L": dict(arrays=poison("L", 3)),
     "NaN point": dict(header=set_field("groups", 2, "point", value=float("nan"))),
     "NaN bound": dict(header=set_field("groups", 1, "bounds", 1, value=float("nan"))),
+    "unreduced flag not true or false": dict(header=set_field("unreduced", value="yes")),
+    "unreduced, yet projected": dict(header=set_field("unreduced", value=True)),
 }
 
 
@@ -136,6 +138,16 @@ def test_garbled_file_is_refused(saved, tmp_path, garble):
     with pytest.raises(RomError) as error:
         load(path)
     assert str(path) in one_line(error)
+
+
+def test_unreduced_model_round_trip(tmp_path):
+    model, _ = case("short_3", 3)
+    copy = load(model.save(tmp_path / "short_3.npz"))
+    assert copy.unreduced and model.unreduced and copy.order == copy.size == model.size
+    assert copy.settings == model.settings and copy.E0.tobytes() == model.E0.tobytes()
+    # its corners take exact 1/rho whatever is asked
+    for exact in (False, True):
+        assert np.array_equal(copy.at(1.4, 0.5, exact=exact).G, model.at(1.4, 0.5, exact=True).G)
 
 
 def test_rewrite_alone_keeps_a_loadable_file(saved, tmp_path):
