@@ -21,6 +21,12 @@ DIRECT_NOISE = 1e-9  # a direct capacitance within this share of y1 is rounding 
 GRID = 4000  # time points of the crossing search, before the root is refined
 SETTLED = 50  # the search runs this many slowest time constants past the end of the input ramp
 
+# The Elmore delay from the poles and residues must agree with the recursive moment within this share of
+# itself plus the floor. The eigen-solve drops modes under 1e-12 of the slowest as poles at infinity, so on a
+# net whose time constants span more than that a real pole would go, and only this check notices.
+ELMORE_MATCH = 1e-6
+ELMORE_FLOOR = 1e-9  # ps
+
 
 class CornerError(ArwireError):
     pass
@@ -198,6 +204,17 @@ def crossing(wave, times, values, level, name):
                                        xtol=1e-12 * times[first], rtol=1e-13))
 
 
+def check_elmore(from_poles, from_moments, sinks, name):
+    """Refuse poles and residues whose Elmore delay at some sink is off the recursive moment's; the worst sink
+    is named."""
+    allowed = ELMORE_MATCH * np.abs(from_moments) + ELMORE_FLOOR
+    share = np.abs(from_poles - from_moments) / allowed
+    if not np.all(np.isfinite(share)) or np.any(share > 1):
+        worst = int(np.argmax(np.where(np.isfinite(share), share, np.inf)))
+        raise CornerError(f"{name}: the poles give {sinks[worst]} an Elmore delay of {from_poles[worst]:.6g} ps "
+                          f"where its moment gives {from_moments[worst]:.6g} ps, so a pole was lost")
+
+
 def build(system, size=None, unreduced=False, exact=False):
     """The corner model of a `CornerSystem`.
 
@@ -213,6 +230,8 @@ def build(system, size=None, unreduced=False, exact=False):
     poles = system.poles()
     system.settle(poles)
     moments = system.moments(MOMENTS)
+    check_elmore(-poles.moments(2)[1, sinks], -moments[1, sinks], [system.outputs[index] for index in sinks],
+                 system.name())
     rho, kappa = system.corner
     return CornerModel(
         net=system.net, corner=(rho, kappa), exact=exact, unreduced=unreduced,

@@ -45,7 +45,12 @@ Units are ps, fF and kOhm, as in the rest of the package.
 A corner model is refused, with the net and corner named, when a pole is not negative or a sink does
 not settle to 1 within 1e-9, and when the admittance moments are not those of an RC net (``y1 > 0``,
 ``y2 < 0``, ``y3 > 0``). There is no floor under a slow pole: a single R and C with ``RC = 1e30`` ps
-gives its pole at -1e-30/ps and a step delay of ``RC ln 2``.
+gives its pole at -1e-30/ps and a step delay of ``RC ln 2``. The eigen-solve does take a mode under
+1e-12 of the slowest for a pole at infinity, though, so on a net whose time constants span more than
+that a real pole would be lost. The model is therefore also refused when a sink's Elmore delay from
+the poles and residues differs from its moment by more than 1e-6 of itself plus 1e-9 ps. A star of
+one 1 ps branch and one 1e30 ps branch is refused this way. On the case nets the two agree within
+2e-13 of the delay, or within 1e-13 ps at the first sink of ``tree_05``, whose delay is zero.
 
 Responses
 ---------

@@ -202,6 +202,51 @@ def test_extreme_negative_poles_are_kept(pole):
     assert (branch.r, branch.c) == pytest.approx((value, value), rel=1e-12)
 
 
+def test_pole_lost_beside_a_far_slower_one_is_refused():
+    # sink a has R C = 1 ps and sink b 1e30 ps; the eigen-solve takes a's mode, under 1e-12 of b's, for a pole
+    # at infinity, and the Elmore check catches what is lost
+    net = Net("star", (Pin("drv", "O"), Pin("a", "I"), Pin("b", "I")),
+              (Resistor("1", "drv", "a", 1.0), Resistor("2", "drv", "b", 1e15)),
+              (Capacitor("1", "a", 1.0), Capacitor("2", "b", 1e15)))
+    system = rom.full_corner(mna.expand(mna.assemble(net)), 1.0, 1.0, exact=True, net="star")
+    with pytest.raises(CornerError) as error:
+        corner.build(system)
+    assert "net star at rho 1, kappa 1: the poles give a an Elmore delay of -0 ps where its moment gives 1 ps" \
+        in one_line(error)
+
+
+MOMENT = np.array([10.0, 2e-15])
+LIMIT = corner.ELMORE_MATCH * MOMENT + corner.ELMORE_FLOOR
+
+
+@pytest.mark.parametrize("share", [0.99, -0.99])
+def test_elmore_check_just_inside(share):
+    for sink in (0, 1):
+        off = MOMENT.copy()
+        off[sink] += share * LIMIT[sink]
+        corner.check_elmore(off, MOMENT, ["a", "b"], "net x")
+
+
+@pytest.mark.parametrize("sink, share", [(0, 1.01), (0, -1.01), (1, 1.01), (1, -1.01)])
+def test_elmore_check_just_past(sink, share):
+    off = MOMENT.copy()
+    off[sink] += share * LIMIT[sink]
+    with pytest.raises(CornerError) as error:
+        corner.check_elmore(off, MOMENT, ["a", "b"], "net x")
+    assert one_line(error).startswith(f"net x: the poles give {'ab'[sink]} ")
+
+
+def test_elmore_check_names_the_worst_sink_in_either_order():
+    for shares, worst in (((1.5, 3.0), "b"), ((3.0, 1.5), "a")):
+        off = MOMENT + np.array(shares) * LIMIT
+        with pytest.raises(CornerError) as error:
+            corner.check_elmore(off, MOMENT, ["a", "b"], "net x")
+        assert f"give {worst} an Elmore" in one_line(error)
+    with pytest.raises(CornerError) as error:
+        corner.check_elmore(np.array([10.0, math.nan]), MOMENT, ["a", "b"], "net x")
+    assert "give b an Elmore delay of nan" in one_line(error)
+
+
 def test_positive_pole_is_refused_naming_net_and_corner():
     system = rom.full_corner(mna.expand(mna.assemble(chain((1e15,), (1e15,)))), 0.7, 2.0, net="rc")
     system.C[1, 1] = -system.C[1, 1]
