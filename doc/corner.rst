@@ -50,7 +50,8 @@ gives its pole at -1e-30/ps and a step delay of ``RC ln 2``. The eigen-solve doe
 that a real pole would be lost. The model is therefore also refused when a sink's Elmore delay from
 the poles and residues differs from its moment by more than 1e-6 of itself plus 1e-9 ps. A star of
 one 1 ps branch and one 1e30 ps branch is refused this way. On the case nets the two agree within
-2e-13 of the delay, or within 1e-13 ps at the first sink of ``tree_05``, whose delay is zero.
+2e-13 of the delay, or within 1e-13 ps at the first sink of ``tree_05``, whose delay is zero
+(``tests/test_corner.py::test_every_corner_of_every_case_net``).
 
 Responses
 ---------

@@ -159,6 +159,9 @@ def test_every_corner_of_every_case_net(name, method):
             model = corner.of_rom(built, rho, kappa, exact)
             assert np.all(model.poles < 0) and np.all(np.isfinite(model.poles))
             assert np.allclose(model.dc(), 1.0, rtol=0, atol=rom.SETTLE_LIMIT)
+            # the Elmore delay from the poles, as the corner document quotes it
+            from_poles = model.residues @ (1.0 / model.poles ** 2)
+            assert np.all(np.abs(from_poles - model.elmore) <= 2e-13 * np.abs(model.elmore) + 1e-13)
             foster = model.foster()
             assert all(branch.r > 0 and branch.c > 0 for branch in foster.branches)
             assert foster.direct >= 0
