@@ -180,8 +180,9 @@ refuses to write a set in which fewer than half the nets reach an Elmore delay o
 fastest corner (rho = 0.7, kappa = 0, wire alone), or in which no such net is written in KOHM. The
 short nets are not counted, slow or not, because they can never show a scaling fault and are never
 reduced. The committed set has seven such nets among the eleven that count, four of them in KOHM
-(``cases.txt``, from ``arwire cases --seed 1``). The command writes all sixteen nets in 0.3 s (2.2
-to 2.6 s with Python's start), and reading, assembling and expanding the largest net (``mesh_300``,
+(``cases.txt``, from ``arwire cases --seed 1``). The command writes all sixteen nets in 0.3 s by
+its own count (2.5 to 2.8 s with Python's start, ``time arwire cases -o /tmp/cases_t`` three times
+here), and reading, assembling and expanding the largest net (``mesh_300``,
 300 nodes and 565 resistors) takes 16 ms, the mean of 20 timed runs here.
 
 The short nets are there for the path that does not reduce. A net of three resistors has five
