@@ -209,6 +209,8 @@ def finish(build, settings, net, started):
     vectors = [vector for block in build.blocks for vector in block.vectors]
     basis = arnoldi.merge(vectors, build.nodes)
     order = basis.matrix.shape[1] + 1
+    settings = {**settings, "taylor": system.order, "rho0": system.group("rho").point,
+                "kappa0": system.group("kappa").point}
     if 2 * order > build.size:
         raise NotReduced(f"{'net ' + net + ': ' if net else ''}the basis of {order} columns is more than half "
                          f"of the net's {build.size} unknowns, so the net is not reduced", order, settings)
@@ -224,8 +226,6 @@ def finish(build, settings, net, started):
     groups = [group_record(group, [project(matrix) for matrix in group.matrices]) for group in system.groups]
     words = [word for block in build.blocks for word in block.words]
     deflated = [word for block in build.blocks for word in block.deflated]
-    settings = {**settings, "taylor": system.order, "rho0": system.group("rho").point,
-                "kappa0": system.group("kappa").point}
     structural = build.structural + [word for block in build.blocks for word in block.structural]
     tally = {"formed": build.formed, "deflated": len(deflated), "merged": basis.merged,
              "structural": len(structural)}

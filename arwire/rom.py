@@ -279,8 +279,6 @@ class CornerSystem:
 def full_model(system, net, settings):
     """The parametric system itself as an unreduced model, for a net whose basis would pass half of it."""
     groups = [group_record(group, [matrix.toarray() for matrix in group.matrices]) for group in system.groups]
-    settings = {**settings, "taylor": system.order, "rho0": system.group("rho").point,
-                "kappa0": system.group("kappa").point}
     size = system.E0.shape[0]
     return ReducedModel(net=net, size=size, E0=system.E0.toarray(), groups=groups,
                         b=np.asarray(system.b, dtype=float).copy(), L=np.asarray(system.L, dtype=float).copy(),
