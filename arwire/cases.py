@@ -473,7 +473,7 @@ def summarise(case, net):
 
 def check_set(summaries):
     """The set must hold the slow share, with a slow net written in kOhm."""
-    # short nets are left out of the share, since they can never show a scaling fault and are never reduced
+    # short nets are left out of the share, since they stay under the 2 ps floor and the default counts keep them whole
     counted = [summary for summary in summaries if summary.kind != "short"]
     slow = [summary for summary in counted if summary.slow]
     share = len(slow) / len(counted) if counted else 0.0

@@ -83,7 +83,7 @@ pole and a direct capacitance. For a pole ``p`` whose admittance residue is ``a`
 ``R = p / a`` and ``C = -a / p^2``, and the direct capacitance is the admittance's ``s`` term. Every
 branch R and C must come out positive and finite, or the model is refused. On a net with no
 capacitance at the driver node the direct capacitance is zero in exact arithmetic and comes out as
-rounding noise of either sign (2.2e-16 fF on ``short_2``), so a value within 1e-9 of ``y1`` is taken
+rounding noise of either sign (2.2e-16 fF on ``short_2`` at (1, 1), from ``arwire corner``), so a value within 1e-9 of ``y1`` is taken
 as zero and the element is left out. Outside that band a negative value is refused.
 
 Each sink is a behavioural voltage source ``d0 v(drv) + sum of (r_k / -p_k) v(x_k)``, where each state

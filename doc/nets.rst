@@ -178,8 +178,9 @@ second along its first column. The set is:
 Only nets whose delay is well over the 2 ps floor can show a scaling fault, so ``arwire cases``
 refuses to write a set in which fewer than half the nets reach an Elmore delay of 10 ps at the
 fastest corner (rho = 0.7, kappa = 0, wire alone), or in which no such net is written in KOHM. The
-short nets are not counted, slow or not, because they can never show a scaling fault and are never
-reduced. The committed set has seven such nets among the eleven that count, four of them in KOHM
+short nets are not counted, slow or not, because they stay under the 2 ps floor and the default
+counts keep them whole (tiny counts by hand can still reduce one: ``--moments s=1,kappa=0,rho=0``
+gives ``short_5`` an order of 3). The committed set has seven such nets among the eleven that count, four of them in KOHM
 (``cases.txt``, from ``arwire cases --seed 1``). The command writes all sixteen nets in 0.3 s by
 its own count (2.5 to 2.8 s with Python's start, ``time arwire cases -o /tmp/cases_t`` three times
 here), and reading, assembling and expanding the largest net (``mesh_300``,

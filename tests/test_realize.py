@@ -124,7 +124,7 @@ def test_subckt_text():
     lines = text.splitlines()
     assert lines[0].startswith("* corner model of net short_2 at rho 1, kappa 1 (full net of 4 unknowns")
     assert "* written by arwire corner r.npz --rho 1 --kappa 1" in lines
-    assert f".subckt short_2_corner drv ld1" in lines and lines[-1] == ".ends short_2_corner"
+    assert ".subckt short_2_corner drv ld1" in lines and lines[-1] == ".ends short_2_corner"
     # short_2 has no capacitance at its driver node, so its direct capacitance is noise and left out
     foster = model.foster()
     assert foster.direct == 0.0 and abs(foster.computed) <= corner.DIRECT_NOISE * model.admittance[0]
