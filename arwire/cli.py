@@ -1,13 +1,14 @@
 """The arwire command."""
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
 import time
 from pathlib import Path
 
-from . import cases, characterize, corner, kit, liberty, mapping, proof, realize, reduce, spef, verilog, views
+from . import cases, characterize, check, corner, kit, liberty, mapping, proof, realize, reduce, spef, verilog, views
 from . import rom as roms
 from .cells import CELLS, cell as find_cell
 from .errors import ArwireError
@@ -15,6 +16,7 @@ from .progress import Progress
 
 DEFAULT_LIBERTY_TEXT = "lib/arwire_sky130_tt_025C_1v80.lib"
 DEFAULT_LIBERTY = Path(__file__).resolve().parent.parent / DEFAULT_LIBERTY_TEXT
+DEFAULT_CASES = Path(__file__).resolve().parent.parent / cases.FOLDER
 
 
 def command_characterize(arguments):
@@ -359,6 +361,72 @@ def command_views(arguments):
     return 0
 
 
+# check
+
+def names(text):
+    found = tuple(name.strip() for name in text.split(","))
+    if not all(found):
+        raise argparse.ArgumentTypeError(f"{text!r} has an empty name")
+    return found
+
+
+def methods(text):
+    found = []
+    for name in names(text):
+        if name not in ("2", "3"):
+            raise argparse.ArgumentTypeError(f"{name!r} is not method 2 or 3")
+        found.append(int(name))
+    return tuple(found)
+
+
+def slews(text):
+    return tuple(positive_real(name) for name in names(text))
+
+
+def command_check_corners(arguments):
+    started = time.monotonic()
+    if arguments.all and arguments.nets:
+        raise check.CheckError("give --nets or --all, not both")
+    if (arguments.draw is None) != (arguments.count is None):
+        raise check.CheckError("--draw and --count go together")
+    if arguments.draw is not None and arguments.corners is not None:
+        raise check.CheckError("give --corners or --draw, not both")
+    sample = check.SAMPLES[arguments.sample]
+    changes = {}
+    if arguments.all:
+        changes["nets"] = tuple(check.case_names(arguments.cases))
+    elif arguments.nets:
+        changes["nets"] = arguments.nets
+    for name in ("methods", "drivers", "slews"):
+        if getattr(arguments, name) is not None:
+            changes[name] = getattr(arguments, name)
+    if arguments.corners == "unseen":
+        changes["corners"] = check.UNSEEN
+    elif arguments.corners is not None:
+        changes["corners"] = tuple(arguments.corners)
+    elif arguments.draw is not None:
+        changes["corners"] = check.draw(arguments.draw, arguments.count)
+    sample = dataclasses.replace(sample, **changes)
+
+    lib = Path(arguments.lib) if arguments.lib else DEFAULT_LIBERTY
+    corners_text = ",".join(f"{rho:g}:{kappa:g}" for rho, kappa in sample.corners)
+    command = (f"arwire check corners --nets {','.join(sample.nets)} --methods "
+               f"{','.join(str(method) for method in sample.methods)} --drivers {','.join(sample.drivers)} "
+               f"--slews {','.join(f'{slew:g}' for slew in sample.slews)} --corners {corners_text}"
+               + (f" --lib {arguments.lib}" if arguments.lib else ""))
+    progress = None if arguments.quiet else Progress("check corners")
+    outcome = check.run(sample, Path(arguments.cases), lib, Path(arguments.output), command, jobs=arguments.jobs,
+                        progress=progress)
+    scored = arguments.draw is not None
+    lines = check.report(outcome, sample, lib, scored=scored)
+    lines.append(f"checked in {time.monotonic() - started:.0f} s")
+    report = Path(arguments.output) / "report.txt"
+    report.write_text(f"# written by {command}\n" + "\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {report}")
+    return 0 if outcome.passed or scored else 1
+
+
 def real(text):
     try:
         value = float(text)
@@ -509,6 +577,32 @@ def main(argv=None):
     views_command.add_argument("--lib", help=f"Liberty of the driving cell (default {DEFAULT_LIBERTY_TEXT})")
     views_command.add_argument("-o", "--output", required=True, help="folder for the views and the report")
     views_command.set_defaults(handler=command_views)
+
+    check_command = commands.add_parser("check", help="check ROMs against ngspice on the full nets")
+    checks = check_command.add_subparsers(dest="check", required=True)
+    corners_command = checks.add_parser(
+        "corners", help="sink delays of ROMs built at (1, 1) against ngspice on the full nets at unseen corners")
+    corners_command.add_argument("--sample", choices=sorted(check.SAMPLES), default="ci",
+                                 help="the fixed sample to run (default ci)")
+    chosen = corners_command.add_mutually_exclusive_group()
+    chosen.add_argument("--nets", type=names, help="comma-separated case nets in place of the sample's")
+    chosen.add_argument("--all", action="store_true", help="every case net")
+    corners_command.add_argument("--methods", type=methods, help="comma-separated methods, 2 and 3")
+    corners_command.add_argument("--drivers", type=names, help="comma-separated driving cells")
+    corners_command.add_argument("--slews", type=slews, help="comma-separated input slews in ps")
+    corners_command.add_argument("--corners", type=corner_list,
+                                 help="corners as rho:kappa,rho:kappa,..., or unseen for the 16 unseen corners")
+    corners_command.add_argument("--draw", type=whole, metavar="SEED",
+                                 help="check --count random corners drawn with this seed, as a score and not a gate")
+    corners_command.add_argument("--count", type=positive, help="how many corners --draw draws")
+    corners_command.add_argument("--cases", default=str(DEFAULT_CASES),
+                                 help="folder of case nets, each a SPEF file with its reference subcircuit")
+    corners_command.add_argument("--lib", help=f"our Liberty, for the sink loads and the corner "
+                                               f"(default {DEFAULT_LIBERTY_TEXT})")
+    corners_command.add_argument("-o", "--output", default="build/check/corners", help="folder for runs and report")
+    corners_command.add_argument("-j", "--jobs", type=positive, help="ngspice runs at once (default: one per core)")
+    corners_command.add_argument("-q", "--quiet", action="store_true", help="print no progress on stderr")
+    corners_command.set_defaults(handler=command_check_corners)
 
     arguments = parser.parse_args(argv)
     guard = PipeGuard(sys.stdout)

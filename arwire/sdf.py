@@ -3,6 +3,7 @@
 An SDF file holds one delay per edge, which is only right for the driver and input slew it was measured
 with, so both go into the file's opening comment lines with rho, kappa and the library corner. OpenSTA
 3.1.0 reads those `//` lines without a warning. The library corner is also written as the PROCESS entry.
+`read` takes such a file back, so that the unseen-corner check judges the values as written.
 """
 
 import math
@@ -152,3 +153,180 @@ def write(path, design, entries, *, library_corner, corner, driver, slew, comman
     path.write_text(dumps(design, entries, library_corner=library_corner, corner=corner, driver=driver,
                           slew=slew, command=command))
     return path
+
+
+# reading back
+
+SDF_TOKEN = re.compile(r"""
+    (?P<newline>\n)
+  | (?P<space>[^\S\n]+)
+  | (?P<comment>//[^\n]*)
+  | (?P<block>/\*.*?\*/)
+  | (?P<open>\()
+  | (?P<close>\))
+  | (?P<quoted>"(?:[^"\\\n]|\\.)*")
+  | (?P<word>(?:\\[!-~]|[^\s()"\\])+)
+  | (?P<other>.)
+""", re.VERBOSE | re.DOTALL)
+SDF_NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+TIMESCALES = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
+HEADER = ("SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE", "PROCESS",
+          "TEMPERATURE", "TIMESCALE")
+
+
+@dataclass
+class DelayFile:
+    header: dict  # keyword -> text, quotes taken off
+    comments: list  # the text of each // line, in order
+    cell: str
+    instance: str  # "" for the design itself
+    entries: list  # Interconnect, pins in our SPEF form and delays in ps
+
+
+class Word(str):
+    def __new__(cls, text, line):
+        word = super().__new__(cls, text)
+        word.line = line
+        return word
+
+
+class Quoted(Word):
+    pass
+
+
+def sdf_tree(text):
+    """Nested lists of words, one list for each pair of parentheses, and the // comments."""
+    stack, comments, line = [[]], [], 1
+    for match in SDF_TOKEN.finditer(text):
+        kind, token = match.lastgroup, match.group()
+        if kind == "newline":
+            line += 1
+        elif kind == "comment":
+            comments.append(token[2:].strip())
+        elif kind == "block":
+            line += token.count("\n")
+        elif kind == "open":
+            stack.append([])
+        elif kind == "close":
+            if len(stack) == 1:
+                raise SdfError(f"line {line}: ')' closes nothing")
+            done = stack.pop()
+            stack[-1].append(done)
+        elif kind == "quoted":
+            stack[-1].append(Quoted(re.sub(r"\\(.)", r"\1", token[1:-1]), line))
+        elif kind == "word":
+            stack[-1].append(Word(token, line))
+        elif kind == "other":
+            raise SdfError(f"line {line}: unexpected {token!r}")
+    if len(stack) != 1:
+        raise SdfError(f"line {line}: the file ends with {len(stack) - 1} '(' not closed")
+    return stack[0], comments
+
+
+def keyword(group):
+    if not isinstance(group, list) or not group or not isinstance(group[0], Word) or isinstance(group[0], Quoted):
+        raise SdfError(f"group {group!r} does not start with a keyword")
+    return str(group[0])
+
+
+def sdf_name(word, divider):
+    """An SDF path back in our form: the last divider becomes ':' and escapes are taken off."""
+    if isinstance(word, Quoted) or SDF_NUMBER.fullmatch(word):
+        raise SdfError(f"line {word.line}: {word!r} is not a pin path")
+    parts, part, k = [], "", 0
+    while k < len(word):
+        if word[k] == "\\":
+            if k + 1 == len(word):
+                raise SdfError(f"line {word.line}: {word!r} ends in an escape")
+            part += word[k + 1]
+            k += 2
+            continue
+        if word[k] == divider:
+            parts.append(part)
+            part = ""
+        else:
+            if not (word[k].isalnum() or word[k] in "_[]"):
+                raise SdfError(f"line {word.line}: {word[k]!r} in {word!r} is not escaped")
+            part += word[k]
+        k += 1
+    parts.append(part)
+    if not all(parts):
+        raise SdfError(f"line {word.line}: {word!r} has an empty part")
+    return parts[0] if len(parts) == 1 else divider.join(parts[:-1]) + ":" + parts[-1]
+
+
+def sdf_delay(group, scale, line):
+    """One (min:typ:max) or (value) in ps; our files write the three equal."""
+    if not isinstance(group, list) or len(group) != 1 or isinstance(group[0], (list, Quoted)):
+        raise SdfError(f"line {line}: delay {group!r} is not one value or triple")
+    parts = group[0].split(":")
+    if len(parts) not in (1, 3) or not all(SDF_NUMBER.fullmatch(part) for part in parts):
+        raise SdfError(f"line {line}: delay {str(group[0])!r} is not a number or a triple of numbers")
+    values = {float(part) for part in parts}
+    if len(values) != 1:
+        raise SdfError(f"line {line}: delay {str(group[0])!r} has unequal min, typ and max")
+    return values.pop() * scale
+
+
+def read(text):
+    """Header, comments and INTERCONNECT entries of a DELAYFILE with one CELL."""
+    tree, comments = sdf_tree(text)
+    if len(tree) != 1 or keyword(tree[0]) != "DELAYFILE":
+        raise SdfError("the file is not one (DELAYFILE ...) group")
+    header, cells = {}, []
+    for group in tree[0][1:]:
+        name = keyword(group)
+        if name == "CELL":
+            cells.append(group)
+            continue
+        if name not in HEADER:
+            raise SdfError(f"line {group[0].line}: unknown header entry {name}")
+        if cells:
+            raise SdfError(f"line {group[0].line}: {name} after a CELL")
+        if name in header:
+            raise SdfError(f"line {group[0].line}: second {name}")
+        if any(isinstance(item, list) for item in group[1:]):
+            raise SdfError(f"line {group[0].line}: {name} holds a group")
+        header[name] = " ".join(group[1:])
+    for name in ("SDFVERSION", "DIVIDER", "TIMESCALE"):
+        if name not in header:
+            raise SdfError(f"no {name} in the header")
+    if header["DIVIDER"] not in ("/", "."):
+        raise SdfError(f"DIVIDER {header['DIVIDER']!r} is not / or .")
+    found = re.fullmatch(r"(1|10|100)\s*(fs|ps|ns|us)", header["TIMESCALE"])
+    if not found:
+        raise SdfError(f"TIMESCALE {header['TIMESCALE']!r} is not 1, 10 or 100 of fs, ps, ns or us")
+    scale = float(found.group(1)) * TIMESCALES[found.group(2)]
+    if len(cells) != 1:
+        raise SdfError(f"{len(cells)} CELL groups, not one")
+
+    cell = cells[0]
+    if len(cell) < 3 or keyword(cell[1]) != "CELLTYPE" or keyword(cell[2]) != "INSTANCE":
+        raise SdfError(f"line {cell[0].line}: CELL needs CELLTYPE then INSTANCE")
+    if len(cell[1]) != 2 or not isinstance(cell[1][1], Quoted) or len(cell[2]) > 2:
+        raise SdfError(f"line {cell[0].line}: garbled CELLTYPE or INSTANCE")
+    entries, seen = [], set()
+    for delay in cell[3:]:
+        if keyword(delay) != "DELAY":
+            raise SdfError(f"line {delay[0].line}: {keyword(delay)} where DELAY must stand")
+        for absolute in delay[1:]:
+            if keyword(absolute) != "ABSOLUTE":
+                raise SdfError(f"line {absolute[0].line}: {keyword(absolute)} where ABSOLUTE must stand")
+            for entry in absolute[1:]:
+                line = entry[0].line if entry and isinstance(entry[0], Word) else None
+                if keyword(entry) != "INTERCONNECT" or len(entry) != 5:
+                    raise SdfError(f"line {line}: {keyword(entry)} with {len(entry) - 1} fields is not an "
+                                    "INTERCONNECT of two pins and two delays")
+                for word in entry[1:3]:
+                    if not isinstance(word, Word):
+                        raise SdfError(f"line {line}: {word!r} is not a pin path")
+                source, load = (sdf_name(word, header["DIVIDER"]) for word in entry[1:3])
+                if (source, load) in seen:
+                    raise SdfError(f"line {line}: {source} to {load} is given twice")
+                seen.add((source, load))
+                entries.append(Interconnect(source, load, sdf_delay(entry[3], scale, line),
+                                            sdf_delay(entry[4], scale, line)))
+    if not entries:
+        raise SdfError("no INTERCONNECT entries")
+    instance = cell[2][1] if len(cell[2]) == 2 else ""
+    return DelayFile(header, comments, str(cell[1][1]), str(instance), entries)

@@ -369,20 +369,41 @@ def net_loads(net, loads):
 
 
 def readback_values(folder, wanted, what):
-    """Refuse a run unless ngspice printed each (vector, value) once, within its 7 printed digits."""
+    """Refuse a run unless ngspice printed each vector once for each of its values, in order, within its 7
+    printed digits. `wanted` pairs each vector with the list of values it must show."""
     texts = [(folder / name).read_text(errors="replace") for name in ("run.log", "stdout.txt")
              if (folder / name).is_file()]
-    for vector, expected in wanted:
+    for vector, values in wanted:
         pattern = rf"^\s*{re.escape(vector)}\s*=\s*(\S+)\s*$"
         found = next((hits for hits in (re.findall(pattern, text, re.M | re.I) for text in texts) if hits), [])
-        if len(found) != 1:
-            raise StageError(f"{what}: ngspice printed {vector} {len(found)} times, not once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise StageError(f"{what}: ngspice printed {vector} as {found[0]}") from None
-        if abs(value - expected) > 1e-5 * abs(expected) + 1e-30:
-            raise StageError(f"{what}: {vector} is {value:.7g} where rho and kappa give {expected:.7g}")
+        if len(found) != len(values):
+            times = "once" if len(values) == 1 else f"{len(values)} times"
+            raise StageError(f"{what}: ngspice printed {vector} {len(found)} times, not {times}")
+        for printed, expected in zip(found, values):
+            try:
+                value = float(printed)
+            except ValueError:
+                raise StageError(f"{what}: ngspice printed {vector} as {printed}") from None
+            if abs(value - expected) > 1e-5 * abs(expected) + 1e-30:
+                raise StageError(f"{what}: {vector} is {value:.7g} where rho and kappa give {expected:.7g}")
+
+
+def reference_window(header, slew, source, loads, rho, kappa):
+    """The window of a run of the full reference net at (rho, kappa), with `loads` in fF on its sinks."""
+    total = (source.capacitance + kappa * source.coupling) * 1e15 + sum(loads.values())  # fF
+    # the slowest time constant of an RC net is below its total resistance times its total capacitance
+    return window(header, slew, rho * source.resistance * 1e-3 * total, total)
+
+
+def readback_vectors(source, instance="xnet1"):
+    """The ngspice vectors of the reference's first resistor and first coupling capacitor, each with its value at
+    rho and kappa 1."""
+    element, value = source.rho_element
+    found = [(f"@r.{instance}.{element.lower()}[resistance]", value, "rho")]
+    if source.kappa_element:
+        element, value = source.kappa_element
+        found.append((f"@c.{instance}.{element.lower()}[capacitance]", value, "kappa"))
+    return found
 
 
 def net_run(reference, net, loads, rho, kappa, driver, slew, corner_name, folder, header=None):
@@ -412,15 +433,9 @@ def net_run(reference, net, loads, rho, kappa, driver, slew, corner_name, folder
     for j, (node, load) in enumerate(zip(stage.sink_nodes, pin_loads.values()), 1):
         if load > 0:
             parts.append(f"cload{j} {node} 0 {farads(load)}")
-    element, value = source.rho_element
-    wanted = [(f"@r.xnet1.{element.lower()}[resistance]", value * rho)]
-    if source.kappa_element:
-        element, value = source.kappa_element
-        wanted.append((f"@c.xnet1.{element.lower()}[capacitance]", value * kappa))
-
-    total = (source.capacitance + kappa * source.coupling) * 1e15 + sum(pin_loads.values())  # fF
-    # the slowest time constant of an RC net is below its total resistance times its total capacitance
-    times = window(liberty, slew, rho * source.resistance * 1e-3 * total, total)
+    scale = {"rho": rho, "kappa": kappa}
+    wanted = [(vector, [value * scale[name]]) for vector, value, name in readback_vectors(source)]
+    times = reference_window(liberty, slew, source, pin_loads, rho, kappa)
 
     models_path = models_header(corner_name, folder, header)
     text = deck(driver, arc, state, slew, corner_name, models_path, times, label, "\n".join(parts), [stage],

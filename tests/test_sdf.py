@@ -8,7 +8,6 @@ import pytest
 from arwire import __version__, sdf, sta
 from arwire.errors import ArwireError
 from arwire.sdf import Interconnect, SdfError
-from readers import ReadError, read_sdf
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
@@ -36,7 +35,7 @@ def same(value):
 # writing and reading back
 
 def test_round_trip():
-    found = read_sdf(dumps())
+    found = sdf.read(dumps())
     assert [(entry.source, entry.load) for entry in found.entries] == \
         [(entry.source, entry.load) for entry in ENTRIES]
     for back, entry in zip(found.entries, ENTRIES):
@@ -44,14 +43,14 @@ def test_round_trip():
 
 
 def test_header():
-    found = read_sdf(dumps())
+    found = sdf.read(dumps())
     assert found.header == {"SDFVERSION": "3.0", "DESIGN": "sta_nets", "VENDOR": "arwire", "PROGRAM": "arwire",
                             "VERSION": __version__, "DIVIDER": "/", "PROCESS": "tt_025C_1v80", "TIMESCALE": "1ps"}
     assert found.cell == "sta_nets" and found.instance == ""
 
 
 def test_header_names_driver_slew_and_corner():
-    found = read_sdf(dumps(corner=(0.85, 2.0), slew=300.0))
+    found = sdf.read(dumps(corner=(0.85, 2.0), slew=300.0))
     assert found.comments[0] == "written by pytest tests/test_sdf.py"
     named = re.fullmatch(r"driver (\S+), input slew (\S+) ps, rho (\S+), kappa (\S+), library corner (\S+)",
                          found.comments[1])
@@ -72,7 +71,7 @@ def test_values_keep_their_digits():
 def test_exponent_has_a_fraction(value, written):
     text = dumps([Interconnect("a:Y", "b:A", value, value)])
     assert f"({written}:{written}:{written})" in text
-    assert read_sdf(text).entries[0].rise == value
+    assert sdf.read(text).entries[0].rise == value
 
 
 def test_written_to_a_file(tmp_path):
@@ -94,7 +93,7 @@ def test_written_to_a_file(tmp_path):
 ])
 def test_pin_paths(ours, written):
     assert sdf.pin_path(ours) == written
-    back = read_sdf(dumps([Interconnect(ours, "x:A", 1.0, 2.0)])).entries[0]
+    back = sdf.read(dumps([Interconnect(ours, "x:A", 1.0, 2.0)])).entries[0]
     assert back.source == ours
 
 
@@ -114,7 +113,7 @@ def test_bad_delay_refused(value, edge):
 
 
 def test_zero_delay_taken():
-    assert read_sdf(dumps([Interconnect("a:Y", "b:A", 0.0, 0.0)])).entries[0].rise == 0.0
+    assert sdf.read(dumps([Interconnect("a:Y", "b:A", 0.0, 0.0)])).entries[0].rise == 0.0
 
 
 def test_empty_list_refused():
@@ -129,7 +128,7 @@ def test_pair_given_twice_refused():
 def test_pairs_sharing_a_pin_taken():
     entries = [Interconnect("a:Y", "b:A", 1.0, 2.0), Interconnect("a:Y", "c:A", 3.0, 4.0),
                Interconnect("b:A", "a:Y", 5.0, 6.0)]
-    assert len(read_sdf(dumps(entries)).entries) == 3
+    assert len(sdf.read(dumps(entries)).entries) == 3
 
 
 def test_source_as_load_refused():
@@ -164,12 +163,12 @@ def test_bad_setting_refused(changes, match):
 
 
 def test_settings_at_their_limits_taken():
-    found = read_sdf(dumps(corner=(5e-324, 0.0), slew=0.0))
+    found = sdf.read(dumps(corner=(5e-324, 0.0), slew=0.0))
     assert "rho 5.0e-324, kappa 0.0" in found.comments[1]
 
 
 def test_refusal_is_an_arwire_error():
-    assert issubclass(SdfError, ArwireError) and issubclass(ReadError, ArwireError)
+    assert issubclass(SdfError, ArwireError)
 
 
 # our reader refuses what is not ours
@@ -192,13 +191,13 @@ GOOD = dumps()
     (GOOD.replace("tree_05_ld2/A", "tree_05_ld1/A"), "given twice"),
 ])
 def test_reader_refuses_garbled(text, match):
-    with pytest.raises(ReadError, match=match):
-        read_sdf(text)
+    with pytest.raises(SdfError, match=match):
+        sdf.read(text)
 
 
 def test_reader_converts_the_timescale():
     text = GOOD.replace("(TIMESCALE 1ps)", "(TIMESCALE 1ns)")
-    assert read_sdf(text).entries[0].rise == same(61250.0)
+    assert sdf.read(text).entries[0].rise == same(61250.0)
 
 
 # OpenSTA

@@ -7,10 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from arwire import corner, liberty, mna, netlist, reduce, rom, spef, sta
+from arwire import corner, liberty, mna, netlist, reduce, rom, sdf, spef, sta
 from arwire import views as arwire_views
 from arwire.corner import PiModel
-from readers import read_sdf
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -52,7 +51,7 @@ def views(tmp_path_factory):
         path.write_text(netlist.stage(name, net, DRIVER, LOAD))
         for result in results:
             written, full, reduced, rnet = result.files
-            entries = read_sdf(written.read_text()).entries
+            entries = sdf.read(written.read_text()).entries
             files = {"full": (full, None), "reduced": (reduced, written), "rnet": (rnet, written)}
             record = {"sdf": entries, "driver": net.driver.node.split(":")[0],
                       "files": {"full": full, "reduced": reduced}}
@@ -124,7 +123,11 @@ def params(edges=(None,), fall_miss=False):
 @pytest.mark.parametrize("name, at, edge", params(("rise", "fall")))
 def test_reduced_as_full(views, name, at, edge):
     full = delay(views, name, at, "full", edge)
-    assert delay(views, name, at, "reduced", edge) == pytest.approx(full, rel=TOLERANCE)
+    reduced = delay(views, name, at, "reduced", edge)
+    share = abs(reduced - full) / (TOLERANCE * abs(full))
+    assert share <= 1, (f"MISS report_dcalc driver delay: {name} at ({at[0]:g}, {at[1]:g}), {edge}: {reduced:.3f} ps "
+                        f"with the reduced *D_NET against {full:.3f} ps with the full *D_NET, {share:.3g} of the "
+                        f"{TOLERANCE:.0%} bound")
 
 
 @pytest.mark.parametrize("name, at", params())

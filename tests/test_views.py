@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from arwire import cli, rom, spef, views
+from arwire import cli, rom, sdf, spef, views
 from arwire.errors import ArwireError
-from readers import read_rnet, read_sdf
+from readers import read_rnet
 from test_cli import refused, usage_refused
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +41,7 @@ def test_files_named_by_corner(tree):
 def test_sdf_holds_the_stage_run(tree):
     _, model, results, _ = tree
     for result in results:
-        written = read_sdf(result.files[0].read_text())
+        written = sdf.read(result.files[0].read_text())
         assert [entry.load for entry in written.entries] == list(result.model.sinks)
         comments = " ".join(written.comments)
         assert "sky130_fd_sc_hd__inv_4" in comments and "40.0 ps" in comments
@@ -212,7 +212,7 @@ def test_views_of_a_net_kept_whole(tmp_path):
                                   tmp_path / "out", "test")
     assert "net short_2: not reduced, the full net" in report.read_text()
     [result] = results
-    written = read_sdf(result.files[0].read_text()).entries
+    written = sdf.read(result.files[0].read_text()).entries
     assert [entry.load for entry in written] == ["short_2_ld1:A"]
     # two resistors: a wire delay well under a picosecond, but one
     assert 0 < written[0].rise < 1 and 0 < written[0].fall < 1
