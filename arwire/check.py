@@ -18,12 +18,11 @@ import numpy as np
 from . import corner as corners
 from . import kit, liberty, realize, reduce, sdf, spef, stage
 from .cells import cell as find_cell, state_label
-from .characterize import farads, seconds, side_sources
+from .characterize import ERROR_PCT, ERROR_PS, allowed_error, farads, seconds, side_sources
 from .errors import ArwireError
 from .rom import UNSEEN_KAPPA, UNSEEN_RHO
 from .run import Run, RunError, cores, execute, render
 
-ERROR_PCT, ERROR_PS = 5.0, 2.0
 LOAD = ("sky130_fd_sc_hd__nand2_1", "A")
 UNSEEN = tuple((rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA)
 RHO_RANGE, KAPPA_RANGE = (0.7, 1.4), (0.0, 2.0)  # the ranges every ROM of the check is built for
@@ -56,10 +55,6 @@ SAMPLES = {
 
 # figures
 
-def bound(reference):
-    return max(ERROR_PCT / 100 * abs(reference), ERROR_PS)
-
-
 @dataclass(frozen=True)
 class Figure:
     """One figure of a ROM deck beside the same figure of the reference deck, in ps."""
@@ -81,7 +76,7 @@ class Figure:
 
     @property
     def ratio(self):
-        ratio = abs(self.error) / bound(self.reference)
+        ratio = abs(self.error) / allowed_error(self.reference)
         return ratio if math.isfinite(ratio) else math.inf
 
     @property
@@ -177,6 +172,8 @@ def case_names(folder):
 
 def read_case(folder, name, load):
     folder = Path(folder)
+    if not folder.is_dir():
+        raise CheckError(f"the case folder {folder} does not exist")
     known = case_names(folder)
     if name not in known:
         raise CheckError(f"no case net {name} in {folder} (a SPEF file with its reference subcircuit beside it); "
@@ -355,8 +352,11 @@ class Outcome:
         return not self.misses and not self.failures
 
 
-def build_models(case, method, points):
-    """The ROM of a case net and its corner model at each point; refusals come back as failures."""
+def build_models(case, method, points, exact=False):
+    """The ROM of a case net and its corner model at each point; refusals come back as failures.
+
+    With `exact` the corner models take 1/rho itself in place of the ROM's truncated series.
+    """
     try:
         rom, _ = reduce.build(case.net, method, loads=case.loads)
     except ArwireError as error:
@@ -364,7 +364,7 @@ def build_models(case, method, points):
     models, failures = {}, []
     for point in points:
         try:
-            model = corners.of_rom(rom, *point)
+            model = corners.of_rom(rom, *point, exact=exact)
         except ArwireError as error:
             failures.append(Failure(case.name, method, "", None, point, f"the ROM refuses the corner: {error}"))
             continue
@@ -374,8 +374,11 @@ def build_models(case, method, points):
     return rom, models, failures
 
 
-def run(sample, case_folder, lib, folder, command, jobs=None, progress=None):
-    """Run the check on a Sample; returns an Outcome. Inputs are refused before the first ngspice run."""
+def run(sample, case_folder, lib, folder, command, jobs=None, progress=None, exact=False):
+    """Run the check on a Sample; returns an Outcome. Inputs are refused before the first ngspice run.
+
+    `exact` evaluates every ROM with 1/rho itself, which leaves out the truncation of its series.
+    """
     points = check_corners(sample.corners)
     drivers = [find_cell(name) for name in sample.drivers]
     for driver in drivers:
@@ -400,7 +403,7 @@ def run(sample, case_folder, lib, folder, command, jobs=None, progress=None):
     models = {}
     for name, case in cases.items():
         for method in sample.methods:
-            rom, found, failures = build_models(case, method, points)
+            rom, found, failures = build_models(case, method, points, exact)
             outcome.roms[name, method] = rom
             models[name, method] = found
             outcome.failures += failures
@@ -490,15 +493,16 @@ def net_class(case, roms):
     return reduce.classify(case.net)
 
 
-def report(outcome, sample, lib, scored=False):
+def report(outcome, sample, lib, scored=False, exact=False):
     """The check's printed lines: a block per net, every miss and failure, and a summary."""
     methods = " and ".join(str(method) for method in sample.methods)
     drivers = " and ".join(sample.drivers)
     slews = " and ".join(f"{slew:g}" for slew in sample.slews)
     lines = [f"check corners: {plural(len(outcome.cases), 'net')}, Method{'s' if len(sample.methods) > 1 else ''} "
              f"{methods}, {drivers} at {slews} ps input slew, {len(sample.corners)} corners, {outcome.corner_name}, "
-             f"every sink loaded by {'/'.join(LOAD)} ({outcome.load:.6g} fF in {lib}); each figure within "
-             f"{ERROR_PCT:g}% or {ERROR_PS:g} ps of the full net's"]
+             f"every sink loaded by {'/'.join(LOAD)} ({outcome.load:.6g} fF in {lib}); ROMs at "
+             f"{'exact 1/rho' if exact else 'their truncated 1/rho series'}; each figure within {ERROR_PCT:g}% or "
+             f"{ERROR_PS:g} ps of the full net's"]
     for name, case in outcome.cases.items():
         roms = [outcome.roms[name, method] for method in sample.methods]
         orders = ", ".join(f"Method {method} " + ("not built" if rom is None else

@@ -413,12 +413,12 @@ def command_check_corners(arguments):
     command = (f"arwire check corners --nets {','.join(sample.nets)} --methods "
                f"{','.join(str(method) for method in sample.methods)} --drivers {','.join(sample.drivers)} "
                f"--slews {','.join(f'{slew:g}' for slew in sample.slews)} --corners {corners_text}"
-               + (f" --lib {arguments.lib}" if arguments.lib else ""))
+               + (f" --lib {arguments.lib}" if arguments.lib else "") + (" --exact" if arguments.exact else ""))
     progress = None if arguments.quiet else Progress("check corners")
     outcome = check.run(sample, Path(arguments.cases), lib, Path(arguments.output), command, jobs=arguments.jobs,
-                        progress=progress)
+                        progress=progress, exact=arguments.exact)
     scored = arguments.draw is not None
-    lines = check.report(outcome, sample, lib, scored=scored)
+    lines = check.report(outcome, sample, lib, scored=scored, exact=arguments.exact)
     lines.append(f"checked in {time.monotonic() - started:.0f} s")
     report = Path(arguments.output) / "report.txt"
     report.write_text(f"# written by {command}\n" + "\n".join(lines) + "\n")
@@ -595,6 +595,8 @@ def main(argv=None):
     corners_command.add_argument("--draw", type=whole, metavar="SEED",
                                  help="check --count random corners drawn with this seed, as a score and not a gate")
     corners_command.add_argument("--count", type=positive, help="how many corners --draw draws")
+    corners_command.add_argument("--exact", action="store_true",
+                                 help="evaluate the ROMs with 1/rho itself, not their truncated series")
     corners_command.add_argument("--cases", default=str(DEFAULT_CASES),
                                  help="folder of case nets, each a SPEF file with its reference subcircuit")
     corners_command.add_argument("--lib", help=f"our Liberty, for the sink loads and the corner "

@@ -5,8 +5,9 @@ The plan was read by three reviewers before any code was written. A second revie
 cases, and two more rounds of *Design review of the arwire plan* added R13 to R21. Each finding that
 holds is listed here with the fix it led to and the test or run that covers it. Most findings concern
 the reduction flow, of which the first steps (SPEF, the MNA form and the test nets, the two methods,
-the reduced model and the moment proof, then the corner model and its realisation) are built; the
-rows say which parts are not, and each such part has a row in ``signoff/pending``.
+the reduced model and the moment proof, the corner model and its realisation, the views and the
+unseen-corner check with its planted faults) are built; the rows say which parts are not, and each
+such part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -42,7 +43,11 @@ First review
        moved that figure 2.4% while the stage delay was 85% off.
      - The unseen-corner check compares the stage delay from the driving cell's input, the driver
        pin's delay and slew, and each sink's slew.
-     - Not built yet (``project:unseen-corner-check``, ``project:fault-admittance``).
+     - ``arwire check corners`` compares all of these at every corner, driver, slew and edge, and
+       ``tests/test_check.py`` checks each against a ``.meas`` deck of its own on ``tree_05``. The
+       planted ``doubled_admittance`` patch (every Foster branch capacitance doubled in ``realize``) is
+       a ``[[fault]]`` of ``signoff/arwire.toml``; on the fault sample its worst stage delay is 12 times
+       the bound, while the wire delay moves 0.79 of it (``doc/reduction.rst``).
    * - R3
      - The pi model's capacitances were written into ``*C2_R1_C1`` in the wrong order, so OpenSTA
        saw a driver-pin delay 33% high.
@@ -57,7 +62,10 @@ First review
    * - R4
      - A kOhm fault patch that ignores ``*R_UNIT`` either crashes the reader or changes nothing.
      - The patch parses the line and applies the Ohm factor.
-     - Not built yet (``project:fault-kohm``).
+     - ``tests/cases/faults/kohm_as_ohm.patch`` keeps parsing ``*R_UNIT 1 KOHM`` and takes the factor
+       of OHM. It is a ``[[fault]]`` of ``signoff/arwire.toml``, and ``arwire check corners`` on the
+       fault sample misses the wire delay of ``ladder_200`` (written in kOhm) by up to 20 times the
+       bound.
    * - R5
      - Short nets stay under the 2 ps floor, so no scaling fault shows on them.
      - ``arwire cases`` asserts that a fixed share of nets has 10 ps or more at (0.7, 0), and the CI
@@ -65,8 +73,9 @@ First review
      - ``arwire cases`` refuses a set in which fewer than half the nets reach 10 ps or none of those
        is in KOHM; ``tests/test_cases.py`` checks the rule just met and just missed, and that the
        committed set (seven of the eleven that count, four in KOHM) holds it. The five short nets of
-       S2 are left out of the count, since they are the nets this finding says can't show a fault. The CI sample is not built yet
-       (``project:unseen-corner-check``).
+       S2 are left out of the count, since they are the nets this finding says can't show a fault. The
+       CI sample of ``arwire check corners`` holds ``ladder_200`` (kOhm, 19.4 ps at (0.7, 0)) and
+       ``tree_12`` (kOhm, 54.1 ps), and the kOhm fault is caught on ``ladder_200``.
    * - R6
      - Without ``netlist``, signoff simulates the kit's hvt netlists against our standard-threshold
        tables (121 ps against 109 ps at one point).
@@ -111,9 +120,11 @@ First review
      - The dropped-cross-term fault passes on evenly coupled nets (2.6 ps against 3.6 ps).
      - The CI sample holds a ladder coupled only on its first fifth; each fault run prints its
        worst error over the bound.
-     - Partly. ``ladder_near`` of ``arwire cases`` is coupled on its first fifth only, and
-       ``tests/test_cases.py`` checks that. The fault itself is not built yet
-       (``project:fault-cross-term``).
+     - ``ladder_near`` of ``arwire cases`` is coupled on its first fifth only, and
+       ``tests/test_cases.py`` checks that. ``tests/cases/faults/dropped_cross_term.patch`` is a
+       ``[[fault]]`` of ``signoff/arwire.toml``: on the fault sample its wire delay on ``ladder_near``
+       misses by up to 13.5 times the bound (and on ``ladder_200`` by 4.25). Each fault run prints its
+       worst ratio in its summary line.
    * - R11
      - Feeding the whole previous block into each Method 3 level reaches orders 33 and 49 only by
        chance.
@@ -129,13 +140,16 @@ First review
    * - R12
      - CI came near the hour, with three fault runs each repeating the whole unseen-corner sample.
      - One deck per net, driver and slew for all 16 corners, and a smaller fixed fault sample.
-     - Partly: ``.ci/run`` prints the wall time of each step. The fault runs are not built yet.
+     - ``.ci/run`` prints the wall time of each step, ``arwire check corners`` among them. The
+       reference deck of a net, driver and slew runs its 16 corners in one ngspice process. The four
+       fault runs share one small fault sample (two nets, Method 3, inv_4 at 40 ps, two corners) that
+       catches each of them; signoff runs it once on a clean copy and once per fault.
 
 Second review
 -------------
 
-Both cases were worked from the plan's own numbers; neither part is built, so no simulation could
-show them yet. Each rule below is part of the description of the part it concerns.
+Both cases were worked from the plan's own numbers, before either part was built. Each rule below
+is part of the description of the part it concerns.
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +165,12 @@ show them yet. Each rule below is part of the description of the part it concern
        SDF INTERCONNECT carries, yet its stage error of 9.5 ps is inside the 10 ps bound.
      - The check also compares each sink's delay from the driver pin's 50% crossing, within 5% or
        2 ps of that delay itself, and applies the same comparison to the SDF values.
-     - Partly. ``arwire views`` writes each sink's wire delay from the driver pin's 50% crossing into
+     - ``arwire views`` writes each sink's wire delay from the driver pin's 50% crossing into
        the SDF, from the stage run on the realised corner model, and ``tests/test_stage.py`` checks one
        of them on ``tree_05`` against the same run on the full net (24.226 ps against 24.225 ps
-       rising). The comparison at every unseen corner is not built yet (``project:wire-delay-gate``).
+       rising). ``arwire check corners`` compares every sink's wire delay and the SDF value written
+       for it with the reference's wire delay at every corner, driver, slew and edge of its sample,
+       and ``tests/test_check.py`` checks both against a ``.meas`` deck.
    * - S2
      - A net of three resistors has five unknowns, and the smallest useful basis (the all-ones
        vector, one s moment and the current column) is three columns, over half, so the net is
@@ -211,19 +227,23 @@ are built; the unseen-corner check and the tri-state buffer are not.
        transistor-driven wire delay by 1.86 times the bound.
      - Each SDF file names its driver and slew, and its wire delays come from ngspice runs of the
        driving cell on the realised corner model. ``delaycalc`` is reported, not gated.
-     - Partly. ``arwire views`` names the driver, input slew, rho and kappa in each SDF file and takes
+     - ``arwire views`` names the driver, input slew, rho and kappa in each SDF file and takes
        its wire delays from one ngspice run of the driving cell on the realised corner models
        (``arwire/stage.py``); ``tests/test_views.py`` checks that the SDF holds those figures edge for
        edge, and ``tests/test_stage.py`` checks one against the full net. ``delaycalc``'s error is
        printed in the report; on ``ladder_200`` with inv_4 at 40 ps its wire delay misses by 4.3
-       times the bound (``doc/views.rst``). The comparison with the reference at every unseen corner
-       is not built yet (``project:unseen-corner-check``).
+       times the bound (``doc/views.rst``). ``arwire check corners`` writes one SDF file per driver,
+       slew and corner, reads it back, and compares each value with the reference wire delay of the
+       same driver, slew and corner.
    * - R15
      - The ROM deck never sees the pi model's ``c_far``, so doubling it moved no compared figure.
      - The admittance fault doubles the Foster branch capacitances in ``realize``, and the pi model
        gets its own fault, caught by the ``report_dcalc`` comparison.
-     - Not built yet (``project:fault-admittance``, ``project:fault-pi-model``). The ``report_dcalc``
-       comparison that is to catch the pi-model fault is ``tests/test_sta_views.py``.
+     - Both are ``[[fault]]`` entries of ``signoff/arwire.toml``. ``doubled_admittance`` is caught by
+       ``arwire check corners`` through the driver and stage delays (12 times the bound on the stage
+       delay). ``doubled_far_capacitance`` is caught by ``test_reduced_as_full`` of
+       ``tests/test_sta_views.py``, whose miss line gives OpenSTA's driver delay on the reduced
+       ``*D_NET`` against the full one (up to 88 times its 1% bound).
    * - R16
      - A static 10 kOhm pull holds ebufn_1's output 28% to 47% of the swing off its rail, so the
        disable crossing never comes and an enable arc held by it never reaches 50%.
@@ -235,7 +255,12 @@ are built; the unseen-corner check and the tri-state buffer are not.
        the refusal stopped the check, so the fault counted as missed.
      - The patch inverts rho inside ``at`` after the range check; a refused corner is a failed
        figure and the check goes on.
-     - Not built yet (``project:fault-rho-inverted``).
+     - ``tests/cases/faults/rho_inverted.patch`` evaluates the series at 1/rho inside ``at``, after
+       the range check and around the truncated system's own check. It is a ``[[fault]]`` of
+       ``signoff/arwire.toml``; the fault sample's wire delay at rho 0.7 comes out 2.14 and 2.15 times the
+       reference's (15.8 times the bound on ``ladder_near``). ``arwire check corners`` logs a corner
+       the ROM refuses as a ``FAILED`` figure and goes on (``tests/test_check.py``), and the fault's
+       ``says`` text is the ``MISS wire delay`` line, never a refusal.
 
 Third round of the plan review
 ------------------------------

@@ -222,7 +222,9 @@ from our own model, and both stand as failing tests with their reasons and as ro
 - It grounds a capacitor between two nodes of the same net at both ends. On ``ladder_folded`` it
   reports 116.4 fF of wire capacitance where the net has 88.3 fF, and a wire delay of 79.8 ps
   against our Elmore delay of 43.2 ps, since a floating capacitor adds nothing to the first moment.
-  No ngspice run of this net has been made, so which delay is nearer is not known.
+  In ngspice, driven by inv_1 at 40 ps at (1, 1), the full net's wire delay is 44.35 ps on the
+  rising edge, near the Elmore delay (``arwire check corners --nets ladder_folded --methods 2
+  --drivers inv_1 --slews 40 --corners 1:1``).
 - It overstates the wire delays of a net with resistor loops, with no warning: on ``mesh_300``
   up to 2.48 ns against our Elmore delays of under 50 ps. In a trial with a hand-written SPEF of two
   parallel paths of 2 kOhm to one load, with 10 fF at each midpoint and 2.14 fF at the load, it

@@ -245,3 +245,188 @@ t = 0+ response changes with kappa where floating capacitors form a chain, so on
 the range. The basis is left as it is and the direct term is carried instead: the realisation gives
 each sink's source its ``d0``, without which the first sink of ``tree_05`` would settle at 0. A
 short net is kept whole, so its ``d0`` is the full net's own.
+
+The unseen-corner check
+-----------------------
+
+``arwire check corners`` is the accuracy proof of the reduction. Each net's ROM is built once at
+(1, 1) with each method's default counts and every sink loaded by our Liberty's nand2_1 A pin
+(2.14248 fF). It is then driven in ngspice by the transistor netlists of inv_1 and inv_4 from
+``cells/``, at input slews of 40 ps and 300 ps, at the 16 unseen corners (rho 0.7, 0.85, 1.2 and
+1.4 by kappa 0, 0.5, 1.5 and 2). The reference is the same stage on the case's own reference
+subcircuit, which the generator writes in ohm and farad from its own description of the net, so a
+fault of our SPEF reader shows up as a delay difference.
+
+Both decks come from ``arwire/decks/corners.sp``. The reference deck of a net, driver and slew runs
+all 16 corners in one ngspice process: for each corner it sets rho and kappa with ``alterparam`` and
+``reset``, sets the input ramp, runs the transient, and prints one resistor and one coupling
+capacitor, which must show that corner's values or the deck is refused. Each corner of a ROM runs in
+a deck of the same template with the realised corner model in place of the net, the sink loads being
+inside the ROM. At a given corner both decks have the same input ramp, window and time step. The
+window is that of a stage run on the full net (``doc/views.rst``): 100 ps plus six times the longer of
+the net's total resistance times its total capacitance at that corner and 20 kOhm times that
+capacitance plus 5 fF. The waveforms are measured as the stage run measures them.
+
+Putting all 16 realised models into one deck costs more than it saves. On ``tree_12`` with inv_4 at
+40 ps and Method 3, the 16-corner deck of ``stage.rom_run`` took 130 s on one core, where one-corner
+decks took 2.4 s each (four corners timed, so about 38 s for 16), and one deck holding all 16 models
+behind selection resistors, run a corner at a time, took 7 min 46 s.
+The ROM corners therefore run one to a deck, side by side in a pool of ``-j`` workers.
+
+These figures are compared at every corner, driver, slew and edge (edges are named by the driver
+pin's transition):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - From
+   * - stage delay
+     - Driver input 50% to each sink's 50%
+   * - driver delay, driver slew
+     - Driver input 50% to driver pin 50%, and the driver pin's 20% to 80% time
+   * - wire delay
+     - Driver pin 50% to each sink's 50%
+   * - sink slew
+     - Each sink's 20% to 80% time
+   * - SDF wire delay
+     - The ``INTERCONNECT`` value of the SDF file written from the ROM deck for that driver, slew and
+       corner, read back from the file and compared with the reference's wire delay
+
+Each must lie within 5% or 2 ps, the larger, of the reference's own figure. A figure outside prints
+a line starting ``MISS`` and naming the figure. A corner that the ROM refuses, a deck that ngspice
+did not finish, a read-back value that is not the corner's, a crossing that is not found or an SDF
+file that can't be written or read back prints a ``FAILED`` line, and the check goes on with the
+other corners. Either makes the command exit with status 1. ``--draw SEED --count N`` replaces the
+16 corners by N drawn evenly in the ranges and ends with a score line instead; it is for review and
+never runs in CI. ``--exact`` evaluates the ROMs with 1/rho itself, which separates the truncated
+series from the projection.
+
+Samples
+~~~~~~~
+
+The CI sample (``--sample ci``, the default) is ``tree_12`` (a tree of 12 sinks, kOhm),
+``mesh_300``, ``ladder_200`` (the long ladder in kOhm, 19.4 ps at (0.7, 0), review finding R5) and
+``ladder_near`` (coupled on its first fifth only, review finding R10), with both methods, both
+drivers, both slews and all 16 corners: 22528 figures. ``tests/run`` runs it after sign-off, and a
+miss or a failed figure fails CI. The fault sample (``--sample faults``) is ``ladder_near`` and
+``ladder_200`` under Method 3, inv_4 at 40 ps, at (0.7, 0) and (1.4, 2): 48 figures, enough to
+catch each of the four planted faults below.
+
+Results
+~~~~~~~
+
+Worst ratio of error to bound per figure and net class, made at commit 260cb6b with
+``arwire check corners -q -j 7`` (the CI sample) and ``arwire check corners --all -j 6`` (every
+case net). Neither run had a miss or a failed figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Class (nets)
+     - Stage delay
+     - Driver delay
+     - Driver slew
+     - Wire delay
+     - Sink slew
+     - SDF wire delay
+   * - CI: ladder (2)
+     - 0.0206
+     - 0.0556
+     - 0.0307
+     - 0.0888
+     - 0.0381
+     - 0.0888
+   * - CI: tree (1)
+     - 0.0384
+     - 0.0414
+     - 0.0143
+     - 0.0880
+     - 0.0252
+     - 0.0880
+   * - CI: mesh (1)
+     - 0.0131
+     - 0.0126
+     - 0.00186
+     - 0.0883
+     - 0.00159
+     - 0.0883
+   * - all: ladder (6)
+     - 0.0315
+     - 0.0556
+     - 0.0335
+     - 0.0888
+     - 0.0568
+     - 0.0888
+   * - all: tree (4)
+     - 0.0384
+     - 0.0520
+     - 0.0170
+     - 0.0880
+     - 0.0252
+     - 0.0880
+   * - all: mesh (1)
+     - 0.0131
+     - 0.0126
+     - 0.00186
+     - 0.0883
+     - 0.00159
+     - 0.0883
+   * - all: kept whole (5)
+     - 0.000737
+     - 0.000788
+     - 0.00503
+     - 0.000671
+     - 0.00282
+     - 0.000671
+
+The CI sample gave 22528 figures in 249 s on 7 workers (25.5 min of processor time), and every net
+gave 56320 in 639 s on 6 workers (59 min). Nearly every worst figure sits at rho 1.4, where the
+truncated series is 0.41% below 1/rho. That truncation is the whole of the worst error:
+``ladder_near``'s rising wire delay at (1.4, 0) with inv_4 at 40 ps is 0.0888 of the bound with the
+ROM's series and 0.0002 with ``--exact`` (``tests/test_check.py``). ``ladder_folded``, whose ROMs
+jump up to 0.39 less than the full net at t = 0+, stays within 0.085 of the bound on every figure.
+The short nets are kept whole, so what is left there is the difference between two ngspice runs
+of the same network, one as resistors and capacitors and one in Foster form.
+
+``tests/test_check.py`` checks the check's figures on ``tree_05`` at (1.2, 0.5) with inv_1 at 40 ps
+against a deck of its own (``tests/cases/corner_meas.sp``) in which ngspice measures them with
+``.meas`` at a quarter of the time step: the reference deck's figures agreed within 0.016 ps and the
+ROM deck's within 0.017 ps, on a wire delay of 20.6 ps and driver delays of 330 ps and 567 ps.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault is a patch in ``tests/cases/faults/`` and a ``[[fault]]`` entry of
+``signoff/arwire.toml``. signoff applies it to a copy of the project, runs the entry's command
+there and on a clean copy, and counts the fault as caught only when the clean copy passes and the
+patched one exits non-zero with the entry's miss line. The first four run ``arwire check corners
+--sample faults``. The worst ratios below come from that command in patched copies of commit
+260cb6b, and the pi-model fault from ``pytest tests/test_sta_views.py -k reduced_as_full`` in its
+copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Patch
+     - Worst error over the bound
+   * - ``dropped_cross_term``
+     - Method 3 feeds each nested space the previous level itself, not ``M_outer`` applied to it
+     - 13.5, ``ladder_near``'s wire delay at (1.4, 2); 4.25 on ``ladder_200``
+   * - ``kohm_as_ohm``
+     - The SPEF reader takes ``*R_UNIT 1 KOHM`` with the factor of OHM
+     - 20, ``ladder_200``'s wire delay (0.07 ps against 73.3 ps); ``ladder_near``, in OHM, passes
+   * - ``rho_inverted``
+     - ``at`` evaluates the series at 1/rho after its range check
+     - 15.8, ``ladder_near``'s wire delay at (0.7, 0), 2.14 times the reference's
+   * - ``doubled_admittance``
+     - ``realize`` doubles every Foster branch capacitance
+     - 20 on the driver slew and 12.2 on the stage delay; the wire delay moves 0.79 of the bound
+   * - ``doubled_far_capacitance``
+     - The pi model's ``c_far`` is doubled
+     - 88 times the 1% bound of OpenSTA's ``report_dcalc`` driver delay on the reduced ``*D_NET``
+       against the full one (``tree_05`` at (1.4, 2), rising)

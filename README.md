@@ -2,7 +2,7 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, and the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads). Everything else in the design, `ebufn_1`, the other two corners and the unseen-corner check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
+This release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, `ebufn_1`, the other two corners and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
 
 ## Set-up
 
@@ -12,7 +12,7 @@ Run the main job on the embedded default (characterise the built cells at tt and
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/arwire characterize
 
-Install and pass the tests (pytest, a fresh characterisation into `build/`, then sign-off):
+Install and pass the tests (pytest, a fresh characterisation into `build/`, sign-off, then the unseen-corner check):
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && bash tests/run
 
@@ -29,6 +29,8 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 `arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
 `arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why.
+
+`arwire check corners` builds each case net's ROM at (1, 1) with both methods, sink loads from our Liberty's nand2_1 A pin, and runs it against ngspice on the case's own reference subcircuit at the 16 unseen corners, driven by inv_1 and inv_4 at 40 ps and 300 ps. Every stage delay, driver delay and slew, wire delay, sink slew and SDF wire delay must lie within 5% or 2 ps of the full net's. It prints the worst of each figure per net, a `MISS` line for every figure outside the bound and a `FAILED` line for every figure it could not get, and exits with status 1 on either. Without options it runs the CI sample (`tree_12`, `mesh_300`, `ladder_200` and `ladder_near`); `--nets` or `--all` picks other case nets, `--methods`, `--drivers`, `--slews` and `--corners` narrow the rest, `--sample faults` is the small sample the planted faults run on, and `--draw SEED --count N` checks N random corners as a score that never fails. The report and the runs go to `build/check/corners` (`-o`).
 
 A refusal of any command is one line on stderr starting `arwire:`, with exit status 1.
 
@@ -49,11 +51,11 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 
 | Path | Contents |
 |---|---|
-| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `net`, `spef`, `mna`, `cases`, `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize`, `stage`, `delaycalc`, `sdf`, `netlist`, `views`, `sta`, `progress`, `errors`, `cli` |
+| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `net`, `spef`, `mna`, `cases`, `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize`, `stage`, `delaycalc`, `sdf`, `netlist`, `views`, `sta`, `check`, `progress`, `errors`, `cli` |
 | `arwire/decks/` | SPICE deck templates |
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | `arwire.toml`, the locked `arwire.limits.toml` and `pending` |
-| `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/`), `fixtures/` (files from elsewhere), `run` (the test command) |
+| `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
 | `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, and the design review table |
