@@ -18,7 +18,7 @@ import numpy as np
 from . import corner as corners
 from . import kit, liberty, realize, reduce, sdf, spef, stage
 from .cells import cell as find_cell, state_label
-from .characterize import ERROR_PCT, ERROR_PS, allowed_error, farads, seconds, side_sources
+from .characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
 from .errors import ArwireError
 from .rom import UNSEEN_KAPPA, UNSEEN_RHO
 from .run import Run, RunError, cores, execute, render
@@ -276,11 +276,8 @@ def reference_run(case, driver, slew, points, bench):
     """The full net at every corner in one ngspice process; returns ({corner: {edge: figures}}, failures)."""
     arc, state = stage.check_driver(driver)
     one, vectors = stage_nodes(case.loads)
-    grounded = ["0"] * (len(case.reference.ports) - 1 - len(case.loads))
-    parts = [f'.include "{case.reference.path}"', stage.driver_line(driver, arc, state, one),
-             f"xnet1 {' '.join([one.driver_node] + one.sink_nodes + grounded)} {case.reference.name}"]
-    parts += [f"cload{j} {node} 0 {farads(load)}"
-              for j, (node, load) in enumerate(zip(one.sink_nodes, case.loads.values()), 1) if load > 0]
+    parts = [f'.include "{case.reference.path}"',
+             *stage.reference_stage(case.reference, case.loads, driver, arc, state, one)]
     readback = stage.readback_vectors(case.reference)
 
     times = [stage.reference_window(bench.header, slew, case.reference, case.loads, *point) for point in points]

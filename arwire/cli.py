@@ -414,7 +414,7 @@ def command_check_corners(arguments):
                f"{','.join(str(method) for method in sample.methods)} --drivers {','.join(sample.drivers)} "
                f"--slews {','.join(f'{slew:g}' for slew in sample.slews)} --corners {corners_text}"
                + (f" --lib {arguments.lib}" if arguments.lib else "") + (" --exact" if arguments.exact else ""))
-    progress = None if arguments.quiet else Progress("check corners")
+    progress = None if arguments.quiet else Progress("check corners", unit="deck")
     outcome = check.run(sample, Path(arguments.cases), lib, Path(arguments.output), command, jobs=arguments.jobs,
                         progress=progress, exact=arguments.exact)
     scored = arguments.draw is not None

@@ -11,8 +11,9 @@ from tqdm import tqdm
 
 
 class Progress:
-    def __init__(self, title, stream=None, bar=None):
+    def __init__(self, title, stream=None, bar=None, unit="table"):
         self.title = title
+        self.unit = unit
         self.stream = stream or sys.stderr
         self.bar = self.stream.isatty() if bar is None else bar
         # how often the bar's list of running tasks is brought up to date; plain lines need no refresh
@@ -26,7 +27,7 @@ class Progress:
         self.total = total
         self.finished = 0
         if self.bar:
-            self.tqdm = tqdm(total=total, desc=self.title, unit="table", file=self.stream,
+            self.tqdm = tqdm(total=total, desc=self.title, unit=self.unit, file=self.stream,
                              dynamic_ncols=True, leave=True)
 
     def done(self, label, detail=""):

@@ -395,6 +395,17 @@ def reference_window(header, slew, source, loads, rho, kappa):
     return window(header, slew, rho * source.resistance * 1e-3 * total, total)
 
 
+def reference_stage(source, loads, driver, arc, state, stage):
+    """The driver, the reference net as xnet1 with its aggressors grounded, and a capacitor of `loads` fF at each
+    sink, on the stage's nodes."""
+    grounded = ["0"] * (len(source.ports) - 1 - len(loads))
+    lines = [driver_line(driver, arc, state, stage),
+             f"xnet1 {' '.join([stage.driver_node] + stage.sink_nodes + grounded)} {source.name}"]
+    lines += [f"cload{j} {node} 0 {farads(load)}"
+              for j, (node, load) in enumerate(zip(stage.sink_nodes, loads.values()), 1) if load > 0]
+    return lines
+
+
 def readback_vectors(source, instance="xnet1"):
     """The ngspice vectors of the reference's first resistor and first coupling capacitor, each with its value at
     rho and kappa 1."""
@@ -426,13 +437,8 @@ def net_run(reference, net, loads, rho, kappa, driver, slew, corner_name, folder
 
     label = f"full net {net.name} at rho {rho:g}, kappa {kappa:g}"
     stage = Stage(1, (float(rho), float(kappa)), tuple(pin_loads), label)
-    grounded = ["0"] * (len(source.ports) - 1 - len(pin_loads))
     parts = [f'.include "{source.path}"', f".param rho={rho:.12g} kappa={kappa:.12g}",
-             driver_line(driver, arc, state, stage),
-             f"xnet1 {' '.join([stage.driver_node] + stage.sink_nodes + grounded)} {source.name}"]
-    for j, (node, load) in enumerate(zip(stage.sink_nodes, pin_loads.values()), 1):
-        if load > 0:
-            parts.append(f"cload{j} {node} 0 {farads(load)}")
+             *reference_stage(source, pin_loads, driver, arc, state, stage)]
     scale = {"rho": rho, "kappa": kappa}
     wanted = [(vector, [value * scale[name]]) for vector, value, name in readback_vectors(source)]
     times = reference_window(liberty, slew, source, pin_loads, rho, kappa)
