@@ -346,7 +346,8 @@ class Outcome:
 
     @property
     def passed(self):
-        return not self.misses and not self.failures
+        # a check that compared nothing has not passed
+        return bool(self.figures) and not self.misses and not self.failures
 
 
 def build_models(case, method, points, exact=False):
@@ -384,8 +385,9 @@ def run(sample, case_folder, lib, folder, command, jobs=None, progress=None, exa
     for method in sample.methods:
         if method not in reduce.DEFAULTS:
             raise CheckError(f"method {method!r} is not 2 or 3")
-    if not sample.nets:
-        raise CheckError("no net to check")
+    for name in ("nets", "methods", "drivers", "slews"):
+        if not getattr(sample, name):
+            raise CheckError(f"no {name[:-1]} to check")
     if len(set(sample.nets)) != len(sample.nets):
         raise CheckError("a net is asked for twice")
     lib = Path(lib)

@@ -1,6 +1,7 @@
 """The unseen-corner check: its bound, worst picks and refusals, what it logs as failed, and its figures
 against a second simulation."""
 
+import dataclasses
 import functools
 import math
 import re
@@ -308,6 +309,19 @@ def test_a_failure_alone_fails_and_a_draw_is_only_scored():
     assert lines[-1].startswith("FAIL: 1 figures on 1 net, 0 misses, 1 failed")
     scored = check.report(outcome, sample, LIBERTY, scored=True)
     assert scored[-1].startswith("score: 1 of 2 figures within the bound")
+
+
+def test_an_outcome_with_no_figure_does_not_pass():
+    outcome, _ = outcome_of([])
+    assert not outcome.passed
+
+
+@pytest.mark.parametrize("field", ["nets", "methods", "drivers", "slews"])
+def test_a_sample_with_nothing_in_a_field_is_refused(tmp_path, field):
+    empty = dataclasses.replace(SMALL, **{field: ()})
+    with pytest.raises(CheckError, match="no .* to check"):
+        small_run(tmp_path, empty)
+    assert not (tmp_path / "check" / "runs").exists()
 
 
 def test_a_clean_outcome_passes():
