@@ -383,7 +383,9 @@ case net). Neither run had a miss or a failed figure.
      - 0.000671
 
 The CI sample gave 22528 figures in 249 s on 7 workers (25.5 min of processor time), and every net
-gave 56320 in 639 s on 6 workers (59 min). Nearly every worst figure sits at rho 1.4, where the
+gave 56320 in 639 s on 6 workers (59 min). In ``.ci/run`` on a clean clone of commit 868982d, held to
+two cores with ``taskset -c 0,1``, the check on the CI sample took 568 s, signoff with its five fault
+runs 91 s, and the whole run 1244 s. Nearly every worst figure sits at rho 1.4, where the
 truncated series is 0.41% below 1/rho. That truncation is the whole of the worst error:
 ``ladder_near``'s rising wire delay at (1.4, 0) with inv_4 at 40 ps is 0.0888 of the bound with the
 ROM's series and 0.0002 with ``--exact`` (``tests/test_check.py``). ``ladder_folded``, whose ROMs
