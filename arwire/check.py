@@ -17,6 +17,7 @@ import numpy as np
 
 from . import corner as corners
 from . import kit, liberty, realize, reduce, sdf, spef, stage
+from .mna import KAPPA_RANGE, RHO_RANGE
 from .cells import cell as find_cell, state_label
 from .characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
 from .errors import ArwireError
@@ -25,7 +26,6 @@ from .run import Run, RunError, cores, execute, render
 
 LOAD = ("sky130_fd_sc_hd__nand2_1", "A")
 UNSEEN = tuple((rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA)
-RHO_RANGE, KAPPA_RANGE = (0.7, 1.4), (0.0, 2.0)  # the ranges every ROM of the check is built for
 FIGURES = ("stage delay", "driver delay", "driver slew", "wire delay", "sink slew", "SDF wire delay")
 EDGES = ("rise", "fall")
 

@@ -314,7 +314,10 @@ def span(bounds, name):
     return low, high
 
 
-def expand(mna, rho0=1.0, kappa0=1.0, order=5, rho_range=(0.7, 1.4), kappa_range=(0.0, 2.0)):
+RHO_RANGE, KAPPA_RANGE = (0.7, 1.4), (0.0, 2.0)  # the default ranges of a parametric system
+
+
+def expand(mna, rho0=1.0, kappa0=1.0, order=5, rho_range=RHO_RANGE, kappa_range=KAPPA_RANGE):
     """The parametric system `E0 + e E1 + ... + e^K EK + s Es + s (kappa - kappa0) Ek` of an assembled net."""
     rho0 = number(rho0, "rho0")
     if rho0 <= 0:
