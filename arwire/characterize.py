@@ -16,7 +16,7 @@ import numpy as np
 from . import kit, measure
 from .cells import instance, state_label
 from .errors import ArwireError
-from .run import STEP_LIMIT, Run, cores, execute, read_columns, render
+from .run import STEP_LIMIT, Run, cores, execute, read_columns, read_raw, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -35,6 +35,10 @@ SETTLE_KOHM = 20.0
 SETTLE_TAUS = 6.0
 SETTLE_FLOOR_PS = 100.0
 SELF_LOAD_FF = 5.0
+
+# A table transient is stepped by ngspice's truncation-error control (tolerances in table.sp), and this
+# only bounds its largest step, as ngspice's own default would.
+TABLE_STEPS = 50
 
 PINCAP_SLEW_PS = 100.0
 PINCAP_LOAD_FF = 5.0
@@ -68,6 +72,10 @@ class Timing:
     @property
     def maximum_step(self):
         return max(1.0, self.stop / (STEP_LIMIT / 2))
+
+    @property
+    def table_step(self):
+        return self.stop / TABLE_STEPS
 
 
 def timing(header, slew_ps, load_ff):
@@ -121,8 +129,8 @@ class Characterizer:
                 f"alter cload = {farads(load)}",
                 f"alter @vin[pulse] = [ 0 {vdd:g} {seconds(times.start)} {seconds(times.rise_ramp)} "
                 f"{seconds(times.fall_ramp)} {seconds(times.width)} {seconds(2 * times.stop)} ]",
-                f"tran {seconds(times.maximum_step)} {seconds(times.stop)} 0 {seconds(times.maximum_step)}",
-                f"wrdata point{k}.txt v(in) v(out) i(vin)",
+                f"tran 1e-12 {seconds(times.stop)} 0 {seconds(times.table_step)}",
+                f"write point{k}.raw v(in) v(out)",
             ]
         deck = render("table.sp", {
             "cell": cell.name, "related": arc.related, "output": arc.output, "state": state_label(state),
@@ -134,12 +142,12 @@ class Characterizer:
             "points": "\n".join(lines),
         })
         folder = self.build / "runs" / self.corner.name / cell.short / f"{arc.related}_{state_label(state)}" / tag
-        return Run(folder, deck, [f"point{k}.txt" for k in range(len(points))])
+        return Run(folder, deck, [f"point{k}.raw" for k in range(len(points))])
 
     def measure_point(self, cell, arc, state, path, slew, load):
         """The four table quantities of one point, in ps, from its written waveform."""
         vdd = self.corner.vdd
-        t, vin, vout, _ = read_columns(path, 3)
+        t, vin, vout = read_raw(path, ["v(in)", "v(out)"])
         t = t * 1e12
         times = timing(self.header, slew, load)
         low = cell.value({**dict(state), arc.related: 0})
@@ -168,7 +176,7 @@ class Characterizer:
             self.report(run.folder)
             for k, point in enumerate(todo):
                 self.cache[(cell.name, arc.related, state, point)] = self.measure_point(
-                    cell, arc, state, run.folder / f"point{k}.txt", *point)
+                    cell, arc, state, run.folder / f"point{k}.raw", *point)
         return {state: {point: self.cache[(cell.name, arc.related, state, point)] for point in points}
                 for state in arc.states}
 

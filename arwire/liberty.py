@@ -1,12 +1,14 @@
-"""Liberty writer for characterised cells, with the header values read from the kit's header, and a reader of
-pin capacitances from a written file."""
+"""Liberty writer for characterised cells, with the header values read from the kit's header, a reader of
+pin capacitances from a written file, and a comparison of two written files entry by entry."""
 
 import math
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from . import kit
+from .characterize import bilinear
 from .errors import ArwireError
 
 LIBRARY_PREFIX = "arwire_sky130"
@@ -207,3 +209,85 @@ def pin_capacitance(path, cell, pin):
 
 def one_line(error):
     return " ".join(str(error).split())[:200]
+
+
+# comparing two files
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+
+
+def read_figures(path):
+    """Every table in ps over (slew ps, load fF) and every pin capacitance in fF, keyed by where it sits."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file not found: {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: Liberty does not parse: {one_line(error)}") from None
+    try:
+        to_ps = kit.TIME_UNITS_NS[str(library["time_unit"]).strip('"')] * 1e3
+        unit = library["capacitive_load_unit"]
+        to_ff = float(unit[0]) * kit.CAP_UNITS_PF[str(unit[1]).strip('"').lower()] * 1e3
+    except (TypeError, ValueError, KeyError, IndexError):
+        raise LibertyError(f"{path}: no time_unit or capacitive_load_unit that arwire knows") from None
+
+    tables, pins = {}, {}
+    for cell in library.get_groups("cell"):
+        cell_name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            for figure in PIN_FIGURES:
+                if figure in pin:
+                    pins[(cell_name, pin_name, figure)] = float(pin[figure]) * to_ff
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                for kind in TABLE_KINDS:
+                    for group in timing.get_groups(kind):
+                        where = (cell_name, pin_name, related, kind)
+                        try:
+                            slews = group.get_array("index_1").ravel() * to_ps
+                            loads = group.get_array("index_2").ravel() * to_ff
+                            values = group.get_array("values") * to_ps
+                        except Exception as error:
+                            raise LibertyError(f"{path}: {'/'.join(where)}: table unreadable: {one_line(error)}") from None
+                        if values.shape != (len(slews), len(loads)):
+                            raise LibertyError(f"{path}: {'/'.join(where)}: {values.shape} values for "
+                                               f"{len(slews)} by {len(loads)} indices")
+                        tables[where] = (slews, loads, values)
+    return tables, pins
+
+
+def compare(today, rebuilt, pct, floor_ps):
+    """Every entry of `rebuilt` against `today`'s table at the same point, and every pin capacitance.
+
+    Where the grids differ, today's table is interpolated at the rebuilt points as Liberty would. A
+    table entry may differ by `pct` percent or `floor_ps` (the larger), a capacitance by `pct` percent.
+    Returns the entries, each with its share of the bound, and the figures that only one file holds.
+    """
+    old_tables, old_pins = read_figures(today)
+    new_tables, new_pins = read_figures(rebuilt)
+    entries = []
+    for where in sorted(set(old_tables) & set(new_tables)):
+        slews, loads, values = new_tables[where]
+        old_slews, old_loads, old_values = old_tables[where]
+        same_grid = np.array_equal(slews, old_slews) and np.array_equal(loads, old_loads)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                old = old_values[i, j] if same_grid else bilinear(old_slews, old_loads, old_values, slew, load)
+                bound = max(pct / 100 * abs(old), floor_ps)
+                entries.append({"where": "/".join(where), "slew_ps": slew, "load_ff": load, "today": old,
+                                "rebuilt": values[i, j], "ratio": abs(values[i, j] - old) / bound,
+                                "interpolated": not same_grid})
+    for where in sorted(set(old_pins) & set(new_pins)):
+        old, new = old_pins[where], new_pins[where]
+        bound = pct / 100 * abs(old)
+        ratio = abs(new - old) / bound if bound > 0 else (0.0 if new == old else math.inf)
+        entries.append({"where": "/".join(where), "slew_ps": None, "load_ff": None, "today": old, "rebuilt": new,
+                        "ratio": ratio, "interpolated": False})
+    unmatched = [f"{'/'.join(where)} only in {today}" for where in sorted(set(old_tables) - set(new_tables))]
+    unmatched += [f"{'/'.join(where)} only in {rebuilt}" for where in sorted(set(new_tables) - set(old_tables))]
+    unmatched += [f"{'/'.join(where)} only in {today}" for where in sorted(set(old_pins) - set(new_pins))]
+    unmatched += [f"{'/'.join(where)} only in {rebuilt}" for where in sorted(set(new_pins) - set(old_pins))]
+    return entries, unmatched

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from .errors import ArwireError
 
@@ -105,3 +106,25 @@ def read_columns(path, columns):
     if data.shape[0] > STEP_LIMIT:
         raise RunError(f"{path}: {data.shape[0]} time points, over the limit of {STEP_LIMIT}")
     return data.T
+
+
+def read_raw(path, vectors):
+    """Read a binary raw file written by ngspice's `write`: time, then each named vector, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no waveform file")
+    try:
+        raw = RawRead(path, verbose=False)
+        names = {name.lower(): name for name in raw.get_trace_names()}
+        missing = [vector for vector in ["time", *vectors] if vector.lower() not in names]
+        if missing:
+            raise RunError(f"{path}: no vector {', '.join(missing)}")
+        columns = [np.asarray(raw.get_trace(names[vector.lower()]).get_wave(), dtype=float)
+                   for vector in ["time", *vectors]]
+    except RunError:
+        raise
+    except Exception as error:
+        raise RunError(f"{path}: unreadable waveform: {' '.join(str(error).split())[:200]}") from None
+    if len(columns[0]) > STEP_LIMIT:
+        raise RunError(f"{path}: {len(columns[0])} time points, over the limit of {STEP_LIMIT}")
+    return columns

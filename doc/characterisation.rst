@@ -6,8 +6,9 @@ cell's topology, device sizes and port order, with ``sky130_fd_pr__pfet_01v8`` w
 hvt PMOS, so our rise delays come out faster than the kit's. One ngspice process runs one whole table
 (one arc, one side state, one corner). The deck template ``arwire/decks/table.sp`` holds the cell,
 its supplies, an input pulse and a load capacitor, and its ``.control`` block steps through the
-table's points with ``alter`` on the load and on the pulse, writing each point's waveforms with
-``wrdata``. The models are loaded once per table. The waveforms are then measured in Python.
+table's points with ``alter`` on the load and on the pulse, writing each point's waveforms to a
+binary raw file with ``write``. The models are loaded once per table. The waveforms are then read
+with spicelib and measured in Python.
 
 The device models come from a header written into ``build/models/`` at run time. It holds the
 ``.param`` and ``.include`` lines of the corner's section of
@@ -32,10 +33,93 @@ the 20% and 80% crossings divided by the derate. A run that ngspice did not fini
 file, or a crossing that is not found is an error naming the deck.
 
 Every run has its own folder under ``build/runs/`` with a ``.spiceinit``, and runs on one thread.
-The largest time step of each transient is set so that it takes at most 10,000 steps, and a written
-waveform of more than 20,000 points is refused, so a run is bounded by a count of steps and never by
-wall-clock time. Independent tables and pin capacitances run on a thread pool of one worker per core
-(``-j`` sets another count). Any ``concurrent.futures.Executor`` can be passed in instead.
+Independent tables and pin capacitances run on a thread pool of one worker per core (``-j`` sets
+another count). Any ``concurrent.futures.Executor`` can be passed in instead.
+
+Time steps
+----------
+
+The table transients are stepped by ngspice's own truncation-error control, so the steps are short
+where the output moves and long while it sits at a rail. The largest step is a fiftieth of the
+transient. The tolerances are tighter than ngspice's defaults (``reltol=1e-4`` and ``trtol=0.3`` in
+place of 1e-3 and 7), and ``chgtol`` is set to 1e-20 C. The default ``chgtol`` of 1e-14 C is more
+than the whole charge of a 0.5 fF load at 1.8 V (0.9 fC), so with it the control never looks at the
+output node.
+
+``doc/step_trial.py`` runs 4 slews by 4 loads of inv_1, inv_4 and nor2_1 under several settings and
+compares each with the first one named. Against the fixed step of 1 ps that the tables used before
+(``python doc/step_trial.py fixed_1ps defaults chgtol chosen``), the worst differences as a share of
+0.5% or 0.2 ps were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - ngspice time
+     - Worst difference
+   * - fixed 1 ps step
+     - 10.3 s
+     - (the reference)
+   * - defaults
+     - 1.1 s
+     - 210 (inv_4's fall_transition at 1.5 ns and 5.6 fF, 315.0 ps against 153.6 ps)
+   * - ``chgtol`` alone
+     - 1.2 s
+     - 161 (nor2_1's fall_transition at 1.5 ns and 0.5 fF, 237.3 ps against 131.5 ps)
+   * - chosen
+     - 2.4 s
+     - 0.455 (inv_4's fall_transition at 10 ps and 0.5 fF, 3.016 ps against 3.107 ps)
+
+A point now takes 560 to 1,200 time points where the fixed step took up to 10,000.
+
+The pin capacitance run keeps a fixed step of 1 ps, or of a ten-thousandth of the transient where
+that is longer, because its charge is a trapezoidal sum over the written samples and it is one run
+per pin. Every written waveform of more than 20,000 points is refused, so a run is bounded by a count
+of steps and never by wall-clock time.
+
+Processor time
+--------------
+
+``python doc/cpu_split.py`` splits the processor time of one characterisation at tt. It runs the
+characterisation in its own process, so that process's time is the Python part and the time spent
+in the waveform reader is counted apart. It then runs each of the 51 decks again three ways: as
+written, without its waveform writes, and without its transients. The differences give the model
+loading, the stepping and the writing. Both columns were run on 8 cores of this machine (an 8-core
+2.0 GHz Xeon), 8 decks at a time, the first on the commit before the stepping changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Fixed 1 ps step, text waveforms
+     - Error control, binary waveforms
+   * - ngspice model loading
+     - 23.1 s (3.2%)
+     - 16.3 s (14.1%)
+   * - ngspice stepping
+     - 623.2 s (86.5%)
+     - 86.1 s (74.2%)
+   * - ngspice writing waveforms
+     - 51.5 s (7.2%)
+     - 8.2 s (7.1%)
+   * - Python reading waveforms
+     - 17.1 s (2.4%)
+     - 1.6 s (1.4%)
+   * - Python, the rest
+     - 5.6 s (0.8%)
+     - 3.7 s (3.2%)
+   * - The characterisation itself
+     - 672.8 s
+     - 133.4 s
+
+The shares come from the second runs of the decks, which took 697.8 s and 110.7 s as written,
+against 650.0 s and 128.0 s of ngspice time in the characterisations themselves. Stepping was six
+sevenths of the time, so the steps were changed. The waveforms are now written in binary as well,
+because the error control takes steps as short as 1e-17 s after the pulse's corners, and at 50 ns the nine
+digits of ``wrdata`` write two such time points as the same number. The settle window, the grids and
+the probe are as before.
+
+TIMING_TABLE
 
 Side states
 -----------
@@ -62,8 +146,9 @@ with its cell and reported as a miss with its worst probe.
 
 ``max_capacitance`` is the load at which the largest output transition of any arc and side state,
 at the slowest input slew of the tables (1.5 ns), reaches the library's ``default_max_transition`` of
-1.5 ns, rounded down to 5 fF. A load sweep of the table deck at 1.5 ns gave the loads below, and the
-tests check every written table against the rule.
+1.5 ns, rounded down to 5 fF. A load sweep of the table deck at 1.5 ns, made when the deck still
+stepped at a fixed 1 ps, gave the loads below, and the tests check every written table against the
+rule.
 
 .. list-table::
    :header-rows: 1

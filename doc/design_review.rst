@@ -395,3 +395,14 @@ These cases were found by running the built commands, not by reading the plan.
        the command finishes its work.
      - ``tests/test_cli.py::test_reduce_into_a_closed_pipe_still_writes_the_rom``, which fails without
        the wrapper.
+   * - U10
+     - With the table transients left to ngspice's truncation-error control at its default
+       tolerances, inv_4's fall transition at 1.5 ns and 5.6 fF came out 315.0 ps against 153.6 ps at
+       a fixed 1 ps step. The default ``chgtol`` (1e-14 C) is more than the charge of a 0.5 fF load,
+       so the control never looked at the output node, and lowering it alone still left nor2_1's fall
+       transition 105.8 ps long (``doc/step_trial.py``).
+     - ``reltol=1e-4``, ``trtol=0.3`` and ``chgtol=1e-20`` in the table deck. Every entry of the
+       rebuilt tt Liberty lies within 0.5% or 0.2 ps of the one written at the fixed step.
+     - ``tests/test_liberty_compare.py``, ``tests/test_second_simulation.py``
+       (``test_error_control_against_fixed_step``, which fails with ``chgtol`` alone, and
+       ``test_liberty_entries_by_meas`` at a fixed 0.1 ps step).

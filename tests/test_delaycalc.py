@@ -23,10 +23,10 @@ TREE = Path(__file__).resolve().parent / "cases" / "nets" / "tree_05.spef"
 def test_inv_1_from_liberty():
     arc = tables(LIB, "inv_1")
     assert (arc.cell, arc.related, arc.output, arc.sense) == ("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate")
-    # 0.01 ns, 0.0005 pF and 0.0131737 ns in the file
+    # 0.01 ns, 0.0005 pF and 0.0131683 ns in the file
     assert arc.cell_rise.slews[0] == pytest.approx(10.0)
     assert arc.cell_rise.loads[0] == pytest.approx(0.5)
-    assert arc.cell_rise.values[0][0] == pytest.approx(13.1737)
+    assert arc.cell_rise.values[0][0] == pytest.approx(13.1683)
     assert (arc.slew_lower, arc.slew_upper, arc.slew_derate) == ((0.2, 0.2), (0.8, 0.8), 1.0)
     assert tables(LIB, "sky130_fd_sc_hd__inv_1") == arc
 
@@ -34,10 +34,10 @@ def test_inv_1_from_liberty():
 def test_inv_4_from_liberty():
     arc = tables(LIB, "sky130_fd_sc_hd__inv_4", "A", "Y")
     table = arc.fall_transition
-    # second slew 0.0230506 ns, third load 0.00364053 pF, value 0.00818301 ns
+    # second slew 0.0230506 ns, third load 0.00364053 pF, value 0.00816304 ns
     assert (table.slews[1], table.loads[2]) == (pytest.approx(23.0506), pytest.approx(3.64053))
-    assert table.values[1][2] == pytest.approx(8.18301)
-    assert table.at(23.0506, 3.64053) == pytest.approx(8.18301)
+    assert table.values[1][2] == pytest.approx(8.16304)
+    assert table.at(23.0506, 3.64053) == pytest.approx(8.16304)
 
 
 # a small Liberty of our own

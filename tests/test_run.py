@@ -5,7 +5,7 @@ import re
 import pytest
 
 from arwire import run
-from arwire.run import Run, RunError, execute, read_columns, render
+from arwire.run import Run, RunError, execute, read_columns, read_raw, render
 
 TEMPLATE = "* {{title}}\nr1 {{node}} 0 1k\n"
 
@@ -87,3 +87,45 @@ def test_read_columns_garbage_fails(tmp_path):
     path.write_text("time v(out)\n0 1\n")
     with pytest.raises(RunError):
         read_columns(path, 1)
+
+
+# read_raw
+
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    deck = GOOD.replace("wrdata out.txt v(in)", "set filetype=binary\nwrite out.raw v(in)")
+    return execute(Run(tmp_path_factory.mktemp("raw") / "run", deck, ["out.raw"])) / "out.raw"
+
+
+def test_read_raw(raw_file):
+    time, voltage = read_raw(raw_file, ["V(in)"])
+    assert time[0] == 0.0 and len(time) == len(voltage) > 2
+    assert voltage == pytest.approx(1.0)
+
+
+def test_read_raw_missing_vector_fails(raw_file):
+    with pytest.raises(RunError, match="no vector v\\(out\\)"):
+        read_raw(raw_file, ["v(in)", "v(out)"])
+
+
+def test_read_raw_row_limit(raw_file, monkeypatch):
+    points = len(read_raw(raw_file, ["v(in)"])[0])
+    monkeypatch.setattr(run, "STEP_LIMIT", points)
+    read_raw(raw_file, ["v(in)"])
+    monkeypatch.setattr(run, "STEP_LIMIT", points - 1)
+    with pytest.raises(RunError, match="over the limit"):
+        read_raw(raw_file, ["v(in)"])
+
+
+@pytest.mark.parametrize("cut", [0.5, 0.95], ids=["header", "data"])
+def test_read_raw_truncated_fails(raw_file, tmp_path, cut):
+    data = raw_file.read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:int(len(data) * cut)])
+    with pytest.raises(RunError):
+        read_raw(path, ["v(in)"])
+
+
+def test_read_raw_missing_file_fails(tmp_path):
+    with pytest.raises(RunError, match="no waveform file"):
+        read_raw(tmp_path / "none.raw", ["v(in)"])

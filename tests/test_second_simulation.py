@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import cells
+from liberty.parser import parse_liberty
+
+from arwire import cells, liberty
 from arwire.cells import Cell, instance
-from arwire.characterize import Characterizer, farads, nodes, seconds, side_sources, timing
+from arwire.characterize import QUANTITIES, Characterizer, farads, nodes, seconds, side_sources, timing
 from arwire.run import Run, execute, render
 
 CASES = Path(__file__).resolve().parent / "cases"
+LIB = Path(__file__).resolve().parent.parent / "lib" / "arwire_sky130_tt_025C_1v80.lib"
 CORNER = "tt_025C_1v80"
 INVERTER = cells.cell("inv_1")
 
@@ -28,29 +31,64 @@ def measured_ps(folder, name):
     return float(found[0]) * 1e12
 
 
-def test_delay_by_meas(tmp_path):
-    characterizer = Characterizer(CORNER, tmp_path / "build")
+def meas_deck(characterizer, slew, load, step):
+    """The .meas deck of one inv_1 point; the input rises first, so the first output edge falls."""
     header, vdd = characterizer.header, characterizer.corner.vdd
-    slew, load = 100.0, 10.0
     times = timing(header, slew, load)
-
-    # The step is a quarter of ours, so the time points are not the ones our table run measures.
-    step = seconds(times.maximum_step / 4)
-    deck = render(CASES / "point_meas.sp", {
+    return render(CASES / "point_meas.sp", {
         "cell": INVERTER.name, "related": "A", "output": "Y", "state": "none", "corner": CORNER,
         "models": characterizer.models, "netlist": INVERTER.netlist, "vdd": f"{vdd:g}",
         "start": seconds(times.start), "rise_ramp": seconds(times.rise_ramp),
         "fall_ramp": seconds(times.fall_ramp), "width": seconds(times.width), "period": seconds(2 * times.stop),
         "side": "", "instance": instance(INVERTER, nodes("A", "Y", ())), "load": farads(load),
-        "step": step, "stop": seconds(times.stop), "maximum_step": step,
+        "step": seconds(step), "stop": seconds(times.stop), "maximum_step": seconds(step),
         "in_rise": header.input_rise * vdd, "out_first": header.delay_fall * vdd, "first_edge": "fall",
         "in_fall": header.input_fall * vdd, "out_second": header.delay_rise * vdd, "second_edge": "rise",
+        "first_from": header.slew_upper_fall * vdd, "first_to": header.slew_lower_fall * vdd,
+        "second_from": header.slew_lower_rise * vdd, "second_to": header.slew_upper_rise * vdd,
     })
-    folder = execute(Run(tmp_path / "meas", deck, []))
+
+
+def test_delay_by_meas(tmp_path):
+    characterizer = Characterizer(CORNER, tmp_path / "build")
+    slew, load = 100.0, 10.0
+
+    # A fixed step of 0.25 ps puts the time points where our own run, stepped by ngspice's error control, has none.
+    folder = execute(Run(tmp_path / "meas", meas_deck(characterizer, slew, load, 0.25), []))
 
     ours = characterizer.simulate(INVERTER, INVERTER.arcs()[0], [(slew, load)], "meas")[()][(slew, load)]
     assert ours["cell_fall"] == pytest.approx(measured_ps(folder, "first_delay"), abs=1.0)
     assert ours["cell_rise"] == pytest.approx(measured_ps(folder, "second_delay"), abs=1.0)
+
+
+def library_entry(kind, slew_ps, load_ff):
+    """inv_1's entry nearest the given point on a log scale, with its indices, from the committed Liberty."""
+    library = parse_liberty(LIB.read_text())
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == INVERTER.name)
+    table = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "Y")
+    table = table.get_groups("timing")[0].get_groups(kind)[0]
+    slews = table.get_array("index_1").ravel() * 1e3
+    loads = table.get_array("index_2").ravel() * 1e3
+    i = int(np.argmin(abs(np.log(slews / slew_ps))))
+    j = int(np.argmin(abs(np.log(loads / load_ff))))
+    return slews[i], loads[j], table.get_array("values")[i, j] * 1e3
+
+
+# One delay and one slew of the written table against ngspice's own .meas at a fixed 0.1 ps step. The
+# table's runs are stepped by truncation-error control, so this shows that control is fine enough.
+def test_liberty_entries_by_meas(tmp_path):
+    characterizer = Characterizer(CORNER, tmp_path / "build")
+    slew, load, delay = library_entry("cell_fall", 100.0, 10.0)
+    assert library_entry("fall_transition", 100.0, 10.0)[:2] == (slew, load)
+    transition = library_entry("fall_transition", 100.0, 10.0)[2]
+
+    folder = execute(Run(tmp_path / "meas", meas_deck(characterizer, slew, load, 0.1), []))
+    derate = characterizer.header.slew_derate
+    measured = measured_ps(folder, "first_delay"), measured_ps(folder, "first_slew") / derate
+    print(f"inv_1 at {slew:.2f} ps, {load:.3f} fF: cell_fall {delay:.3f} ps against {measured[0]:.3f} ps, "
+          f"fall_transition {transition:.3f} ps against {measured[1]:.3f} ps")
+    assert delay == pytest.approx(measured_ps(folder, "first_delay"), rel=0.002)
+    assert transition == pytest.approx(measured_ps(folder, "first_slew") / derate, rel=0.002)
 
 
 def quasi_static_capacitance(characterizer, folder):
@@ -104,3 +142,18 @@ def test_linear_capacitor_charge(tmp_path, monkeypatch):
     result = Characterizer(CORNER, tmp_path / "build").pin_capacitance(fixture, "A", fixture.arcs())
     assert result["rise"] == pytest.approx(3.0, rel=0.01)
     assert result["fall"] == pytest.approx(3.0, rel=0.01)
+
+
+# inv_4 at the slowest and fastest slew into 0.5 fF, where ngspice's default tolerances put the
+# figures 19.6 ps and more off, against the Liberty written with a fixed 1 ps step
+@pytest.mark.parametrize("slew", [10.0, 1500.0])
+def test_error_control_against_fixed_step(tmp_path, slew):
+    tables, _ = liberty.read_figures(CASES / "liberty" / "arwire_sky130_tt_025C_1v80.fixed_step.lib")
+    cell = cells.cell("inv_4")
+    ours = Characterizer(CORNER, tmp_path / "build").simulate(cell, cell.arcs()[0], [(slew, 0.5)], "step")
+    ours = ours[()][(slew, 0.5)]
+    for quantity in QUANTITIES:
+        slews, loads, values = tables[(cell.name, "Y", "A", quantity)]
+        assert (slews[0], slews[-1], loads[0]) == (10.0, 1500.0, 0.5)
+        fixed = values[0 if slew == 10.0 else -1, 0]
+        assert ours[quantity] == pytest.approx(fixed, abs=max(0.005 * abs(fixed), 0.2)), quantity

@@ -2,6 +2,10 @@
 .include "{{models}}"
 .include "{{netlist}}"
 
+* Truncation-error control picks the steps. The default chgtol (1e-14 C) is more than the charge of a
+* 0.5 fF load at full swing, so it would never look at the output node; it is set far below that.
+.options reltol=1e-4 trtol=0.3 chgtol=1e-20
+
 vvdd vdd 0 {{vdd}}
 vin in 0 pulse(0 {{vdd}} {{start}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}})
 {{side}}
@@ -10,7 +14,7 @@ cload out 0 {{load}}
 
 .control
 set num_threads=1
-set wr_singlescale
+set filetype=binary
 {{points}}
 quit
 .endc

@@ -1,5 +1,5 @@
 * arwire single table point by .meas: {{cell}}, {{related}} to {{output}}, side state {{state}}, corner {{corner}}
-* A second measurement of one delay, done by ngspice itself, to compare with arwire's own crossings.
+* A second measurement of one point's delays and slews, done by ngspice itself, to compare with arwire's own crossings.
 .include "{{models}}"
 .include "{{netlist}}"
 
@@ -16,6 +16,8 @@ cload out 0 {{load}}
 .meas tran out_second when v(out)={{out_second}} {{second_edge}}=1
 .meas tran first_delay param='out_first-in_rise'
 .meas tran second_delay param='out_second-in_fall'
+.meas tran first_slew trig v(out) val={{first_from}} {{first_edge}}=1 targ v(out) val={{first_to}} {{first_edge}}=1
+.meas tran second_slew trig v(out) val={{second_from}} {{second_edge}}=1 targ v(out) val={{second_to}} {{second_edge}}=1
 
 .control
 set num_threads=1
