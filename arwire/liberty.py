@@ -174,20 +174,29 @@ class LibertyError(ArwireError):
     pass
 
 
-def pin_capacitance(path, cell, pin):
-    """A pin's `capacitance` in fF, read from a Liberty file in its own capacitive_load_unit."""
+def parse(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file not found: {path}")
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as error:
         raise LibertyError(f"{path}: Liberty does not parse: {one_line(error)}") from None
+
+
+def femtofarads(library, path):
+    """fF in one capacitive_load_unit of the library."""
     unit = library.get("capacitive_load_unit")
     try:
-        scale = float(unit[0]) * kit.CAP_UNITS_PF[str(unit[1]).strip('"').lower()] * 1e3
+        return float(unit[0]) * kit.CAP_UNITS_PF[str(unit[1]).strip('"').lower()] * 1e3
     except (TypeError, ValueError, KeyError, IndexError):
         raise LibertyError(f"{path}: no capacitive_load_unit that arwire knows") from None
+
+
+def pin_capacitance(path, cell, pin):
+    """A pin's `capacitance` in fF, read from a Liberty file in its own capacitive_load_unit."""
+    library = parse(path)
+    scale = femtofarads(library, path)
     names = []
     for group in library.get_groups("cell"):
         name = str(group.args[0]).strip('"')
@@ -219,19 +228,12 @@ PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capac
 
 def read_figures(path):
     """Every table in ps over (slew ps, load fF) and every pin capacitance in fF, keyed by where it sits."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"Liberty file not found: {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise LibertyError(f"{path}: Liberty does not parse: {one_line(error)}") from None
+    library = parse(path)
+    to_ff = femtofarads(library, path)
     try:
         to_ps = kit.TIME_UNITS_NS[str(library["time_unit"]).strip('"')] * 1e3
-        unit = library["capacitive_load_unit"]
-        to_ff = float(unit[0]) * kit.CAP_UNITS_PF[str(unit[1]).strip('"').lower()] * 1e3
-    except (TypeError, ValueError, KeyError, IndexError):
-        raise LibertyError(f"{path}: no time_unit or capacitive_load_unit that arwire knows") from None
+    except (TypeError, KeyError):
+        raise LibertyError(f"{path}: no time_unit that arwire knows") from None
 
     tables, pins = {}, {}
     for cell in library.get_groups("cell"):
@@ -240,8 +242,13 @@ def read_figures(path):
             pin_name = str(pin.args[0]).strip('"')
             for figure in PIN_FIGURES:
                 if figure in pin:
-                    pins[(cell_name, pin_name, figure)] = float(pin[figure]) * to_ff
+                    try:
+                        pins[(cell_name, pin_name, figure)] = float(pin[figure]) * to_ff
+                    except (TypeError, ValueError):
+                        raise LibertyError(f"{path}: {cell_name}/{pin_name}: {figure} is {pin[figure]}") from None
             for timing in pin.get_groups("timing"):
+                if "related_pin" not in timing:
+                    raise LibertyError(f"{path}: {cell_name}/{pin_name}: a timing group has no related_pin")
                 related = str(timing["related_pin"]).strip('"')
                 for kind in TABLE_KINDS:
                     for group in timing.get_groups(kind):

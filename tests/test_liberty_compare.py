@@ -146,3 +146,15 @@ def test_unreadable_file(tmp_path, text):
 def test_missing_file(tmp_path):
     with pytest.raises(LibertyError):
         compare(write(tmp_path, "today.lib", library(BASE)), tmp_path / "none.lib", PCT, FLOOR_PS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("capacitance : 0.002;", "capacitance : lots;"),
+    ('related_pin : "A";', ""),
+], ids=["capacitance_not_a_number", "no_related_pin"])
+def test_garbled_figure(tmp_path, old, new):
+    text = library(BASE)
+    assert old in text
+    with pytest.raises(LibertyError):
+        compare(write(tmp_path, "today.lib", library(BASE)), write(tmp_path, "rebuilt.lib", text.replace(old, new)),
+                PCT, FLOOR_PS)
