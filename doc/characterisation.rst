@@ -70,7 +70,23 @@ compares each with the first one named. Against the fixed step of 1 ps that the 
      - 2.4 s
      - 0.455 (inv_4's fall_transition at 10 ps and 0.5 fF, 3.016 ps against 3.107 ps)
 
-A point now takes 560 to 1,200 time points where the fixed step took up to 10,000.
+The worst of the chosen setting is where the fixed step itself was off. Against a fixed step of
+0.1 ps (``python doc/step_trial.py fixed_0.1ps fixed_1ps chosen``), the fixed 1 ps step's worst was
+0.459 of the bound, that same fall transition (3.015 ps at 0.1 ps), and the chosen setting's worst
+was 0.320, nor2_1's rise transition at 282 ps and 0.5 fF (62.780 ps against 62.680 ps). A point now
+takes 564 to 1,205 time points in a characterisation at tt where the fixed step took up to 10,000.
+
+Rebuilt with these settings, the tt Liberty has the same grids as before, reached after the same
+rounds. Its 3184 table entries all lie within 0.5% or 0.2 ps of the Liberty written at the fixed
+1 ps step, which is kept in ``tests/cases/liberty/``, and its 32 pin figures are unchanged. The worst
+entry is 0.455 of that bound, the inv_4 fall transition above. ``tests/test_liberty_compare.py``
+makes this comparison. Where two files have different grids it reads the older table at the newer
+points by bilinear interpolation, and it fails on any table or pin figure that only one file holds.
+A second simulation checks one delay and one slew of the written table. ``.meas`` in a deck of its
+own (``tests/cases/point_meas.sp``), stepped at a fixed 0.1 ps, gives inv_1's cell_fall at
+122.47 ps and 9.354 fF (the entry nearest 100 ps and 10 fF) as 79.711 ps against 79.704 ps in the
+table, and its fall_transition as 56.454 ps against 56.481 ps. These are 0.01% and 0.05% apart, and
+the test allows 0.2%.
 
 The pin capacitance run keeps a fixed step of 1 ps, or of a ten-thousandth of the transient where
 that is longer, because its charge is a trapezoidal sum over the written samples and it is one run
@@ -119,7 +135,29 @@ because the error control takes steps as short as 1e-17 s after the pulse's corn
 digits of ``wrdata`` write two such time points as the same number. The settle window, the grids and
 the probe are as before.
 
-TIMING_TABLE
+The whole command, ``arwire characterize --corner tt_025C_1v80 -q``, was timed with
+``/usr/bin/time`` in one session on this machine, the commit before the stepping changed and the
+commit that changed it one after the other, on all 8 cores and held to two with
+``taskset -c 0,1``. Both wrote the same Liberty as their committed one, byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - Before, wall and processor
+     - After, wall and processor
+     - Ratio, wall and processor
+   * - 8
+     - 270.7 s, 734.3 s
+     - 66.1 s, 165.9 s
+     - 0.244, 0.226
+   * - 2
+     - 435.8 s, 670.2 s
+     - 97.6 s, 152.3 s
+     - 0.224, 0.227
+
+An arc's rounds run one after another and there are nine arcs, so 8 cores gain less over two than
+their number. The same work took more processor time on 8 cores than on two, before and after.
 
 Side states
 -----------
@@ -199,11 +237,10 @@ comment above each path names the slew and load and their index entries.
 Results at tt_025C_1v80
 -----------------------
 
-Made by ``arwire characterize --corner tt_025C_1v80`` (143 s on 8 cores of this machine, 6 min 24 s
-of processor time) and ``signoff run signoff/arwire.toml -v`` (3.5 s), both on the commit that added
-this table. In ``.ci/run`` on a clean clone held to 2 cores with ``taskset -c 0,1``, the
-characterisation took 258 s and the whole run 303 s. The midpoint probe is the worst ratio of error to the 5% or 2 ps bound over the centres
-of every grid cell in the last round.
+Made by ``arwire characterize --corner tt_025C_1v80`` (timed under "Processor time" above) and
+``signoff run signoff/arwire.toml -v`` (47.8 s with its five fault runs, on 8 cores), both on the
+commit that moved the tables to error-controlled steps. The midpoint probe is the worst ratio of
+error to the 5% or 2 ps bound over the centres of every grid cell in the last round.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +250,10 @@ of every grid cell in the last round.
      - Worst midpoint probe
    * - inv_1 A to Y
      - 10 by 12
-     - cell_fall 29.1 ps low at 872.1 ps, 0.67
+     - cell_fall 29.1 ps low at 871.9 ps, 0.67
    * - inv_4 A to Y
      - 11 by 12
-     - cell_fall 2.1 ps low at 59.5 ps, 0.72
+     - cell_fall 2.2 ps low at 59.5 ps, 0.73
    * - nand2_1 A to Y
      - 9 by 11
      - cell_fall 3.0 ps low at 92.8 ps, 0.65
@@ -228,7 +265,7 @@ of every grid cell in the last round.
      - cell_fall 17.0 ps low at 352.3 ps, 0.97
    * - nor2_1 B to Y
      - 10 by 13
-     - cell_fall 16.6 ps low at 503.9 ps, 0.66
+     - cell_fall 16.7 ps low at 503.9 ps, 0.66
    * - a21oi_1 A1 to Y
      - 7 by 7
      - cell_fall 20.1 ps low at 449.4 ps, 0.90
