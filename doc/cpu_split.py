@@ -86,6 +86,9 @@ def main():
     arguments = parser.parse_args()
     build = Path(arguments.build).resolve()
     if build.exists():
+        # only an earlier split's folder is cleared
+        if any(build.iterdir()) and not (build / "split").is_dir():
+            parser.error(f"{build} exists and is not an earlier split's folder")
         shutil.rmtree(build)
 
     # the characterisation itself, with its waveform readers timed

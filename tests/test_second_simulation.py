@@ -7,8 +7,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from liberty.parser import parse_liberty
-
 from arwire import cells, liberty
 from arwire.cells import Cell, instance
 from arwire.characterize import QUANTITIES, Characterizer, farads, nodes, seconds, side_sources, timing
@@ -61,34 +59,28 @@ def test_delay_by_meas(tmp_path):
     assert ours["cell_rise"] == pytest.approx(measured_ps(folder, "second_delay"), abs=1.0)
 
 
-def library_entry(kind, slew_ps, load_ff):
-    """inv_1's entry nearest the given point on a log scale, with its indices, from the committed Liberty."""
-    library = parse_liberty(LIB.read_text())
-    cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == INVERTER.name)
-    table = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "Y")
-    table = table.get_groups("timing")[0].get_groups(kind)[0]
-    slews = table.get_array("index_1").ravel() * 1e3
-    loads = table.get_array("index_2").ravel() * 1e3
+def library_entry(slew_ps, load_ff):
+    """inv_1's point nearest the given one on a log scale, and its falling figures, from the committed Liberty."""
+    tables, _ = liberty.read_figures(LIB)
+    slews, loads, delays = tables[(INVERTER.name, "Y", "A", "cell_fall")]
     i = int(np.argmin(abs(np.log(slews / slew_ps))))
     j = int(np.argmin(abs(np.log(loads / load_ff))))
-    return slews[i], loads[j], table.get_array("values")[i, j] * 1e3
+    transitions = tables[(INVERTER.name, "Y", "A", "fall_transition")][2]
+    return slews[i], loads[j], delays[i, j], transitions[i, j]
 
 
 # One delay and one slew of the written table against ngspice's own .meas at a fixed 0.1 ps step. The
 # table's runs are stepped by truncation-error control, so this shows that control is fine enough.
 def test_liberty_entries_by_meas(tmp_path):
     characterizer = Characterizer(CORNER, tmp_path / "build")
-    slew, load, delay = library_entry("cell_fall", 100.0, 10.0)
-    assert library_entry("fall_transition", 100.0, 10.0)[:2] == (slew, load)
-    transition = library_entry("fall_transition", 100.0, 10.0)[2]
+    slew, load, delay, transition = library_entry(100.0, 10.0)
 
     folder = execute(Run(tmp_path / "meas", meas_deck(characterizer, slew, load, 0.1), []))
-    derate = characterizer.header.slew_derate
-    measured = measured_ps(folder, "first_delay"), measured_ps(folder, "first_slew") / derate
+    measured = measured_ps(folder, "first_delay"), measured_ps(folder, "first_slew") / characterizer.header.slew_derate
     print(f"inv_1 at {slew:.2f} ps, {load:.3f} fF: cell_fall {delay:.3f} ps against {measured[0]:.3f} ps, "
           f"fall_transition {transition:.3f} ps against {measured[1]:.3f} ps")
-    assert delay == pytest.approx(measured_ps(folder, "first_delay"), rel=0.002)
-    assert transition == pytest.approx(measured_ps(folder, "first_slew") / derate, rel=0.002)
+    assert delay == pytest.approx(measured[0], rel=0.002)
+    assert transition == pytest.approx(measured[1], rel=0.002)
 
 
 def quasi_static_capacitance(characterizer, folder):
@@ -144,8 +136,8 @@ def test_linear_capacitor_charge(tmp_path, monkeypatch):
     assert result["fall"] == pytest.approx(3.0, rel=0.01)
 
 
-# inv_4 at the slowest and fastest slew into 0.5 fF, where ngspice's default tolerances put the
-# figures 19.6 ps and more off, against the Liberty written with a fixed 1 ps step
+# inv_4 into 0.5 fF at the fastest and slowest slew, against the Liberty written with a fixed 1 ps
+# step; at 1.5 ns ngspice's default tolerances put cell_fall 19.6 ps off
 @pytest.mark.parametrize("slew", [10.0, 1500.0])
 def test_error_control_against_fixed_step(tmp_path, slew):
     tables, _ = liberty.read_figures(CASES / "liberty" / "arwire_sky130_tt_025C_1v80.fixed_step.lib")
