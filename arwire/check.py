@@ -17,10 +17,10 @@ import numpy as np
 
 from . import corner as corners
 from . import kit, liberty, realize, reduce, sdf, spef, stage
-from .mna import KAPPA_RANGE, RHO_RANGE
 from .cells import cell as find_cell, state_label
 from .characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
 from .errors import ArwireError
+from .mna import KAPPA_RANGE, RHO_RANGE
 from .rom import UNSEEN_KAPPA, UNSEEN_RHO
 from .run import Run, RunError, cores, execute, render
 
