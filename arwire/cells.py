@@ -20,6 +20,7 @@ class Arc:
     output: str
     sense: str
     states: tuple  # side states that sensitise the arc, each a tuple of (pin, value)
+    timing_type: str = "combinational"
 
 
 @dataclass(frozen=True)
@@ -30,7 +31,8 @@ class Cell:
     liberty_function: str
     verilog_function: str
     logic: object = field(repr=False, compare=False)
-    max_capacitance_ff: float = 0.0
+    # an input that turns the output off while it is high
+    three_state: str = ""
 
     @property
     def short(self):
@@ -46,10 +48,15 @@ class Cell:
     def arcs(self):
         result = []
         for related in self.inputs:
+            if related == self.three_state:
+                result += self.three_state_arcs()
+                continue
             others = [pin for pin in self.inputs if pin != related]
             states, senses = [], set()
             for values in itertools.product((0, 1), repeat=len(others)):
                 state = dict(zip(others, values))
+                if state.get(self.three_state):
+                    continue
                 low = self.value({**state, related: 0})
                 high = self.value({**state, related: 1})
                 if low != high:
@@ -61,24 +68,31 @@ class Cell:
             result.append(Arc(related, self.output, sense, tuple(states)))
         return result
 
+    def three_state_arcs(self):
+        """Enable and disable arcs of the three-state pin, with every state of the other inputs as a side state.
 
-# max_capacitance is the load at which the largest output transition of any arc and side state, at
-# the slowest input slew of the tables (1.5 ns), reaches the library's max_transition (1.5 ns),
-# rounded down to 5 fF. It was found with a load sweep of the table deck, and the tests check it
-# against each written table.
+        The output is enabled by a falling edge, so the enable arc is negative unate and the disable arc
+        positive unate. Each side state drives the output to one rail, and so gives one edge of each table.
+        """
+        others = [pin for pin in self.inputs if pin != self.three_state]
+        states = tuple(tuple(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others)))
+        return [Arc(self.three_state, self.output, "negative_unate", states, "three_state_enable"),
+                Arc(self.three_state, self.output, "positive_unate", states, "three_state_disable")]
+
+
 CELLS = {
     cell.short: cell
     for cell in (
-        Cell("sky130_fd_sc_hd__inv_1", ("A",), "Y", "(!A)", "~A",
-             lambda A: not A, max_capacitance_ff=175.0),
-        Cell("sky130_fd_sc_hd__inv_4", ("A",), "Y", "(!A)", "~A",
-             lambda A: not A, max_capacitance_ff=705.0),
+        Cell("sky130_fd_sc_hd__inv_1", ("A",), "Y", "(!A)", "~A", lambda A: not A),
+        Cell("sky130_fd_sc_hd__inv_4", ("A",), "Y", "(!A)", "~A", lambda A: not A),
         Cell("sky130_fd_sc_hd__nand2_1", ("A", "B"), "Y", "(!(A&B))", "~(A & B)",
-             lambda A, B: not (A and B), max_capacitance_ff=175.0),
+             lambda A, B: not (A and B)),
         Cell("sky130_fd_sc_hd__nor2_1", ("A", "B"), "Y", "(!(A|B))", "~(A | B)",
-             lambda A, B: not (A or B), max_capacitance_ff=85.0),
+             lambda A, B: not (A or B)),
         Cell("sky130_fd_sc_hd__a21oi_1", ("A1", "A2", "B1"), "Y", "(!((A1&A2)|B1))", "~((A1 & A2) | B1)",
-             lambda A1, A2, B1: not ((A1 and A2) or B1), max_capacitance_ff=85.0),
+             lambda A1, A2, B1: not ((A1 and A2) or B1)),
+        Cell("sky130_fd_sc_hd__ebufn_1", ("A", "TE_B"), "Z", "(A)", "A",
+             lambda A, TE_B: A, three_state="TE_B"),
     )
 }
 

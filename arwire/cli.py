@@ -33,9 +33,15 @@ def command_characterize(arguments):
     kept, missed = [], []
     for result in results:
         characterize.save(result, build / "char" / arguments.corner / f"{result['cell']}.json")
+        limit = min(result["transition_limit_loads_ff"].items(), key=lambda item: item[1])
+        print(f"{result['cell']}: max_capacitance {result['max_capacitance_ff']:g} fF "
+              f"({limit[0]} reaches max_transition at {limit[1]:.1f} fF)")
         for arc in result["arcs"]:
             worst = arc["probe"][-1]["worst"]
-            print(f"{result['cell']} {arc['related']}->{arc['output']}: {len(arc['slews_ps'])} x {len(arc['loads_ff'])}, "
+            kind = "" if arc["timing_type"] == "combinational" else f" {arc['timing_type']}"
+            size = (f"{len(arc['slews_ps'])} slews" if arc["loads_ff"] is None
+                    else f"{len(arc['slews_ps'])} x {len(arc['loads_ff'])}")
+            print(f"{result['cell']} {arc['related']}->{arc['output']}{kind}: {size}, "
                   f"probe worst {worst['quantity']} {worst['error_ps']:+.2f} ps at {worst['simulated_ps']:.1f} ps "
                   f"({worst['ratio']:.2f} of the bound), {'pass' if arc['passed'] else 'MISS'}")
         (kept if all(arc["passed"] for arc in result["arcs"]) else missed).append(result)
@@ -44,11 +50,15 @@ def command_characterize(arguments):
     path = liberty.write(kept, header, build / "lib" / f"{liberty.library_name(arguments.corner)}.lib", command,
                          lambda name, output: by_name[name].liberty_function)
     print(f"wrote {path}")
-    for result in kept:
-        print(f"wrote {verilog.write(result, by_name[result['cell']], build / 'verilog', command)}")
+    # one Verilog model serves every corner, with the typical corner's delays
+    if arguments.corner == kit.TYPICAL:
+        for result in kept:
+            print(f"wrote {verilog.write(result, by_name[result['cell']], build / 'verilog', command)}")
+    else:
+        print(f"no Verilog written: the models carry the delays of {kit.TYPICAL}")
     for result in missed:
         print(f"MISS {result['cell']} at {arguments.corner}: left out of the library (midpoint probe over the bound)")
-    print(f"characterised {len(results)} cells at {arguments.corner} in {time.monotonic() - started:.1f} s")
+    print(f"characterised {len(results)} cell{'s' if len(results) != 1 else ''} at {arguments.corner} in {time.monotonic() - started:.1f} s")
     return 0
 
 

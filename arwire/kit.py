@@ -40,6 +40,10 @@ CORNERS = {
 }
 
 
+# the corner whose delays the Verilog models carry
+TYPICAL = "tt_025C_1v80"
+
+
 def corner(name):
     try:
         return CORNERS[name]

@@ -87,3 +87,31 @@ def charge(t, i, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
     return float(np.trapezoid(values, times))
+
+
+# A disabled output stage is taken as off once its current has fallen to this share of its on value.
+OFF_SHARE = 0.1
+
+
+def turn_off(t, vin, current, vdd, start, output_rising, header):
+    """Delay and transition of an output stage turning off after a rising input edge, from its current.
+
+    The on value is the current at `start`, before the edge. The delay runs from the input's threshold
+    crossing to the current's fall through a tenth of the on value. The transition is the time between
+    its falls through the upper and the lower slew thresholds, as shares of the on value, divided by
+    the derate, with the thresholds of the output edge that Liberty names (rise for 0 to Z).
+    """
+    t, current = check_waveform(t, current)
+    on = float(np.interp(start, t, current))
+    if abs(on) < 1e-12:
+        raise MeasureError(f"no output-stage current before the edge ({on:.3g} A)")
+    share = current / on
+    t_in = crossing(t, vin, header.input_rise * vdd, True, after=start)
+    t_off = crossing(t, share, OFF_SHARE, False, after=start)
+    if output_rising:
+        lower, upper = header.slew_lower_rise, header.slew_upper_rise
+    else:
+        lower, upper = header.slew_lower_fall, header.slew_upper_fall
+    t_first = crossing(t, share, upper, False, after=start)
+    t_second = crossing(t, share, lower, False, after=t_first)
+    return t_off - t_in, (t_second - t_first) / header.slew_derate

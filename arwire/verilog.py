@@ -14,8 +14,23 @@ def nearest(values, target):
 
 def specify_entry(arc):
     i = nearest(arc["slews_ps"], SPECIFY_SLEW_PS)
+    if arc["loads_ff"] is None:
+        return i, None, arc["tables"]["cell_rise"][i], arc["tables"]["cell_fall"][i]
     j = nearest(arc["loads_ff"], SPECIFY_LOAD_FF)
     return i, j, arc["tables"]["cell_rise"][i][j], arc["tables"]["cell_fall"][i][j]
+
+
+def entry_comment(arc, i, j):
+    kind = arc.get("timing_type", "combinational")
+    where = f"slew {arc['slews_ps'][i]:.4g} ps (index_1 entry {i + 1})"
+    if j is not None:
+        where += f" and load {arc['loads_ff'][j]:.4g} fF (index_2 entry {j + 1})"
+    prefix = "" if kind == "combinational" else f"{kind} "
+    return f"        // {prefix}cell_rise and cell_fall at {where}"
+
+
+def ns(ps):
+    return f"{ps / 1000:.4f}"
 
 
 def module_text(result, cell, command):
@@ -28,12 +43,26 @@ def module_text(result, cell, command):
         f"    output {cell.output};",
     ]
     lines += [f"    input {pin};" for pin in cell.inputs]
-    lines += ["", f"    assign {cell.output} = {cell.verilog_function};", "", "    specify"]
+    function = cell.verilog_function
+    if cell.three_state:
+        function = f"{cell.three_state} ? 1'bz : {function}"
+    lines += ["", f"    assign {cell.output} = {function};", "", "    specify"]
+    three_state = {}
     for arc in result["arcs"]:
         i, j, rise, fall = specify_entry(arc)
-        lines.append(f"        // cell_rise and cell_fall at slew {arc['slews_ps'][i]:.4g} ps "
-                     f"(index_1 entry {i + 1}) and load {arc['loads_ff'][j]:.4g} fF (index_2 entry {j + 1})")
-        lines.append(f"        ({arc['related']} => {arc['output']}) = ({rise / 1000:.4f}, {fall / 1000:.4f});")
+        kind = arc.get("timing_type", "combinational")
+        lines.append(entry_comment(arc, i, j))
+        if kind == "combinational":
+            lines.append(f"        ({arc['related']} => {arc['output']}) = ({ns(rise)}, {ns(fall)});")
+        else:
+            three_state[kind] = (arc, rise, fall)
+    if three_state:
+        # The six delays are 0-1, 1-0, 0-Z, Z-1, 1-Z and Z-0. The pin never takes the output from 0 to 1
+        # itself, so those two are the enable delays.
+        enable, enable_rise, enable_fall = three_state["three_state_enable"]
+        _, disable_rise, disable_fall = three_state["three_state_disable"]
+        delays = (enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall)
+        lines.append(f"        ({enable['related']} => {enable['output']}) = ({', '.join(ns(value) for value in delays)});")
     lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

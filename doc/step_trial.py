@@ -20,6 +20,8 @@ from arwire import cells, run  # noqa: E402
 from arwire.characterize import QUANTITIES, Characterizer, seconds, timing  # noqa: E402
 
 CELLS = ("inv_1", "inv_4", "nor2_1")
+# their max_capacitance at tt, in fF
+LARGEST_LOADS_FF = {"inv_1": 175.0, "inv_4": 705.0, "nor2_1": 85.0}
 STEP_LIMIT = run.STEP_LIMIT
 OPTIONS = re.compile(r"^\.options .*$", re.M)
 TRANSIENT = re.compile(r"^tran \S+ (\S+) 0 \S+$", re.M)
@@ -65,7 +67,7 @@ def measure(setting, build):
     for name in CELLS:
         cell = cells.cell(name)
         arc = cell.arcs()[0]
-        loads = np.geomspace(0.5, cell.max_capacitance_ff, 4)
+        loads = np.geomspace(0.5, LARGEST_LOADS_FF[name], 4)
         points = [(float(slew), float(load)) for slew in slews for load in loads]
         for state, values in trial.simulate(cell, arc, points, "trial").items():
             for point, quantities in values.items():

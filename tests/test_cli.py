@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from arwire import characterize, cli, mapping
+from arwire import characterize, cli, liberty, mapping
 from arwire.cells import cell
 from arwire.characterize import CharacterizeError
 
@@ -166,7 +166,7 @@ def fake_arc_tables(self, cell, arc):
     worst = {"ratio": 0.5, "quantity": "cell_rise", "slew_ps": 100.0, "load_ff": 10.0,
              "simulated_ps": 50.0, "error_ps": 1.0}
     tables = {quantity: [[20.0, 60.0], [40.0, 90.0]] for quantity in characterize.QUANTITIES}
-    return {"slews_ps": [10.0, 1500.0], "loads_ff": [0.5, cell.max_capacitance_ff], "tables": tables,
+    return {"slews_ps": [10.0, 1500.0], "loads_ff": [0.5, self.max_capacitance[cell.name]], "tables": tables,
             "probe": [{"round": 1, "slews": 2, "loads": 2, "misses": 0, "worst": worst}], "passed": True}
 
 
@@ -174,20 +174,27 @@ def fake_pin_capacitance(self, cell, pin, arcs):
     return {"rise": 2.0, "fall": 2.5}
 
 
+def fake_limit_load(self, cell, arc):
+    return {"A": 123.4, "B": 98.7}.get(arc.related, 50.0)
+
+
 @pytest.fixture
 def fake_simulations(monkeypatch):
     monkeypatch.setattr(characterize.Characterizer, "arc_tables", fake_arc_tables)
     monkeypatch.setattr(characterize.Characterizer, "pin_capacitance", fake_pin_capacitance)
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", fake_limit_load)
 
 
 def test_progress_lines(capsys, fake_simulations, tmp_path):
     assert cli.main(["characterize", "--cells", "nand2_1", "-j", "1", "-o", str(tmp_path)]) == 0
     lines = capsys.readouterr().err.splitlines()
     assert lines == [
-        "characterize tt_025C_1v80 [1/4] nand2_1 A->Y tables done: 2 x 2 after 1 round, probe passed",
-        "characterize tt_025C_1v80 [2/4] nand2_1 B->Y tables done: 2 x 2 after 1 round, probe passed",
-        "characterize tt_025C_1v80 [3/4] nand2_1 A pin capacitance done: rise 2.000 fF, fall 2.500 fF",
-        "characterize tt_025C_1v80 [4/4] nand2_1 B pin capacitance done: rise 2.000 fF, fall 2.500 fF",
+        "characterize tt_025C_1v80 [1/6] nand2_1 A->Y max_capacitance search done: transition limit at 123.4 fF",
+        "characterize tt_025C_1v80 [2/6] nand2_1 B->Y max_capacitance search done: transition limit at 98.7 fF",
+        "characterize tt_025C_1v80 [3/6] nand2_1 A->Y tables done: 2 x 2 after 1 round, probe passed",
+        "characterize tt_025C_1v80 [4/6] nand2_1 B->Y tables done: 2 x 2 after 1 round, probe passed",
+        "characterize tt_025C_1v80 [5/6] nand2_1 A pin capacitance done: rise 2.000 fF, fall 2.500 fF",
+        "characterize tt_025C_1v80 [6/6] nand2_1 B pin capacitance done: rise 2.000 fF, fall 2.500 fF",
     ]
 
 
@@ -210,6 +217,7 @@ def test_outcomes_keep_task_order(monkeypatch, tmp_path):
 
     monkeypatch.setattr(characterize.Characterizer, "arc_tables", late_arc)
     monkeypatch.setattr(characterize.Characterizer, "pin_capacitance", fake_pin_capacitance)
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", fake_limit_load)
     lines = []
 
     class Recorder:
@@ -230,7 +238,8 @@ def test_outcomes_keep_task_order(monkeypatch, tmp_path):
             lines.append("close")
 
     [result] = characterize.characterize("tt_025C_1v80", [cell("inv_1")], tmp_path, jobs=2, progress=Recorder())
-    assert lines == ["start 2", "inv_1 A pin capacitance", "inv_1 A->Y tables", "close"]
+    assert lines == ["start 3", "inv_1 A->Y max_capacitance search", "inv_1 A pin capacitance", "inv_1 A->Y tables",
+                     "close"]
     assert result["arcs"][0]["related"] == "A" and result["arcs"][0]["passed"]
     assert result["pins"] == {"A": {"rise": 2.0, "fall": 2.5}}
 
@@ -238,7 +247,30 @@ def test_outcomes_keep_task_order(monkeypatch, tmp_path):
 def test_cell_named_twice_runs_once(capsys, fake_simulations, tmp_path):
     assert cli.main(["characterize", "--cells", "inv_1,sky130_fd_sc_hd__inv_1", "-o", str(tmp_path)]) == 0
     lines = capsys.readouterr().err.splitlines()
-    assert [line.split("]")[0] for line in lines] == ["characterize tt_025C_1v80 [1/2", "characterize tt_025C_1v80 [2/2"]
+    assert [line.split("]")[0] for line in lines] == [f"characterize tt_025C_1v80 [{k}/3" for k in (1, 2, 3)]
+
+
+# max_capacitance is the least load of the cell's arcs, rounded down to 5 fF, picked in either order
+@pytest.mark.parametrize("limits, expected, arc", [
+    ({"A": 123.4, "B": 98.7}, 95.0, "B->Y"), ({"A": 98.7, "B": 123.4}, 95.0, "A->Y"), ({"A": 60.0, "B": 77.0}, 60.0, "A->Y"),
+], ids=["second_least", "first_least", "on_a_step"])
+def test_max_capacitance_is_the_least_limit(capsys, monkeypatch, tmp_path, limits, expected, arc):
+    monkeypatch.setattr(characterize.Characterizer, "arc_tables", fake_arc_tables)
+    monkeypatch.setattr(characterize.Characterizer, "pin_capacitance", fake_pin_capacitance)
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", lambda self, cell, item: limits[item.related])
+    assert cli.main(["characterize", "-q", "--cells", "nand2_1", "-o", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert (f"sky130_fd_sc_hd__nand2_1: max_capacitance {expected:g} fF ({arc} combinational reaches max_transition "
+            f"at {min(limits.values()):.1f} fF)") in out
+    tables, pins = liberty.read_figures(tmp_path / "lib" / "arwire_sky130_tt_025C_1v80.lib")
+    assert pins[("sky130_fd_sc_hd__nand2_1", "Y", "max_capacitance")] == pytest.approx(expected)
+
+
+def test_max_capacitance_under_the_smallest_load_refused(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", lambda self, cell, item: 4.9)
+    assert cli.main(["characterize", "-q", "--cells", "inv_1", "-o", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.strip() == ("arwire: sky130_fd_sc_hd__inv_1: max_capacitance of 0 fF is no larger "
+                                               "than the smallest load of 0.5 fF")
 
 
 # reduce

@@ -14,8 +14,9 @@ PCT, FLOOR_PS = 0.5, 0.2
 
 
 def test_rebuilt_tt_against_fixed_step():
+    # the fixed-step file was written before ebufn_1 was built, so only that cell is not in both
     entries, unmatched = compare(TODAY, REBUILT, PCT, FLOOR_PS)
-    assert unmatched == []
+    assert unmatched and all(line.startswith("sky130_fd_sc_hd__ebufn_1/") for line in unmatched)
     worst = max(entries, key=lambda entry: entry["ratio"])
     print(f"{len(entries)} entries, worst {worst['where']} {worst['today']:.4f} -> {worst['rebuilt']:.4f} "
           f"at {worst['slew_ps']}, {worst['load_ff']} ({worst['ratio']:.3f} of the bound)")
@@ -104,7 +105,7 @@ def test_worst_in_both_orders(tmp_path):
     one["fall_transition"][1][0] = 0.033 + 0.0008
     two = with_entry(0, 1, 0.050 + 0.0008, "cell_rise")
     two["fall_transition"][1][0] = 0.033 + 0.0004
-    for tables, where in ((one, "c/Y/A/fall_transition"), (two, "c/Y/A/cell_rise")):
+    for tables, where in ((one, "c/Y/A/combinational/fall_transition"), (two, "c/Y/A/combinational/cell_rise")):
         today = write(tmp_path, "today.lib", library(BASE))
         entries, _ = compare(today, write(tmp_path, "rebuilt.lib", library(tables)), PCT, FLOOR_PS)
         assert max(entries, key=lambda entry: entry["ratio"])["where"] == where
@@ -114,7 +115,7 @@ def test_missing_table(tmp_path):
     today = write(tmp_path, "today.lib", library(BASE))
     rebuilt = write(tmp_path, "rebuilt.lib", library(BASE, kinds=liberty.TABLE_KINDS[:3]))
     _, unmatched = compare(today, rebuilt, PCT, FLOOR_PS)
-    assert unmatched == [f"c/Y/A/fall_transition only in {today}"]
+    assert unmatched == [f"c/Y/A/combinational/fall_transition only in {today}"]
 
 
 def test_other_grid_interpolates_today(tmp_path):
@@ -158,3 +159,74 @@ def test_garbled_figure(tmp_path, old, new):
     with pytest.raises(LibertyError):
         compare(write(tmp_path, "today.lib", library(BASE)), write(tmp_path, "rebuilt.lib", text.replace(old, new)),
                 PCT, FLOOR_PS)
+
+
+# tables over the slew alone, as a three-state disable arc has them
+
+def slew_library(values, slews=(0.01, 0.04, 0.1)):
+    groups = "\n".join(f"""
+            {kind} ("s") {{
+                index_1 ("{", ".join(f"{slew:g}" for slew in slews)}");
+                values ("{", ".join(f"{value:.9g}" for value in values[kind])}");
+            }}""" for kind in liberty.TABLE_KINDS)
+    return f"""library ("made_up") {{
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    cell ("c") {{
+        pin ("Y") {{
+            direction : "output";
+            timing () {{
+                related_pin : "E";
+                timing_type : "three_state_disable";{groups}
+            }}
+        }}
+    }}
+}}
+"""
+
+
+# every entry differs, and the last interval is steeper than the first
+LINE = {kind: [0.020 + k * 0.001, 0.026 + k * 0.001, 0.050 + k * 0.001] for k, kind in enumerate(liberty.TABLE_KINDS)}
+
+
+def test_slew_table_read(tmp_path):
+    tables, _ = liberty.read_figures(write(tmp_path, "line.lib", slew_library(LINE)))
+    slews, loads, values = tables[("c", "Y", "E", "three_state_disable", "cell_fall")]
+    assert loads is None
+    assert list(slews) == pytest.approx([10.0, 40.0, 100.0])
+    assert list(values) == pytest.approx([21.0, 27.0, 51.0])
+
+
+@pytest.mark.parametrize("value, passes", [(0.051 * 1.00499, True), (0.051 * 1.00501, False)],
+                         ids=["within_pct", "past_pct"])
+def test_slew_table_limit(tmp_path, value, passes):
+    line = {kind: list(values) for kind, values in LINE.items()}
+    line["cell_fall"][2] = value
+    assert (worst(tmp_path, slew_library(line), slew_library(LINE)) <= 1) == passes
+
+
+def test_slew_table_other_grid(tmp_path):
+    # rebuilt at 25 ps (first interval), 70 ps (last interval) and 130 ps (past the end), on today's lines
+    def line_at(values, slew):
+        if slew <= 40:
+            return values[0] + (values[1] - values[0]) * (slew - 10) / 30
+        return values[1] + (values[2] - values[1]) * (slew - 40) / 60
+
+    slews = (0.025, 0.07, 0.13)
+    rebuilt = {kind: [line_at(values, slew * 1000) for slew in slews] for kind, values in LINE.items()}
+    assert worst(tmp_path, slew_library(rebuilt, slews), slew_library(LINE)) < 1e-6
+    rebuilt["rise_transition"][2] *= 1.0051
+    assert worst(tmp_path, slew_library(rebuilt, slews), slew_library(LINE)) > 1
+
+
+def test_slew_table_against_a_two_axis_one_refused(tmp_path):
+    today = library(BASE).replace('related_pin : "A";', 'related_pin : "E";\n                timing_type : "three_state_disable";')
+    with pytest.raises(LibertyError, match="slew alone in one file"):
+        compare(write(tmp_path, "today.lib", today), write(tmp_path, "rebuilt.lib", slew_library(LINE)), PCT, FLOOR_PS)
+
+
+def test_slew_table_of_wrong_length_refused(tmp_path):
+    text = slew_library(LINE).replace('values ("0.02, 0.026, 0.05")', 'values ("0.02, 0.026")')
+    assert text != slew_library(LINE)
+    with pytest.raises(LibertyError, match="values for 3 indices"):
+        liberty.read_figures(write(tmp_path, "short.lib", text))

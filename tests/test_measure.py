@@ -148,3 +148,53 @@ def test_timing_ramps_measure_back_as_slew(header):
     falling = ramp(100, 100 + times.fall_ramp, False)
     assert measure.edge(TIME, rising, rising, VDD, 50, True, True, header)[1] == pytest.approx(100.0)
     assert measure.edge(TIME, falling, falling, VDD, 50, False, False, header)[1] == pytest.approx(100.0)
+
+
+# output stage turning off
+
+def current(begin, end, on):
+    """A current that falls linearly from `on` to nothing between two times."""
+    return np.interp(TIME, [begin, end], [on, 0.0])
+
+
+@pytest.mark.parametrize("on", [2e-4, -1e-4], ids=["sourcing", "sinking"])
+def test_turn_off_by_hand(on):
+    # input 50% at 150; the current reaches 10% at 200 + 0.9 * 100 and falls 80% to 20% in 60
+    delay, transition = measure.turn_off(TIME, ramp(100, 200, True), current(200, 300, on), VDD, 50, True, HEADER)
+    assert delay == pytest.approx(140.0, abs=1e-9)
+    assert transition == pytest.approx(60.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("output_rising, transition", [(True, 160.0), (False, 80.0)], ids=["zero_to_z", "one_to_z"])
+def test_turn_off_lopsided(output_rising, transition):
+    # input 40% at 140; 0 to Z takes the rise thresholds (90% to 10%), 1 to Z the fall ones (70% to 30%),
+    # each over derate 0.5
+    delay, slew = measure.turn_off(TIME, ramp(100, 200, True), current(200, 300, 1e-4), VDD, 50, output_rising,
+                                   LOPSIDED)
+    assert delay == pytest.approx(150.0, abs=1e-9)
+    assert slew == pytest.approx(transition, abs=1e-9)
+
+
+def test_turn_off_just_short_of_a_tenth_fails():
+    # the current stops at 10.5% of its on value, so the stage is never off
+    flow = np.interp(TIME, [200, 300], [1e-4, 1.05e-5])
+    with pytest.raises(measure.MeasureError, match="no falling crossing"):
+        measure.turn_off(TIME, ramp(100, 200, True), flow, VDD, 50, True, HEADER)
+
+
+def test_turn_off_just_past_a_tenth():
+    flow = np.interp(TIME, [200, 300], [1e-4, 0.95e-5])
+    delay, _ = measure.turn_off(TIME, ramp(100, 200, True), flow, VDD, 50, True, HEADER)
+    assert 140.0 < delay < 150.0
+
+
+def test_turn_off_without_current_fails():
+    with pytest.raises(measure.MeasureError, match="no output-stage current"):
+        measure.turn_off(TIME, ramp(100, 200, True), np.zeros_like(TIME), VDD, 50, True, HEADER)
+
+
+def test_turn_off_garbled_current_fails():
+    flow = current(200, 300, 1e-4)
+    flow[250] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.turn_off(TIME, ramp(100, 200, True), flow, VDD, 50, True, HEADER)

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from arwire import characterize
-from arwire.characterize import QUANTITIES, CharacterizeError, bilinear, probe_misses, slowest
+from arwire.characterize import (QUANTITIES, CharacterizeError, bilinear, limit_crossing, linear, probe_misses,
+                                 probe_misses_linear, slowest)
 
 
 # slowest side state
@@ -37,6 +38,23 @@ def test_slowest_points():
 def test_slowest_needs_a_state():
     with pytest.raises(CharacterizeError):
         slowest({}, [10], [1])
+
+
+# each state of a three-state arc gives one output edge
+HALVES = {
+    "A0": {(10, 1): {"cell_fall": 30, "fall_transition": 12}, (10, 2): {"cell_fall": 31, "fall_transition": 14}},
+    "A1": {(10, 1): {"cell_rise": 44, "rise_transition": 9}, (10, 2): {"cell_rise": 41, "rise_transition": 11}},
+}
+
+
+def test_slowest_of_partial_states():
+    assert slowest(HALVES, [10], [1, 2]) == {"cell_rise": [[44, 41]], "rise_transition": [[9, 11]],
+                                             "cell_fall": [[30, 31]], "fall_transition": [[12, 14]]}
+
+
+def test_slowest_without_a_quantity_fails():
+    with pytest.raises(CharacterizeError, match="no side state gives cell_rise"):
+        slowest({"A0": HALVES["A0"]}, [10], [1, 2])
 
 
 # bilinear
@@ -130,3 +148,89 @@ def test_probe_percent(share, missed):
     assert misses == ([(1, 1)] if missed else [])
     assert worst["ratio"] == pytest.approx(share / 0.05)
     assert (worst["slew_ps"], worst["load_ff"]) == CENTRES[3]
+
+
+# linear look-up of a table over the slew alone; every entry differs and the intervals have other slopes
+
+LINE_XS = [10.0, 20.0, 50.0]
+LINE = [3.0, 7.0, 22.0]
+
+
+@pytest.mark.parametrize("x, expected", [
+    (15.0, 5.0), (35.0, 14.5), (20.0, 7.0), (60.0, 27.0), (5.0, 1.0),
+], ids=["first_interval", "last_interval", "on_grid", "past_end", "before_start"])
+def test_linear(x, expected):
+    assert linear(LINE_XS, LINE, x) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("xs, values", [
+    (LINE_XS[:2], LINE), ([10.0], [3.0]), ([10.0, 10.0, 50.0], LINE), (LINE_XS, [LINE]),
+], ids=["short", "single", "flat_index", "two_axes"])
+def test_linear_garbled_fails(xs, values):
+    with pytest.raises(CharacterizeError):
+        linear(xs, values, 15.0)
+
+
+def line_case(moved, value_at):
+    """Exact linear tables and centre probes, with one cell_fall centre moved."""
+    slews = [10.0, 20.0, 40.0, 80.0]
+    tables = {quantity: [100.0 + 2 * s for s in slews] for quantity in QUANTITIES}
+    centres = [(slews[i] + slews[i + 1]) / 2 for i in range(3)]
+    probed = {quantity: [100.0 + 2 * c for c in centres] for quantity in QUANTITIES}
+    probed["cell_fall"][moved] = value_at(probed["cell_fall"][moved])
+    return probe_misses_linear(tables, slews, probed)
+
+
+@pytest.mark.parametrize("share, missed", [(0.0505, True), (0.0495, False)])
+def test_probe_linear_percent(share, missed):
+    # the last interval's centre is 220 ps, so 5% of it is over the 2 ps floor
+    misses, worst = line_case(2, lambda value: value / (1 - share))
+    assert misses == ([2] if missed else [])
+    assert worst["quantity"] == "cell_fall"
+    assert worst["ratio"] == pytest.approx(share / 0.05)
+    assert worst["slew_ps"] == 60.0
+
+
+def test_probe_linear_exact_has_no_miss():
+    misses, worst = line_case(0, lambda value: value)
+    assert misses == [] and worst["ratio"] == pytest.approx(0.0, abs=1e-12)
+
+
+# the load at which the transition reaches its limit
+
+COARSE = [10.0, 20.0, 40.0, 80.0]
+
+
+def fine_line(low, high):
+    loads = list(np.linspace(low, high, 5))
+    return loads, [5.0 * load for load in loads]
+
+
+def test_limit_crossing_by_hand():
+    # 5 ps per fF reaches 150 ps at 30 fF, between the fine points 25 and 30 of the bracket 20 to 40
+    assert limit_crossing(COARSE, [50.0, 100.0, 200.0, 400.0], 150.0, "line", fine_line) == pytest.approx(30.0)
+
+
+def test_limit_crossing_takes_the_first_bracket():
+    # the curve dips back under the limit past 40 fF; the first crossing counts
+    values = [50.0, 100.0, 200.0, 140.0]
+    assert limit_crossing(COARSE, values, 150.0, "dip", fine_line) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([50.0, 100.0, 120.0, 149.9], "stays under"),
+    ([150.0, 200.0, 300.0, 400.0], "already over"),
+    ([50.0, 100.0, 200.0], "3 values for 4 loads"),
+], ids=["never_reached", "reached_at_first", "garbled"])
+def test_limit_crossing_refused(values, message):
+    with pytest.raises(CharacterizeError, match=message):
+        limit_crossing(COARSE, values, 150.0, "line", fine_line)
+
+
+def test_limit_crossing_fine_sweep_must_bracket():
+    def off(low, high):
+        loads = list(np.linspace(low, high, 5))
+        return loads, [1.0 for _ in loads]
+
+    with pytest.raises(CharacterizeError, match="does not bracket"):
+        limit_crossing(COARSE, [50.0, 100.0, 200.0, 400.0], 150.0, "line", off)

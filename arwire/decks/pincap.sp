@@ -7,13 +7,13 @@ vvdd vdd 0 {{vdd}}
 vin in 0 pulse(0 {{vdd}} {{start}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}})
 {{side}}
 {{instance}}
-cload out 0 {{load}}
+{{load}}
 
 .control
 set num_threads=1
 set wr_singlescale
 tran {{step}} {{stop}} 0 {{maximum_step}}
-wrdata pincap.txt v(in) v(out) i(vin)
+wrdata pincap.txt {{vectors}}
 quit
 .endc
 .end

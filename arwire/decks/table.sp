@@ -7,10 +7,11 @@
 .options reltol=1e-4 trtol=0.3 chgtol=1e-20
 
 vvdd vdd 0 {{vdd}}
-vin in 0 pulse(0 {{vdd}} {{start}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}})
+vin in 0 pulse({{pulse}})
 {{side}}
 {{instance}}
 cload out 0 {{load}}
+{{hold}}
 
 .control
 set num_threads=1
