@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from arwire import kit, liberty
+from arwire import cells, characterize, kit, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
+LIBS = {path.stem.removeprefix("arwire_sky130_"): path for path in (ROOT / "lib").glob("arwire_sky130_*.lib")}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -23,8 +24,13 @@ def vector(group, name):
     return group.get_array(name).ravel()
 
 
+@pytest.fixture(scope="module", params=sorted(LIBS), ids=sorted(LIBS))
+def library(request):
+    return parse_liberty(LIBS[request.param].read_text())
+
+
 @pytest.fixture(scope="module")
-def library():
+def typical():
     return parse_liberty(LIB.read_text())
 
 
@@ -36,20 +42,35 @@ def arcs(library):
                 yield cell, pin, timing
 
 
+def timing_type(timing):
+    return text(timing["timing_type"]) if "timing_type" in timing else "combinational"
+
+
 def find(groups, name):
     return next(group for group in groups if text(group.args[0]) == name)
 
 
 # committed Liberty
 
+def test_every_cell_at_every_corner(library):
+    assert sorted(text(cell.args[0]) for cell in library.get_groups("cell")) == sorted(
+        cell.name for cell in cells.CELLS.values())
+
+
 def test_tables_fit_their_indices(library):
     for cell, pin, timing in arcs(library):
         for kind in TABLES:
             table = timing.get_group(kind)
-            slews, loads = vector(table, "index_1"), vector(table, "index_2")
-            assert table.get_array("values").shape == (len(slews), len(loads)), (text(cell.args[0]), kind)
-            assert np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)
+            slews = vector(table, "index_1")
+            assert np.all(np.diff(slews) > 0)
             assert (slews[0], slews[-1]) == (0.01, 1.5)
+            if timing_type(timing) == "three_state_disable":
+                assert "index_2" not in table
+                assert table.get_array("values").size == len(slews), (text(cell.args[0]), kind)
+                continue
+            loads = vector(table, "index_2")
+            assert table.get_array("values").shape == (len(slews), len(loads)), (text(cell.args[0]), kind)
+            assert np.all(np.diff(loads) > 0)
             assert (loads[0], loads[-1]) == (0.0005, float(pin["max_capacitance"]))
 
 
@@ -68,13 +89,32 @@ def test_negative_delays_only_under_slow_inputs(library):
             values = table.get_array("values")
             slews = vector(table, "index_1")
             outputs = timing.get_group(transition).get_array("values")
+            if values.ndim == 1 or values.shape[0] == 1:
+                values, outputs = values.reshape(-1, 1), outputs.reshape(-1, 1)
             for i, j in zip(*np.nonzero(values <= 0)):
                 assert slews[i] > outputs[i, j], (delay, slews[i], outputs[i, j])
 
 
-def test_arcs_negative_unate(library):
-    for _, _, timing in arcs(library):
-        assert text(timing["timing_sense"]) == "negative_unate"
+def test_arcs_as_the_cells_give_them(library):
+    for cell in library.get_groups("cell"):
+        built = cells.cell(text(cell.args[0]))
+        written = sorted((text(timing["related_pin"]), timing_type(timing), text(timing["timing_sense"]))
+                         for _, _, timing in arcs_of(cell))
+        assert written == sorted((arc.related, arc.timing_type, arc.sense) for arc in built.arcs())
+
+
+def arcs_of(cell):
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            yield cell, pin, timing
+
+
+def test_three_state_output(library):
+    cell = find(library.get_groups("cell"), "sky130_fd_sc_hd__ebufn_1")
+    pin = find(cell.get_groups("pin"), "Z")
+    assert text(pin["three_state"]) == "TE_B"
+    assert text(pin["function"]) == "(A)"
+    assert float(pin["capacitance"]) > 0
 
 
 def test_area_from_lef(library):
@@ -92,48 +132,77 @@ def test_input_capacitances(library):
 
 
 def test_max_capacitance_meets_max_transition(library):
-    # At the largest load every transition, at any slew, stays under the limit, and the largest of a
-    # cell's lies within 10% of it (the rule rounds max_capacitance down to 5 fF).
+    # At the largest load every transition, at any slew, stays under the limit. At the slowest slew the
+    # largest transition of a cell, carried on to max_capacitance + 5 fF along its last interval,
+    # reaches the limit, since the rule rounds the load down to 5 fF. The last interval can be 40 fF
+    # long and its chord is that much less steep, so 1% is allowed (inv_1 at ss reaches 1.498 ns).
     limit = float(library["default_max_transition"])
-    largest = {}
-    for cell, _, timing in arcs(library):
+    step = characterize.MAX_CAPACITANCE_STEP_FF / 1000
+    reached = {}
+    for cell, pin, timing in arcs(library):
+        if timing_type(timing) == "three_state_disable":
+            continue
         name = text(cell.args[0])
         for kind in ("rise_transition", "fall_transition"):
-            column = timing.get_group(kind).get_array("values")[:, -1]
-            assert column.max() <= limit, (name, text(timing["related_pin"]), kind, column.max())
-            largest[name] = max(largest.get(name, 0.0), column.max())
-    for name, value in largest.items():
-        assert value >= 0.9 * limit, (name, value)
+            table = timing.get_group(kind)
+            values, loads = table.get_array("values"), vector(table, "index_2")
+            assert values[:, -1].max() <= limit, (name, text(timing["related_pin"]), kind, values[:, -1].max())
+            slope = (values[-1, -1] - values[-1, -2]) / (loads[-1] - loads[-2])
+            reached[name] = max(reached.get(name, 0.0), values[-1, -1] + slope * step)
+    for name, value in reached.items():
+        assert value >= 0.99 * limit, (name, value)
 
 
 # committed Verilog against the committed Liberty
 
-COMMENT = re.compile(r"// cell_rise and cell_fall at slew ([\d.]+) ps \(index_1 entry (\d+)\) "
-                     r"and load ([\d.]+) fF \(index_2 entry (\d+)\)")
-DELAY = re.compile(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);")
+COMMENT = re.compile(r"// (?:(\w+) )?cell_rise and cell_fall at slew ([\d.]+) ps \(index_1 entry (\d+)\)"
+                     r"(?: and load ([\d.]+) fF \(index_2 entry (\d+)\))?")
+DELAY = re.compile(r"\((\w+) => (\w+)\) = \(([\d., ]+)\);")
 
 
-def specify_lines(path):
-    lines = [line.strip() for line in path.read_text().splitlines()]
-    for comment, delay in zip(lines, lines[1:]):
-        if COMMENT.fullmatch(comment):
-            yield COMMENT.fullmatch(comment).groups(), DELAY.fullmatch(delay).groups()
+def specify_entries(path):
+    """Each commented table entry of a specify block, with the delays of the path that follows the comments."""
+    pending = []
+    for line in (line.strip() for line in path.read_text().splitlines()):
+        if COMMENT.fullmatch(line):
+            pending.append(COMMENT.fullmatch(line).groups())
+        elif DELAY.fullmatch(line):
+            related, output, delays = DELAY.fullmatch(line).groups()
+            yield pending, (related, output, [float(value) for value in delays.split(",")])
+            pending = []
+
+
+def entry(timing, kind, i, j):
+    values = timing.get_group(kind).get_array("values")
+    return values.ravel()[i] if j is None else values[i, j]
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "verilog").glob("*.v")), ids=lambda path: path.stem)
-def test_verilog_delays_match_liberty(library, path):
-    cell = find(library.get_groups("cell"), path.stem)
+def test_verilog_delays_match_liberty(typical, path):
+    cell = find(typical.get_groups("cell"), path.stem)
     count = 0
-    for (slew, i, load, j), (related, output, rise, fall) in specify_lines(path):
+    for comments, (related, output, delays) in specify_entries(path):
         pin = find(cell.get_groups("pin"), output)
-        timing = next(timing for timing in pin.get_groups("timing") if text(timing["related_pin"]) == related)
-        i, j = int(i) - 1, int(j) - 1
-        rise_table, fall_table = timing.get_group("cell_rise"), timing.get_group("cell_fall")
-        assert float(rise) == pytest.approx(rise_table.get_array("values")[i, j], abs=1e-4)
-        assert float(fall) == pytest.approx(fall_table.get_array("values")[i, j], abs=1e-4)
-        assert float(slew) == pytest.approx(vector(rise_table, "index_1")[i] * 1000, rel=1e-3)
-        assert float(load) == pytest.approx(vector(rise_table, "index_2")[j] * 1000, rel=1e-3)
-        count += 1
+        figures = {}
+        for kind, slew, i, load, j in comments:
+            kind = kind or "combinational"
+            timing = next(timing for timing in pin.get_groups("timing")
+                          if text(timing["related_pin"]) == related and timing_type(timing) == kind)
+            i, j = int(i) - 1, None if j is None else int(j) - 1
+            rise_table = timing.get_group("cell_rise")
+            assert float(slew) == pytest.approx(vector(rise_table, "index_1")[i] * 1000, rel=1e-3)
+            if j is not None:
+                assert float(load) == pytest.approx(vector(rise_table, "index_2")[j] * 1000, rel=1e-3)
+            figures[kind] = (entry(timing, "cell_rise", i, j), entry(timing, "cell_fall", i, j))
+            count += 1
+        if "combinational" in figures:
+            assert delays == pytest.approx(list(figures["combinational"]), abs=1e-4)
+        else:
+            # 0-1, 1-0, 0-Z, Z-1, 1-Z, Z-0
+            (enable_rise, enable_fall), (disable_rise, disable_fall) = (figures["three_state_enable"],
+                                                                        figures["three_state_disable"])
+            assert delays == pytest.approx([enable_rise, enable_fall, disable_rise, enable_rise, disable_fall,
+                                            enable_fall], abs=1e-4)
     assert count == sum(len(pin.get_groups("timing")) for pin in cell.get_groups("pin"))
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from arwire.mapping import NETLIST, SCL_CACHE, MappingError, liberty_cells, map_
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
+LIBRARIES = sorted((ROOT / "lib").glob("arwire_sky130_*.lib"))
 DESIGN = ROOT / "tests" / "cases" / "map_design.v"
 MODELS = sorted((ROOT / "verilog").glob("*.v"))
 
@@ -53,9 +55,16 @@ def without_cell(text, name):
     raise AssertionError(f"cell {name} is not closed")
 
 
-def test_design_maps_onto_our_cells(tmp_path):
-    counts = map_design(DESIGN, LIBERTY, tmp_path)
-    assert set(counts) <= liberty_cells(LIBERTY)
+def test_every_committed_library_is_signed_off():
+    configuration = tomllib.loads((ROOT / "signoff" / "arwire.toml").read_text())
+    listed = sorted(ROOT / lib for corner in configuration["corner"] for lib in corner.get("lib", []))
+    assert LIBRARIES == listed and len(LIBRARIES) >= 2
+
+
+@pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda path: path.stem)
+def test_design_maps_onto_our_cells(tmp_path, liberty):
+    counts = map_design(DESIGN, liberty, tmp_path)
+    assert set(counts) <= liberty_cells(liberty)
     assert len(counts) >= 2 and all(count > 0 for count in counts.values())
 
     # cross-check the parser with a plain line count
@@ -64,8 +73,9 @@ def test_design_maps_onto_our_cells(tmp_path):
         assert len(re.findall(rf"^\s*{name}\s", netlist, flags=re.M)) == count
 
 
-def test_mapped_netlist_matches_rtl(tmp_path):
-    map_design(DESIGN, LIBERTY, tmp_path / "map")
+@pytest.mark.parametrize("liberty", LIBRARIES, ids=lambda path: path.stem)
+def test_mapped_netlist_matches_rtl(tmp_path, liberty):
+    map_design(DESIGN, liberty, tmp_path / "map")
     netlist = (tmp_path / "map" / NETLIST).read_text()
     mapped = re.sub(r"^module map_design\b", "module map_design_mapped", netlist, flags=re.M)
     assert mapped != netlist
@@ -90,7 +100,8 @@ def test_liberty_without_nand2(tmp_path):
 def test_liberty_of_two_cells_fails(tmp_path):
     # ABC refuses a library of fewer than three kinds of cell, and that refusal must surface
     text = LIBERTY.read_text()
-    for name in ("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_4"):
+    for name in ("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_4",
+                 "sky130_fd_sc_hd__ebufn_1"):
         text = without_cell(text, name)
     liberty = tmp_path / "two_cells.lib"
     liberty.write_text(text)
