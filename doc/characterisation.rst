@@ -1,9 +1,11 @@
 Cell characterisation
 =====================
 
-arwire characterises its cells with ngspice from our own netlists in ``cells/``. These use the kit
-cell's topology, device sizes and port order, with ``sky130_fd_pr__pfet_01v8`` where the kit uses the
-hvt PMOS, so our rise delays come out faster than the kit's. One ngspice process runs one whole table
+arwire characterises its six cells at the kit's three corners (``tt_025C_1v80``, ``ss_100C_1v60`` and
+``ff_n40C_1v95``) with ngspice, from our own netlists in ``cells/``. These use the kit cell's
+topology, device sizes and port order, with ``sky130_fd_pr__pfet_01v8`` where the kit uses the hvt
+PMOS, so our rise delays come out faster than the kit's. ``tests/test_netlists.py`` compares each
+netlist with the kit's subcircuit of the same name, device by device. One ngspice process runs one whole table
 (one arc, one side state, one corner). The deck template ``arwire/decks/table.sp`` holds the cell,
 its supplies, an input pulse and a load capacitor, and its ``.control`` block steps through the
 table's points with ``alter`` on the load and on the pulse, writing each point's waveforms to a
@@ -169,7 +171,59 @@ apart. We first let the transition follow the state with the largest delay, but 
 (three states: A1 and A2 at 00, 01 and 10) the slowest state changes from one entry to the next
 while the transitions of the states differ, so the fall transition table jumped between entries and
 missed the midpoint probe by 2.8 times the bound even at 8 by 12 points. The largest transition is
-continuous and bounds the transition of every state. The other built arcs have one state each.
+continuous and bounds the transition of every state. The other combinational arcs have one state
+each.
+
+Three-state arcs
+----------------
+
+ebufn_1 drives ``Z = A`` while ``TE_B`` is low. Its A to Z arc is an ordinary combinational arc with
+``TE_B`` tied low. ``TE_B`` has a ``three_state_enable`` arc (negative unate) and a
+``three_state_disable`` arc (positive unate), and Z carries ``three_state : "TE_B"``. Both values
+of A are side states of both arcs. Each drives Z to one rail and so gives one edge of each table
+(A high gives ``cell_rise``, A low ``cell_fall``), which is then the slowest state of that table.
+
+**Enable.** Each point is one ``TE_B`` pulse in the table deck. Its rising edge turns the output off.
+A conductance of 10 mS to the other rail then holds Z there for 1.5 ns and lets go as the falling
+edge starts, and that edge is measured from ``TE_B``'s 50% crossing to Z's, over the same loads as the
+other arcs. Z is never held by a resistor while the stage drives it. The hold was first an initial
+condition on Z, but that leaves the inner node of the output stack (between the two series
+transistors) discharged. After a real disable that node keeps charge, which leaks away through the
+off device while another driver holds the bus, and which reaches Z first when the stage turns on. At
+ss, 1394 ps and 0.58 fF, the rise came after 23.7 ps with the initial condition and after 5.1, 15.5
+and 17.8 ps with holds of 0.3, 1.5 and 2.5 ns. signoff's enable runs (read from their decks in
+``build/signoff``) hold Z for about 1.5 ns, and gave 15.24 ps there. We take 1.5 ns.
+
+**Disable.** A static pull to the other rail can't be used while the driver is on, because the driver
+loses too much to it. With 10 kOhm, Z sits 27.7% (A low) and 58.7% (A high) of the swing off its rail
+at tt, 47.0% and 67.4% at ss and 18.0% and 54.7% at ff, so "10% toward the pull" is passed before
+the edge. Even with 100 kOhm it sits 1.8% to 9.2% off its rail, and at that strength the pull's own
+RC time is most of any voltage delay. Our definition uses the output stage's current, and it is
+written in every Liberty file that has a three-state cell.
+
+    The output is held at the other rail by a voltage source, as another driver on the bus would
+    hold it. The delay runs from ``TE_B``'s 50% crossing to the current through that source falling
+    to 10% of its value before the edge. The transition is the time that current takes from the
+    upper to the lower slew threshold of that value (80% and 20%), divided by
+    ``slew_derate_from_library``. Rise is 0 to Z and fall is 1 to Z.
+
+The held output has no load to index, so the disable tables are indexed by the input slew alone
+(templates ``slew_N`` with one variable). The deck is ``arwire/decks/disable.sp``. The grid starts at
+the same 7 slews and gains the midpoint of every interval whose centre misses linear interpolation by
+more than 5% or 2 ps. signoff does not simulate ``three_state_disable`` arcs (its arcs check says so
+in a note), so our own second simulation stands in. ``tests/cases/disable_meas.sp`` holds Z with its
+own source, ramps ``TE_B`` at a fixed 0.1 ps step and lets ngspice's ``meas`` find the crossings. At
+tt and 122.47 ps it gave 44.434 ps and 15.095 ps for 0 to Z against 44.421 ps and 15.102 ps in the
+table, and 25.072 ps and 61.947 ps for 1 to Z against 25.080 ps and 61.952 ps (the test allows 2%).
+
+**Z's capacitance** is taken with the driver off (``TE_B`` high): a source drives Z through a rise and
+a fall, and the charge over the swing is kept for the larger of the two A states. At tt it is
+1.645 fF. An AC sweep of Z's bias with the driver off (``tests/cases/zcap_ac.sp``) gives 1.643 fF
+with A high and 1.361 fF with A low. Z's ``fall_capacitance`` (1.570 fF) comes out 4.4% under the AC
+figure, which we have not explained; ``capacitance`` takes the larger, rise figure.
+
+``TE_B``'s own capacitance is taken as any input's, but the output is not checked to settle in that
+run, because it floats while ``TE_B`` is high.
 
 Index grids
 -----------
@@ -184,31 +238,48 @@ with its cell and reported as a miss with its worst probe.
 
 ``max_capacitance`` is the load at which the largest output transition of any arc and side state,
 at the slowest input slew of the tables (1.5 ns), reaches the library's ``default_max_transition`` of
-1.5 ns, rounded down to 5 fF. A load sweep of the table deck at 1.5 ns, made when the deck still
-stepped at a fixed 1 ps, gave the loads below, and the tests check every written table against the
-rule.
+1.5 ns, rounded down to 5 fF. Each characterisation finds it afresh before the tables. For each arc
+(the disable arc has no load and is left out) the table deck runs 15 geometric loads from 5 fF to
+3 nF at 1.5 ns, then 8 loads evenly spaced across the first interval that reaches the limit, and the
+load is interpolated linearly between the two fine points around it. The cell takes the least over
+its arcs. The tests check every written table against the rule. The loads found were these, from the
+runs of the results below.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Load at 1.5 ns transition
-     - ``max_capacitance``
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
    * - inv_1
-     - 177.4 fF
-     - 175 fF
+     - 177.2 fF, 175 fF
+     - 139.5 fF, 135 fF
+     - 195.0 fF, 190 fF
    * - inv_4
-     - 709.7 fF
-     - 705 fF
+     - 708.9 fF, 705 fF
+     - 558.2 fF, 555 fF
+     - 780.0 fF, 775 fF
    * - nand2_1
-     - 176.5 fF
-     - 175 fF
+     - 176.4 fF, 175 fF
+     - 123.6 fF, 120 fF
+     - 194.1 fF, 190 fF
    * - nor2_1
-     - 86.9 fF
-     - 85 fF
+     - 86.8 fF, 85 fF
+     - 66.2 fF, 65 fF
+     - 101.4 fF, 100 fF
    * - a21oi_1
-     - 86.2 fF
-     - 85 fF
+     - 86.1 fF, 85 fF
+     - 65.7 fF, 65 fF
+     - 100.7 fF, 100 fF
+   * - ebufn_1
+     - 88.1 fF, 85 fF (enable)
+     - 67.0 fF, 65 fF (enable)
+     - 103.3 fF, 100 fF (enable)
+
+At tt the search gives the loads that a hand sweep at a fixed 1 ps step had given before, so the five
+older cells' tables are unchanged. inv_1's 195.0 fF at ff lies just under 195 fF, so that cell's
+``max_capacitance`` would move by a whole step with a very small change in the model.
 
 Pin capacitance
 ---------------
@@ -232,52 +303,109 @@ Verilog models
 Each ``verilog/<cell>.v`` holds the cell's function as a continuous assignment and a ``specify``
 block with one path per arc. Each path's rise and fall delays are the ``cell_rise`` and ``cell_fall``
 entries whose slew lies nearest to 100 ps and whose load lies nearest to 10 fF on a log scale. A
-comment above each path names the slew and load and their index entries.
+comment above each path names the slew and load and their index entries. One model serves every
+corner, so the models are written from the tt tables only. ebufn_1's ``TE_B`` path has the six
+delays of a three-state path (0-1, 1-0, 0-Z, Z-1, 1-Z, Z-0): the enable delays for Z-1 and Z-0, the
+disable delays for 0-Z and 1-Z, and the enable delays again for 0-1 and 1-0, which the pin never
+causes itself.
 
-Results at tt_025C_1v80
------------------------
+Results
+-------
 
-Made by ``arwire characterize --corner tt_025C_1v80`` (timed under "Processor time" above) and
-``signoff run signoff/arwire.toml -v`` (47.8 s with its five fault runs, on 8 cores), both on the
-commit that moved the tables to error-controlled steps. The midpoint probe is the worst ratio of
-error to the 5% or 2 ps bound over the centres of every grid cell in the last round.
+Made by ``arwire characterize --corner CORNER`` for each corner and ``signoff run`` on the commit
+that added ebufn_1 and the other two corners, with ``signoff/arwire.toml`` and the ss Liberty added
+to it for this run. Each entry gives the grid (slews by loads) and the worst midpoint probe, the
+worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell in the last round.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
-     - Grid (slews by loads)
-     - Worst midpoint probe
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
    * - inv_1 A to Y
-     - 10 by 12
-     - cell_fall 29.1 ps low at 871.9 ps, 0.67
+     - 10 by 12; cell_fall 29.1 ps low at 871.9 ps, 0.67
+     - 9 by 9; cell_rise 3.8 ps low at 84.4 ps, 0.90
+     - 12 by 13; cell_fall 3.3 ps low at 107.0 ps, 0.62
    * - inv_4 A to Y
-     - 11 by 12
-     - cell_fall 2.2 ps low at 59.5 ps, 0.73
+     - 11 by 12; cell_fall 2.2 ps low at 59.5 ps, 0.73
+     - 10 by 10; fall_transition 24.8 ps high at 628.0 ps, 0.79
+     - 13 by 12; cell_fall 5.2 ps low at 158.8 ps, 0.66
    * - nand2_1 A to Y
-     - 9 by 11
-     - cell_fall 3.0 ps low at 92.8 ps, 0.65
+     - 9 by 11; cell_fall 3.0 ps low at 92.8 ps, 0.65
+     - 8 by 8; cell_rise 9.0 ps low at 182.4 ps, 0.98
+     - 10 by 11; cell_fall 2.0 ps low at 51.7 ps, 0.76
    * - nand2_1 B to Y
-     - 8 by 9
-     - cell_fall 3.7 ps low at 86.2 ps, 0.86
+     - 8 by 9; cell_fall 3.7 ps low at 86.2 ps, 0.86
+     - 7 by 7; cell_rise 21.2 ps low at 431.7 ps, 0.98
+     - 10 by 11; cell_fall 2.0 ps low at 51.6 ps, 0.77
    * - nor2_1 A to Y
-     - 7 by 7
-     - cell_fall 17.0 ps low at 352.3 ps, 0.97
+     - 7 by 7; cell_fall 17.0 ps low at 352.3 ps, 0.97
+     - 7 by 7; cell_fall 18.4 ps low at 478.5 ps, 0.77
+     - 9 by 13; cell_fall 1.6 ps low at 33.9 ps, 0.78
    * - nor2_1 B to Y
-     - 10 by 13
-     - cell_fall 16.7 ps low at 503.9 ps, 0.66
+     - 10 by 13; cell_fall 16.7 ps low at 503.9 ps, 0.66
+     - 7 by 7; cell_rise 18.9 ps low at 452.9 ps, 0.83
+     - 10 by 12; rise_transition 1.8 ps low at 39.7 ps, 0.89
    * - a21oi_1 A1 to Y
-     - 7 by 7
-     - cell_fall 20.1 ps low at 449.4 ps, 0.90
+     - 7 by 7; cell_fall 20.1 ps low at 449.4 ps, 0.90
+     - 7 by 7; cell_fall 22.0 ps low at 602.2 ps, 0.73
+     - 8 by 13; cell_fall 2.0 ps low at 45.4 ps, 0.88
    * - a21oi_1 A2 to Y
-     - 7 by 7
-     - cell_fall 11.4 ps low at 268.1 ps, 0.85
+     - 7 by 7; cell_fall 11.4 ps low at 268.1 ps, 0.85
+     - 7 by 7; cell_fall 12.2 ps low at 399.9 ps, 0.61
+     - 8 by 12; cell_fall 1.8 ps low at 40.0 ps, 0.91
    * - a21oi_1 B1 to Y
-     - 8 by 12
-     - cell_fall 2.0 ps low at 50.5 ps, 0.81
+     - 8 by 12; cell_fall 2.0 ps low at 50.5 ps, 0.81
+     - 7 by 7; cell_fall 19.1 ps low at 462.4 ps, 0.83
+     - 10 by 12; cell_fall 1.6 ps low at 16.4 ps, 0.81
+   * - ebufn_1 A to Z
+     - 7 by 7; cell_rise 4.0 ps low at 134.1 ps, 0.60
+     - 7 by 7; cell_fall 7.3 ps low at 263.5 ps, 0.55
+     - 8 by 9; cell_rise 1.9 ps low at 57.7 ps, 0.66
+   * - ebufn_1 TE_B to Z enable
+     - 11 by 12; cell_rise 2.1 ps low at 65.2 ps, 0.65
+     - 10 by 11; cell_rise 3.0 ps low at 72.5 ps, 0.83
+     - 11 by 14; cell_rise 1.9 ps low at 53.2 ps, 0.73
+   * - ebufn_1 TE_B to Z disable
+     - 8 slews; cell_fall 1.8 ps high at 25.6 ps, 0.92
+     - 10 slews; cell_fall 1.8 ps high at 39.0 ps, 0.90
+     - 7 slews; cell_fall 1.9 ps high at 20.7 ps, 0.96
 
-signoff's arcs check passed all 81 items. Its worst delay or slew was a21oi_1's A1 to Y rise delay
-between grid points: 62.82 ps in the table against 65.51 ps in ngspice, 4.1% low and 0.82 of the
-bound. That margin is thin, because our probe looks only at cell centres and its own worst is 0.97
-of the bound. Its reference check gave a median error against the kit's tables of 10.8% over 2984
-entries (the limit is 25%), with a21oi_1 furthest at 16.2%.
+signoff's arcs check passed all 297 items of the three corners. Its worst delay or slew at tt was
+a21oi_1's A1 to Y rise delay between grid points, 62.82 ps in the table against 65.51 ps in ngspice
+(0.82 of the bound). At ss it was ebufn_1's enable fall between grid points, 80.25 ps against
+83.73 ps (0.83), and at ff nand2_1's B to Y rise slew between grid points, 263.5 ps against 268.6 ps
+(0.38). Those margins are thin at tt and ss, because our probe looks only at cell centres.
+
+Its reference check gave these medians of the error against the kit's tables of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Median (limit 25%)
+     - Entries
+     - Furthest cell
+   * - tt_025C_1v80
+     - 11.231%
+     - 3360
+     - a21oi_1, 16.2%
+   * - ss_100C_1v60
+     - 27.347%
+     - 2468
+     - a21oi_1, 32.3%
+   * - ff_n40C_1v95
+     - 10.16%
+     - 4772
+     - ebufn_1, 11.4%
+
+ss misses, so its Liberty is left out of ``lib/`` and of ``signoff/arwire.toml`` and stands in
+``signoff/pending`` with its error. ``tests/run`` still characterises it and has signoff judge its
+arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 27.3% under the kit's
+tables and our rising delays 35.8% under them (medians of the signed error per table kind). To see
+which part is ours, the kit's own netlists, with their hvt PMOS, were characterised the same way and
+judged by the same check. They gave a median of 18.3% at ss (7.6% at tt), with falling delays 28.7%
+under the kit's tables and rising delays 6.3% under. So the kit's ss tables lie far from what the
+combined models give for the kit's own cells, and our standard-threshold PMOS adds the rest.

@@ -247,9 +247,13 @@ are built; the unseen-corner check and the tri-state buffer are not.
    * - R16
      - A static 10 kOhm pull holds ebufn_1's output 28% to 47% of the swing off its rail, so the
        disable crossing never comes and an enable arc held by it never reaches 50%.
-     - The enable arc starts from the other rail by an initial condition or a released switch; the
-       disable arc uses a pull switched in at the edge or the output current falling to 10%.
-     - Not built yet (``project:three-state``).
+     - The enable arc starts from the other rail, held there by a conductance that lets go as the
+       enabling edge starts. The disable arc holds the output at the other rail with a source and
+       measures the output stage's current falling to 10% of its value before the edge.
+     - ``tests/test_three_state.py::test_static_pull_holds_the_output_off_its_rail`` (the 10 kOhm
+       pull at all three corners), the three-state tables at tt and ff in ``lib/`` and at ss in
+       CI's ``build/lib``, judged by signoff's arcs check, and
+       ``tests/test_second_simulation.py::test_disable_delay_by_meas`` (both edges at one point, 2%).
    * - R17
      - A rho-inverted patch written as ``at(1/rho)`` is refused as out of range at rho = 0.7, and
        the refusal stopped the check, so the fault counted as missed.
@@ -406,3 +410,19 @@ These cases were found by running the built commands, not by reading the plan.
      - ``tests/test_liberty_compare.py``, ``tests/test_second_simulation.py``
        (``test_error_control_against_fixed_step``, which fails with ``chgtol`` alone, and
        ``test_liberty_entries_by_meas`` at a fixed 0.1 ps step).
+   * - U11
+     - ebufn_1's enable arc with Z held at the other rail by an initial condition missed signoff at
+       ss between grid points: 23.72 ps in the table against 15.24 ps (1394 ps, 0.58 fF). The initial
+       condition leaves the inner node of the output stack empty, where after a real disable it keeps
+       charge that reaches Z first when the stage turns on.
+     - The enable deck disables the output first, holds Z at the other rail for 1.5 ns with a 10 mS
+       conductance, and lets go as the enabling edge starts (15.46 ps at that point).
+     - ``tests/test_three_state.py`` (the hold's times) and signoff's arcs check at all three corners.
+   * - U12
+     - At ss_100C_1v60 the median error against the kit's tables is 27.347%, over the 25% limit. The
+       kit's own netlists, characterised the same way, give 18.3%, with falling delays 28.7% under
+       the kit's tables, and our standard-threshold PMOS puts our rising delays 35.8% under them.
+     - None in our method. The ss Liberty is left out of ``lib/`` and of ``signoff/arwire.toml``
+       and stands in ``signoff/pending`` with its error.
+     - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
+       and logic.

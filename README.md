@@ -2,17 +2,17 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises five of the six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1` and `a21oi_1`) at `tt_025C_1v80`, writes their Liberty and Verilog models, and maps a small design onto that Liberty with Yosys. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, `ebufn_1`, the other two corners and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
+This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, the ss Liberty and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
 
 ## Set-up
 
 On a fresh machine with the tools below on PATH, from the repository's root.
 
-Run the main job on the embedded default (characterise the built cells at tt and write `build/lib` and `build/verilog`):
+Run the main job on the embedded default (characterise the six cells at tt and write `build/lib` and `build/verilog`; `--corner ss_100C_1v60` or `--corner ff_n40C_1v95` for the other corners):
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/arwire characterize
 
-Install and pass the tests (pytest, a fresh characterisation into `build/`, sign-off, then the unseen-corner check):
+Install and pass the tests (pytest, a fresh characterisation of the three corners into `build/`, sign-off, then the unseen-corner check):
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && bash tests/run
 
@@ -20,7 +20,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 ## Use
 
-`arwire characterize` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished table, counting an arc's tables and each pin capacitance as one table each. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
+`arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
 
 `arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. The committed files are its output, and a test checks that they still are.
 
@@ -45,7 +45,7 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 | `signoff` | the project's sign-off |
 | sky130A under `$PDK_ROOT` | device models, the Liberty header of each corner, cell areas from the LEF |
 
-`signoff run signoff/arwire.toml` is the project's sign-off. It simulates our netlists again and judges the Liberty and Verilog against them and against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run ends `SIGNOFF OPEN`, and no release is cut.
+`signoff run signoff/arwire.toml` is the project's sign-off. It simulates our netlists again and judges the Liberty and Verilog against them and against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run ends `SIGNOFF OPEN`, and no release is cut. `signoff/arwire_ss.toml` has signoff judge the arcs and logic of the ss Liberty that `arwire.toml` leaves out; `tests/run` runs it with `--only arcs,logic`.
 
 ## Layout
 
@@ -56,6 +56,6 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
 | `sta/` | Tcl for OpenSTA |
-| `signoff/` | `arwire.toml`, the locked `arwire.limits.toml` and `pending` |
+| `signoff/` | `arwire.toml`, `arwire_ss.toml` for the ss arcs, the locked `arwire.limits.toml` and `pending` |
 | `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
 | `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the design review table, and the two scripts that measured the characterisation's time steps and processor time |
