@@ -404,8 +404,33 @@ Its reference check gave these medians of the error against the kit's tables of 
 ss misses, so its Liberty is left out of ``lib/`` and of ``signoff/arwire.toml`` and stands in
 ``signoff/pending`` with its error. ``tests/run`` still characterises it and has signoff judge its
 arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 27.3% under the kit's
-tables and our rising delays 35.8% under them (medians of the signed error per table kind). To see
-which part is ours, the kit's own netlists, with their hvt PMOS, were characterised the same way and
-judged by the same check. They gave a median of 18.3% at ss (7.6% at tt), with falling delays 28.7%
-under the kit's tables and rising delays 6.3% under. So the kit's ss tables lie far from what the
-combined models give for the kit's own cells, and our standard-threshold PMOS adds the rest.
+tables and our rising delays 35.8% under them (medians of the signed error per table kind, from the
+check's comparison file). To see which part is ours, ``python doc/kit_netlists.py --corner CORNER``
+characterises the kit's own netlists of the six cells, with their hvt PMOS, the same way and has
+signoff's reference check judge them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit netlists at
+     - Median
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - tt_025C_1v80
+     - 7.64%
+     - +3.9%
+     - -8.9%
+     - -0.7%
+     - -5.8%
+   * - ss_100C_1v60
+     - 18.30%
+     - -6.3%
+     - -28.7%
+     - -11.7%
+     - -21.2%
+
+So at ss the kit's tables lie far from what the combined models give for the kit's own cells, most of
+all on falling edges, and our standard-threshold PMOS adds the rest on rising ones. The kit's netlists
+would pass at ss, and the choice of PMOS is the architecture's.

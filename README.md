@@ -58,4 +58,4 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | `arwire.toml`, `arwire_ss.toml` for the ss arcs, the locked `arwire.limits.toml` and `pending` |
 | `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
-| `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the design review table, and the two scripts that measured the characterisation's time steps and processor time |
+| `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the design review table, the two scripts that measured the characterisation's time steps and processor time, and the trial of the kit's own netlists against its tables |
