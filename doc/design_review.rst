@@ -425,4 +425,4 @@ These cases were found by running the built commands, not by reading the plan.
      - None in our method. The ss Liberty is left out of ``lib/`` and of ``signoff/arwire.toml``
        and stands in ``signoff/pending`` with its error.
      - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
-       and logic.
+       and logic, and ``doc/kit_netlists.py`` (its median arithmetic in ``tests/test_kit_netlists.py``).
