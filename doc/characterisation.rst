@@ -373,6 +373,12 @@ worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell
      - 10 slews; cell_fall 1.8 ps high at 39.0 ps, 0.90
      - 7 slews; cell_fall 1.9 ps high at 20.7 ps, 0.96
 
+In CI on a clean clone of 44a41de held to two cores (``taskset -c 0,1``), the characterisation took
+187 s at tt, 156 s at ss and 215 s at ff, ``signoff run signoff/arwire.toml`` 141 s with its five
+fault runs, and all of ``.ci/run`` 1522 s. The enable arc is the longest task of each corner, because
+its transients hold the bus for 1.5 ns before every measured edge and its rounds run one after
+another.
+
 signoff's arcs check passed all 297 items of the three corners. Its worst delay or slew at tt was
 a21oi_1's A1 to Y rise delay between grid points, 62.82 ps in the table against 65.51 ps in ngspice
 (0.82 of the bound). At ss it was ebufn_1's enable fall between grid points, 80.25 ps against
