@@ -312,9 +312,10 @@ causes itself.
 Results
 -------
 
-Made by ``arwire characterize --corner CORNER`` for each corner and ``signoff run`` on the commit
-that added ebufn_1 and the other two corners, with ``signoff/arwire.toml`` and the ss Liberty added
-to it for this run. Each entry gives the grid (slews by loads) and the worst midpoint probe, the
+Made by ``arwire characterize --corner CORNER`` for each corner with the code of 5e9b524, and by
+``signoff run -v`` on those files in a copy of the project whose ``signoff/arwire.toml`` also listed
+the ss Liberty. The tt and ff files are the committed ones, and CI's rebuilt check on 83d35d2 found
+the files it characterised afresh the same byte for byte. Each entry gives the grid (slews by loads) and the worst midpoint probe, the
 worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell in the last round.
 
 .. list-table::

@@ -37,9 +37,13 @@ def typical():
 def arcs(library):
     """(cell, output pin, timing group) for every timing arc."""
     for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                yield cell, pin, timing
+        yield from arcs_of(cell)
+
+
+def arcs_of(cell):
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            yield cell, pin, timing
 
 
 def timing_type(timing):
@@ -101,12 +105,6 @@ def test_arcs_as_the_cells_give_them(library):
         written = sorted((text(timing["related_pin"]), timing_type(timing), text(timing["timing_sense"]))
                          for _, _, timing in arcs_of(cell))
         assert written == sorted((arc.related, arc.timing_type, arc.sense) for arc in built.arcs())
-
-
-def arcs_of(cell):
-    for pin in cell.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            yield cell, pin, timing
 
 
 def test_three_state_output(library):
