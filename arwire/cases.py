@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, mna, spef
+from . import __version__, kit, mna, spef
+from .cells import cell as cell_named
 from .errors import ArwireError
 from .net import Capacitor, Coupling, Net, Pin, Resistor
 
@@ -486,7 +487,8 @@ def check_set(summaries):
 
 
 def write(folder=FOLDER, seed=SEED, technology_path=None):
-    """Write every case's SPEF and reference SPICE and the summary table; returns the summaries."""
+    """Write every case's SPEF and reference SPICE, the routed design into routed/, and the summary table;
+    returns the summaries of the cases and of the design's nets."""
     technology_path = Path(technology_path) if technology_path else kit.technology_lef()
     technology = read_technology(technology_path)
     for name in ("met1", "met2", "via"):
@@ -500,12 +502,20 @@ def write(folder=FOLDER, seed=SEED, technology_path=None):
     summaries = [summarise(case, net) for case, net in zip(cases, nets)]
     check_set(summaries)
 
+    # the design draws from a generator of its own, so the nets above keep their draws
+    routed = routed_nets(technology, np.random.default_rng([seed, 1]))
+    design = {name: routed_net(name, item) for name, item in routed.items()}
+    design_summaries = [summarise(routed[name].case, net) for name, net in design.items()]
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for case, net in zip(cases, nets):
         spef.write(folder / f"{case.name}.spef", [net], case.name, case.units,
                    comment=[f"written by {command}", f"{case.kind} {case.name}; {case.layers}; {source}"])
         (folder / f"{case.name}.sp").write_text(case.reference(f"{command}; {source}"))
+    (folder / DESIGN).mkdir(exist_ok=True)
+    (folder / DESIGN / f"{DESIGN}.spef").write_text(routed_spef(design, f"{command}; {source}"))
+    (folder / DESIGN / f"{DESIGN}.v").write_text(routed_verilog(command))
 
     lines = [
         f"# written by {command}; {source}",
@@ -513,8 +523,225 @@ def write(folder=FOLDER, seed=SEED, technology_path=None):
         f"{FASTEST['kappa']}, slowest at rho {SLOWEST['rho']}, kappa {SLOWEST['kappa']}",
         f"{'net':16} {'class':6} {'nodes':>5} {'res':>5} {'sinks':>5} {'units':9} {'fastest':>8} {'slowest':>8}",
     ]
-    for item in summaries:
+    for index, item in enumerate(summaries + design_summaries):
+        if index == len(summaries):
+            lines.append(f"# the nets of {DESIGN}/{DESIGN}.spef, which gives their values to six digits")
         lines.append(f"{item.name:16} {item.kind:6} {item.nodes:5d} {item.resistors:5d} {item.sinks:5d} "
                      f"{item.units:9} {item.fastest_ps:8.2f} {item.slowest_ps:8.2f}")
     (folder / "cases.txt").write_text("\n".join(lines) + "\n")
-    return summaries
+    return summaries, design_summaries
+
+
+# a placed and routed design, in the form a router's extractor writes
+
+DESIGN = "routed"
+CORE = "u_core"  # the one level of hierarchy, module routed_core
+
+# instance, our cell and pin -> net; an instance under u_core/ sits in routed_core
+INSTANCES = (
+    ("u_core/_101_", "inv_4", {"A": "in1", "Y": "u_core/_0007_"}),
+    ("u_core/_102_", "nand2_1", {"A": "u_core/_0007_", "B": "in2", "Y": "net12"}),
+    ("u_core/_103_", "nor2_1", {"A": "_0031_", "B": "u_core/_0007_", "Y": "u_core/_0009_"}),
+    ("u_core/_104_", "a21oi_1", {"A1": "u_core/_0007_", "A2": "u_core/_0009_", "B1": "net12", "Y": "out1"}),
+    ("_120_", "inv_1", {"A": "in2", "Y": "_0031_"}),
+    ("_121_", "nand2_1", {"A": "net12", "B": "_0031_", "Y": "out2"}),
+)
+PORTS = {"in1": "I", "in2": "I", "out1": "O", "out2": "O"}
+
+
+def trunk_route():
+    """The long net: a met2 trunk of 24 pieces and three met1 branches of five, each down one via."""
+    steps = [("u_core/_101_:Y", "t1", "via")]
+    steps += [(f"t{k}", f"t{k + 1}", "met2", 12.0, 24.0) for k in range(1, 25)]
+    for branch, (start, sink) in enumerate((("t9", "u_core/_102_:A"), ("t17", "u_core/_103_:B"),
+                                            ("t25", "u_core/_104_:A1")), 1):
+        labels = [start, f"b{branch}v"] + [f"b{branch}_{k}" for k in range(1, 5)] + [sink]
+        steps.append((labels[0], labels[1], "via"))
+        steps += [(a, b, "met1", 6.0, 14.0) for a, b in zip(labels[1:], labels[2:])]
+    return steps
+
+
+# each net's route, in the steps of `short`, with any label that is no pin an inner node
+ROUTES = {
+    "u_core/_0007_": trunk_route(),
+    "in1": [("in1", "a", "met2", 20.0, 40.0), ("a", "b", "via"), ("b", "u_core/_101_:A", "met1", 2.0, 6.0)],
+    "in2": [("in2", "a", "met2", 30.0, 50.0), ("a", "b", "met2", 20.0, 30.0), ("b", "c", "via"),
+            ("c", "_120_:A", "met1", 2.0, 6.0), ("b", "d", "via"), ("d", "u_core/_102_:B", "met1", 10.0, 20.0)],
+    "net12": [("u_core/_102_:Y", "a", "via"), ("a", "b", "met2", 30.0, 60.0), ("b", "c", "met2", 30.0, 60.0),
+              ("c", "d", "via"), ("d", "u_core/_104_:B1", "met1", 20.0, 40.0), ("b", "e", "via"),
+              ("e", "f", "met1", 20.0, 40.0), ("f", "_121_:A", "met1", 20.0, 40.0)],
+    "_0031_": [("_120_:Y", "a", "met1", 10.0, 20.0), ("a", "b", "via"), ("b", "c", "met2", 40.0, 80.0),
+               ("c", "d", "met2", 40.0, 80.0), ("d", "e", "via"), ("e", "u_core/_103_:A", "met1", 4.0, 10.0),
+               ("c", "f", "via"), ("f", "_121_:B", "met1", 10.0, 20.0)],
+    "u_core/_0009_": [("u_core/_103_:Y", "a", "met1", 6.0, 12.0), ("a", "u_core/_104_:A2", "met1", 6.0, 12.0)],
+    "out1": [("u_core/_104_:Y", "a", "via"), ("a", "b", "met2", 30.0, 60.0), ("b", "out1", "met2", 30.0, 60.0)],
+    "out2": [("_121_:Y", "a", "via"), ("a", "b", "met2", 30.0, 60.0), ("b", "out2", "met2", 30.0, 60.0)],
+}
+
+# Pieces that run side by side, as (net, a, b) twice. One edge of each faces the other, so its fringe
+# capacitance is coupling and not ground. The far ends are numbered nodes, instance pins on the other
+# net's *CONN, and a port.
+BESIDE = (
+    (("u_core/_0007_", "t3", "t4"), ("_0031_", "b", "c")),
+    (("u_core/_0007_", "t4", "t5"), ("_0031_", "c", "d")),
+    (("u_core/_0007_", "b3_4", "u_core/_104_:A1"), ("net12", "d", "u_core/_104_:B1")),
+    (("u_core/_0007_", "b2_4", "u_core/_103_:B"), ("_0031_", "e", "u_core/_103_:A")),
+    (("u_core/_0007_", "t12", "t13"), ("in2", "in2", "a")),
+    (("u_core/_0009_", "a", "u_core/_104_:A2"), ("net12", "e", "f")),
+    (("out1", "a", "b"), ("out2", "a", "b")),
+    (("out1", "b", "out1"), ("out2", "b", "out2")),
+)
+
+
+@dataclass
+class Routed:
+    """One net of the routed design: its description, the nodes its labels stand for and its couplings."""
+    case: Case
+    nodes: dict  # label -> node
+    lengths: dict  # (a, b) labels -> um, with the piece's layer
+    couplings: dict = field(default_factory=lambda: defaultdict(float))  # (node, far node, far net) -> fF
+
+
+def routed_nets(technology, rng):
+    """Every net of the routed design, in a fixed order, with the couplings of the pieces that face."""
+    drivers, sinks = {}, defaultdict(list)
+    for instance, _, pins in INSTANCES:
+        for pin_name, net in pins.items():
+            node = f"{instance}:{pin_name}"
+            if pin_name == "Y":
+                drivers[net] = node
+            else:
+                sinks[net].append(node)
+    for port, direction in PORTS.items():
+        (drivers.__setitem__(port, port) if direction == "I" else sinks[port].append(port))
+
+    built = {}
+    for name, route in ROUTES.items():
+        layers = list(dict.fromkeys(step[2] for step in route))
+        case = Case(name, "routed", spef.Units("NS", "PF", "OHM"), "; ".join(
+            f"{technology[layer].name} {technology[layer].ohms:g} ohm" if layer == "via"
+            else _layer_note(technology, layer) for layer in layers))
+        case.driver, case.sinks = drivers[name], sinks[name]
+        nodes = {pin: pin for pin in [case.driver, *case.sinks]}
+        lengths = {}
+        for a, b, layer, *piece in route:
+            for label in (a, b):
+                if label not in nodes:
+                    nodes[label] = case.node()
+            if layer == "via":
+                case.resistors.append((nodes[a], nodes[b], technology[layer].resistance))
+            else:
+                length = rng.uniform(*piece)
+                case.wire(nodes[a], nodes[b], technology[layer], length)
+                lengths[a, b] = (length, technology[layer])
+        built[name] = Routed(case, nodes, lengths)
+
+    # facing pieces give one edge's fringe to the other net, half at each end
+    for (first, a1, b1), (second, a2, b2) in BESIDE:
+        one, other = built[first], built[second]
+        (length, layer), (other_length, other_layer) = one.lengths[a1, b1], other.lengths[a2, b2]
+        if layer != other_layer:
+            raise CaseError(f"{first} {a1}-{b1} is on {layer.name} and faces {second} {a2}-{b2} on {other_layer.name}")
+        length, edge = min(length, other_length), layer.edge_ff
+        for net, (a, b) in ((one, (a1, b1)), (other, (a2, b2))):
+            for label in (a, b):
+                net.case.ground[net.nodes[label]] -= 0.5 * length * edge
+        for near, far in ((a1, a2), (b1, b2)):
+            value = 0.5 * length * edge
+            one.couplings[one.nodes[near], other.nodes[far], second] += value
+            other.couplings[other.nodes[far], one.nodes[near], first] += value
+    return built
+
+
+def routed_net(name, routed):
+    case = routed.case
+    pins = tuple(Pin(node, "I" if node in PORTS else "O", port=True) if node == case.driver and node in PORTS
+                 else Pin(node, "O") if node == case.driver
+                 else Pin(node, "O" if node in PORTS else "I", port=node in PORTS)
+                 for node in [case.driver, *case.sinks])
+    resistors = tuple(Resistor(f"r{index}", a, b, value) for index, (a, b, value) in enumerate(case.resistors, 1))
+    capacitors = tuple(Capacitor(f"g{index}", node, value) for index, (node, value) in enumerate(case.ground.items(), 1))
+    couplings = tuple(Coupling(f"c{index}", node, other, net, value)
+                      for index, ((node, other, net), value) in enumerate(routed.couplings.items(), 1))
+    return Net(name, pins, resistors, capacitors, couplings).check()
+
+
+def routed_spef(nets, command):
+    """The design's SPEF text as a router's extractor writes it: NS, PF and OHM, every net and instance
+    name through *NAME_MAP, instance pins with their cells (*D) and couplings named on both nets."""
+    cells = {instance: cell_named(cell).name for instance, cell, _ in INSTANCES}
+    index = {}
+    for name in [*nets, *cells]:
+        index[name] = f"*{len(index) + 1}"
+
+    # a port keeps its name, as its net's *CONN and every capacitor on it write it
+    def mapped(node):
+        head, colon, tail = node.rpartition(":")
+        return f"{index[head]}:{tail}" if colon else node
+
+    lines = [f"// written by {command}", f"// {DESIGN}: {len(nets)} nets of our cells, routed in met1 and met2",
+             '*SPEF "ieee 1481-1999"', f'*DESIGN "{DESIGN}"', '*DATE "none"', '*VENDOR "arwire"',
+             '*PROGRAM "arwire cases"', f'*VERSION "{__version__}"', '*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"',
+             "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER []", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM",
+             "*L_UNIT 1 HENRY", "", "*NAME_MAP"]
+    lines += [f"{short} {name}" for name, short in index.items()]
+    lines += ["", "*PORTS"] + [f"{port} {direction}" for port, direction in PORTS.items()]
+    for name, net in nets.items():
+        lines += ["", f"*D_NET {index[name]} {net.total_capacitance * 1e-3:.6g}", "*CONN"]
+        for pin in net.pins:
+            if pin.port:
+                lines.append(f"*P {pin.node} {pin.direction}")
+            else:
+                instance = pin.node.rpartition(":")[0]
+                lines.append(f"*I {mapped(pin.node)} {pin.direction} *D {cells[instance]}")
+        lines.append("*CAP")
+        count = 0
+        for count, capacitor in enumerate(net.capacitors, 1):
+            lines.append(f"{count} {mapped(capacitor.node)} {capacitor.value * 1e-3:.6g}")
+        # a coupling at a port names the far node first, as a coupling at any node may
+        for count, coupling in enumerate(net.couplings, count + 1):
+            ends = [mapped(coupling.node), mapped(coupling.other)]
+            if coupling.node in PORTS:
+                ends.reverse()
+            lines.append(f"{count} {ends[0]} {ends[1]} {coupling.value * 1e-3:.6g}")
+        lines.append("*RES")
+        for count, resistor in enumerate(net.resistors, 1):
+            lines.append(f"{count} {mapped(resistor.a)} {mapped(resistor.b)} {resistor.value * 1e3:.6g}")
+        lines.append("*END")
+    return "\n".join(lines) + "\n"
+
+
+
+def routed_verilog(command):
+    """The design's netlist: routed_core holds every instance under u_core/, and each net that crosses its
+    edge is one of its ports, an output where its driver is inside."""
+    inside = [(instance.removeprefix(f"{CORE}/"), cell, pins) for instance, cell, pins in INSTANCES
+              if instance.startswith(f"{CORE}/")]
+    outside = [item for item in INSTANCES if not item[0].startswith(f"{CORE}/")]
+    home = {}  # net -> where its pins are: inside, outside or both
+    for instance, _, pins in INSTANCES:
+        for net in pins.values():
+            home.setdefault(net, set()).add(instance.startswith(f"{CORE}/"))
+    for port in PORTS:
+        home.setdefault(port, set()).add(False)
+    driven_inside = {pins["Y"] for _, _, pins in inside}
+    crossing = [net for net in home if home[net] == {True, False}]
+
+    def local(net):
+        return net.removeprefix(f"{CORE}/")
+
+    def instance_line(name, cell, pins):
+        joined = ", ".join(f".{pin}({local(net)})" for pin, net in pins.items())
+        return f"  {cell_named(cell).name} {name} ({joined});"
+
+    lines = [f"// written by {command}", f"module {DESIGN}_core ({', '.join(crossing)});"]
+    lines += [f"  {'output' if net in driven_inside else 'input'} {net};" for net in crossing]
+    lines += [f"  wire {local(net)};" for net in home if home[net] == {True}]
+    lines += [instance_line(*item) for item in inside]
+    lines += ["endmodule", "", f"module {DESIGN} ({', '.join(PORTS)});"]
+    lines += [f"  {'input' if direction == 'I' else 'output'} {port};" for port, direction in PORTS.items()]
+    lines += [f"  wire {net};" for net in home if False in home[net] and net not in PORTS]
+    lines.append(f"  {DESIGN}_core {CORE} ({', '.join(f'.{net}({net})' for net in crossing)});")
+    lines += [instance_line(*item) for item in outside]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

@@ -72,13 +72,16 @@ def command_map(arguments):
 
 def command_cases(arguments):
     started = time.monotonic()
-    summaries = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef)
-    for item in summaries:
+    summaries, design = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef)
+    for item in summaries + design:
         print(f"{item.name}: {item.kind}, {item.nodes} nodes, {item.sinks} sinks, {item.units}, slowest Elmore "
               f"{item.fastest_ps:.2f} ps at the fastest corner, {item.slowest_ps:.2f} ps at the slowest")
     slow = sum(item.slow for item in summaries)
+    folder = Path(arguments.output) / cases.DESIGN
     print(f"wrote {len(summaries)} nets to {arguments.output} in {time.monotonic() - started:.1f} s; "
           f"{slow} reach {cases.SLOW_PS:g} ps at the fastest corner")
+    print(f"wrote the design {cases.DESIGN} of {len(design)} nets, its SPEF as a router's extractor writes it "
+          f"and its netlist, to {folder}")
     return 0
 
 

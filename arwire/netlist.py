@@ -3,7 +3,8 @@
 Every net gets a driver fed from the input port `in` and one load cell per sink, with each side input
 tied so that the arc used is sensitised. Instance and pin names come from the net's own pin names
 (`inst:pin`), so the SPEF of the net reads against the netlist, and each net that a coupling names
-becomes an input port.
+becomes an input port. A name that is not a plain Verilog identifier, such as the hierarchical
+`_119_/_166_` of a flattened design, is written as an escaped identifier.
 """
 
 import re
@@ -26,6 +27,16 @@ def name(text, what):
     return text
 
 
+def identifier(text, what):
+    """The Verilog form of a name: as it is when plain, else escaped (a backslash before, a blank after)."""
+    if not isinstance(text, str) or not text or \
+            any(not (character.isascii() and character.isprintable()) or character.isspace() for character in text):
+        raise NetlistError(f"{what} {text!r} cannot be written as a Verilog name")
+    if IDENTIFIER.fullmatch(text) and text not in KEYWORDS:
+        return text
+    return f"\\{text} "
+
+
 def find_cell(cell):
     try:
         return cells.cell(cell)
@@ -43,9 +54,10 @@ def side_ties(cell, related):
 
 def split_pin(node, net, what):
     instance, delimiter, pin = node.rpartition(":")
-    if not delimiter:
+    if not delimiter or not instance:
         raise NetlistError(f"net {net.name}: {what} {node} is not an instance pin (inst:pin)")
-    return name(instance, f"net {net.name}: {what} instance"), pin
+    identifier(instance, f"net {net.name}: {what} instance")
+    return instance, pin
 
 
 def stages(design, items):
@@ -53,7 +65,8 @@ def stages(design, items):
 
     `items` is a list of (net, driver cell, load cell, load pin). The driver's first input is on `in`
     and its output pin must be the one the net names. Each sink `inst:pin` is a load cell with
-    `load pin` on the net, and each load's output is its own output port `<inst>_<pin>`.
+    `load pin` on the net, or with its own pin when the load pin is None, and each load's output is its
+    own output port `<inst>_<pin>`.
     """
     design = name(design, "design")
     items = list(items)
@@ -75,9 +88,10 @@ def stages(design, items):
         except (TypeError, ValueError):
             raise NetlistError(f"item {item!r} is not (net, driver cell, load cell, load pin)") from None
         driver, load = find_cell(driver_name), find_cell(load_name)
-        claim(name(net.name, "net"), f"net {net.name}")
+        wire = identifier(net.name, "net")
+        claim(net.name, f"net {net.name}")
         wires.append(net.name)
-        if load_pin not in load.inputs:
+        if load_pin is not None and load_pin not in load.inputs:
             raise NetlistError(f"{load.name} has no input {load_pin}; its inputs are {', '.join(load.inputs)}")
 
         source = net.driver
@@ -90,23 +104,27 @@ def stages(design, items):
         first = driver.inputs[0]
         ties = side_ties(driver, first)
         claim(instance, f"instance {instance}")
-        instances.append(f"  {driver.name} {instance} ({', '.join([f'.{first}({INPUT})', *ties])}, "
-                         f".{driver.output}({net.name}));")
+        instances.append(f"  {driver.name} {identifier(instance, 'instance')} "
+                         f"({', '.join([f'.{first}({INPUT})', *ties])}, .{driver.output}({wire}));")
 
-        ties = side_ties(load, load_pin)
         for sink in net.sinks:
             if sink.port:
                 raise NetlistError(f"net {net.name}: sink {sink.node} is a port, not a load cell's pin")
             instance, pin = split_pin(sink.node, net, "sink")
             claim(instance, f"instance {instance}")
-            if pin != load_pin:
+            if load_pin is None and pin not in load.inputs:
+                raise NetlistError(f"net {net.name}: sink {sink.node} is pin {pin}, which is no input of "
+                                   f"{load.name}; its inputs are {', '.join(load.inputs)}")
+            if load_pin is not None and pin != load_pin:
                 raise NetlistError(f"net {net.name}: sink {sink.node} is pin {pin}, but the load is "
                                    f"{load.name}'s {load_pin}")
-            output = name(f"{instance}_{load.output}", "output port")
+            output = f"{instance}_{load.output}"
+            port = identifier(output, "output port")
             claim(output, f"output port {output}")
             outputs.append(output)
-            instances.append(f"  {load.name} {instance} ({', '.join([f'.{load_pin}({net.name})', *ties])}, "
-                             f".{load.output}({output}));")
+            ties = side_ties(load, pin)
+            instances.append(f"  {load.name} {identifier(instance, 'instance')} "
+                             f"({', '.join([f'.{pin}({wire})', *ties])}, .{load.output}({port}));")
 
     # aggressors not driven here
     for item in items:
@@ -114,13 +132,15 @@ def stages(design, items):
         for other in net.aggressors:
             if other in wires or other in inputs:
                 continue
-            claim(name(other, f"net {net.name}: aggressor"), f"aggressor {other}")
+            identifier(other, f"net {net.name}: aggressor")
+            claim(other, f"aggressor {other}")
             inputs.append(other)
 
-    lines = [f"module {design} ({', '.join(inputs + outputs)});"]
-    lines += [f"  input {port};" for port in inputs]
-    lines += [f"  output {port};" for port in outputs]
-    lines += [f"  wire {wire};" for wire in wires]
+    ports = [identifier(port, "port") for port in inputs + outputs]
+    lines = [f"module {design} ({', '.join(ports)});"]
+    lines += [f"  input {identifier(port, 'port')};" for port in inputs]
+    lines += [f"  output {identifier(port, 'port')};" for port in outputs]
+    lines += [f"  wire {identifier(wire, 'net')};" for wire in wires]
     lines += ["", *instances, "endmodule"]
     return "\n".join(lines) + "\n"
 

@@ -655,9 +655,10 @@ def finite(value, what):
 def corner_net(net, rho, kappa, loads=None):
     """The net at (rho, kappa) with each sink's pin load as a grounded capacitor, for -pin_cap_included.
 
-    Resistors are scaled by rho and couplings to other nets by kappa. A floating capacitor between two
-    nodes of the net itself stays as it is, as `mna.assemble` puts it in Cg. `loads` maps sink nodes to
-    fF in place of the pins' own loads.
+    Resistors are scaled by rho. Each coupling to another net becomes a grounded capacitor at the net's
+    own node, scaled by kappa, which is the net the MNA form stamps with aggressors at AC ground. A
+    floating capacitor between two nodes of the net itself stays as it is, as `mna.assemble` puts it in
+    Cg. `loads` maps sink nodes to fF in place of the pins' own loads.
     """
     net.check()
     rho, kappa = finite(rho, "rho"), finite(kappa, "kappa")
@@ -684,9 +685,13 @@ def corner_net(net, rho, kappa, loads=None):
             pin = replace(pin, load=0.0)
         pins.append(pin)
     resistors = tuple(replace(resistor, value=resistor.value * rho) for resistor in net.resistors)
-    couplings = tuple(coupling if coupling.net == net.name else replace(coupling, value=coupling.value * kappa)
-                      for coupling in net.couplings)
-    return Net(net.name, tuple(pins), resistors, (*net.capacitors, *pin_loads), couplings).check()
+
+    # A file of this net alone cannot say which net an instance pin at a coupling's far end is on, so
+    # couplings to other nets are written grounded; OpenSTA grounds them too when it reduces the net.
+    grounded = tuple(Capacitor(f"{coupling.name} to {coupling.net}", coupling.node, coupling.value * kappa)
+                     for coupling in net.couplings if coupling.net != net.name)
+    capacitors = (*net.capacitors, *grounded, *pin_loads)
+    return Net(net.name, tuple(pins), resistors, capacitors, net.floating).check()
 
 
 def matched(model, net):
@@ -784,3 +789,218 @@ def rnet_write(path, entries, design, units=Units(), comment=None):
     path = Path(path)
     path.write_text(rnet_dumps(entries, design, units, comment))
     return path
+
+
+# reading back what was written
+
+@dataclass(frozen=True)
+class RLoad:
+    elmore: float  # ps
+    poles: tuple  # 1/ps
+    residues: tuple  # 1/ps
+
+
+@dataclass
+class RNet:
+    total: float  # fF
+    driver: str = None
+    cell: str = None
+    pi: tuple = None  # (c_near fF, r kOhm, c_far fF)
+    loads: dict = None  # pin -> RLoad
+
+
+RNET_ORDER = ("*DRIVER", "*CELL", "*C2_R1_C1", "*LOADS")
+
+
+class RNetReader:
+    """Every *R_NET of a SPEF file as `rnet_dumps` writes them, in ps, fF and kOhm; any *D_NET is refused."""
+
+    def __init__(self, source):
+        self.source = source
+        self.units, self.nets = {}, {}
+        self.net = self.name = self.pending = None
+        self.step = 0
+
+    def fail(self, line, message):
+        raise SpefError(f"{self.source}:{line}: {message}")
+
+    def number(self, token, line, what):
+        if isinstance(token, Quoted) or not NUMBER.fullmatch(token):
+            self.fail(line, f"{what} {token!r} is not a number")
+        return float(token)
+
+    def need(self, count, tokens, line):
+        if len(tokens) != count:
+            self.fail(line, f"{tokens[0]} takes {count - 1} fields, not {len(tokens) - 1}")
+
+    def finish_load(self, line):
+        if self.pending:
+            pin, elmore, poles, residues = self.pending
+            if poles is not None and residues is None:
+                self.fail(line, f"load {pin} has *Q but no *K")
+            self.net.loads[pin] = RLoad(elmore, tuple(poles or ()), tuple(residues or ()))
+            self.pending = None
+
+    def run(self, text):
+        for line, tokens in lines(text, self):
+            self.statement(line, tokens)
+        if self.net is not None:
+            self.fail(max(1, text.count("\n")), f"*R_NET {self.name} has no *END")
+        if not self.nets:
+            self.fail(max(1, text.count("\n")), "no *R_NET in the file")
+        return self.nets
+
+    def statement(self, line, tokens):
+        key, net = tokens[0], self.net
+        if key in UNIT_WORDS:
+            self.need(3, tokens, line)
+            words = UNIT_WORDS[key]
+            if tokens[2] not in words:
+                self.fail(line, f"{key} unit {tokens[2]!r} is not one of {', '.join(words)}")
+            self.units[key] = self.number(tokens[1], line, key) * words[tokens[2]]
+        elif key == "*D_NET":
+            self.fail(line, "a *D_NET, this reader takes only *R_NET")
+        elif key == "*R_NET":
+            if net is not None:
+                self.fail(line, f"*R_NET inside the *R_NET of {self.name}")
+            self.need(3, tokens, line)
+            for unit in NEEDED_UNITS:
+                if unit not in self.units:
+                    self.fail(line, f"no {unit} before the first *R_NET")
+            self.name = str(tokens[1])
+            if self.name in self.nets:
+                self.fail(line, f"second *R_NET of {self.name}")
+            self.net = RNet(self.number(tokens[2], line, "total capacitance") * self.units["*C_UNIT"], loads={})
+            self.step = 0
+        elif net is None:
+            if key not in (*QUOTED_LINES, *CHARACTER_LINES):
+                self.fail(line, f"{key} outside an *R_NET")
+        elif key in RNET_ORDER:
+            self.ordered(line, tokens)
+        elif key == "*RC":
+            if self.step != len(RNET_ORDER):
+                self.fail(line, "*RC before *LOADS")
+            self.need(3, tokens, line)
+            self.finish_load(line)
+            pin = str(tokens[1])
+            if pin in net.loads:
+                self.fail(line, f"load {pin} is given twice")
+            self.pending = [pin, self.number(tokens[2], line, "Elmore delay") * self.units["*T_UNIT"], None, None]
+        elif key in ("*Q", "*K"):
+            self.poles(line, tokens)
+        elif key == "*END":
+            self.need(1, tokens, line)
+            if self.step != len(RNET_ORDER):
+                self.fail(line, f"*END before the *LOADS of {self.name}")
+            self.finish_load(line)
+            if not net.loads:
+                self.fail(line, f"*R_NET {self.name} has no loads")
+            self.nets[self.name] = net
+            self.net = None
+        else:
+            self.fail(line, f"{key} inside the *R_NET of {self.name}")
+
+    def ordered(self, line, tokens):
+        key, net = tokens[0], self.net
+        if self.step >= len(RNET_ORDER) or key != RNET_ORDER[self.step]:
+            expected = RNET_ORDER[self.step] if self.step < len(RNET_ORDER) else "*RC"
+            self.fail(line, f"{key} where {expected} must stand")
+        self.step += 1
+        if key == "*DRIVER":
+            self.need(2, tokens, line)
+            net.driver = str(tokens[1])
+        elif key == "*CELL":
+            self.need(2, tokens, line)
+            net.cell = str(tokens[1])
+        elif key == "*C2_R1_C1":
+            self.need(4, tokens, line)
+            near, r, far = (self.number(token, line, "pi model value") for token in tokens[1:])
+            net.pi = (near * self.units["*C_UNIT"], r * self.units["*R_UNIT"], far * self.units["*C_UNIT"])
+        else:
+            self.need(1, tokens, line)
+
+    def poles(self, line, tokens):
+        key, pending = tokens[0], self.pending
+        if not pending or pending[2 if key == "*Q" else 3] is not None or (key == "*K" and pending[2] is None):
+            self.fail(line, f"{key} out of place")
+        if len(tokens) < 3 or not re.fullmatch(r"[1-9][0-9]*", tokens[1]):
+            self.fail(line, f"{key} needs a count and values")
+        count = int(tokens[1])
+        if len(tokens) - 2 != count:
+            self.fail(line, f"{key} says {count} values and gives {len(tokens) - 2}")
+        if key == "*K" and count != len(pending[2]):
+            self.fail(line, f"{count} residues for {len(pending[2])} poles")
+        pending[2 if key == "*Q" else 3] = [self.number(token, line, "pole or residue") / self.units["*T_UNIT"]
+                                            for token in tokens[2:]]
+
+
+def rnet_reads(text, source="<text>"):
+    return RNetReader(source).run(text)
+
+
+def close(found, expected):
+    """Whether two values written and read back agree within a unit conversion's rounding."""
+    return math.isclose(found, expected, rel_tol=1e-12, abs_tol=1e-300)
+
+
+def difference(back, net):
+    """What of `net` did not come back as it went in `back`, or None."""
+    if [(pin.node, pin.direction, pin.port) for pin in back.pins] != \
+            [(pin.node, pin.direction, pin.port) for pin in net.pins]:
+        return "other pins"
+    parts = (("pin load", "pins", lambda pin: (pin.node,), lambda pin: pin.load),
+             ("resistor", "resistors", lambda item: (item.a, item.b), lambda item: item.value),
+             ("capacitor", "capacitors", lambda item: (item.node,), lambda item: item.value),
+             ("coupling", "couplings", lambda item: (item.node, item.other, item.net), lambda item: item.value))
+    for what, part, nodes, value in parts:
+        found, expected = getattr(back, part), getattr(net, part)
+        if len(found) != len(expected):
+            return f"{len(found)} {part} where {len(expected)} were written"
+        for ours, theirs in zip(found, expected):
+            if nodes(ours) != nodes(theirs):
+                return f"{what} on {', '.join(nodes(ours))} where one on {', '.join(nodes(theirs))} was written"
+            if not close(value(ours), value(theirs)):
+                return f"{what} on {', '.join(nodes(ours))} of {value(ours)!r} where {value(theirs)!r} was written"
+    return None
+
+
+def read_back(text, nets, source):
+    """Read the *D_NETs of `text` and refuse it unless each of `nets` comes back as it was written."""
+    nets = list(nets)
+    found = reads(text, source).nets
+    if list(found) != [net.name for net in nets]:
+        raise SpefError(f"{source}: reads back as nets {', '.join(found)}, not "
+                        f"{', '.join(net.name for net in nets)}")
+    for net in nets:
+        changed = difference(found[net.name], net)
+        if changed:
+            raise SpefError(f"{source}: net {net.name} reads back with {changed}")
+    return found
+
+
+def rnet_read_back(text, entries, source):
+    """Read the *R_NETs of `text` and refuse it unless each (net, model, cell) of `entries` comes back."""
+    entries = list(entries)
+    found = rnet_reads(text, source)
+    if list(found) != [net.name for net, _, _ in entries]:
+        raise SpefError(f"{source}: reads back as *R_NETs {', '.join(found)}, not "
+                        f"{', '.join(net.name for net, _, _ in entries)}")
+    for net, model, cell in entries:
+        back, where = found[net.name], f"{source}: *R_NET {net.name} reads back with"
+        if (back.driver, back.cell) != (net.driver.node, cell):
+            raise SpefError(f"{where} driver {back.driver} of cell {back.cell}, not {net.driver.node} of {cell}")
+        expected = matched(model, net)
+        if not close(back.total, model.admittance[0]):
+            raise SpefError(f"{where} total capacitance {back.total!r}, not {model.admittance[0]!r}")
+        if not all(close(ours, theirs) for ours, theirs in zip(back.pi, expected)):
+            raise SpefError(f"{where} pi model {back.pi}, not {expected}")
+        if list(back.loads) != [pin.node for pin in net.sinks]:
+            raise SpefError(f"{where} loads {', '.join(back.loads)}, not {', '.join(pin.node for pin in net.sinks)}")
+        for pin in net.sinks:
+            load, row = back.loads[pin.node], model.sinks.index(pin.node)
+            written = [model.elmore[row], *model.poles, *model.residues[row]]
+            if len(load.poles) != len(model.poles) or \
+                    not all(close(ours, theirs) for ours, theirs in zip([load.elmore, *load.poles, *load.residues],
+                                                                        written)):
+                raise SpefError(f"{where} another Elmore delay, other poles or other residues at {pin.node}")
+    return found

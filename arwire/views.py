@@ -4,7 +4,8 @@ The SDF wire delays come from one ngspice run of the driving cell's transistor n
 corner models of every corner asked for. Beside them the table-based estimate of `delaycalc` is made from
 the same corner models, and its difference from the ngspice figures is reported as the driver-model error.
 Each corner also gets the full `*D_NET` with rho and kappa applied, the reduced `*D_NET` of the pi model and
-the `*R_NET`, all with the sink pin capacitances included.
+the `*R_NET`, all with the sink pin capacitances included. They are written and read back before the first
+ngspice run, so that a net they cannot carry costs no simulation.
 """
 
 from dataclasses import dataclass
@@ -37,12 +38,47 @@ def corner_label(corner):
     return f"rho{corner[0]:g}_kappa{corner[1]:g}"
 
 
+def file_stem(name):
+    """A net name as the start of a file name: a character other than a letter, digit, _, -, . or a bracket
+    becomes %XX, so that a hierarchical _119_/_005_ stays in the folder and no two names meet."""
+    return "".join(character if character.isascii() and (character.isalnum() or character in "_-.[]")
+                   else "".join(f"%{byte:02X}" for byte in character.encode()) for character in name)
+
+
 def bound(reference):
     return max(ERROR_PCT / 100 * abs(reference), ERROR_PS)
 
 
+def spef_views(net, model, loads, cell, stem, comment):
+    """Each SPEF view of the net at the model's corner as (path, text), every one read back as it was written."""
+    full = spef.corner_net(net, *model.corner, loads)
+    reduced = spef.reduced_net(model, net)
+    entries = [(net, model, cell.name)]
+    texts = [
+        (Path(f"{stem}.full.spef"), [full], spef.dumps(
+            [full], net.name, comment=comment + ["the full net with every resistor times rho, and every coupling to "
+                                                 "another net times kappa and grounded at the net's own node"],
+            pin_caps=True)),
+        (Path(f"{stem}.reduced.spef"), [reduced], spef.dumps(
+            [reduced], net.name, comment=comment + ["the pi model of the corner model as a small RC network; wire "
+                                                    "delays come from the SDF of the same corner"], pin_caps=True)),
+        (Path(f"{stem}.rnet.spef"), None, spef.rnet_dumps(
+            entries, net.name, comment=comment + ["pi model, Elmore delays, poles and residues of the corner model"])),
+    ]
+    for path, nets, text in texts:
+        if nets is None:
+            spef.rnet_read_back(text, entries, str(path))
+        else:
+            spef.read_back(text, nets, str(path))
+    return [(path, text) for path, _, text in texts]
+
+
 def write(rom, points, driver, slew, liberty_path, folder, command):
-    """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`; returns the corners."""
+    """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`; returns the corners.
+
+    Every SPEF view of every corner is written out and read back, and the estimate made, before the first
+    ngspice run, so that a net the views cannot carry is refused before any simulation.
+    """
     slew = stage.check_slew(slew)
     if not points:
         raise ViewError("no corner asked for")
@@ -54,44 +90,45 @@ def write(rom, points, driver, slew, liberty_path, folder, command):
     net = rom.source_net()
     loads = rom.loads
     models = [corners.of_rom(rom, rho, kappa) for rho, kappa in points]
-
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    figures = stage.rom_run(models, cell, slew, library_corner, folder / "runs")
 
-    results = []
+    # views and estimates before any run
+    prepared = []
     for model in models:
-        simulated = {item.edge: item for item in figures if item.corner == model.corner}
-        if set(simulated) != {"rise", "fall"}:
-            raise ViewError(f"{model.name()}: the stage run gave edges {sorted(simulated)}, not rise and fall")
         estimated = delaycalc.estimate(model, arc, slew)
-        stem = folder / f"{net.name}_{corner_label(model.corner)}"
+        stem = folder / f"{file_stem(net.name)}_{corner_label(model.corner)}"
         where = (f"net {net.name} at rho {model.corner[0]:g}, kappa {model.corner[1]:g}, driven by {cell.name} "
                  f"at an input slew of {slew:g} ps ({library_corner})")
         comment = [f"written by {command}", where, "sink pin capacitances included: read with -pin_cap_included"]
+        # the SDF's names and header, with the delays still to come
+        sdf.dumps(net.name, [sdf.Interconnect(model.driver, sink, 0.0, 0.0) for sink in model.sinks],
+                  library_corner=library_corner, corner=model.corner, driver=cell.name, slew=slew, command=command)
+        prepared.append((model, estimated, stem, spef_views(net, model, loads, cell, stem, comment)))
+    folder.mkdir(parents=True, exist_ok=True)
+    for *_, texts in prepared:
+        for path, text in texts:
+            path.write_text(text)
 
+    figures = stage.rom_run(models, cell, slew, library_corner, folder / "runs")
+
+    results = []
+    for model, estimated, stem, texts in prepared:
+        simulated = {item.edge: item for item in figures if item.corner == model.corner}
+        if set(simulated) != {"rise", "fall"}:
+            raise ViewError(f"{model.name()}: the stage run gave edges {sorted(simulated)}, not rise and fall")
         entries = []
         for index, sink in enumerate(model.sinks):
             rise, fall = (simulated[edge].sinks[index] for edge in ("rise", "fall"))
             if rise.sink != sink or fall.sink != sink:
                 raise ViewError(f"{model.name()}: the stage run's sink {rise.sink} is not the model's {sink}")
             entries.append(sdf.Interconnect(model.driver, sink, rise.wire_delay, fall.wire_delay))
-        written = [
-            sdf.write(Path(f"{stem}.sdf"), net.name, entries, library_corner=library_corner,
-                      corner=model.corner, driver=cell.name, slew=slew, command=command),
-            spef.write(Path(f"{stem}.full.spef"), [spef.corner_net(net, *model.corner, loads)], net.name,
-                       comment=comment + ["the full net with every resistor times rho and every coupling to "
-                                          "another net times kappa"], pin_caps=True),
-            spef.write(Path(f"{stem}.reduced.spef"), [spef.reduced_net(model, net)], net.name,
-                       comment=comment + ["the pi model of the corner model as a small RC network; wire delays "
-                                          "come from the SDF of the same corner"], pin_caps=True),
-            spef.rnet_write(Path(f"{stem}.rnet.spef"), [(net, model, cell.name)], net.name,
-                            comment=comment + ["pi model, Elmore delays, poles and residues of the corner model"]),
-        ]
-        results.append(Corner(model.corner, model, simulated, estimated, tuple(written)))
+        written = sdf.write(Path(f"{stem}.sdf"), net.name, entries, library_corner=library_corner,
+                            corner=model.corner, driver=cell.name, slew=slew, command=command)
+        files = (written, *(path for path, _ in texts))
+        results.append(Corner(model.corner, model, simulated, estimated, files))
 
     report = report_text(rom, net, cell, slew, library_corner, results, command)
-    path = folder / f"{net.name}_report.txt"
+    path = folder / f"{file_stem(net.name)}_report.txt"
     path.write_text(report)
     return results, path
 

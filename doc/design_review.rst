@@ -426,3 +426,23 @@ These cases were found by running the built commands, not by reading the plan.
        and stands in ``signoff/pending`` with its error.
      - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
        and logic, and ``doc/kit_netlists.py`` (its median arithmetic in ``tests/test_kit_netlists.py``).
+   * - U13
+     - ``arwire views`` on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design ran
+       ngspice, wrote an SDF file and then refused the net: its coupling to ``_166_:A0``, a pin on
+       ``net220``'s ``*CONN``, would read back from a file of that net alone as one to net ``_166_``.
+       500 of the design's 504 nets have such a coupling. ``netlist.stage`` also refused the
+       design's hierarchical names (``_119_/_134_``), and a hierarchical net name put the view files
+       into a folder that did not exist.
+     - The views of one net write each coupling to another net as a grounded capacitor at the net's
+       own node, times kappa, and keep a coupling between two of its own nodes floating. Every SPEF
+       view of every corner is written and read back, and the SDF's names checked, before the first
+       ngspice run. File names write other characters as ``%XX``. ``netlist.stage`` writes escaped
+       identifiers, and ``arwire cases`` writes a design in the extractor's form with its netlist.
+     - ``tests/test_sta_views.py::test_grounded_couplings_leave_driver_delays`` (two nets at two
+       corners, OpenSTA's driver delays within 1e-6); ``tests/test_views.py``, a refused net whose
+       views cannot be written and one whose views do not read back, with ngspice stubbed to fail and
+       no run folder made, also through the installed script; ``tests/test_routed.py``, every net of
+       the routed design through ``arwire reduce`` and ``arwire views`` at two corners with every view
+       read by OpenSTA into the design's netlist with no warning; ``tests/test_spef_views.py`` and
+       ``tests/test_netlist.py``. The SDF of a hierarchical net read with the flat stage netlist is a
+       strict expected failure in ``tests/test_routed.py``.

@@ -203,6 +203,40 @@ their subcircuits are compared in AC instead, at three frequencies around 1/(2 p
 slowest sink's Elmore delay tau, at the same corner. Every sink voltage agrees with a dense solve of
 our assembled system within 1e-6 relative, and the largest difference seen was 1.1e-9.
 
+The routed design
+~~~~~~~~~~~~~~~~~
+
+A net from a placed and routed design looks different from the nets above, so ``arwire cases`` also
+writes one small design into ``tests/cases/nets/routed/``: ``routed.spef`` in the form OpenROAD's
+extractor writes, and ``routed.v``, the design's own netlist. We took the form from a file that
+OpenROAD 26Q2 extracted here from the flow's ``gcd`` design (504 nets), which is not committed.
+
+The design has six instances of our cells, eight nets and four ports. Four instances sit in
+``u_core`` (module ``routed_core``), so their names are hierarchical (``u_core/_103_``), and so are
+the names of the two nets that stay inside it (``u_core/_0007_``). The file gives its values in NS,
+PF and OHM to six digits, maps every net and instance name through ``*NAME_MAP`` and leaves the
+ports under their own names, lists instance pins as ``*I *11:A I *D sky130_fd_sc_hd__nor2_1`` with no
+``*L``, and writes each coupling in both nets' ``*CAP`` sections. The far end of a coupling is a
+numbered node of the other net, a pin on the other net's ``*CONN`` (``u_core/_104_:A1`` as seen from
+``net12``, which the text before the colon does not name), or a port (``out2`` as seen from
+``out1``), and a coupling at a port names the far node first, as extractors may.
+
+The nets are laid out as the others are, from the technology LEF. Where two pieces of different nets
+run beside each other, the edge of each that faces the other gives its fringe capacitance to a
+coupling capacitor instead of ground, half at each end. Facing pieces must be on the same layer.
+``u_core/_0007_`` has a met2 trunk of 24 pieces and three met1 branches of five, 43 resistors in
+all, so it is reduced (order 13 under Method 2 and 18 under Method 3 with the class counts). The
+other seven nets have two to eight resistors and are kept whole. The design draws from a generator
+of its own, seeded from the same seed, so the other nets keep their draws, and ``cases.txt`` lists
+its nets below the others. No reference subcircuit is written for it, so it is not in the
+unseen-corner check.
+
+``tests/test_routed.py`` checks the file's form, the three kinds of far end, that each net's total
+capacitance equals its pieces' area and two edges from the LEF, and one coupling by hand. It proves
+the kept moments of the reduced net under both methods, has OpenSTA read the whole file into
+``routed.v`` (no driver unannotated) and Yosys read the netlist, and runs every net through ``arwire
+reduce`` and ``arwire views`` (see *Timing views of a net*).
+
 OpenSTA and our SPEF
 --------------------
 

@@ -40,8 +40,9 @@ For a net ``NET`` at ``rho R``, ``kappa K`` the command writes:
        Comment lines name the driving cell, the input slew, rho and kappa, and the library corner
        is in ``PROCESS``.
    * - ``NET_rhoR_kappaK.full.spef``
-     - The full ``*D_NET`` with every resistor times rho and every coupling to another net times
-       kappa. A capacitor between two nodes of the net itself is not scaled, as in the MNA form.
+     - The full ``*D_NET`` with every resistor times rho, and every coupling to another net times
+       kappa as a grounded capacitor at the net's own node. A capacitor between two nodes of the net
+       itself stays floating and is not scaled, as in the MNA form.
    * - ``NET_rhoR_kappaK.reduced.spef``
      - The pi model as a ``*D_NET``: ``c_near`` at the driver pin, ``r`` to an internal node
        ``NET:1``, ``c_far`` there, and each sink pin joined to ``NET:1`` by 1e-6 kOhm. The sink
@@ -57,7 +58,55 @@ For a net ``NET`` at ``rho R``, ``kappa K`` the command writes:
        error of each kind.
 
 The report and SPEF files name the command that wrote them. The ngspice run folders go under
-``runs/`` in the output folder.
+``runs/`` in the output folder. In a file name, a character of the net's name other than a letter,
+a digit, ``_``, ``-``, ``.`` or a bracket is written as ``%XX``, so ``u_core/_0007_`` gives
+``u_core%2F_0007__rho1_kappa1.sdf`` in the output folder itself.
+
+Every SPEF view of every corner asked for is written out and read back, and the SDF's names and the
+table-based estimate are made, before the first ngspice run. A net that the views cannot carry is
+therefore refused before any simulation, and the output folder gets no ``runs/``. A view is read
+back with our own readers (``spef.read`` and ``spef.rnet_reads``) and must give the same pins and
+elements, nodes and far nets as were written, each value within 1e-12 relative.
+
+Nets of a routed design
+-----------------------
+
+A SPEF file from a router's extractor names the far end of many couplings by a pin of another net's
+instance (``*657:A0``, where ``*657`` sits on another net's ``*CONN``). A file that holds one net alone
+cannot say which net that pin is on, so our reader would take the text before the colon as the net,
+and OpenSTA would warn that the net is not found. The views of one net at a corner therefore write
+each coupling to another net as a capacitor from the net's own node to ground, times kappa. That is
+the net the MNA form stamps, with aggressors at AC ground, and OpenSTA without crosstalk analysis
+grounds couplings in the same way when it reduces a net. A coupling between two nodes of the net
+itself stays floating.
+
+Before this, the views were written after the ngspice run and kept such couplings. Run here at
+b80c49b on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design, ``arwire views
+net_1.npz --corners 1:1,1.4:2 --driver inv_1 --slew 40`` ran ngspice, wrote the first corner's SDF,
+and after 9.7 s refused the net because its coupling to ``_166_:A0`` would read back as one to net
+``_166_``, not ``net220``. By our reader's count, 500 of that design's 504 nets have a coupling to a
+pin of another net's instance.
+
+OpenSTA's driver delays do not move. ``tests/test_sta_views.py`` writes the full ``*D_NET`` of
+``ladder_near`` and ``tree_05`` at (1, 1) and (1.4, 2) in both forms, with the couplings kept on the
+aggressors' nodes and with them grounded, and holds inv_1's ``report_dcalc`` delay and slew within
+1e-6 relative on both edges. In a run here of the same script on ``tree_05`` at (1, 2), both forms
+gave 421.930581 ps falling and 727.081358 ps rising, against 303.319365 ps and 517.928243 ps with
+the couplings left out.
+
+Names in such a design are hierarchical (``u_core/_103_``), with ``/`` as the SPEF's divider. The
+SDF writes them with ``/`` as its own divider, so it annotates the design's hierarchical netlist:
+``tests/test_routed.py`` reads every view of every net of the routed design (see *Nets, the MNA
+form and the test cases*) into ``routed.v`` with OpenSTA, with no warning, and every SDF wire delay
+comes back as written. In a run here, the SDF of ``gcd``'s net ``_119_/_005_`` annotated its
+five wire arcs in OpenROAD's own netlist of that design with no warning.
+
+``netlist.stage``, which builds a flat netlist of our cells around one net, writes such a name as a
+Verilog escaped identifier (``\u_core/_103_``). OpenSTA 3.1.0's SPEF reader finds that flat instance
+from the SPEF's ``u_core/_103_:Y``, so the SPEF views of a hierarchical net read into the stage
+netlist with no warning. Its SDF reader takes the ``/`` of ``u_core/_103_/Y`` as hierarchy only and
+warns that the pin is not found (warning 185). The SDF of a hierarchical net therefore does not go
+with the stage netlist, and ``tests/test_routed.py`` keeps that case as a strict expected failure.
 
 Which SPEF to give OpenSTA
 --------------------------

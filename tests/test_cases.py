@@ -181,8 +181,9 @@ def test_set_as_written_holds_its_rules(generated):
 
 def test_committed_files_are_the_generators(tmp_path):
     cases.write(tmp_path)
-    written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == sorted(path.name for path in NETS.iterdir())
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
+    assert written == sorted(str(path.relative_to(NETS)) for path in NETS.rglob("*") if path.is_file())
+    assert f"{cases.DESIGN}/{cases.DESIGN}.spef" in written and f"{cases.DESIGN}/{cases.DESIGN}.v" in written
     for name in written:
         assert (tmp_path / name).read_text() == (NETS / name).read_text(), name
 

@@ -138,11 +138,52 @@ def test_name_clash_refused():
         netlist.stage("top", small(name="in"), "inv_1", "nand2_1")
 
 
-@pytest.mark.parametrize("design, net", [("top 1", small()), ("top", small(name="n[1]")),
-                                         ("top", small(driver="a/d:Y")), ("module", small())])
-def test_name_not_plain_refused(design, net):
+@pytest.mark.parametrize("design", ["top 1", "module", "u/top"])
+def test_design_name_not_plain_refused(design):
     with pytest.raises(netlist.NetlistError, match="is not a plain Verilog name"):
-        netlist.stage(design, net, "inv_1", "nand2_1")
+        netlist.stage(design, small(), "inv_1", "nand2_1")
+
+
+def test_names_not_plain_escaped():
+    net = small(name="u1/n[1]", driver="u1/_119_:Y", sinks=("wire:A",),
+                couplings=[Coupling("1", "wire:A", "u2/x:3", "u2/x", 0.1)])
+    text = netlist.stage("top", net, "inv_1", "nand2_1")
+    assert text.splitlines()[0] == "module top (in, \\u2/x , wire_Y);"
+    assert "  input \\u2/x ;\n  output wire_Y;\n  wire \\u1/n[1] ;\n" in text
+    assert "  sky130_fd_sc_hd__inv_1 \\u1/_119_  (.A(in), .Y(\\u1/n[1] ));" in text
+    assert "  sky130_fd_sc_hd__nand2_1 \\wire  (.A(\\u1/n[1] ), .B(1'b1), .Y(wire_Y));" in text
+
+
+@pytest.mark.parametrize("net, named", [
+    (small(name="n 1"), "net 'n 1' cannot be written as a Verilog name"),
+    (small(driver="d\u00e9:Y"), "driver instance 'd\u00e9' cannot be written"),
+    (small(sinks=("l\t:A",)), "sink instance 'l.t' cannot be written"),
+    (small(driver=":Y"), "driver :Y is not an instance pin"),
+])
+def test_names_that_cannot_be_written_refused(net, named):
+    with pytest.raises(netlist.NetlistError, match=named):
+        netlist.stage("top", net, "inv_1", "nand2_1")
+
+
+def test_escaped_names_read_by_yosys_and_opensta(tmp_path):
+    net = small(name="u1/n[1]", driver="u1/_119_:Y", sinks=("u1/u2/l:A", "m:B"))
+    path = tmp_path / "top.v"
+    path.write_text(netlist.stage("top", net, "inv_1", "nand2_1", None))
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {LIBERTY}; read_verilog {path}; "
+                             "hierarchy -check -top top; stat"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "Warning" not in result.stdout + result.stderr
+    log = sta.run("dcalc.tcl", tmp_path, liberty=LIBERTY, netlist=path, top="top", slew=0.04, drivers="u1/_119_")
+    assert set(sta.driver_delays(log)) == {("u1/_119_", "rise"), ("u1/_119_", "fall")}
+
+
+def test_each_sink_on_its_own_pin():
+    text = netlist.stage("top", small(sinks=("l:A", "m:B")), "inv_1", "nand2_1", None)
+    assert "  sky130_fd_sc_hd__nand2_1 l (.A(n), .B(1'b1), .Y(l_Y));" in text
+    assert "  sky130_fd_sc_hd__nand2_1 m (.B(n), .A(1'b1), .Y(m_Y));" in text
+    with pytest.raises(netlist.NetlistError, match="sink m:A1 is pin A1, which is no input of "
+                                                   "sky130_fd_sc_hd__nand2_1; its inputs are A, B"):
+        netlist.stage("top", small(sinks=("l:A", "m:A1")), "inv_1", "nand2_1", None)
 
 
 def test_empty_or_garbled_items_refused():

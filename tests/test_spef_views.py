@@ -7,10 +7,8 @@ import numpy as np
 import pytest
 
 from arwire import corner, liberty, mna, reduce, spef, sta
-from arwire.errors import ArwireError
 from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
 from arwire.spef import SpefError, Units
-from readers import ReadError, read_rnet
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -77,14 +75,40 @@ def test_corner_net_scales_resistors_and_couplings():
     net = small()
     scaled = spef.corner_net(net, 1.2, 0.5, loads=LOADS)
     assert [r.value for r in scaled.resistors] == [same(r.value * 1.2) for r in net.resistors]
-    values = {c.name: c.value for c in scaled.couplings}
-    assert values == {"6": 0.7, "7": same(1.1 * 0.5), "8": same(0.4 * 0.5)}  # the floating one unscaled
+    # the floating one stays floating and unscaled
+    assert [(c.name, c.node, c.other, c.value) for c in scaled.couplings] == [("6", "n:2", "n:3", 0.7)]
+    grounded = [(c.node, c.value) for c in scaled.capacitors if c.name.endswith(" to agg")]
+    assert grounded == [("n:1", same(1.1 * 0.5)), ("l2:A", same(0.4 * 0.5))]
+
+
+@pytest.mark.parametrize("kappa", [0.0, 0.5, 2.0])
+def test_corner_net_keeps_the_total_capacitance(kappa):
+    net = small()
+    scaled = spef.corner_net(net, 1.0, kappa, loads={"l1:A": 0.0, "l2:A": 0.0})
+    floating = sum(c.value for c in net.floating)
+    others = sum(c.value for c in net.couplings) - floating
+    ground = sum(c.value for c in net.capacitors)
+    assert scaled.total_capacitance == same(ground + floating + kappa * others)
+    assert not scaled.aggressors
+
+
+def test_corner_net_of_another_nets_pin_reads_back_alone():
+    # the far end is a pin on another net's *CONN, which a file of this net alone cannot place
+    net = small()
+    couplings = (*net.couplings[:2], Coupling("8", "l2:A", "u7/u9:B", "net9", 0.4))
+    net = dataclasses.replace(net, couplings=couplings).check()
+    with pytest.raises(SpefError, match="coupling 8 to u7/u9:B would read back as one to net u7/u9, not net9"):
+        spef.dumps([net], "n")
+    scaled = spef.corner_net(net, 1.0, 2.0)
+    text = spef.dumps([scaled], "n", pin_caps=True)
+    assert "u7/u9:B" not in text
+    spef.read_back(text, [scaled], "n.spef")
 
 
 def test_corner_net_puts_pin_loads_into_capacitors():
     scaled = spef.corner_net(small(), 1.0, 1.0, loads=LOADS)
     assert [pin.load for pin in scaled.pins] == [0.0, 0.0, 0.0]
-    added = {c.node: c.value for c in scaled.capacitors[4:]}
+    added = {c.node: c.value for c in scaled.capacitors if c.name.endswith(" load")}
     assert added == {"l1:A": 2.0, "l2:A": 2.5}
     back = spef.reads(spef.dumps([scaled], "n")).nets["n"]
     assert all(pin.load == 0.0 for pin in back.pins)
@@ -127,7 +151,7 @@ def test_corner_net_bad_corner_refused(rho, kappa, match):
 
 def test_corner_net_limits_taken():
     scaled = spef.corner_net(small(), 1e-300, 0.0)
-    assert all(c.value == 0.0 for c in scaled.couplings if c.net != "n")
+    assert [c.value for c in scaled.capacitors if c.name.endswith(" to agg")] == [0.0, 0.0]
     assert all(r.value > 0 for r in scaled.resistors)
 
 
@@ -145,7 +169,7 @@ def test_corner_net_bad_load_refused(loads, match):
 
 def test_corner_net_zero_load_taken():
     scaled = spef.corner_net(small(), 1.0, 1.0, loads={"l1:A": 0.0})
-    assert [c.node for c in scaled.capacitors[4:]] == ["l2:A"]
+    assert [c.node for c in scaled.capacitors if c.name.endswith(" load")] == ["l2:A"]
 
 
 # the reduced *D_NET
@@ -256,7 +280,7 @@ def entries_of(tree, small_rom):
 @pytest.mark.parametrize("units", [Units(), Units("NS", "PF", "OHM")])
 def test_rnet_round_trip(tree, small_rom, units):
     entries = entries_of(tree, small_rom)
-    found = read_rnet(spef.rnet_dumps(entries, "views", units))
+    found = spef.rnet_reads(spef.rnet_dumps(entries, "views", units))
     assert list(found) == ["tree_05", "n"]
     for net, model, cell in entries:
         back = found[net.name]
@@ -280,7 +304,7 @@ def test_rnet_pi_model_driver_side_first(tree, small_rom, which):
     text = spef.rnet_dumps([(net, model, cell)], "views")
     line = next(line for line in text.splitlines() if line.startswith("*C2_R1_C1"))
     assert [float(word) for word in line.split()[1:]] == [same(pi.c_near), same(pi.r), same(pi.c_far)]
-    assert read_rnet(text)[net.name].pi == (same(pi.c_near), same(pi.r), same(pi.c_far))
+    assert spef.rnet_reads(text)[net.name].pi == (same(pi.c_near), same(pi.r), same(pi.c_far))
 
 
 def test_rnet_layout(tree, small_rom):
@@ -326,7 +350,7 @@ def test_rnet_refusals(tree, small_rom):
 def test_rnet_noise_c_near_written_as_zero(tree):
     net, rom = tree
     model = with_admittance(corner.of_rom(rom, 1.2, 0.5), -0.99e-9)
-    assert read_rnet(spef.rnet_dumps([(net, model, CELL)], "views"))["tree_05"].pi[0] == 0.0
+    assert spef.rnet_reads(spef.rnet_dumps([(net, model, CELL)], "views"))["tree_05"].pi[0] == 0.0
 
 
 # our *R_NET reader refuses what is not ours
@@ -362,12 +386,8 @@ def fewer(line):
 def test_reader_refuses_garbled(good, edit, match):
     text = edit(good)
     assert text != good
-    with pytest.raises(ReadError, match=match):
-        read_rnet(text)
-
-
-def test_reader_refusal_is_an_arwire_error():
-    assert issubclass(ReadError, ArwireError)
+    with pytest.raises(SpefError, match=match):
+        spef.rnet_reads(text)
 
 
 # OpenSTA
@@ -439,3 +459,82 @@ def test_design_flow_says_whether_pin_caps_are_included(tree):
     assert '*DESIGN_FLOW "PIN_CAP NONE"' in spef.dumps([net], "views")
     assert '*DESIGN_FLOW "PIN_CAP INPUT_ONLY"' in spef.dumps([net], "views", pin_caps=True)
     assert spef.reads(spef.dumps([net], "views", pin_caps=True)).header["*DESIGN_FLOW"] == ("PIN_CAP INPUT_ONLY",)
+
+
+# reading back what was written
+
+def back_refused(text, nets, match):
+    with pytest.raises(SpefError, match=match) as caught:
+        spef.read_back(text, nets, "v.spef")
+    assert "\n" not in str(caught.value)
+
+
+def test_read_back_takes_what_was_written():
+    net = spef.corner_net(small(), 1.2, 0.5, loads=LOADS)
+    for units in (Units(), Units("NS", "PF", "OHM")):
+        found = spef.read_back(spef.dumps([net], "n", units), [net], "v.spef")
+        assert list(found) == ["n"]
+
+
+@pytest.mark.parametrize("share, taken", [(0.5e-12, True), (2e-12, False)])
+def test_read_back_just_inside_and_past_its_rounding(share, taken):
+    net = spef.corner_net(small(), 1.0, 1.0)
+    moved = dataclasses.replace(net, resistors=(dataclasses.replace(net.resistors[0],
+                                                                    value=net.resistors[0].value * (1 + share)),
+                                                *net.resistors[1:]))
+    text = spef.dumps([moved], "n")
+    if taken:
+        spef.read_back(text, [net], "v.spef")
+    else:
+        back_refused(text, [net], "v.spef: net n reads back with resistor on d:Y, n:1 of 0.0500000000001 where "
+                                  "0.05 was written")
+
+
+def test_read_back_refuses_another_net():
+    net = spef.corner_net(small(), 1.0, 1.0)
+    text = spef.dumps([net], "n")
+    back_refused(text, [net, dataclasses.replace(net, name="m")], "reads back as nets n, not n, m")
+    back_refused(text.replace("n:3", "n:4"), [net], "resistor on n:1, n:4 where one on n:1, n:3 was written")
+    back_refused(text.replace("*I l2:A I", "*I l2:A B"), [net], "other pins")
+    fewer = "\n".join(line for line in text.splitlines() if not line.startswith("4 n:3 ")) + "\n"
+    back_refused(fewer, [net], "7 capacitors where 8 were written")
+    back_refused(text.replace("n:2 n:3 0.7", "n:2 n:3 0.8"), [net], "coupling on n:2, n:3, n of 0.8 where 0.7")
+    back_refused("", [net], "v.spef:1: file ends before any")
+
+
+def test_read_back_refuses_another_far_net():
+    # the far end of the written coupling reads back as net agg, where the net says other
+    net = small()
+    wrong = dataclasses.replace(net, couplings=(*net.couplings[:2], Coupling("8", "l2:A", "agg:2", "other", 0.4)))
+    right = dataclasses.replace(net, couplings=(*net.couplings[:2], Coupling("8", "l2:A", "agg:2", "agg", 0.4)))
+    back_refused(spef.dumps([right], "n"), [wrong], "coupling on l2:A, agg:2, agg where one on l2:A, agg:2, other")
+
+
+def test_rnet_read_back(tree, small_rom):
+    entries = entries_of(tree, small_rom)
+    text = spef.rnet_dumps(entries, "views", Units("NS", "PF", "OHM"))
+    assert list(spef.rnet_read_back(text, entries, "r.spef")) == ["tree_05", "n"]
+
+
+def rnet_back_refused(text, entries, match):
+    with pytest.raises(SpefError, match=match):
+        spef.rnet_read_back(text, entries, "r.spef")
+
+
+def test_rnet_read_back_refuses_what_changed(tree, small_rom):
+    entries = entries_of(tree, small_rom)
+    net, model, cell = entries[0]
+    text = spef.rnet_dumps(entries[:1], "views")
+    rnet_back_refused(text, entries, "reads back as \\*R_NETs tree_05, not tree_05, n")
+    rnet_back_refused(text, [(net, model, "other_cell")], "driver tree_05_drv:Y of cell sky130_fd_sc_hd__inv_1, not "
+                                                          "tree_05_drv:Y of other_cell")
+    line = first_line(text, "*C2_R1_C1")
+    near, r, far = line.split()[1:]
+    rnet_back_refused(text.replace(line, f"*C2_R1_C1 {far} {r} {near}"), entries[:1], "pi model")
+    line = first_line(text, "*RC tree_05_ld2:A")
+    doubled = f"*RC tree_05_ld2:A {2 * float(line.split()[2])!r}"
+    rnet_back_refused(text.replace(line, doubled), entries[:1], "another Elmore delay.* at tree_05_ld2:A")
+    line = first_line(text, "*K")
+    words = line.split()
+    rnet_back_refused(text.replace(line, " ".join(words[:-1] + ["0"])), entries[:1], "other residues at tree_05_ld1:A")
+    rnet_back_refused(text.replace("*R_NET tree_05 ", "*R_NET tree_05 1"), entries[:1], "total capacitance")

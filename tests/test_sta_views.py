@@ -1,6 +1,7 @@
 """OpenSTA's report_dcalc driver delays with the full, reduced and *R_NET views that `arwire views` writes for
 three case nets, and the SDF wire delays it reads back."""
 
+import dataclasses
 import functools
 import re
 from pathlib import Path
@@ -10,6 +11,7 @@ import pytest
 from arwire import corner, liberty, mna, netlist, reduce, rom, sdf, spef, sta
 from arwire import views as arwire_views
 from arwire.corner import PiModel
+from arwire.net import Capacitor, Net
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
@@ -163,6 +165,39 @@ def test_slew_given_in_liberty_unit(views):
     assert sta.time_unit(result["full"][1]) == 1000.0
     transitions = [float(value) for value in re.findall(r"input_net_transition = (\S+)", result["full"][1])]
     assert transitions and transitions == [pytest.approx(0.04, rel=1e-6)] * len(transitions)
+
+
+# The full *D_NET wrote each coupling to another net as a coupling to the aggressor's node until couplings to
+# other nets' instance pins came up, and it grounds them now. OpenSTA grounds them as well when it reduces the
+# net, so its driver delays must not move.
+
+def coupled_corner_net(net, rho, kappa, loads):
+    """The net at (rho, kappa) in the earlier form, with couplings to other nets kept and times kappa."""
+    pins = tuple(pin if pin.drives else dataclasses.replace(pin, load=0.0) for pin in net.pins)
+    resistors = tuple(dataclasses.replace(resistor, value=resistor.value * rho) for resistor in net.resistors)
+    pin_loads = tuple(Capacitor(f"{node} load", node, value) for node, value in loads.items())
+    couplings = tuple(coupling if coupling.net == net.name else
+                      dataclasses.replace(coupling, value=coupling.value * kappa) for coupling in net.couplings)
+    return Net(net.name, pins, resistors, net.capacitors + pin_loads, couplings).check()
+
+
+@pytest.mark.parametrize("name, at", [pytest.param(name, at, id=label(name, at))
+                                      for name in ("ladder_near", "tree_05") for at in CORNERS])
+def test_grounded_couplings_leave_driver_delays(name, at, tmp_path):
+    net, loads, _ = case(name)
+    path = tmp_path / "stage.v"
+    path.write_text(netlist.stage(name, net, DRIVER, LOAD))
+    found = {}
+    for form, written in (("grounded", spef.corner_net(net, *at, loads)), ("coupled", coupled_corner_net(net, *at, loads))):
+        assert form == "coupled" or not written.aggressors
+        parasitics = spef.write(tmp_path / f"{form}.spef", [written], name, pin_caps=True)
+        log = sta.run("dcalc.tcl", tmp_path / form, liberty=LIBERTY, netlist=path, top=name, spef=parasitics,
+                      slew=SLEW / 1000, drivers=[net.driver.node.split(":")[0]])
+        found[form] = sta.driver_delays(log)
+    assert set(found["grounded"]) == set(found["coupled"]) and len(found["coupled"]) == 2
+    for key, coupled in found["coupled"].items():
+        assert found["grounded"][key].delay == pytest.approx(coupled.delay, rel=1e-6, abs=0)
+        assert found["grounded"][key].slew == pytest.approx(coupled.slew, rel=1e-6, abs=0)
 
 
 # the dcalc.tcl script

@@ -1,15 +1,16 @@
 """arwire views: the files it writes, its report of the driver-model error, and its refusals."""
 
 import dataclasses
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from arwire import cli, rom, sdf, spef, views
+from arwire import cli, reduce, rom, sdf, spef, stage, views
 from arwire.errors import ArwireError
-from readers import read_rnet
+from arwire.net import Capacitor, Net, Pin, Resistor
 from test_cli import refused, usage_refused
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +80,7 @@ def test_reduced_net_and_rnet(tree):
         pi = result.model.pi
         reduced = spef.reads(result.files[2].read_text()).nets["tree_05"]
         assert reduced.total_capacitance == pytest.approx(pi.c_near + pi.c_far, rel=1e-12)
-        rnet = read_rnet(result.files[3].read_text())["tree_05"]
+        rnet = spef.rnet_reads(result.files[3].read_text())["tree_05"]
         assert rnet.pi == pytest.approx((pi.c_near, pi.r, pi.c_far), rel=1e-12)
         assert rnet.cell == "sky130_fd_sc_hd__inv_4"
 
@@ -216,7 +217,7 @@ def test_views_of_a_net_kept_whole(tmp_path):
     assert [entry.load for entry in written] == ["short_2_ld1:A"]
     # two resistors: a wire delay well under a picosecond, but one
     assert 0 < written[0].rise < 1 and 0 < written[0].fall < 1
-    assert read_rnet(result.files[3].read_text())["short_2"].pi == \
+    assert spef.rnet_reads(result.files[3].read_text())["short_2"].pi == \
         pytest.approx((result.model.pi.c_near, result.model.pi.r, result.model.pi.c_far), rel=1e-12)
 
 
@@ -226,3 +227,57 @@ def test_write_refuses_a_slew_before_any_run(tree, tmp_path, slew):
         views.write(tree[1], [(1.0, 1.0)], "inv_1", slew, ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib",
                     tmp_path / "out", "test")
     assert not (tmp_path / "out").exists()
+
+
+# refusals before any run
+
+def refused_net(kind):
+    """A net whose views cannot be written (a node SPEF cannot place) or read back (a pin *2 reads as an index)."""
+    sink = "l:*2" if kind == "read back" else "l:A"
+    node = "n:1" if kind == "read back" else "other:3"
+    pins = (Pin("d:Y", "O"), Pin(sink, "I"))
+    resistors = (Resistor("1", "d:Y", node, 0.1), Resistor("2", node, sink, 0.1))
+    return Net("n", pins, resistors, (Capacitor("1", node, 2.0), Capacitor("2", sink, 1.0))).check()
+
+
+@pytest.mark.parametrize("kind, named", [
+    ("written", "net n: node other:3 is neither a pin of the net nor n:k"),
+    ("read back", "n_rho1_kappa1.full.spef:.*: \\*2 is not in the \\*NAME_MAP"),
+])
+def test_refused_before_any_run(capsys, monkeypatch, tmp_path, kind, named):
+    path = tmp_path / "n.npz"
+    reduce.build(refused_net(kind), 2)[0].save(path)
+
+    def no_run(*arguments, **keywords):
+        raise AssertionError("an ngspice run was started")
+
+    monkeypatch.setattr(stage, "rom_run", no_run)
+    out = tmp_path / "out"
+    line = refused(capsys, ["views", str(path), "--corners", "1:1,0.7:2", "--driver", "inv_1", "--slew", "40",
+                            "-o", str(out)])
+    assert re.search(named, line), line
+    assert not (out / "runs").exists()
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_refused_before_any_run_through_the_installed_script(tmp_path):
+    path = tmp_path / "n.npz"
+    reduce.build(refused_net("written"), 2)[0].save(path)
+    script = Path(sys.executable).parent / "arwire"
+    done = subprocess.run([str(script), "views", str(path), "--corners", "unseen", "--driver", "inv_1", "--slew",
+                           "40", "-o", str(tmp_path / "out")], capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr == "arwire: net n: node other:3 is neither a pin of the net nor n:k\n"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name, stem", [
+    ("tree_05", "tree_05"), ("u_core/_0007_", "u_core%2F_0007_"), ("req_msg[9]", "req_msg[9]"),
+    ("a%2Fb", "a%252Fb"), ("n\u00e9", "n%C3%A9"), ("a b", "a%20b"),
+])
+def test_file_stem(name, stem):
+    assert views.file_stem(name) == stem
+
+
+def test_file_stems_of_two_names_differ():
+    assert views.file_stem("a/b") != views.file_stem("a_b") != views.file_stem("a%2Fb")

@@ -2,7 +2,7 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, the ss Liberty and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
+This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), also for the nets of a routed design as an extractor writes them, and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, the ss Liberty and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
 
 ## Set-up
 
@@ -22,13 +22,13 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
 
-`arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. The committed files are its output, and a test checks that they still are.
+`arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. The committed files are its output, and a test checks that they still are.
 
 `arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. `--load nand2_1/A` puts that pin's capacitance from our Liberty (`--lib` for another) on every sink, and `--load 2.5` puts 2.5 fF; without it the SPEF's own pin loads are used. The ROM keeps the loads and the net itself. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1. A net whose basis would hold more than half of its unknowns is not reduced: the command says so, with the net's size, and writes the full net in the same file format.
 
 `arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
-`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why.
+`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why. Each view holds the one net, so a coupling to another net is written as a grounded capacitor at the net's own node, times kappa, as the MNA form and OpenSTA take it; a coupling between two nodes of the net stays floating. Every SPEF view of every corner is written and read back before the first ngspice run, so a net the views cannot carry is refused before any simulation. A net name such as `u_core/_0007_` is written as `u_core%2F_0007_` in the file names, and the SDF keeps the SPEF's hierarchy, so it annotates the design's hierarchical netlist.
 
 `arwire check corners` builds each case net's ROM at (1, 1) with both methods, sink loads from our Liberty's nand2_1 A pin, and runs it against ngspice on the case's own reference subcircuit at the 16 unseen corners, driven by inv_1 and inv_4 at 40 ps and 300 ps. Every stage delay, driver delay and slew, wire delay, sink slew and SDF wire delay must lie within 5% or 2 ps of the full net's. It prints the worst of each figure per net, a `MISS` line for every figure outside the bound and a `FAILED` line for every figure it could not get, and exits with status 1 on either. Without options it runs the CI sample (`tree_12`, `mesh_300`, `ladder_200` and `ladder_near`); `--nets` or `--all` picks other case nets, `--methods`, `--drivers`, `--slews` and `--corners` narrow the rest, `--sample faults` is the small sample the planted faults run on, and `--draw SEED --count N` checks N random corners as a score that never fails. The report and the runs go to `build/check/corners` (`-o`).
 
