@@ -10,7 +10,7 @@ the same files.
 
 import re
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -366,14 +366,18 @@ def short(name, units, technology, rng, route):
     sides tuple as for Case.wire, for a piece whose length in um is drawn between the two. Node "drv" is the
     driver pin, "ld1" and "ld2" are sinks and any other name is an inner node.
     """
-    used = list(dict.fromkeys(step[2] for step in route))
-    case = Case(name, "short", units, "; ".join(
-        f"{technology[layer].name} {technology[layer].ohms:g} ohm" if layer == "via" else _layer_note(technology, layer)
-        for layer in used))
+    case = Case(name, "short", units, _route_note(technology, route))
     case.driver = pin(case, "drv", "Y")
     labels = sorted({label for step in route for label in step[:2] if label.startswith("ld")})
     case.sinks = [pin(case, label, "A") for label in labels]
-    nodes = dict(zip(["drv", *labels], [case.driver, *case.sinks]))
+    lay(case, route, dict(zip(["drv", *labels], [case.driver, *case.sinks])), technology, rng)
+    return case
+
+
+def lay(case, route, nodes, technology, rng):
+    """Put the steps of a route (as for `short`) into the case, where `nodes` maps labels to nodes and any
+    other label becomes an inner node; returns each piece's length in um and layer by its two labels."""
+    lengths = {}
     for a, b, layer, *piece in route:
         for label in (a, b):
             if label not in nodes:
@@ -382,8 +386,16 @@ def short(name, units, technology, rng, route):
             case.resistors.append((nodes[a], nodes[b], technology[layer].resistance))
         else:
             shortest, longest, *sides = piece
-            case.wire(nodes[a], nodes[b], technology[layer], rng.uniform(shortest, longest), *sides)
-    return case
+            length = rng.uniform(shortest, longest)
+            case.wire(nodes[a], nodes[b], technology[layer], length, *sides)
+            lengths[a, b] = (length, technology[layer])
+    return lengths
+
+
+def _route_note(technology, route):
+    used = dict.fromkeys(step[2] for step in route)
+    return "; ".join(f"{technology[layer].name} {technology[layer].ohms:g} ohm" if layer == "via"
+                     else _layer_note(technology, layer) for layer in used)
 
 
 def _unequal(rng, count, length):
@@ -504,7 +516,7 @@ def write(folder=FOLDER, seed=SEED, technology_path=None):
 
     # the design draws from a generator of its own, so the nets above keep their draws
     routed = routed_nets(technology, np.random.default_rng([seed, 1]))
-    design = {name: routed_net(name, item) for name, item in routed.items()}
+    design = {name: routed_net(item) for name, item in routed.items()}
     design_summaries = [summarise(routed[name].case, net) for name, net in design.items()]
 
     folder = Path(folder)
@@ -613,28 +625,17 @@ def routed_nets(technology, rng):
             else:
                 sinks[net].append(node)
     for port, direction in PORTS.items():
-        (drivers.__setitem__(port, port) if direction == "I" else sinks[port].append(port))
+        if direction == "I":
+            drivers[port] = port
+        else:
+            sinks[port].append(port)
 
     built = {}
     for name, route in ROUTES.items():
-        layers = list(dict.fromkeys(step[2] for step in route))
-        case = Case(name, "routed", spef.Units("NS", "PF", "OHM"), "; ".join(
-            f"{technology[layer].name} {technology[layer].ohms:g} ohm" if layer == "via"
-            else _layer_note(technology, layer) for layer in layers))
+        case = Case(name, "routed", spef.Units("NS", "PF", "OHM"), _route_note(technology, route))
         case.driver, case.sinks = drivers[name], sinks[name]
         nodes = {pin: pin for pin in [case.driver, *case.sinks]}
-        lengths = {}
-        for a, b, layer, *piece in route:
-            for label in (a, b):
-                if label not in nodes:
-                    nodes[label] = case.node()
-            if layer == "via":
-                case.resistors.append((nodes[a], nodes[b], technology[layer].resistance))
-            else:
-                length = rng.uniform(*piece)
-                case.wire(nodes[a], nodes[b], technology[layer], length)
-                lengths[a, b] = (length, technology[layer])
-        built[name] = Routed(case, nodes, lengths)
+        built[name] = Routed(case, nodes, lay(case, route, nodes, technology, rng))
 
     # facing pieces give one edge's fringe to the other net, half at each end
     for (first, a1, b1), (second, a2, b2) in BESIDE:
@@ -653,17 +654,13 @@ def routed_nets(technology, rng):
     return built
 
 
-def routed_net(name, routed):
-    case = routed.case
-    pins = tuple(Pin(node, "I" if node in PORTS else "O", port=True) if node == case.driver and node in PORTS
-                 else Pin(node, "O") if node == case.driver
-                 else Pin(node, "O" if node in PORTS else "I", port=node in PORTS)
-                 for node in [case.driver, *case.sinks])
-    resistors = tuple(Resistor(f"r{index}", a, b, value) for index, (a, b, value) in enumerate(case.resistors, 1))
-    capacitors = tuple(Capacitor(f"g{index}", node, value) for index, (node, value) in enumerate(case.ground.items(), 1))
-    couplings = tuple(Coupling(f"c{index}", node, other, net, value)
-                      for index, ((node, other, net), value) in enumerate(routed.couplings.items(), 1))
-    return Net(name, pins, resistors, capacitors, couplings).check()
+def routed_net(routed):
+    net = routed.case.net()
+    # an input port drives its net and an output port is a sink, as SPEF gives their directions
+    pins = tuple(Pin(pin.node, PORTS[pin.node], port=True) if pin.node in PORTS else pin for pin in net.pins)
+    couplings = tuple(Coupling(f"c{index}", node, other, far, value)
+                      for index, ((node, other, far), value) in enumerate(routed.couplings.items(), 1))
+    return replace(net, pins=pins, couplings=couplings).check()
 
 
 def routed_spef(nets, command):

@@ -44,7 +44,7 @@ def test_file_in_the_extractors_form():
 def generated():
     technology = cases.read_technology(kit.technology_lef())
     routed = cases.routed_nets(technology, np.random.default_rng([cases.SEED, 1]))
-    return routed, {name: cases.routed_net(name, item) for name, item in routed.items()}
+    return routed, {name: cases.routed_net(item) for name, item in routed.items()}
 
 
 def test_file_reads_as_generated(generated):
