@@ -28,13 +28,17 @@ def name(text, what):
 
 
 def identifier(text, what):
-    """The Verilog form of a name: as it is when plain, else escaped (a backslash before, a blank after)."""
+    """The Verilog form of a SPEF name: as it is when plain, else escaped (a backslash before, a blank after).
+
+    A character that SPEF escapes (d\\[3\\], a scalar net named d[3]) is taken as itself, since inside a
+    Verilog escaped identifier every character stands for itself.
+    """
     if not isinstance(text, str) or not text or \
             any(not (character.isascii() and character.isprintable()) or character.isspace() for character in text):
         raise NetlistError(f"{what} {text!r} cannot be written as a Verilog name")
     if IDENTIFIER.fullmatch(text) and text not in KEYWORDS:
         return text
-    return f"\\{text} "
+    return "\\" + re.sub(r"\\(.)", r"\1", text) + " "
 
 
 def find_cell(cell):
@@ -136,10 +140,10 @@ def stages(design, items):
             claim(other, f"aggressor {other}")
             inputs.append(other)
 
-    ports = [identifier(port, "port") for port in inputs + outputs]
-    lines = [f"module {design} ({', '.join(ports)});"]
-    lines += [f"  input {identifier(port, 'port')};" for port in inputs]
-    lines += [f"  output {identifier(port, 'port')};" for port in outputs]
+    ports = {port: identifier(port, "port") for port in inputs + outputs}
+    lines = [f"module {design} ({', '.join(ports.values())});"]
+    lines += [f"  input {ports[port]};" for port in inputs]
+    lines += [f"  output {ports[port]};" for port in outputs]
     lines += [f"  wire {identifier(wire, 'net')};" for wire in wires]
     lines += ["", *instances, "endmodule"]
     return "\n".join(lines) + "\n"

@@ -53,16 +53,34 @@ def identifier(part, name, bit=False):
     return text + tail
 
 
+def spef_parts(text):
+    """The levels of a SPEF path, split at each `/` that SPEF does not escape, with SPEF's escapes taken off."""
+    parts, part, k = [], "", 0
+    while k < len(text):
+        if text[k] == "\\" and k + 1 < len(text):
+            part += text[k + 1]
+            k += 2
+            continue
+        if text[k] == DIVIDER:
+            parts.append(part)
+            part = ""
+        else:
+            part += text[k]
+        k += 1
+    return parts + [part]
+
+
 def pin_path(name):
-    """Our pin name in SDF form; `/` in the instance part is the hierarchy divider."""
+    """Our pin name in SDF form; an unescaped `/` in the instance part is the hierarchy divider, and an escaped
+    one (x\\/y, one instance of a flat netlist) stays part of its level."""
     if not isinstance(name, str) or not name:
         raise SdfError(f"pin name {name!r} is not a name")
     if any(not (character.isascii() and character.isprintable()) or character.isspace() for character in name):
         raise SdfError(f"pin name {name!r} holds whitespace or a character SDF cannot carry")
     instance, delimiter, pin = name.rpartition(DELIMITER)
     if not delimiter:
-        return identifier(name, name, bit=True)
-    return DIVIDER.join(identifier(part, name) for part in instance.split(DIVIDER)) + DIVIDER + \
+        return identifier(re.sub(r"\\(.)", r"\1", name), name, bit=True)
+    return DIVIDER.join(identifier(part, name) for part in spef_parts(instance)) + DIVIDER + \
         identifier(pin, name, bit=True)
 
 
@@ -252,7 +270,10 @@ def sdf_name(word, divider):
     parts.append(part)
     if not all(parts):
         raise SdfError(f"line {word.line}: {word!r} has an empty part")
-    return parts[0] if len(parts) == 1 else divider.join(parts[:-1]) + ":" + parts[-1]
+    if len(parts) == 1:
+        return parts[0]
+    # a divider inside one level of an instance is escaped in our SPEF form, as SPEF escapes it
+    return divider.join(part.replace(divider, "\\" + divider) for part in parts[:-1]) + ":" + parts[-1]
 
 
 def sdf_delay(group, scale, line):

@@ -76,8 +76,9 @@ def spef_views(net, model, loads, cell, stem, comment):
 def write(rom, points, driver, slew, liberty_path, folder, command):
     """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`; returns the corners.
 
-    Every SPEF view of every corner is written out and read back, and the estimate made, before the first
-    ngspice run, so that a net the views cannot carry is refused before any simulation.
+    Every SPEF view of every corner is written and read back as text, and the estimate made, before any file
+    is written and before the first ngspice run, so that a net the views cannot carry is refused before any
+    simulation.
     """
     slew = stage.check_slew(slew)
     if not points:

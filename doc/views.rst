@@ -62,8 +62,8 @@ The report and SPEF files name the command that wrote them. The ngspice run fold
 a digit, ``_``, ``-``, ``.`` or a bracket is written as ``%XX``, so ``u_core/_0007_`` gives
 ``u_core%2F_0007__rho1_kappa1.sdf`` in the output folder itself.
 
-Every SPEF view of every corner asked for is written out and read back, and the SDF's names and the
-table-based estimate are made, before the first ngspice run. A net that the views cannot carry is
+Every SPEF view of every corner asked for is written and read back as text, and the SDF's names and
+the table-based estimate are made, before any file is written and before the first ngspice run. A net that the views cannot carry is
 therefore refused before any simulation, and the output folder gets no ``runs/``. A view is read
 back with our own readers (``spef.read`` and ``spef.rnet_reads``) and must give the same pins and
 elements, nodes and far nets as were written, each value within 1e-12 relative.

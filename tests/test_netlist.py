@@ -191,3 +191,17 @@ def test_empty_or_garbled_items_refused():
         netlist.stages("top", [])
     with pytest.raises(netlist.NetlistError, match="is not \\(net, driver cell, load cell, load pin\\)"):
         netlist.stages("top", [(small(), "inv_1")])
+
+
+def test_spef_escapes_taken_off_and_read_by_opensta(tmp_path):
+    # SPEF's d\[3\] is a net named d[3], which Verilog escapes as a whole
+    net = small(name="d\\[3\\]", driver="x\\/u\\[1\\]:Y", sinks=("l:A",))
+    net = Net(net.name, net.pins, (Resistor("1", "x\\/u\\[1\\]:Y", "d\\[3\\]:1", 0.1),
+                                   Resistor("2", "d\\[3\\]:1", "l:A", 0.1)), (Capacitor("1", "d\\[3\\]:1", 5.0),))
+    path = tmp_path / "top.v"
+    path.write_text(netlist.stage("top", net, "inv_1", "nand2_1"))
+    assert "  sky130_fd_sc_hd__inv_1 \\x/u[1]  (.A(in), .Y(\\d[3] ));" in path.read_text()
+    written = spef.write(tmp_path / "top.spef", [spef.corner_net(net, 1.0, 1.0)], "top", pin_caps=True)
+    log = sta.run("dcalc.tcl", tmp_path, liberty=LIBERTY, netlist=path, top="top", spef=written, slew=0.04,
+                  drivers="x/u[1]")
+    assert set(sta.driver_delays(log)) == {("x/u[1]", "rise"), ("x/u[1]", "fall")}

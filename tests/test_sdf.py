@@ -90,11 +90,21 @@ def test_written_to_a_file(tmp_path):
     ("top/sub/u1:A", "top/sub/u1/A"),
     ("a/b", r"a\/b"),
     ("a:b:A", r"a\:b/A"),
+    ("u_core/x\\/y:Y", r"u_core/x\/y/Y"),
 ])
 def test_pin_paths(ours, written):
     assert sdf.pin_path(ours) == written
     back = sdf.read(dumps([Interconnect(ours, "x:A", 1.0, 2.0)])).entries[0]
     assert back.source == ours
+
+
+@pytest.mark.parametrize("ours, written", [("d\\[3\\]:A", r"d\[3\]/A"), ("req\\[3\\]", "req[3]")])
+def test_spef_escapes_taken_off(ours, written):
+    # An instance's bracket is escaped in SDF whether SPEF escaped it or not, and a port's last bracket pair is
+    # written as a bus bit, so these read back without SPEF's escapes
+    assert sdf.pin_path(ours) == written
+    back = sdf.read(dumps([Interconnect(ours, "x:A", 1.0, 2.0)])).entries[0]
+    assert back.source == ours.replace("\\", "")
 
 
 # refusals
