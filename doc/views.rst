@@ -108,6 +108,11 @@ netlist with no warning. Its SDF reader takes the ``/`` of ``u_core/_103_/Y`` as
 warns that the pin is not found (warning 185). The SDF of a hierarchical net therefore does not go
 with the stage netlist, and ``tests/test_routed.py`` keeps that case as a strict expected failure.
 
+A character that SPEF escapes stands for itself: ``d\[3\]`` is a net named ``d[3]``, and
+``x\/u1`` is one instance of a flat netlist. The stage netlist writes them as ``\d[3]`` and
+``\x/u1``, and the SDF as ``d\[3\]`` and ``x\/u1``. SDF cannot tell an instance ``ld\[2\]`` from
+``ld[2]``, so our SDF reader gives such a name back without SPEF's escapes.
+
 Which SPEF to give OpenSTA
 --------------------------
 
