@@ -657,7 +657,9 @@ def routed_nets(technology, rng):
 def routed_net(routed):
     net = routed.case.net()
     # an input port drives its net and an output port is a sink, as SPEF gives their directions
-    pins = tuple(Pin(pin.node, PORTS[pin.node], port=True) if pin.node in PORTS else pin for pin in net.pins)
+    cells = {instance: cell_named(cell).name for instance, cell, _ in INSTANCES}
+    pins = tuple(Pin(pin.node, PORTS[pin.node], port=True) if pin.node in PORTS
+                 else replace(pin, cell=cells[pin.node.rpartition(":")[0]]) for pin in net.pins)
     couplings = tuple(Coupling(f"c{index}", node, other, far, value)
                       for index, ((node, other, far), value) in enumerate(routed.couplings.items(), 1))
     return replace(net, pins=pins, couplings=couplings).check()
@@ -666,9 +668,8 @@ def routed_net(routed):
 def routed_spef(nets, command):
     """The design's SPEF text as a router's extractor writes it: NS, PF and OHM, every net and instance
     name through *NAME_MAP, instance pins with their cells (*D) and couplings named on both nets."""
-    cells = {instance: cell_named(cell).name for instance, cell, _ in INSTANCES}
     index = {}
-    for name in [*nets, *cells]:
+    for name in [*nets, *(instance for instance, _, _ in INSTANCES)]:
         index[name] = f"*{len(index) + 1}"
 
     # a port keeps its name, as its net's *CONN and every capacitor on it write it
@@ -689,8 +690,7 @@ def routed_spef(nets, command):
             if pin.port:
                 lines.append(f"*P {pin.node} {pin.direction}")
             else:
-                instance = pin.node.rpartition(":")[0]
-                lines.append(f"*I {mapped(pin.node)} {pin.direction} *D {cells[instance]}")
+                lines.append(f"*I {mapped(pin.node)} {pin.direction} *D {pin.cell}")
         lines.append("*CAP")
         count = 0
         for count, capacitor in enumerate(net.capacitors, 1):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import cases, characterize, check, corner, kit, liberty, mapping, proof, realize, reduce, spef, verilog, views
 from . import rom as roms
-from .cells import CELLS, cell as find_cell
+from .cells import CELLS, CellError, cell as find_cell
 from .errors import ArwireError
 from .progress import Progress
 
@@ -161,27 +161,52 @@ def pick_net(path, name):
     return nets[name]
 
 
+def liberty_cell(name):
+    """One of our cells by its short name (nand2_1), else the name as a Liberty file gives it."""
+    try:
+        return find_cell(name).name
+    except CellError:
+        return name
+
+
 def sink_loads(net, given, lib):
-    """Each sink's load in fF from --load (fF, or CELL/PIN in the Liberty), and words saying where it came from."""
+    """Each sink's load in fF from --load (fF, CELL/PIN or `pins` from a Liberty), and words saying where it came from.
+
+    With `pins` each sink that is an instance pin takes the capacitance of its own pin of the cell that the
+    SPEF's *D names, and a port keeps its own *L.
+    """
     if given is None:
         if lib is not None:
-            raise reduce.ReduceError("--lib names the Liberty of a --load CELL/PIN, and no --load was given")
-        return None, "the SPEF's own pin loads"
+            raise reduce.ReduceError("--lib names the Liberty of a --load CELL/PIN or pins, and no --load was given")
+        text = "the SPEF's own pin loads"
+        if not any(pin.load for pin in net.sinks):
+            text += " (none given: every sink 0 fF)"
+        return None, text
+    path = Path(lib) if lib else DEFAULT_LIBERTY
+    if given == "pins":
+        loads = {}
+        for pin in net.sinks:
+            if pin.port:
+                loads[pin.node] = pin.load
+                continue
+            if not pin.cell:
+                raise reduce.ReduceError(f"--load pins: sink {pin.node} of net {net.name} has no cell (*D) in the SPEF")
+            loads[pin.node] = liberty.pin_capacitance(path, pin.cell, pin.node.rpartition(":")[2])
+        return loads, f"each sink's own cell and pin in {path}"
     if "/" in given:
         name, pin = given.split("/", 1)
-        cell = find_cell(name)
-        path = Path(lib) if lib else DEFAULT_LIBERTY
-        value = liberty.pin_capacitance(path, cell.name, pin)
-        text = f"{cell.name}/{pin} ({value:.6g} fF in {path})"
+        cell = liberty_cell(name)
+        value = liberty.pin_capacitance(path, cell, pin)
+        text = f"{cell}/{pin} ({value:.6g} fF in {path})"
     else:
         if lib is not None:
-            raise reduce.ReduceError("--lib applies to a --load CELL/PIN, not to a load in fF")
+            raise reduce.ReduceError("--lib applies to a --load CELL/PIN or pins, not to a load in fF")
         try:
             value = float(given)
         except ValueError:
             value = None
         if value is None or not (math.isfinite(value) and value >= 0):
-            raise reduce.ReduceError(f"--load {given}: a load must be zero or more fF, or CELL/PIN")
+            raise reduce.ReduceError(f"--load {given}: a load must be zero or more fF, CELL/PIN or pins")
         text = f"{value:g} fF"
     return {pin.node: value for pin in net.sinks}, text
 
@@ -200,6 +225,8 @@ def command_reduce(arguments):
     if not output.parent.is_dir():
         state = "is not a folder" if output.parent.exists() else "does not exist"
         raise reduce.ReduceError(f"{output}: the folder {output.parent} {state}")
+    if output.exists() and Path(arguments.spef).exists() and output.samefile(arguments.spef):
+        raise reduce.ReduceError(f"{output} is the SPEF file read, so the ROM would overwrite it")
     net = pick_net(arguments.spef, arguments.net)
 
     nesting = reduce.NESTING if arguments.nesting is None else arguments.nesting
@@ -562,9 +589,10 @@ def main(argv=None):
     reduce_command.add_argument("--rho", type=value_range, help="rho range low:high (default 0.7:1.4)")
     reduce_command.add_argument("--kappa", type=value_range, help="kappa range low:high (default 0:2)")
     reduce_command.add_argument("--taylor", type=positive, help="K, the last power of the 1/rho series (default 5)")
-    reduce_command.add_argument("--load", help="each sink's pin load inside the ROM, in fF or as CELL/PIN of a Liberty "
-                                               "(default: the SPEF's own *L loads)")
-    reduce_command.add_argument("--lib", help=f"Liberty of a --load CELL/PIN (default {DEFAULT_LIBERTY_TEXT})")
+    reduce_command.add_argument("--load", help="each sink's pin load inside the ROM: fF, CELL/PIN of a Liberty, or "
+                                               "pins for each sink's own cell (*D) and pin (default: the SPEF's own "
+                                               "*L loads)")
+    reduce_command.add_argument("--lib", help=f"Liberty of a --load CELL/PIN or pins (default {DEFAULT_LIBERTY_TEXT})")
     reduce_command.add_argument("-o", "--output", required=True, help="ROM file to write (.npz)")
     reduce_command.set_defaults(handler=command_reduce)
 

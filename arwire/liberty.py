@@ -255,7 +255,8 @@ def pin_capacitance(path, cell, pin):
                     raise LibertyError(f"{path}: pin {cell}/{pin} has a capacitance of {value}")
                 return value * scale
         raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
-    raise LibertyError(f"{path}: no cell {cell}; it holds {', '.join(names) or 'no cell'}")
+    shown = ", ".join(names[:10]) + (f" and {len(names) - 10} more" if len(names) > 10 else "")
+    raise LibertyError(f"{path}: no cell {cell}; it holds {shown or 'no cell'}")
 
 
 def one_line(error):

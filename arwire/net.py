@@ -27,6 +27,7 @@ class Pin:
     direction: str  # I, O or B, as SPEF writes it
     port: bool = False
     load: float = 0.0  # fF, the pin capacitance a sink adds (SPEF *L)
+    cell: str = ""  # the instance's cell (SPEF *D), where the file gives it
 
     @property
     def drives(self):

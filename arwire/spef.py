@@ -319,7 +319,7 @@ class Reader:
         if name in self.ports:
             self.fail(line, f"port {name} is listed twice")
         self.ports[name] = direction
-        load = self.attributes(tokens[2:], line)
+        load, _ = self.attributes(tokens[2:], line)
         if load is not None:
             self.port_loads[name] = load
 
@@ -353,8 +353,8 @@ class Reader:
         return token
 
     def attributes(self, tokens, line):
-        """Check *C, *L, *S and *D; returns the *L load in fF, or None."""
-        load, seen, k = None, set(), 0
+        """Check *C, *L, *S and *D; returns the *L load in fF, or None, and the *D cell, or ""."""
+        load, cell, seen, k = None, "", set(), 0
         while k < len(tokens):
             key = tokens[k]
             if key not in ATTRIBUTE_FIELDS:
@@ -378,8 +378,10 @@ class Reader:
                     self.value(text, line, "slew or threshold")
             elif key == "*L":
                 load = self.value(fields[0], line, "load") * self.factor("*C_UNIT", line, self.net_name)
+            else:
+                cell = self.name(fields[0], line)
             k = end
-        return load
+        return load, cell
 
     # nets
 
@@ -411,10 +413,10 @@ class Reader:
             self.fail(line, f"{key} needs a name and a direction", net)
         node = self.name(tokens[1], line)
         direction = self.direction(tokens[2], line)
-        load = self.attributes(tokens[3:], line)
+        load, cell = self.attributes(tokens[3:], line)
         if any(pin.node == node for pin in self.draft.pins):
             self.fail(line, f"pin {node} is listed twice", net)
-        pin = Pin(node, direction, port=key == "*P", load=load or 0.0)
+        pin = Pin(node, direction, port=key == "*P", load=load or 0.0, cell=cell)
         self.draft.pins.append(pin)
         self.draft.lines[id(pin)] = line
 
@@ -615,7 +617,8 @@ def dumps(nets, design, units=Units(), comment=None, pin_caps=False):
             if pin.direction not in DIRECTIONS:
                 raise SpefError(f"{where}: pin {pin.node} has direction {pin.direction!r}, not I, O or B")
             load = f" *L {number(pin.load, capacitance, where + ' load')}" if pin.load else ""
-            text.append(f"{'*P' if pin.port else '*I'} {written_name(pin.node, 'pin')} {pin.direction}{load}")
+            cell = f" *D {written_name(pin.cell, 'cell')}" if pin.cell else ""
+            text.append(f"{'*P' if pin.port else '*I'} {written_name(pin.node, 'pin')} {pin.direction}{load}{cell}")
         if net.capacitors or net.couplings:
             text.append("*CAP")
         count = 0

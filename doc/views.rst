@@ -14,7 +14,11 @@ Sink loads
 The realisation drives its sinks from voltage sources, so a sink pin's capacitance must be inside
 the ROM. ``arwire reduce --load nand2_1/A`` reads the pin's ``capacitance`` from our Liberty (2.14248
 fF) and puts it on every sink before the reduction; ``--load 2.5`` gives it in fF, and without
-``--load`` the SPEF's own ``*L`` values are used. The ROM file records each sink's load and carries
+``--load`` the SPEF's own ``*L`` values are used. ``--load pins`` gives each sink the capacitance of
+its own pin of the cell that the SPEF's ``*D`` names, from our Liberty or from the one ``--lib`` names
+(a kit's Liberty, for a design of the kit's cells), and a port sink keeps its own ``*L``. A router's
+extractor writes ``*D`` but no ``*L``. Without ``--load`` such a net's sinks carry 0 fF, the command
+says so, and the views, read with ``-pin_cap_included``, would leave the pins out. The ROM file records each sink's load and carries
 the net it was built from, which is what the full ``*D_NET`` at a corner is written from.
 
 Every SPEF form below therefore includes the sink pin capacitances. Each file says so in its

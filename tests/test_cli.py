@@ -294,7 +294,8 @@ def test_reduce_writes_the_rom(capsys, tmp_path, method):
     out = capsys.readouterr().out
     model = rom.load(path)
     assert model.order == printed_order(out) and model.settings["method"] == method
-    assert out.startswith("net tree_03: tree, 61 unknowns, sinks loaded by the SPEF's own pin loads\n")
+    assert out.startswith("net tree_03: tree, 61 unknowns, sinks loaded by the SPEF's own pin loads (none given: "
+                          "every sink 0 fF)\n")
     assert "all within the bound" in out and "poles at 16 corners" in out
     assert out.endswith(f"wrote {path}\n")
 
@@ -312,6 +313,43 @@ def test_reduce_loads_the_sinks_from_the_liberty(capsys, tmp_path):
     assert y1 == pytest.approx(net.total_capacitance + 5 * 2.14248, rel=1e-9)
 
 
+def test_reduce_loads_each_sink_from_its_own_cell(capsys, tmp_path):
+    # the routed design names each sink's cell (*D): u_core/_0007_ ends at nand2_1 A, nor2_1 B and a21oi_1 A1
+    path = tmp_path / "rom.npz"
+    spef_path = NETS / "routed" / "routed.spef"
+    assert cli.main(["reduce", str(spef_path), "--net", "u_core/_0007_", "--method", "2", "--load", "pins",
+                     "-o", str(path)]) == 0
+    assert f"sinks loaded by each sink's own cell and pin in {LIBERTY}" in capsys.readouterr().out
+    expected = {"u_core/_102_:A": ("nand2_1", "A"), "u_core/_103_:B": ("nor2_1", "B"),
+                "u_core/_104_:A1": ("a21oi_1", "A1")}
+    loads = rom.load(path).loads
+    assert loads == {pin: liberty.pin_capacitance(LIBERTY, f"sky130_fd_sc_hd__{cell}", name)
+                     for pin, (cell, name) in expected.items()}
+    assert len(set(loads.values())) == 3
+
+
+def test_reduce_loads_a_port_sink_from_its_own_load(tmp_path):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(NETS / "routed" / "routed.spef"), "--net", "out1", "--method", "2", "--load",
+                     "pins", "-o", str(path)]) == 0
+    assert rom.load(path).loads == {"out1": 0.0}
+
+
+def test_reduce_loads_from_a_full_cell_name(tmp_path):
+    path = tmp_path / "rom.npz"
+    assert cli.main(["reduce", str(NETS / "tree_05.spef"), "--method", "2", "--load", "sky130_fd_sc_hd__nor2_1/B",
+                     "--lib", str(LIBERTY), "-o", str(path)]) == 0
+    assert set(rom.load(path).loads.values()) == {liberty.pin_capacitance(LIBERTY, "sky130_fd_sc_hd__nor2_1", "B")}
+
+
+def test_reduce_refuses_to_overwrite_its_spef(capsys, tmp_path):
+    copy = tmp_path / "tree_05.spef"
+    copy.write_text((NETS / "tree_05.spef").read_text())
+    line = refused(capsys, ["reduce", str(copy), "--method", "2", "-o", str(tmp_path / "." / "tree_05.spef")])
+    assert "is the SPEF file read, so the ROM would overwrite it" in line
+    assert copy.read_text() == (NETS / "tree_05.spef").read_text()
+
+
 def test_reduce_loads_the_sinks_in_ff(capsys, tmp_path):
     path = tmp_path / "rom.npz"
     assert cli.main(["reduce", str(NETS / "tree_05.spef"), "--method", "2", "--load", "0", "-o", str(path)]) == 0
@@ -323,11 +361,12 @@ def test_reduce_loads_the_sinks_in_ff(capsys, tmp_path):
     (["--load", "-0.001"], "--load -0.001: a load must be zero or more fF"),
     (["--load", "nan"], "--load nan: a load must be zero"),
     (["--load", "x"], "--load x: a load must be zero"),
-    (["--load", "nokit/A"], "unknown cell 'nokit'"),
+    (["--load", "nokit/A"], "no cell nokit; it holds sky130_fd_sc_hd__inv_1, "),
     (["--load", "nand2_1/Q"], "cell sky130_fd_sc_hd__nand2_1 has no pin Q"),
     (["--load", "nand2_1/A", "--lib", "/nonexistent.lib"], "Liberty file not found: /nonexistent.lib"),
     (["--load", "2", "--lib", str(LIBERTY)], "--lib applies to a --load CELL/PIN"),
     (["--lib", str(LIBERTY)], "no --load was given"),
+    (["--load", "pins"], "--load pins: sink tree_05_ld1:A of net tree_05 has no cell (*D) in the SPEF"),
 ])
 def test_reduce_load_refused(capsys, tmp_path, options, named):
     assert named in refused(capsys, ["reduce", str(NETS / "tree_05.spef"), "--method", "2", *options,

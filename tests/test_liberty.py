@@ -298,6 +298,20 @@ def test_pin_capacitance_refused(tmp_path, text, cell, pin, named):
         liberty.pin_capacitance(path, cell, pin)
 
 
+@pytest.mark.parametrize("count, named", [
+    (10, "no cell nokit; it holds c1, c2, c3, c4, c5, c6, c7, c8, c9, c10\n"),
+    (11, "no cell nokit; it holds c1, c2, c3, c4, c5, c6, c7, c8, c9, c10 and 1 more\n"),
+])
+def test_missing_cell_lists_ten_cells_at_most(tmp_path, count, named):
+    # a kit's Liberty holds hundreds of cells, which one line cannot list
+    cells = "".join(f'    cell ("c{k}") {{ }}\n' for k in range(1, count + 1))
+    path = tmp_path / "many.lib"
+    path.write_text('library (many) {\n    capacitive_load_unit (1, "ff");\n' + cells + "}\n")
+    with pytest.raises(liberty.LibertyError) as caught:
+        liberty.pin_capacitance(path, "nokit", "A")
+    assert str(caught.value).endswith(named.rstrip("\n")) and "\n" not in str(caught.value)
+
+
 def test_pin_capacitance_file_missing(tmp_path):
     with pytest.raises(liberty.LibertyError, match="Liberty file not found"):
         liberty.pin_capacitance(tmp_path / "absent.lib", "one", "A")

@@ -143,13 +143,14 @@ def test_design_read_whole_by_opensta(tmp_path):
 
 @pytest.fixture(scope="module")
 def viewed(tmp_path_factory):
-    """For each net: its ROM, and for each corner the files that arwire views wrote."""
+    """For each net: its ROM, with each sink loaded by its own cell's pin, and for each corner the files that
+    arwire views wrote."""
     folder = tmp_path_factory.mktemp("routed")
     found = {}
     for index, name in enumerate(NETS):
         path = folder / f"net{index}.npz"
         method = "3" if index % 2 else "2"
-        assert cli.main(["reduce", str(SPEF), "--net", name, "--method", method, "--load", "nand2_1/A",
+        assert cli.main(["reduce", str(SPEF), "--net", name, "--method", method, "--load", "pins",
                          "-o", str(path)]) == 0
         corners = ",".join(f"{rho:g}:{kappa:g}" for rho, kappa in CORNERS)
         out = folder / f"views{index}"
@@ -172,6 +173,10 @@ def test_every_net_gets_its_views(viewed, name):
         assert all(path.is_file() for path in files[corner].values()), files[corner]
         entries = sdf.read(files[corner]["sdf"].read_text()).entries
         assert {entry.load for entry in entries} == {pin.node for pin in model.source_net().sinks}
+        # the full view keeps each pin's cell (*D)
+        full = spef.read(files[corner]["full.spef"]).nets[name]
+        assert [pin.cell for pin in full.pins] == [pin.cell for pin in model.source_net().pins]
+        assert any(pin.cell for pin in full.pins)
 
 
 @pytest.mark.parametrize("kind", ["full.spef", "reduced.spef", "rnet.spef"])

@@ -57,7 +57,8 @@ def test_ladder_as_written():
     assert list(read.nets) == ["n1", "n2"]
 
     net = read.nets["n1"]
-    assert net.pins == (Pin("u1:Y", "O"), Pin("u2:A", "I", load=2.1), Pin("out", "O", port=True, load=1.5))
+    assert net.pins == (Pin("u1:Y", "O", cell="sky130_fd_sc_hd__inv_1"),
+                        Pin("u2:A", "I", load=2.1, cell="sky130_fd_sc_hd__nand2_1"), Pin("out", "O", port=True, load=1.5))
     assert net.driver.node == "u1:Y"
     assert [(r.a, r.b) for r in net.resistors] == [("u1:Y", "n1:1"), ("n1:1", "n1:2"), ("n1:2", "u2:A"),
                                                    ("n1:2", "out")]

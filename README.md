@@ -24,7 +24,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. The committed files are its output, and a test checks that they still are.
 
-`arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. `--load nand2_1/A` puts that pin's capacitance from our Liberty (`--lib` for another) on every sink, and `--load 2.5` puts 2.5 fF; without it the SPEF's own pin loads are used. The ROM keeps the loads and the net itself. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1. A net whose basis would hold more than half of its unknowns is not reduced: the command says so, with the net's size, and writes the full net in the same file format.
+`arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. `--load nand2_1/A` puts that pin's capacitance from our Liberty (`--lib` for another, where a cell goes by its full name) on every sink, `--load pins` gives each sink the capacitance of its own pin of the cell that the SPEF's `*D` names, and `--load 2.5` puts 2.5 fF; without it the SPEF's own pin loads (`*L`) are used, and the command says when there are none. A router's extractor writes no `*L`, so give its nets `--load pins` with the Liberty of their cells: the views include the sink loads and are read with `-pin_cap_included`. The ROM keeps the loads and the net itself. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1. A net whose basis would hold more than half of its unknowns is not reduced: the command says so, with the net's size, and writes the full net in the same file format.
 
 `arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
