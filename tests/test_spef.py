@@ -432,3 +432,13 @@ def test_file_that_is_not_text(tmp_path):
     binary.write_bytes(b"\xff\xfe\x00\x01garbled")
     with pytest.raises(SpefError, match="not a text file"):
         spef.read(binary)
+
+
+def test_pin_cell_written_and_read_back():
+    net = Net("n", (Pin("u1:Y", "O", cell="sky130_fd_sc_hd__inv_4"), Pin("u2:A", "I", load=2.0, cell="cell_x"),
+                    Pin("out", "O", port=True)), (Resistor("1", "u1:Y", "u2:A", 0.1), Resistor("2", "u2:A", "out", 0.1)),
+              (Capacitor("1", "u2:A", 1.0),)).check()
+    text = spef.dumps([net], "n")
+    assert "*I u1:Y O *D sky130_fd_sc_hd__inv_4" in text and "*I u2:A I *L 2.0 *D cell_x" in text
+    assert "*P out O\n" in text
+    assert spef.reads(text).nets["n"].pins == net.pins
