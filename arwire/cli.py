@@ -225,6 +225,8 @@ def command_reduce(arguments):
     if not output.parent.is_dir():
         state = "is not a folder" if output.parent.exists() else "does not exist"
         raise reduce.ReduceError(f"{output}: the folder {output.parent} {state}")
+    if output.is_dir():
+        raise reduce.ReduceError(f"{output} is a folder; give the ROM file to write")
     if output.exists() and Path(arguments.spef).exists() and output.samefile(arguments.spef):
         raise reduce.ReduceError(f"{output} is the SPEF file read, so the ROM would overwrite it")
     net = pick_net(arguments.spef, arguments.net)
@@ -310,6 +312,8 @@ def command_corner(arguments):
         folder = Path(arguments.subckt).parent
         if not folder.is_dir():
             raise corner.CornerError(f"{arguments.subckt}: the folder {folder} does not exist")
+        if Path(arguments.subckt).is_dir():
+            raise corner.CornerError(f"{arguments.subckt} is a folder; give the subcircuit file to write")
     rom = roms.load(arguments.rom)
     model = corner.of_rom(rom, arguments.rho, arguments.kappa, exact=arguments.exact)
     foster = model.foster()

@@ -128,7 +128,7 @@ def write(rom, points, driver, slew, liberty_path, folder, command):
         files = (written, *(path for path, _ in texts))
         results.append(Corner(model.corner, model, simulated, estimated, files))
 
-    report = report_text(rom, net, cell, slew, library_corner, results, command)
+    report = report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command)
     path = folder / f"{file_stem(net.name)}_report.txt"
     path.write_text(report)
     return results, path
@@ -183,17 +183,19 @@ def worst(found, figures=None):
     return picked
 
 
-def report_text(rom, net, cell, slew, library_corner, results, command):
+def report_text(rom, net, cell, slew, library, results, command):
+    """The report; `library` is the driver's Liberty file and its corner."""
+    liberty_path, library_corner = library
     kind = "not reduced, the full net" if rom.unreduced else f"ROM of order {rom.order} from {rom.size} unknowns"
     loads = sorted(set(rom.loads.values()))
     load_text = ", ".join(f"{value:.6g}" for value in loads) + " fF" if loads else "none"
     lines = [
         f"# written by {command}",
         f"net {net.name}: {kind}, Method {rom.settings.get('method')}, sink loads {load_text}",
-        f"driver {cell.name} at an input slew of {slew:g} ps, {library_corner}",
+        f"driver {cell.name} at an input slew of {slew:g} ps, {library_corner} ({liberty_path})",
         "sim: ngspice, the driving cell's netlist on the realised corner model; est: the table-based estimate "
-        "(effective capacitance on our Liberty, the corner model's ramp response); error = est - sim, and its "
-        f"share of the bound of {ERROR_PCT:g}% or {ERROR_PS:g} ps of sim",
+        "(effective capacitance on that Liberty's tables, the corner model's ramp response); error = est - sim, "
+        f"and its share of the bound of {ERROR_PCT:g}% or {ERROR_PS:g} ps of sim",
     ]
     everything = []
     for result in results:

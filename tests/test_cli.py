@@ -777,6 +777,18 @@ def test_corner_refusals(capsys, roms, options, named):
     assert named in refused(capsys, ["corner", str(roms["tree_05"])] + options)
 
 
+@pytest.mark.parametrize("argv, named", [
+    (["corner", "tree_05", "--rho", "1", "--kappa", "1", "--subckt"], "is a folder; give the subcircuit file to write"),
+    (["reduce", "tree_05.spef", "--method", "2", "-o"], "is a folder; give the ROM file to write"),
+])
+def test_outputs_that_are_folders_refused_before_any_output(capsys, roms, tmp_path, argv, named):
+    argv = [str(roms["tree_05"]) if word == "tree_05" else str(NETS / word) if word.endswith(".spef") else word
+            for word in argv]
+    assert cli.main(argv + [str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == f"arwire: {tmp_path} {named}\n"
+
+
 @pytest.mark.parametrize("options, named", [
     (["--rho", "x", "--kappa", "1"], "'x' is not a number"),
     (["--rho", "1", "--kappa", "1e"], "'1e' is not a number"),
