@@ -184,14 +184,12 @@ def sink_loads(net, given, lib):
         return None, text
     path = Path(lib) if lib else DEFAULT_LIBERTY
     if given == "pins":
-        loads = {}
         for pin in net.sinks:
-            if pin.port:
-                loads[pin.node] = pin.load
-                continue
-            if not pin.cell:
+            if not pin.port and not pin.cell:
                 raise reduce.ReduceError(f"--load pins: sink {pin.node} of net {net.name} has no cell (*D) in the SPEF")
-            loads[pin.node] = liberty.pin_capacitance(path, pin.cell, pin.node.rpartition(":")[2])
+        cells = {pin.node: (pin.cell, pin.node.rpartition(":")[2]) for pin in net.sinks if not pin.port}
+        found = liberty.pin_capacitances(path, cells.values())
+        loads = {pin.node: found[cells[pin.node]] if pin.node in cells else pin.load for pin in net.sinks}
         return loads, f"each sink's own cell and pin in {path}"
     if "/" in given:
         name, pin = given.split("/", 1)

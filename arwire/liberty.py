@@ -237,26 +237,31 @@ def femtofarads(library, path):
 
 def pin_capacitance(path, cell, pin):
     """A pin's `capacitance` in fF, read from a Liberty file in its own capacitive_load_unit."""
+    return pin_capacitances(path, [(cell, pin)])[cell, pin]
+
+
+def pin_capacitances(path, pins):
+    """The `capacitance` in fF of each (cell, pin), from one read of a Liberty file."""
     library = parse(path)
     scale = femtofarads(library, path)
-    names = []
-    for group in library.get_groups("cell"):
-        name = str(group.args[0]).strip('"')
-        names.append(name)
-        if name != cell:
-            continue
-        for found in group.get_groups("pin"):
-            if str(found.args[0]).strip('"') == pin:
-                try:
-                    value = float(found["capacitance"])
-                except (TypeError, ValueError, KeyError):
-                    raise LibertyError(f"{path}: pin {cell}/{pin} has no capacitance") from None
-                if not (math.isfinite(value) and value >= 0):
-                    raise LibertyError(f"{path}: pin {cell}/{pin} has a capacitance of {value}")
-                return value * scale
-        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
-    shown = ", ".join(names[:10]) + (f" and {len(names) - 10} more" if len(names) > 10 else "")
-    raise LibertyError(f"{path}: no cell {cell}; it holds {shown or 'no cell'}")
+    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    names = list(groups)
+    found = {}
+    for cell, pin in pins:
+        if cell not in groups:
+            shown = ", ".join(names[:10]) + (f" and {len(names) - 10} more" if len(names) > 10 else "")
+            raise LibertyError(f"{path}: no cell {cell}; it holds {shown or 'no cell'}")
+        group = next((item for item in groups[cell].get_groups("pin") if str(item.args[0]).strip('"') == pin), None)
+        if group is None:
+            raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+        try:
+            value = float(group["capacitance"])
+        except (TypeError, ValueError, KeyError):
+            raise LibertyError(f"{path}: pin {cell}/{pin} has no capacitance") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise LibertyError(f"{path}: pin {cell}/{pin} has a capacitance of {value}")
+        found[cell, pin] = value * scale
+    return found
 
 
 def one_line(error):

@@ -315,3 +315,13 @@ def test_missing_cell_lists_ten_cells_at_most(tmp_path, count, named):
 def test_pin_capacitance_file_missing(tmp_path):
     with pytest.raises(liberty.LibertyError, match="Liberty file not found"):
         liberty.pin_capacitance(tmp_path / "absent.lib", "one", "A")
+
+
+def test_pin_capacitances_in_one_read():
+    pairs = [("sky130_fd_sc_hd__nor2_1", "B"), ("sky130_fd_sc_hd__a21oi_1", "A1")]
+    found = liberty.pin_capacitances(LIB, pairs)
+    assert found == {pair: liberty.pin_capacitance(LIB, *pair) for pair in pairs}
+    assert liberty.pin_capacitances(LIB, reversed(pairs)) == found
+    assert found[pairs[0]] != found[pairs[1]]
+    with pytest.raises(liberty.LibertyError, match="cell sky130_fd_sc_hd__nor2_1 has no pin A1"):
+        liberty.pin_capacitances(LIB, [*pairs, ("sky130_fd_sc_hd__nor2_1", "A1")])
