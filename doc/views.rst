@@ -18,7 +18,16 @@ fF) and puts it on every sink before the reduction; ``--load 2.5`` gives it in f
 its own pin of the cell that the SPEF's ``*D`` names, from our Liberty or from the one ``--lib`` names
 (a kit's Liberty, for a design of the kit's cells), and a port sink keeps its own ``*L``. A router's
 extractor writes ``*D`` but no ``*L``. Without ``--load`` such a net's sinks carry 0 fF, the command
-says so, and the views, read with ``-pin_cap_included``, would leave the pins out. The ROM file records each sink's load and carries
+says so, and the views, read with ``-pin_cap_included``, would leave the pins out.
+
+A view carries one capacitance per sink pin, the Liberty's ``capacitance``, where the kit's Liberty
+also gives a ``rise_capacitance`` and a ``fall_capacitance`` that OpenSTA takes when it adds the pins
+itself. In a run here on ``net197`` of the ``gcd`` design (``arwire reduce gcd.spef --net net197
+--method 2 --load pins --lib`` the kit's tt Liberty, then ``arwire views`` at (1, 1)), OpenSTA's
+``report_dcalc`` for its driver ``place181`` gave a total output capacitance of 99.11 fF on both
+arcs with our full or reduced ``*D_NET``, against 100.92 fF and 92.92 fF from the design's own SPEF
+read without ``-pin_cap_included``, and delays of 217.80 ps and 184.53 ps against 220.52 ps and
+183.32 ps. The ROM file records each sink's load and carries
 the net it was built from, which is what the full ``*D_NET`` at a corner is written from.
 
 Every SPEF form below therefore includes the sink pin capacitances. Each file says so in its
