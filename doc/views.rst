@@ -21,13 +21,13 @@ extractor writes ``*D`` but no ``*L``. Without ``--load`` such a net's sinks car
 says so, and the views, read with ``-pin_cap_included``, would leave the pins out.
 
 A view carries one capacitance per sink pin, the Liberty's ``capacitance``, where the kit's Liberty
-also gives a ``rise_capacitance`` and a ``fall_capacitance`` that OpenSTA takes when it adds the pins
-itself. In a run here on ``net197`` of the ``gcd`` design (``arwire reduce gcd.spef --net net197
---method 2 --load pins --lib`` the kit's tt Liberty, then ``arwire views`` at (1, 1)), OpenSTA's
-``report_dcalc`` for its driver ``place181`` gave a total output capacitance of 99.11 fF on both
-arcs with our full or reduced ``*D_NET``, against 100.92 fF and 92.92 fF from the design's own SPEF
-read without ``-pin_cap_included``, and delays of 217.80 ps and 184.53 ps against 220.52 ps and
-183.32 ps. The ROM file records each sink's load and carries
+also gives a ``rise_capacitance`` and a ``fall_capacitance`` for each edge. In a run here on
+``net197`` of the ``gcd`` design (``arwire reduce gcd.spef --net net197 --method 2 --load pins
+--lib`` the kit's tt Liberty, then ``arwire views`` at (1, 1)), OpenSTA's ``report_dcalc`` for its
+driver ``place181`` gave total output capacitances of 99.11 fF and 94.60 fF on its two arcs with our
+full or reduced ``*D_NET``, against 100.92 fF and 92.92 fF from the design's own SPEF read without
+``-pin_cap_included``, and delays of 217.80 ps and 184.53 ps against 220.52 ps and 183.32 ps. We
+have not traced the 2% between them further than that difference in the pin capacitances. The ROM file records each sink's load and carries
 the net it was built from, which is what the full ``*D_NET`` at a corner is written from.
 
 Every SPEF form below therefore includes the sink pin capacitances. Each file says so in its
