@@ -446,3 +446,15 @@ These cases were found by running the built commands, not by reading the plan.
        read by OpenSTA into the design's netlist with no warning; ``tests/test_spef_views.py`` and
        ``tests/test_netlist.py``. The SDF of a hierarchical net read with the flat stage netlist is a
        strict expected failure in ``tests/test_routed.py``.
+   * - U14
+     - A router's extractor writes ``*D`` cells but no ``*L`` loads, so ``arwire reduce`` without
+       ``--load`` gave every sink of a ``gcd`` net 0 fF, said only "the SPEF's own pin loads", and the
+       views, read with ``-pin_cap_included``, left the pins out (OpenSTA's total output capacitance
+       54.5 fF against 100.9 fF from the design's SPEF on ``net197``). ``--load CELL/PIN`` took only
+       our six cells, even with the kit's Liberty in ``--lib``, and read the Liberty once for each sink.
+     - Pins keep their ``*D`` cell. ``--load pins`` gives each sink its own cell's pin capacitance from
+       ``--lib``, read once, ``--load CELL/PIN`` takes any cell of that Liberty by its full name, and
+       the command says when a SPEF gives no loads.
+     - ``tests/test_cli.py`` (each sink of ``u_core/_0007_`` from its own cell, a port sink, a full cell
+       name, a sink with no ``*D`` refused), ``tests/test_liberty.py`` (one read for several pins, the
+       list of a missing cell cut at ten) and ``tests/test_routed.py``, whose views load every sink so.
