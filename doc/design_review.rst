@@ -428,8 +428,8 @@ These cases were found by running the built commands, not by reading the plan.
        and logic, and ``doc/kit_netlists.py`` (its median arithmetic in ``tests/test_kit_netlists.py``).
    * - U13
      - ``arwire views`` on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design ran
-       ngspice, wrote an SDF file and then refused the net: its coupling to ``_166_:A0``, a pin on
-       ``net220``'s ``*CONN``, would read back from a file of that net alone as one to net ``_166_``.
+       ngspice, wrote an SDF file and then refused the net, because its coupling to ``_166_:A0``, a pin
+       on ``net220``'s ``*CONN``, would read back from a file of that net alone as one to net ``_166_``.
        500 of the design's 504 nets have such a coupling. ``netlist.stage`` also refused the
        design's hierarchical names (``_119_/_134_``), and a hierarchical net name put the view files
        into a folder that did not exist.
