@@ -708,7 +708,6 @@ def routed_spef(nets, command):
     return "\n".join(lines) + "\n"
 
 
-
 def routed_verilog(command):
     """The design's netlist: routed_core holds every instance under u_core/, and each net that crosses its
     edge is one of its ports, an output where its driver is inside."""
