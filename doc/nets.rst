@@ -225,7 +225,9 @@ The nets are laid out as the others are, from the technology LEF. Where two piec
 run beside each other, the edge of each that faces the other gives its fringe capacitance to a
 coupling capacitor instead of ground, half at each end. Facing pieces must be on the same layer.
 ``u_core/_0007_`` has a met2 trunk of 24 pieces and three met1 branches of five, 43 resistors in
-all, so it is reduced (order 13 under Method 2 and 18 under Method 3 with the class counts). The
+all, so it is reduced (order 13 under Method 2 and 18 under Method 3 with the class counts, from
+``arwire reduce tests/cases/nets/routed/routed.spef --net u_core/_0007_ --method 2 --load nand2_1/A``
+and the same with ``--method 3``). The
 other seven nets have two to eight resistors and are kept whole. The design draws from a generator
 of its own, seeded from the same seed, so the other nets keep their draws, and ``cases.txt`` lists
 its nets below the others. No reference subcircuit is written for it, so it is not in the
