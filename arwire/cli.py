@@ -8,11 +8,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import cases, characterize, check, corner, kit, liberty, mapping, proof, realize, reduce, spef, verilog, views
-from . import rom as roms
-from .cells import CELLS, CellError, cell as find_cell
+from . import kit
+from .cells import characterize, liberty, mapping, verilog
+from .cells.cells import CELLS, CellError, cell as find_cell
 from .errors import ArwireError
+from .nets import cases, spef
 from .progress import Progress
+from .reduction import corner, proof, realize, reduce, rom as roms
+from .timing import check, views
 
 DEFAULT_LIBERTY_TEXT = "lib/arwire_sky130_tt_025C_1v80.lib"
 DEFAULT_LIBERTY = Path(__file__).resolve().parent.parent / DEFAULT_LIBERTY_TEXT

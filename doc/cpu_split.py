@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arwire import characterize, run  # noqa: E402
+from arwire.cells import characterize, run  # noqa: E402
 from arwire.cli import CELLS, find_cell  # noqa: E402
 
 WRITES = ("wrdata ", "write ")

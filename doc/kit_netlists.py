@@ -18,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arwire import cells, characterize, kit, liberty  # noqa: E402
+from arwire import kit  # noqa: E402
+from arwire.cells import cells, characterize, liberty  # noqa: E402
 from arwire.cli import CELLS  # noqa: E402
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

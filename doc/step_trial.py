@@ -16,8 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arwire import cells, run  # noqa: E402
-from arwire.characterize import QUANTITIES, Characterizer, seconds, timing  # noqa: E402
+from arwire.cells import cells, run  # noqa: E402
+from arwire.cells.characterize import QUANTITIES, Characterizer, seconds, timing  # noqa: E402
 
 CELLS = ("inv_1", "inv_4", "nor2_1")
 # their max_capacitance at tt, in fF

@@ -7,8 +7,9 @@ import pytest
 import scipy.sparse as sparse
 from scipy.sparse.linalg import splu
 
-from arwire import arnoldi, mna, reduce, spef
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.reduction import arnoldi, reduce
 
 NETS = Path(__file__).parent / "cases" / "nets"
 

@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 import scipy.linalg
 
-from arwire import cases, kit, measure, mna, spef
-from arwire.run import Run, execute, read_columns
+from arwire import kit
+from arwire.cells import measure
+from arwire.cells.run import Run, execute, read_columns
+from arwire.nets import cases, mna, spef
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from arwire.cells import Arc, Cell, CellError, cell, instance
+from arwire.cells.cells import Arc, Cell, CellError, cell, instance
 
 
 def test_inv_1_arc():

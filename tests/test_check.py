@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import check, cli, kit, sdf, spef, stage
-from arwire.check import CheckError, Failure, Figure, Outcome, Sample
-from arwire.characterize import farads, seconds
-from arwire.run import RunError, Run, execute, render
-from arwire.stage import SinkFigures, StageError, StageFigures
+from arwire import cli, kit
+from arwire.cells.characterize import farads, seconds
+from arwire.cells.run import RunError, Run, execute, render
+from arwire.nets import spef
+from arwire.timing import check, sdf, stage
+from arwire.timing.check import CheckError, Failure, Figure, Outcome, Sample
+from arwire.timing.stage import SinkFigures, StageError, StageFigures
 from test_cli import refused, usage_refused
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from arwire import characterize, cli, liberty, mapping
-from arwire.cells import cell
-from arwire.characterize import CharacterizeError
+from arwire import cli
+from arwire.cells import characterize, liberty, mapping
+from arwire.cells.cells import cell
+from arwire.cells.characterize import CharacterizeError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
@@ -275,8 +276,9 @@ def test_max_capacitance_under_the_smallest_load_refused(capsys, monkeypatch, tm
 
 # reduce
 
-from arwire import corner, proof, rom, spef  # noqa: E402
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor  # noqa: E402
+from arwire.nets import spef  # noqa: E402
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor  # noqa: E402
+from arwire.reduction import corner, proof, rom  # noqa: E402
 
 NETS = ROOT / "tests" / "cases" / "nets"
 SMALLEST = NETS / "ladder_uniform.spef"  # 21 nodes, 22 unknowns

@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import corner, mna, reduce, rom, spef
-from arwire.corner import CornerError
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Net, Pin, Resistor
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Net, Pin, Resistor
+from arwire.reduction import corner, reduce, rom
+from arwire.reduction.corner import CornerError
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))

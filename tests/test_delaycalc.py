@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from arwire import corner, reduce, spef
-from arwire.corner import PiModel
-from arwire.delaycalc import Arc, DelayCalcError, Table, effective_capacitance, estimate, tables
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Net, Pin, Resistor
+from arwire.nets import spef
+from arwire.nets.net import Capacitor, Net, Pin, Resistor
+from arwire.reduction import corner, reduce
+from arwire.reduction.corner import PiModel
+from arwire.timing.delaycalc import Arc, DelayCalcError, Table, effective_capacitance, estimate, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from arwire import cells, characterize, kit, liberty
+from arwire import kit
+from arwire.cells import cells, characterize, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from arwire import liberty
-from arwire.liberty import LibertyError, compare
+from arwire.cells import liberty
+from arwire.cells.liberty import LibertyError, compare
 
 ROOT = Path(__file__).resolve().parent.parent
 TODAY = ROOT / "tests" / "cases" / "liberty" / "arwire_sky130_tt_025C_1v80.fixed_step.lib"

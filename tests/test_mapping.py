@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from arwire.mapping import NETLIST, SCL_CACHE, MappingError, liberty_cells, map_design
+from arwire.cells.mapping import NETLIST, SCL_CACHE, MappingError, liberty_cells, map_design
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"

@@ -5,7 +5,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from arwire import characterize, kit, measure
+from arwire import kit
+from arwire.cells import characterize, measure
 
 VDD = 1.8
 

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from arwire import mna
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Coupling, Net, NetError, Pin, Resistor
+from arwire.nets import mna
+from arwire.nets.net import Capacitor, Coupling, Net, NetError, Pin, Resistor
 
 R1, R2, R3 = 0.1, 0.2, 0.3  # kOhm
 C_DRIVER, C_FIRST, C_SECOND, C_SINK = 1.0, 2.0, 3.0, 4.0  # fF

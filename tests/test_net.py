@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from arwire.net import Capacitor, Coupling, Net, NetError, Pin, Resistor
+from arwire.nets.net import Capacitor, Coupling, Net, NetError, Pin, Resistor
 
 DRIVER = Pin("d:Y", "O")
 SINK = Pin("s:A", "I", load=2.0)

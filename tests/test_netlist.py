@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from arwire import netlist, spef, sta
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.nets import netlist, spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.timing import sta
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"

@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import mna, proof, reduce, spef
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
-from arwire.proof import LIMIT, Proof, ProofError, Row, factorise
-from arwire.rom import group_record
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.reduction import proof, reduce
+from arwire.reduction.proof import LIMIT, Proof, ProofError, Row, factorise
+from arwire.reduction.rom import group_record
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))
@@ -316,10 +317,11 @@ def test_row_at_the_bound_passes_and_just_past_misses():
 # planted fault
 
 FAULT = Path(__file__).resolve().parent / "cases" / "faults" / "method2_shared_sequence.patch"
-PACKAGE = Path(proof.__file__).resolve().parent
+PACKAGE = Path(proof.__file__).resolve().parents[1]
 FAULT_RUN = """
 import json, arwire
-from arwire import proof, reduce, spef
+from arwire.nets import spef
+from arwire.reduction import proof, reduce
 net = spef.read(NET).nets["ladder_200"]
 result = proof.prove(*reduce.build(net, 2))
 worst = result.worst
@@ -331,7 +333,7 @@ print(json.dumps({"package": arwire.__file__, "misses": len(result.misses), "rat
 def test_proof_catches_sequences_continued_against_the_shared_basis(tmp_path):
     shutil.copytree(PACKAGE, tmp_path / "arwire", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True, capture_output=True)
-    assert "shared" in (tmp_path / "arwire" / "reduce.py").read_text()
+    assert "shared" in (tmp_path / "arwire" / "reduction" / "reduce.py").read_text()
 
     environment = {**os.environ, "PYTHONPATH": str(tmp_path)}
     script = f"NET = {str(NETS / 'ladder_200.spef')!r}\n" + FAULT_RUN

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import corner, realize, reduce, spef
-from arwire.corner import CornerError
-from arwire.run import Run, execute, read_columns
+from arwire.cells.run import Run, execute, read_columns
+from arwire.nets import spef
+from arwire.reduction import corner, realize, reduce
+from arwire.reduction.corner import CornerError
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import mna, proof, reduce, spef
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.reduction import proof, reduce
 
 NETS = Path(__file__).parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))

@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import mna, reduce, spef
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Net, Pin, Resistor
-from arwire.rom import (SETTLE_LIMIT, UNSEEN_KAPPA, UNSEEN_RHO, CornerSystem, DirectTerm, Poles, RomError,
-                        direct_terms, full_corner, full_direct_terms, load, net_record, widest)
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Net, Pin, Resistor
+from arwire.reduction import reduce
+from arwire.reduction.rom import (SETTLE_LIMIT, UNSEEN_KAPPA, UNSEEN_RHO, CornerSystem, DirectTerm, Poles, RomError,
+                                  direct_terms, full_corner, full_direct_terms, load, net_record, widest)
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 CASES = sorted(path.stem for path in NETS.glob("*.spef"))

@@ -10,7 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import cases, cli, kit, netlist, proof, reduce, rom, sdf, spef, sta
+from arwire import cli, kit
+from arwire.nets import cases, netlist, spef
+from arwire.reduction import proof, reduce, rom
+from arwire.timing import sdf, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "tests" / "cases" / "nets" / cases.DESIGN

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from arwire import run
-from arwire.run import Run, RunError, execute, read_columns, read_raw, render
+from arwire.cells import run
+from arwire.cells.run import Run, RunError, execute, read_columns, read_raw, render
 
 TEMPLATE = "* {{title}}\nr1 {{node}} 0 1k\n"
 

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from arwire import __version__, sdf, sta
+from arwire import __version__
 from arwire.errors import ArwireError
-from arwire.sdf import Interconnect, SdfError
+from arwire.timing import sdf, sta
+from arwire.timing.sdf import Interconnect, SdfError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"

@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import cells, liberty
-from arwire.cells import Cell, instance
-from arwire.characterize import QUANTITIES, Characterizer, farads, nodes, seconds, side_sources, timing
-from arwire.run import Run, execute, render
+from arwire.cells import cells, liberty
+from arwire.cells.cells import Cell, instance
+from arwire.cells.characterize import QUANTITIES, Characterizer, farads, nodes, seconds, side_sources, timing
+from arwire.cells.run import Run, execute, render
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIB = Path(__file__).resolve().parent.parent / "lib" / "arwire_sky130_tt_025C_1v80.lib"

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from arwire import spef
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
-from arwire.spef import SpefError, Unit, Units
+from arwire.nets import spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.nets.spef import SpefError, Unit, Units
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
 LADDER = (CASES / "ladder.spef").read_text()

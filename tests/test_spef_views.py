@@ -6,9 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arwire import corner, liberty, mna, reduce, spef, sta
-from arwire.net import Capacitor, Coupling, Net, Pin, Resistor
-from arwire.spef import SpefError, Units
+from arwire.cells import liberty
+from arwire.nets import mna, spef
+from arwire.nets.net import Capacitor, Coupling, Net, Pin, Resistor
+from arwire.nets.spef import SpefError, Units
+from arwire.reduction import corner, reduce
+from arwire.timing import sta
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from arwire import liberty, mna, spef, sta
+from arwire.cells import liberty
+from arwire.nets import mna, spef
+from arwire.timing import sta
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -8,10 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from arwire import corner, liberty, mna, netlist, reduce, rom, sdf, spef, sta
-from arwire import views as arwire_views
-from arwire.corner import PiModel
-from arwire.net import Capacitor, Net
+from arwire.cells import liberty
+from arwire.nets import mna, netlist, spef
+from arwire.nets.net import Capacitor, Net
+from arwire.reduction import corner, reduce, rom
+from arwire.reduction.corner import PiModel
+from arwire.timing import sdf, sta, views as arwire_views
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"

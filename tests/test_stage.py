@@ -7,9 +7,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from arwire import cells, characterize, corner, kit, reduce, spef, stage
-from arwire.run import RunError
-from arwire.stage import StageError
+from arwire import kit
+from arwire.cells import cells, characterize
+from arwire.cells.run import RunError
+from arwire.nets import spef
+from arwire.reduction import corner, reduce
+from arwire.timing import stage
+from arwire.timing.stage import StageError
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"

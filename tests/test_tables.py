@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from arwire import characterize
-from arwire.characterize import (QUANTITIES, CharacterizeError, bilinear, limit_crossing, linear, probe_misses,
-                                 probe_misses_linear, slowest)
+from arwire.cells import characterize
+from arwire.cells.characterize import (QUANTITIES, CharacterizeError, bilinear, limit_crossing, linear, probe_misses,
+                                       probe_misses_linear, slowest)
 
 
 # slowest side state

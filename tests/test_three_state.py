@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from arwire import characterize, kit, liberty
-from arwire.cells import cell, instance
-from arwire.characterize import CharacterizeError, enable_timing, hold_pulse, timing
-from arwire.run import Run, execute
+from arwire import kit
+from arwire.cells import characterize, liberty
+from arwire.cells.cells import cell, instance
+from arwire.cells.characterize import CharacterizeError, enable_timing, hold_pulse, timing
+from arwire.cells.run import Run, execute
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = cell("ebufn_1")

@@ -8,9 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from arwire import cli, reduce, rom, sdf, spef, stage, views
+from arwire import cli
 from arwire.errors import ArwireError
-from arwire.net import Capacitor, Net, Pin, Resistor
+from arwire.nets import spef
+from arwire.nets.net import Capacitor, Net, Pin, Resistor
+from arwire.reduction import reduce, rom
+from arwire.timing import sdf, stage, views
 from test_cli import refused, usage_refused
 
 ROOT = Path(__file__).resolve().parent.parent

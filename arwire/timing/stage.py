@@ -15,12 +15,14 @@ from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize, kit, measure, realize
-from .cells import Cell, instance, state_label
-from .characterize import farads, nodes, seconds, side_sources
-from .corner import CornerModel
-from .errors import ArwireError
-from .run import RunError, Run, execute, read_columns, render
+from .. import kit
+from ..cells import characterize, measure
+from ..cells.cells import Cell, instance, state_label
+from ..cells.characterize import farads, nodes, seconds, side_sources
+from ..cells.run import RunError, Run, execute, read_columns, render
+from ..errors import ArwireError
+from ..reduction import realize
+from ..reduction.corner import CornerModel
 
 OUTPUT = "stage.txt"
 

@@ -12,8 +12,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import __version__
-from .errors import ArwireError
+from .. import __version__
+from ..errors import ArwireError
 
 DIVIDER = "/"
 DELIMITER = ":"  # between instance and pin in our SPEF names

@@ -15,7 +15,7 @@ import numpy as np
 import scipy.sparse as sparse
 from scipy.sparse.linalg import splu
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 SERIES_LIMIT = 0.01  # largest relative error of the truncated 1/rho series at a range end
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 SCRIPT = "map.ys"
 LOG = "yosys.log"

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import kit
+from .. import kit
+from ..errors import ArwireError
 from .characterize import bilinear, linear
-from .errors import ArwireError
 
 LIBRARY_PREFIX = "arwire_sky130"
 SUPPLY_PINS = (

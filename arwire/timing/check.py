@@ -15,14 +15,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corner as corners
-from . import kit, liberty, realize, reduce, sdf, spef, stage
-from .cells import cell as find_cell, state_label
-from .characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
-from .errors import ArwireError
-from .mna import KAPPA_RANGE, RHO_RANGE
-from .rom import UNSEEN_KAPPA, UNSEEN_RHO
-from .run import Run, RunError, cores, execute, render
+from .. import kit
+from ..cells import liberty
+from ..cells.cells import cell as find_cell, state_label
+from ..cells.characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
+from ..cells.run import Run, RunError, cores, execute, render
+from ..errors import ArwireError
+from ..nets import spef
+from ..nets.mna import KAPPA_RANGE, RHO_RANGE
+from ..reduction import corner as corners, realize, reduce
+from ..reduction.rom import UNSEEN_KAPPA, UNSEEN_RHO
+from . import sdf, stage
 
 LOAD = ("sky130_fd_sc_hd__nand2_1", "A")
 UNSEEN = tuple((rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA)

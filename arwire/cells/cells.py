@@ -4,9 +4,9 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 

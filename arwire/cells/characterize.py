@@ -15,9 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from .. import kit
+from ..errors import ArwireError
+from . import measure
 from .cells import instance, state_label
-from .errors import ArwireError
 from .run import STEP_LIMIT, Run, cores, execute, read_columns, read_raw, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -11,10 +11,12 @@ ngspice run, so that a net they cannot carry costs no simulation.
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corner as corners
-from . import delaycalc, kit, sdf, spef, stage
-from .cells import cell as find_cell
-from .errors import ArwireError
+from .. import kit
+from ..cells.cells import cell as find_cell
+from ..errors import ArwireError
+from ..nets import spef
+from ..reduction import corner as corners
+from . import delaycalc, sdf, stage
 
 ERROR_PCT, ERROR_PS = 5.0, 2.0  # the bound the driver-model error is reported against
 

@@ -12,8 +12,8 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg
 
-from . import mna
-from .errors import ArwireError
+from ..errors import ArwireError
+from ..nets import mna
 
 LIMIT = 1e-9
 POWERS_OF_S = ("s", "kappa")

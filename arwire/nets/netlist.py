@@ -9,8 +9,8 @@ becomes an input port. A name that is not a plain Verilog identifier, such as th
 
 import re
 
-from . import cells
-from .errors import ArwireError
+from ..cells import cells
+from ..errors import ArwireError
 
 INPUT = "in"
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")

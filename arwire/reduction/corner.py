@@ -12,8 +12,8 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.optimize
 
-from . import mna
-from .errors import ArwireError
+from ..errors import ArwireError
+from ..nets import mna
 
 MOMENTS = 4  # m0 .. m3
 LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8  # slew and delay thresholds of the sky130_fd_sc_hd Liberty header

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 
 class MeasureError(ArwireError):

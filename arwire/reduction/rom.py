@@ -16,9 +16,9 @@ import numpy as np
 import scipy.linalg
 import scipy.sparse
 
-from . import mna
-from .errors import ArwireError
-from .net import Capacitor, Coupling, Net, Pin, Resistor
+from ..errors import ArwireError
+from ..nets import mna
+from ..nets.net import Capacitor, Coupling, Net, Pin, Resistor
 
 FORMAT = "arwire-rom-1"
 KINDS = {"s": mna.FrequencyGroup, "kappa": mna.CouplingGroup, "rho": mna.ResistanceGroup}

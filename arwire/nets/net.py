@@ -10,7 +10,7 @@ import math
 from collections import defaultdict, deque
 from dataclasses import dataclass
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 
 class NetError(ArwireError):

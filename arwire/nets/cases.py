@@ -15,9 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__, kit, mna, spef
-from .cells import cell as cell_named
-from .errors import ArwireError
+from .. import __version__, kit
+from ..cells.cells import cell as cell_named
+from ..errors import ArwireError
+from . import mna, spef
 from .net import Capacitor, Coupling, Net, Pin, Resistor
 
 SEED = 1

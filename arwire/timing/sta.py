@@ -13,10 +13,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corner import PiModel
-from .errors import ArwireError
+from ..errors import ArwireError
+from ..reduction.corner import PiModel
 
-SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
+SCRIPTS = Path(__file__).resolve().parents[2] / "sta"
 PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.M)
 
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 RELATIVE_FLOOR = 1e-10  # deflate below this share of the norm before orthogonalisation
 ABSOLUTE_FLOOR = 1e-12  # deflate below this times ||M|| ||v||

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from .errors import ArwireError
+from ..errors import ArwireError
 
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"

@@ -14,9 +14,11 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import cells, corner, kit
-from .characterize import bilinear
-from .errors import ArwireError
+from .. import kit
+from ..cells import cells
+from ..cells.characterize import bilinear
+from ..errors import ArwireError
+from ..reduction import corner
 
 EDGES = ("rise", "fall")
 ITERATIONS = 100
@@ -201,7 +203,7 @@ def read_table(library, timing, kind, where, time_ps, cap_ff):
 def tables(liberty_path, cell, related=None, output=None):
     """The arc from `related` to `output` of `cell` (inv_1 or sky130_fd_sc_hd__inv_1), in ps and fF.
 
-    The pins default to the cell's first input and its output as arwire.cells lists them.
+    The pins default to the cell's first input and its output as arwire.cells.cells lists them.
     """
     library, header = read_library(liberty_path)
     name = library_cell_name(cell)

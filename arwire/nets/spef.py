@@ -13,8 +13,8 @@ from collections.abc import Mapping
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import __version__
-from .errors import ArwireError
+from .. import __version__
+from ..errors import ArwireError
 from .net import Capacitor, Coupling, Net, NetError, Pin, Resistor
 
 

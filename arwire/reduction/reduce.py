@@ -15,8 +15,9 @@ import numpy as np
 import scipy.sparse as sparse
 from scipy.sparse.linalg import splu
 
-from . import arnoldi, mna
-from .errors import ArwireError
+from ..errors import ArwireError
+from ..nets import mna
+from . import arnoldi
 from .rom import ReducedModel, full_model, group_record, net_record
 
 GROUPS = ("s", "kappa", "rho")

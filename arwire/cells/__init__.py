@@ -1,0 +1,1 @@
+"""Our cells: netlists, characterisation runs and measurement, Liberty and Verilog."""

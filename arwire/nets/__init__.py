@@ -1,0 +1,1 @@
+"""Nets: the RC net, SPEF, MNA matrices, stage netlists and the generated cases."""

@@ -1,0 +1,1 @@
+"""Timing views: stage runs, delay calculation, SDF, OpenSTA and the unseen-corner check."""
