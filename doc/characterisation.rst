@@ -6,7 +6,7 @@ arwire characterises its six cells at the kit's three corners (``tt_025C_1v80``,
 topology, device sizes and port order, with ``sky130_fd_pr__pfet_01v8`` where the kit uses the hvt
 PMOS, so our rise delays come out faster than the kit's. ``tests/test_netlists.py`` compares each
 netlist with the kit's subcircuit of the same name, device by device. One ngspice process runs one whole table
-(one arc, one side state, one corner). The deck template ``arwire/decks/table.sp`` holds the cell,
+(one arc, one side state, one corner). The deck template ``arwire/cells/decks/table.sp`` holds the cell,
 its supplies, an input pulse and a load capacitor, and its ``.control`` block steps through the
 table's points with ``alter`` on the load and on the pulse, writing each point's waveforms to a
 binary raw file with ``write``. The models are loaded once per table. The waveforms are then read
@@ -208,7 +208,7 @@ written in every Liberty file that has a three-state cell.
     ``slew_derate_from_library``. Rise is 0 to Z and fall is 1 to Z.
 
 The held output has no load to index, so the disable tables are indexed by the input slew alone
-(templates ``slew_N`` with one variable). The deck is ``arwire/decks/disable.sp``. The grid starts at
+(templates ``slew_N`` with one variable). The deck is ``arwire/cells/decks/disable.sp``. The grid starts at
 the same 7 slews and gains the midpoint of every interval whose centre misses linear interpolation by
 more than 5% or 2 ps. signoff does not simulate ``three_state_disable`` arcs (its arcs check says so
 in a note), so our own second simulation stands in. ``tests/cases/disable_meas.sp`` holds Z with its
@@ -285,7 +285,7 @@ Pin capacitance
 ---------------
 
 The rise and fall capacitance of an input is the charge the input source delivers from the start of
-its edge until the output has settled, divided by the swing. The deck is ``arwire/decks/pincap.sp``,
+its edge until the output has settled, divided by the swing. The deck is ``arwire/cells/decks/pincap.sp``,
 with a 100 ps slew and a 5 fF load, and each sensitising state is run; the largest figure is kept.
 Because the window runs until the output has settled, the Miller charge that flows after the input
 ramp has ended is counted, and the rise and fall figures come out nearly equal (charge is conserved

@@ -1,10 +1,10 @@
 Corner model and realisation
 ============================
 
-A ROM, evaluated at one (rho, kappa), becomes a ``CornerModel`` (``arwire/corner.py``): the figures
+A ROM, evaluated at one (rho, kappa), becomes a ``CornerModel`` (``arwire/reduction/corner.py``): the figures
 that timing tools are built on, computed from the small dense corner system. A net that was kept
 whole (see *Reduction*) gets the same model from its full matrices with exact 1/rho, and is reported
-as not reduced with its size. ``arwire/realize.py`` writes the model as an ngspice subcircuit, so a
+as not reduced with its size. ``arwire/reduction/realize.py`` writes the model as an ngspice subcircuit, so a
 transistor-level driver can drive it.
 
 Figures

@@ -1,13 +1,13 @@
 Design review findings
 ======================
 
-The plan was read by three reviewers before any code was written. A second review later added two
-cases, and two more rounds of *Design review of the arwire plan* added R13 to R21. Each finding that
+The plan was read by three reviewers before any code was written. A second review later added two cases,
+and three more rounds of *Design review of the arwire plan* added R13 to R21 and R25. Each finding that
 holds is listed here with the fix it led to and the test or run that covers it. Most findings concern
-the reduction flow, of which the first steps (SPEF, the MNA form and the test nets, the two methods,
-the reduced model and the moment proof, the corner model and its realisation, the views and the
-unseen-corner check with its planted faults) are built; the rows say which parts are not, and each
-such part has a row in ``signoff/pending``.
+the reduction flow, of which the first steps (SPEF, the MNA form and the test nets, the two methods, the
+reduced model and the moment proof, the corner model and its realisation, the views and the
+unseen-corner check with its planted faults) are built; the rows say which parts are not, and each such
+part has a row in ``signoff/pending``.
 
 First review
 ------------
@@ -229,7 +229,7 @@ are built; the unseen-corner check and the tri-state buffer are not.
        driving cell on the realised corner model. ``delaycalc`` is reported, not gated.
      - ``arwire views`` names the driver, input slew, rho and kappa in each SDF file and takes
        its wire delays from one ngspice run of the driving cell on the realised corner models
-       (``arwire/stage.py``); ``tests/test_views.py`` checks that the SDF holds those figures edge for
+       (``arwire/timing/stage.py``); ``tests/test_views.py`` checks that the SDF holds those figures edge for
        edge, and ``tests/test_stage.py`` checks one against the full net. ``delaycalc``'s error is
        printed in the report; on ``ladder_200`` with inv_4 at 40 ps its wire delay misses by 4.3
        times the bound (``doc/views.rst``). ``arwire check corners`` writes one SDF file per driver,
@@ -309,6 +309,36 @@ change.
        singular (two nodes joined only by a floating capacitor).
      - Moot, as the change is not made.
      - None.
+
+Fourth round: whole paths, views of extracted designs and the package layout
+----------------------------------------------------------------------------
+
+The fourth round of *Design review of the arwire plan* read the plan for whole paths, the one-net
+views of a routed design and the package layout. Its findings on whole paths (R22 to R24, R26) wait
+for the path check, which ``signoff/pending`` lists as not built. The views of a routed design are
+rows U13 and U14 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Row
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - The layout rule said "rows below", the reverse of the table, and the path designs would have
+       made ``cases`` import ``netlist`` from the timing folder. ``tests/test_proof.py`` applied a
+       patch aimed at ``a/arwire/reduce.py``, which a move breaks.
+     - The package has one folder for each side of the data flow under a base row of ``kit``,
+       ``errors`` and ``progress``, and a module imports only from its own folder and the rows above.
+       ``netlist`` sits in ``arwire/nets/``. Every patch in ``tests/cases/faults/`` was re-based onto
+       the moved files in the same change.
+     - ``tests/test_layout.py`` reads every module's imports with ``ast`` and checks them against the
+       table, with made-up packages whose imports from a lower row, from an unlisted place or from
+       above the package fail and whose imports from the same folder and the rows above pass.
+       ``tests/test_proof.py`` applies its patch to a copy of the moved package, and signoff's faults
+       check applies the other five.
 
 Found in use
 ------------

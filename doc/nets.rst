@@ -1,8 +1,8 @@
 Nets, the MNA form and the test cases
 =====================================
 
-A net enters arwire as a SPEF ``*D_NET``, becomes a ``Net`` (``arwire/net.py``) in kOhm and fF, and
-is stamped into the MNA matrices of ``arwire/mna.py``. ``mna.expand`` then turns the system, which
+A net enters arwire as a SPEF ``*D_NET``, becomes a ``Net`` (``arwire/nets/net.py``) in kOhm and fF, and
+is stamped into the MNA matrices of ``arwire/nets/mna.py``. ``mna.expand`` then turns the system, which
 is nonlinear in the resistance scale rho, into the linear multi-parameter system that Methods 2 and
 3 of *Parameter independent model order reduction* reduce (Section 4.1 of that paper). The test
 nets are written by ``arwire cases`` from descriptions of our own, so the reference subcircuit of

@@ -27,7 +27,7 @@ the 1/rho series, which ``at(..., exact=True)`` removes.
 Arnoldi and deflation
 ---------------------
 
-``arwire/arnoldi.py`` has an explicit Arnoldi process and a block Arnoldi process. Every Krylov
+``arwire/reduction/arnoldi.py`` has an explicit Arnoldi process and a block Arnoldi process. Every Krylov
 sequence, and every block of a Method 3 level, keeps its own orthonormal vectors. A new vector is
 orthogonalised against the earlier vectors of its own sequence by modified Gram-Schmidt, twice. It
 is deflated, counted and left out when what is left is exactly zero, below 1e-10 of its norm
@@ -167,7 +167,7 @@ infinity and carries no residue. A sink's step response must settle within 1e-9 
 The kept-moment proof
 ---------------------
 
-``arwire/proof.py`` checks every word in the ROM's lists at every output (each sink voltage and the
+``arwire/reduction/proof.py`` checks every word in the ROM's lists at every output (each sink voltage and the
 source current) against the full system, solved densely in ``numpy.longdouble`` by our own
 Gaussian elimination with partial pivoting. A word's moment passes when
 ``|m_rom - m_full| <= 1e-9 max(|m_full|, tau^n)``, where ``n`` counts the word's s and kappa
@@ -257,7 +257,7 @@ The unseen-corner check
 subcircuit, which the generator writes in ohm and farad from its own description of the net, so a
 fault of our SPEF reader shows up as a delay difference.
 
-Both decks come from ``arwire/decks/corners.sp``. The reference deck of a net, driver and slew runs
+Both decks come from ``arwire/cells/decks/corners.sp``. The reference deck of a net, driver and slew runs
 all 16 corners in one ngspice process: for each corner it sets rho and kappa with ``alterparam`` and
 ``reset``, sets the input ramp, runs the transient, and prints one resistor and one coupling
 capacitor, which must show that corner's values or the deck is refused. Each corner of a ROM runs in

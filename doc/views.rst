@@ -4,7 +4,7 @@ Timing views of a net
 ``arwire views`` turns a ROM into the files a timing flow reads: SDF ``INTERCONNECT`` delays and three
 SPEF forms of the net, one set per corner, written for one driving cell and one input slew. The wire
 delays in the SDF come from ngspice runs of the driving cell's own transistor netlist on the realised
-corner model. Beside them, ``arwire/delaycalc.py`` makes the table-based estimate that OpenSTA itself
+corner model. Beside them, ``arwire/timing/delaycalc.py`` makes the table-based estimate that OpenSTA itself
 would make, and the report gives its difference from the ngspice figures as the driver-model error.
 That error is reported and never gated.
 
@@ -210,7 +210,7 @@ net and corner. The mesh's load of about 950 fF is also far past inv_1's
 The stage run
 -------------
 
-``arwire/stage.py`` fills ``arwire/decks/stage.sp`` with one copy of the stage per corner: the driving
+``arwire/timing/stage.py`` fills ``arwire/cells/decks/stage.sp`` with one copy of the stage per corner: the driving
 cell from ``cells/`` with its side inputs tied to the first state that sensitises its first input,
 its output pin on ``drv_k``, and the corner's realised model on that pin. One input source drives
 every copy, so a single transient runs every corner asked for. The input ramp is built as in

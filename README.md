@@ -51,11 +51,17 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 
 | Path | Contents |
 |---|---|
-| `arwire/` | the package: `kit`, `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, `net`, `spef`, `mna`, `cases`, `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize`, `stage`, `delaycalc`, `sdf`, `netlist`, `views`, `sta`, `check`, `progress`, `errors`, `cli` |
-| `arwire/decks/` | SPICE deck templates |
+| `arwire/` | the base of the package: `kit`, `errors`, `progress` |
+| `arwire/cells/` | the cell side: `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, and the SPICE deck templates in `decks/` |
+| `arwire/nets/` | the net side: `net`, `spef`, `mna`, `netlist`, `cases` |
+| `arwire/reduction/` | `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize` |
+| `arwire/timing/` | `stage`, `delaycalc`, `sdf`, `sta`, `views`, and `check` (the unseen-corner check) |
+| `arwire/cli.py` | the `arwire` command |
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | `arwire.toml`, `arwire_ss.toml` for the ss arcs, the locked `arwire.limits.toml` and `pending` |
 | `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
 | `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the design review table, the two scripts that measured the characterisation's time steps and processor time, and the trial of the kit's own netlists against its tables |
+
+The package has one folder for each side of the data flow. A module imports only from its own folder and from the `arwire/` rows above it in this table, so `cli.py` can import from every folder and the base from none. `tests/test_layout.py` checks every module's imports against it.
