@@ -15,11 +15,12 @@ from .errors import ArwireError
 from .nets import cases, spef
 from .progress import Progress
 from .reduction import corner, proof, realize, reduce, rom as roms
-from .timing import check, views
+from .timing import check, paths, views
 
 DEFAULT_LIBERTY_TEXT = "lib/arwire_sky130_tt_025C_1v80.lib"
 DEFAULT_LIBERTY = Path(__file__).resolve().parent.parent / DEFAULT_LIBERTY_TEXT
 DEFAULT_CASES = Path(__file__).resolve().parent.parent / cases.FOLDER
+DEFAULT_PATHS = Path(__file__).resolve().parent.parent / cases.PATH_FOLDER
 
 
 def command_characterize(arguments):
@@ -75,7 +76,8 @@ def command_map(arguments):
 
 def command_cases(arguments):
     started = time.monotonic()
-    summaries, design = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef)
+    summaries, design = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef,
+                                    paths=arguments.paths)
     for item in summaries + design:
         print(f"{item.name}: {item.kind}, {item.nodes} nodes, {item.sinks} sinks, {item.units}, slowest Elmore "
               f"{item.fastest_ps:.2f} ps at the fastest corner, {item.slowest_ps:.2f} ps at the slowest")
@@ -85,6 +87,9 @@ def command_cases(arguments):
           f"{slow} reach {cases.SLOW_PS:g} ps at the fastest corner")
     print(f"wrote the design {cases.DESIGN} of {len(design)} nets, its SPEF as a router's extractor writes it "
           f"and its netlist, to {folder}")
+    paths = Path(arguments.paths) if arguments.paths else Path(arguments.output).parent / cases.PATH_FOLDER.name
+    print(f"wrote {len(cases.PATHS)} path designs, each a netlist, the SPEF file of its nets and their reference "
+          f"subcircuits, to {paths}")
     return 0
 
 
@@ -472,6 +477,36 @@ def command_check_corners(arguments):
     return 0 if outcome.passed or scored else 1
 
 
+def command_check_paths(arguments):
+    started = time.monotonic()
+    sample = paths.SAMPLES[arguments.sample]
+    changes = {}
+    if arguments.paths:
+        changes["paths"] = arguments.paths
+    if arguments.corners == "unseen":
+        changes["corners"] = check.UNSEEN
+    elif arguments.corners is not None:
+        changes["corners"] = tuple(arguments.corners)
+    if arguments.slew is not None:
+        changes["slew"] = arguments.slew
+    sample = dataclasses.replace(sample, **changes)
+
+    lib = Path(arguments.lib) if arguments.lib else DEFAULT_LIBERTY
+    corners_text = ",".join(f"{rho:g}:{kappa:g}" for rho, kappa in sample.corners)
+    command = (f"arwire check paths --paths {','.join(sample.paths)} --corners {corners_text} --slew {sample.slew:g}"
+               + (f" --lib {arguments.lib}" if arguments.lib else ""))
+    progress = None if arguments.quiet else Progress("check paths", unit="run")
+    outcome = paths.run(sample, Path(arguments.designs), lib, Path(arguments.output), command, jobs=arguments.jobs,
+                        progress=progress)
+    lines = paths.report(outcome, sample, lib)
+    lines.append(f"checked in {time.monotonic() - started:.0f} s")
+    report = Path(arguments.output) / "report.txt"
+    report.write_text(f"# written by {command}\n" + "\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {report}")
+    return 0 if outcome.passed else 1
+
+
 def real(text):
     try:
         value = float(text)
@@ -575,6 +610,7 @@ def main(argv=None):
     cases_command.add_argument("-o", "--output", default=str(cases.FOLDER))
     cases_command.add_argument("--seed", type=whole, default=cases.SEED)
     cases_command.add_argument("--lef", help="technology LEF (default: the kit's nominal one)")
+    cases_command.add_argument("--paths", help="folder for the path designs (default: paths/ beside the nets)")
     cases_command.set_defaults(handler=command_cases)
 
     reduce_command = commands.add_parser(
@@ -651,6 +687,21 @@ def main(argv=None):
     corners_command.add_argument("-j", "--jobs", type=positive, help="ngspice runs at once (default: one per core)")
     corners_command.add_argument("-q", "--quiet", action="store_true", help="print no progress on stderr")
     corners_command.set_defaults(handler=command_check_corners)
+    paths_command = checks.add_parser(
+        "paths", help="whole paths in ngspice against OpenSTA with our reduced nets and SDF")
+    paths_command.add_argument("--sample", choices=sorted(paths.SAMPLES), default="ci",
+                               help="the fixed sample to run (default ci)")
+    paths_command.add_argument("--paths", type=names, help="comma-separated path designs in place of the sample's")
+    paths_command.add_argument("--corners", type=corner_list,
+                               help="corners as rho:kappa,rho:kappa,..., or unseen for the 16 unseen corners")
+    paths_command.add_argument("--slew", type=positive_real, help="input slew at the port in, ps (default 40)")
+    paths_command.add_argument("--designs", default=str(DEFAULT_PATHS),
+                               help="folder of path designs, one folder each as arwire cases writes them")
+    paths_command.add_argument("--lib", help=f"our Liberty (default {DEFAULT_LIBERTY_TEXT})")
+    paths_command.add_argument("-o", "--output", default="build/check/paths", help="folder for runs and report")
+    paths_command.add_argument("-j", "--jobs", type=positive, help="runs at once (default: one per core)")
+    paths_command.add_argument("-q", "--quiet", action="store_true", help="print no progress on stderr")
+    paths_command.set_defaults(handler=command_check_paths)
 
     arguments = parser.parse_args(argv)
     guard = PipeGuard(sys.stdout)

@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 The plan was read by three reviewers before any code was written. A second review later added two cases,
-and three more rounds of *Design review of the arwire plan* added R13 to R21 and R25. Each finding that
+and three more rounds of *Design review of the arwire plan* added R13 to R26. Each finding that
 holds is listed here with the fix it led to and the test or run that covers it. Most findings concern
 the reduction flow, of which the first steps (SPEF, the MNA form and the test nets, the two methods, the
-reduced model and the moment proof, the corner model and its realisation, the views and the
-unseen-corner check with its planted faults) are built; the rows say which parts are not, and each such
+reduced model and the moment proof, the corner model and its realisation, the views, the
+unseen-corner check with its planted faults and the whole-path check) are built; the rows say which parts are not, and each such
 part has a row in ``signoff/pending``.
 
 First review
@@ -314,9 +314,8 @@ Fourth round: whole paths, views of extracted designs and the package layout
 ----------------------------------------------------------------------------
 
 The fourth round of *Design review of the arwire plan* read the plan for whole paths, the one-net
-views of a routed design and the package layout. Its findings on whole paths (R22 to R24, R26) wait
-for the path check, which ``signoff/pending`` lists as not built. The views of a routed design are
-rows U13 and U14 below.
+views of a routed design and the package layout. Its findings on whole paths are R22 to R24 and R26, and
+the views of a routed design are rows U13 and U14 below.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +325,39 @@ rows U13 and U14 below.
      - Failing case
      - Fix
      - Covered by
+   * - R22
+     - ``write_path_spice`` writes a sink's pin capacitance, read with ``-pin_cap_included``, as a grounded
+       capacitor beside the receiving cell's own transistors, so every pin load counts twice (+7.2% on a
+       four-stage path, +31% on a stage through ``short_3``).
+     - The run copy of OpenSTA's deck keeps its cells, ties, loads and source, and takes each net from
+       the generator's reference subcircuit with no pin capacitor.
+     - ``tests/test_paths.py::test_deck_holds_the_generators_nets_and_no_pin_capacitor`` checks that
+       OpenSTA's deck of ``path_folded`` grounds capacitors at ``u1/Y`` and that the run copy holds no
+       capacitor and no resistor but the two port links. ``path_folded`` runs ``tree_05`` in the CI
+       sample, and ``test_path_delay_against_our_own_stage_runs`` holds its deck's path delay at (0.7, 0)
+       within 2% of the sum of our own two stage runs on the full nets, with the Liberty pin
+       capacitances as their loads, on both edges.
+   * - R23
+     - OpenSTA writes a floating capacitor as a grounded one at each end (``ladder_folded`` under
+       inv_1 at (1, 1): 435.5 ps against 239.5 ps), and a net written through our own reader and
+       writer would move with a reader fault.
+     - As for R22: the nets come from ``arwire cases`` itself, never through our SPEF reader, at
+       ``.param rho kappa`` with the aggressors at ground.
+     - The same deck test checks that ``ladder_folded``'s reference keeps its ``CF`` capacitors between
+       two of its own nodes and that the run copy instantiates it in OpenSTA's block's place, at
+       ``.param rho=0.7 kappa=0``. ngspice reads back one resistor and one coupling capacitor of every
+       net in every run. ``path_folded`` at (0.7, 0) is in the CI sample.
+   * - R24
+     - On a path driven by inv_1 the wires are 2.3% of the delay, so a missing or fourfold SDF passes
+       10%; one edge only was timed and nothing checked the annotation.
+     - Each stage's wire delay is gated against its SDF value at 5% or 2 ps, every wire arc of the path
+       must be annotated, both edges run, ``path_wires`` (inv_4 on ``tree_12`` and ``ladder_100``) has
+       wires of 17% to 34% of its delay, and the SDF names each stage's driver and slews.
+     - The planted ``doubled_path_sdf`` patch is a ``[[fault]]`` of ``signoff/arwire.toml`` and misses
+       every wire delay of ``path_wires`` at (1.2, 1.5) by 19 to 20 times the bound.
+       ``test_renamed_pin_in_the_sdf_fails_the_annotation`` renames ``u3/A`` to ``u3/B`` in a written
+       SDF and gets a ``MISS annotation`` line and OpenSTA's warning.
+       ``test_sdf_names_each_stage_driver_and_slew`` reads the comment lines.
    * - R25
      - The layout rule said "rows below", the reverse of the table, and the path designs would have
        made ``cases`` import ``netlist`` from the timing folder. ``tests/test_proof.py`` applied a
@@ -339,6 +371,12 @@ rows U13 and U14 below.
        above the package fail and whose imports from the same folder and the rows above pass.
        ``tests/test_proof.py`` applies its patch to a copy of the moved package, and signoff's faults
        check applies the other five.
+   * - R26
+     - ``write_path_spice`` writes ``.tran 1e-13``, and a four-stage path took 17.2 s against 2.3 s at a
+       1 ps step.
+     - The run copy steps at 1 ps, or at a ten-thousandth of the stop time where that is longer.
+     - ``test_run_deck_steps_at_one_picosecond`` reads OpenSTA's ``.tran 1e-13`` and the run copy's
+       ``tran`` line. ``tests/run`` prints the check's wall time.
 
 Found in use
 ------------

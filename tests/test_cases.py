@@ -12,6 +12,7 @@ from arwire.cells.run import Run, execute, read_columns
 from arwire.nets import cases, mna, spef
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
+PATHS = NETS.parent / "paths"
 
 
 @pytest.fixture(scope="module")
@@ -182,12 +183,40 @@ def test_set_as_written_holds_its_rules(generated):
 # committed files
 
 def test_committed_files_are_the_generators(tmp_path):
-    cases.write(tmp_path)
+    cases.write(tmp_path / "nets")
     written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
-    assert written == sorted(str(path.relative_to(NETS)) for path in NETS.rglob("*") if path.is_file())
-    assert f"{cases.DESIGN}/{cases.DESIGN}.spef" in written and f"{cases.DESIGN}/{cases.DESIGN}.v" in written
+    committed = [path for folder in (NETS, PATHS) for path in folder.rglob("*") if path.is_file()]
+    assert written == sorted(str(path.relative_to(NETS.parent)) for path in committed)
+    assert f"nets/{cases.DESIGN}/{cases.DESIGN}.spef" in written and f"nets/{cases.DESIGN}/{cases.DESIGN}.v" in written
+    assert {name for name, _, _ in cases.PATHS} == {path.name for path in PATHS.iterdir()}
     for name in written:
-        assert (tmp_path / name).read_text() == (NETS / name).read_text(), name
+        assert (tmp_path / name).read_text() == (NETS.parent / name).read_text(), name
+
+
+def test_paths_written_where_asked(tmp_path):
+    cases.write(tmp_path / "nets", paths=tmp_path / "elsewhere")
+    assert sorted(path.name for path in (tmp_path / "elsewhere").iterdir()) == sorted(name for name, _, _ in cases.PATHS)
+    assert not (tmp_path / "paths").exists()
+
+
+def test_path_pins_renamed_and_slowest_sink_on_the_path(technology):
+    built = {case.name: case for case in cases.generate(technology)}
+    renamed, instances = cases.path_cases((("inv_1", "tree_03"), ("nor2_1", "short_3")), built)
+    tree = renamed[0]
+    slowest = int(np.argmax(cases.elmore(built["tree_03"].net(), 1.0, 1.0)))
+    assert tree.driver == "u1:Y" and tree.sinks[slowest] == "u2:A"
+    assert sorted(tree.sinks) == ["load1_1:A", "load1_2:A", "u2:A"]
+    # only the pins are renamed: the values and the inner nodes stay as they were
+    assert [value for _, _, value in tree.resistors] == [value for _, _, value in built["tree_03"].resistors]
+    assert sum(tree.ground.values()) == sum(built["tree_03"].ground.values())
+    assert [name for name, _, _ in instances] == ["u1", "u2", "u3", "load1_1", "load1_2", "load2_1"]
+    assert instances[2][2] == {"A": "short_3", "Y": "out"}
+
+
+def test_path_of_a_net_not_in_the_set_refused(technology):
+    built = {case.name: case for case in cases.generate(technology)}
+    with pytest.raises(cases.CaseError, match="no case net tree_99"):
+        cases.path_cases((("inv_1", "tree_99"),), built)
 
 
 def test_committed_spef_reads_as_generated(generated):

@@ -16,7 +16,7 @@ PLACES = {
     "cells": {"cells", "run", "measure", "characterize", "liberty", "verilog", "mapping"},
     "nets": {"net", "spef", "mna", "netlist", "cases"},
     "reduction": {"arnoldi", "reduce", "rom", "proof", "corner", "realize"},
-    "timing": {"stage", "delaycalc", "sdf", "sta", "views", "check"},
+    "timing": {"stage", "delaycalc", "sdf", "sta", "views", "check", "paths"},
 }
 
 

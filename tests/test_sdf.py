@@ -61,6 +61,27 @@ def test_header_names_driver_slew_and_corner():
     assert named.group(5) == "tt_025C_1v80"
 
 
+def test_path_file_names_each_stage():
+    stages = [("tree_05", "sky130_fd_sc_hd__inv_1", 40.0, 40.0), ("ladder_200", "sky130_fd_sc_hd__nor2_1", 242.5, 451.25)]
+    found = sdf.read(dumps(driver=None, slew=None, stages=stages))
+    assert found.comments[1] == "a path at rho 1.2, kappa 0.5, library corner tt_025C_1v80"
+    assert found.comments[3] == ("net ladder_200: driver sky130_fd_sc_hd__nor2_1, rise values at an input slew of "
+                                 "242.5 ps, fall values at 451.25 ps")
+    assert len(found.entries) == len(ENTRIES)
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({"stages": [("n", "sky130_fd_sc_hd__inv_1", 40.0, 40.0)]}, "not both or neither"),
+    ({"driver": None, "slew": None}, "not both or neither"),
+    ({"driver": None, "slew": None, "stages": [("n", "sky130_fd_sc_hd__inv_1", 40.0)]}, "is not (net, driver cell"),
+    ({"driver": None, "slew": None, "stages": [("n", "inv 1", 40.0, 40.0)]}, "is not a cell name"),
+    ({"driver": None, "slew": None, "stages": [("n", "sky130_fd_sc_hd__inv_1", 40.0, -1.0)]}, "must be zero or more"),
+])
+def test_path_stages_garbled_refused(changes, says):
+    with pytest.raises(SdfError, match=re.escape(says)):
+        dumps(**changes)
+
+
 def test_values_keep_their_digits():
     text = dumps([Interconnect("a:Y", "b:A", 1 / 3, 12.3456789012)])
     assert f"({1 / 3!r}:{1 / 3!r}:{1 / 3!r})" in text

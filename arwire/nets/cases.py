@@ -499,9 +499,10 @@ def check_set(summaries):
     return slow
 
 
-def write(folder=FOLDER, seed=SEED, technology_path=None):
-    """Write every case's SPEF and reference SPICE, the routed design into routed/, and the summary table;
-    returns the summaries of the cases and of the design's nets."""
+def write(folder=FOLDER, seed=SEED, technology_path=None, paths=None):
+    """Write every case's SPEF and reference SPICE, the routed design into routed/, the summary table and the
+    path designs (into `paths`, by default paths/ beside `folder`); returns the summaries of the cases and of the
+    design's nets."""
     technology_path = Path(technology_path) if technology_path else kit.technology_lef()
     technology = read_technology(technology_path)
     for name in ("met1", "met2", "via"):
@@ -529,6 +530,8 @@ def write(folder=FOLDER, seed=SEED, technology_path=None):
     (folder / DESIGN).mkdir(exist_ok=True)
     (folder / DESIGN / f"{DESIGN}.spef").write_text(routed_spef(design, f"{command}; {source}"))
     (folder / DESIGN / f"{DESIGN}.v").write_text(routed_verilog(command))
+    write_paths(Path(paths) if paths else folder.parent / PATH_FOLDER.name, {case.name: case for case in cases},
+                f"{command}; {source}")
 
     lines = [
         f"# written by {command}; {source}",
@@ -742,3 +745,101 @@ def routed_verilog(command):
     lines += [instance_line(*item) for item in outside]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+# path designs: two to four stages of our cells, each stage's output on a case net
+
+PATH_FOLDER = Path("tests") / "cases" / "paths"
+END_CELL = "nand2_1"  # the path's last sink, whose output is the port out
+LOAD_CELL = "nand2_1"  # every sink off the path, on its A pin
+
+# name, the units of its SPEF file, and each stage as (cell, the case net it drives); every stage keeps within its
+# driver's max_capacitance at rho 1.4, kappa 2 but path_overload's, whose nor2_1 drives tree_08 with 2.5 times
+# its limit and which the path check refuses
+PATHS = (
+    ("path_folded", spef.Units("PS", "PF", "KOHM"), (("inv_1", "ladder_folded"), ("nand2_1", "tree_05"))),
+    ("path_wires", spef.Units("PS", "FF", "KOHM"), (("inv_4", "tree_12"), ("inv_4", "ladder_100"))),
+    ("path_three", spef.Units("PS", "FF", "OHM"),
+     (("inv_1", "tree_03"), ("nor2_1", "short_3"), ("a21oi_1", "ladder_050"))),
+    ("path_four", spef.Units("NS", "PF", "OHM"),
+     (("inv_4", "tree_08"), ("inv_1", "short_5"), ("nand2_1", "ladder_near"), ("nor2_1", "short_4"))),
+    ("path_overload", spef.Units("NS", "PF", "OHM"),
+     (("inv_4", "mesh_300"), ("inv_1", "short_5"), ("nand2_1", "ladder_050"), ("nor2_1", "tree_08"))),
+)
+
+
+def renamed(case, names):
+    """The case with its pins renamed by `names` (old node -> new node); inner nodes keep their names."""
+    def node(old):
+        return names.get(old, old)
+
+    return replace(case, driver=node(case.driver), sinks=[node(sink) for sink in case.sinks],
+                   resistors=[(node(a), node(b), value) for a, b, value in case.resistors],
+                   ground=defaultdict(float, {node(key): value for key, value in case.ground.items()}),
+                   coupled=defaultdict(float, {(node(key), aggressor): value
+                                               for (key, aggressor), value in case.coupled.items()}),
+                   floating=defaultdict(float, {(node(a), node(b)): value for (a, b), value in case.floating.items()}))
+
+
+def path_cases(stages, cases):
+    """Each stage's case with the path's pin names, and the instances of the path as (name, cell, pins).
+
+    Stage k's cell is uk with its first input on the net before it (the port in for u1). The sink of each
+    net with the largest Elmore delay at (1, 1) is the next stage's first input, and the last net's is the
+    first input of the end cell, whose output is the port out. The other sinks are loadK_J.
+    """
+    renamed_cases, instances = [], []
+    before = "in"
+    for index, (cell_name, net_name) in enumerate(stages, 1):
+        if net_name not in cases:
+            raise CaseError(f"no case net {net_name} for a path")
+        case = cases[net_name]
+        cell = cell_named(cell_name)
+        elmore_delays = elmore(case.net(), 1.0, 1.0)
+        slowest = int(np.argmax(elmore_delays))
+        following = cell_named(stages[index][0] if index < len(stages) else END_CELL)
+        names = {case.driver: f"u{index}:{cell.output}", case.sinks[slowest]: f"u{index + 1}:{following.inputs[0]}"}
+        loads = [sink for position, sink in enumerate(case.sinks) if position != slowest]
+        load_cell = cell_named(LOAD_CELL)
+        for number, sink in enumerate(loads, 1):
+            names[sink] = f"load{index}_{number}:{load_cell.inputs[0]}"
+            instances.append((f"load{index}_{number}", load_cell, {load_cell.inputs[0]: net_name}))
+        renamed_cases.append(renamed(case, names))
+        instances.insert(index - 1, (f"u{index}", cell, {cell.inputs[0]: before, cell.output: net_name}))
+        before = net_name
+    end = cell_named(END_CELL)
+    instances.insert(len(stages), (f"u{len(stages) + 1}", end, {end.inputs[0]: before, end.output: "out"}))
+    return renamed_cases, instances
+
+
+def path_verilog(name, nets, instances, command):
+    """Module `name` with ports in and out; each side input is tied as the stage run ties it, and each load's
+    output is left open."""
+    lines = [f"// written by {command}", f"module {name} (in, out);", "  input in;", "  output out;"]
+    lines += [f"  wire {net};" for net in nets]
+    lines.append("")
+    for instance, cell, pins in instances:
+        related = cell.inputs[0]
+        arcs = [arc for arc in cell.arcs() if arc.related == related]
+        ties = [f".{pin}(1'b{value})" for pin, value in arcs[0].states[0]]
+        output = pins.get(cell.output, "")
+        joined = ", ".join([f".{related}({pins[related]})", *ties, f".{cell.output}({output})"])
+        lines.append(f"  {cell.name} {instance} ({joined});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def write_paths(folder, cases, command):
+    """Each path's netlist, the SPEF file of its nets and each net's reference subcircuit, in folder/<path>/."""
+    folder = Path(folder)
+    for name, units, stages in PATHS:
+        renamed_cases, instances = path_cases(stages, cases)
+        where = folder / name
+        where.mkdir(parents=True, exist_ok=True)
+        described = ", ".join(f"{cell} on {net}" for cell, net in stages)
+        nets = [case.net() for case in renamed_cases]
+        spef.write(where / f"{name}.spef", nets, name, units,
+                   comment=[f"written by {command}", f"path {name}: {described}, then {END_CELL}"])
+        (where / f"{name}.v").write_text(path_verilog(name, [net.name for net in nets], instances, command))
+        for case in renamed_cases:
+            (where / f"{case.name}.sp").write_text(case.reference(f"{command}; path {name}"))

@@ -113,8 +113,18 @@ def comment(text, what):
     return text
 
 
-def dumps(design, entries, *, library_corner, corner, driver, slew, command):
-    """The text of a DELAYFILE; `corner` is (rho, kappa), `slew` the driver's input slew in ps."""
+def cell_name(driver):
+    if not isinstance(driver, str) or not re.fullmatch(r"[A-Za-z0-9_]+", driver):
+        raise SdfError(f"driver cell {driver!r} is not a cell name")
+    return driver
+
+
+def dumps(design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None):
+    """The text of a DELAYFILE; `corner` is (rho, kappa), `slew` the driver's input slew in ps.
+
+    A file of a path's nets gives `stages` in place of one driver and slew: (net, driver cell, input slew of
+    the rise values, input slew of the fall values) for each net, each written on a comment line.
+    """
     entries = list(entries)
     if not entries:
         raise SdfError("no INTERCONNECT entries to write")
@@ -122,16 +132,27 @@ def dumps(design, entries, *, library_corner, corner, driver, slew, command):
         rho, kappa = corner
     except (TypeError, ValueError):
         raise SdfError(f"corner {corner!r} is not a pair (rho, kappa)") from None
-    rho_text, kappa_text, slew_text = value(rho, "rho"), value(kappa, "kappa"), value(slew, "the input slew")
+    rho_text, kappa_text = value(rho, "rho"), value(kappa, "kappa")
     if not float(rho) > 0:
         raise SdfError(f"rho is {rho!r}, it must be positive")
-    if not isinstance(driver, str) or not re.fullmatch(r"[A-Za-z0-9_]+", driver):
-        raise SdfError(f"driver cell {driver!r} is not a cell name")
+    if (stages is None) == (driver is None and slew is None):
+        raise SdfError("give one driver and input slew, or the stages of a path, not both or neither")
+    where = f"rho {rho_text}, kappa {kappa_text}, library corner {comment(library_corner, 'library corner')}"
+    if stages is None:
+        drivers = [f"// driver {cell_name(driver)}, input slew {value(slew, 'the input slew')} ps, {where}"]
+    else:
+        drivers = [f"// a path at {where}"]
+        for stage in stages:
+            try:
+                net, cell, rise, fall = stage
+            except (TypeError, ValueError):
+                raise SdfError(f"stage {stage!r} is not (net, driver cell, rise slew, fall slew)") from None
+            drivers.append(f"// net {comment(net, 'net')}: driver {cell_name(cell)}, rise values at an input slew of "
+                           f"{value(rise, 'the input slew')} ps, fall values at {value(fall, 'the input slew')} ps")
 
     lines = [
         f"// written by {comment(command, 'command')}",
-        f"// driver {driver}, input slew {slew_text} ps, rho {rho_text}, kappa {kappa_text}, "
-        f"library corner {comment(library_corner, 'library corner')}",
+        *drivers,
         "// wire delays from the driver pin's 50% crossing to each load pin's, rise and fall at the load pin",
         "(DELAYFILE",
         ' (SDFVERSION "3.0")',
@@ -166,10 +187,10 @@ def dumps(design, entries, *, library_corner, corner, driver, slew, command):
     return "\n".join(lines) + "\n"
 
 
-def write(path, design, entries, *, library_corner, corner, driver, slew, command):
+def write(path, design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None):
     path = Path(path)
     path.write_text(dumps(design, entries, library_corner=library_corner, corner=corner, driver=driver,
-                          slew=slew, command=command))
+                          slew=slew, command=command, stages=stages))
     return path
 
 

@@ -18,14 +18,20 @@ from ..reduction.corner import PiModel
 
 SCRIPTS = Path(__file__).resolve().parents[2] / "sta"
 PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.M)
+ERROR = re.compile(r"^\s*Error\b", re.M)
+WARNING = re.compile(r"^\s*Warning\b.*$", re.M)
 
 
 class StaError(ArwireError):
     pass
 
 
-def run(script, folder, **variables):
-    """Run one script with ARWIRE_<NAME> set from each keyword; returns the log's text."""
+def run(script, folder, keep_warnings=False, **variables):
+    """Run one script with ARWIRE_<NAME> set from each keyword; returns the log's text.
+
+    With `keep_warnings` a warning is left in the log for the caller to judge (see `warnings`), and only an
+    error refuses the run.
+    """
     binary = shutil.which("sta")
     if not binary:
         raise StaError("OpenSTA (sta) is not on PATH")
@@ -42,13 +48,18 @@ def run(script, folder, **variables):
                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = folder / f"{script.stem}.log"
     log.write_text(result.stdout)
-    problem = PROBLEM.search(result.stdout)
+    problem = (ERROR if keep_warnings else PROBLEM).search(result.stdout)
     if problem:
         line = result.stdout[problem.start():].splitlines()[0].strip()
         raise StaError(f"{log}: OpenSTA says: {line}")
     if result.returncode != 0:
         raise StaError(f"{log}: OpenSTA exited {result.returncode}")
     return result.stdout
+
+
+def warnings(log):
+    """Every warning line of a log, stripped."""
+    return [line.strip() for line in WARNING.findall(log)]
 
 
 # report_parasitic_annotation -report_unannotated

@@ -1,0 +1,27 @@
+// written by arwire cases --seed 1; wire values from sky130A sky130_fd_sc_hd__nom.tlef
+module path_overload (in, out);
+  input in;
+  output out;
+  wire mesh_300;
+  wire short_5;
+  wire ladder_050;
+  wire tree_08;
+
+  sky130_fd_sc_hd__inv_4 u1 (.A(in), .Y(mesh_300));
+  sky130_fd_sc_hd__inv_1 u2 (.A(mesh_300), .Y(short_5));
+  sky130_fd_sc_hd__nand2_1 u3 (.A(short_5), .B(1'b1), .Y(ladder_050));
+  sky130_fd_sc_hd__nor2_1 u4 (.A(ladder_050), .B(1'b0), .Y(tree_08));
+  sky130_fd_sc_hd__nand2_1 u5 (.A(tree_08), .B(1'b1), .Y(out));
+  sky130_fd_sc_hd__nand2_1 load1_1 (.A(mesh_300), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load1_2 (.A(mesh_300), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load1_3 (.A(mesh_300), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load1_4 (.A(mesh_300), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load1_5 (.A(mesh_300), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_1 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_2 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_3 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_4 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_5 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_6 (.A(tree_08), .B(1'b1), .Y());
+  sky130_fd_sc_hd__nand2_1 load4_7 (.A(tree_08), .B(1'b1), .Y());
+endmodule

@@ -2,7 +2,7 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), also for the nets of a routed design as an extractor writes them, and the unseen-corner check of ROMs against ngspice on the full nets, with five planted faults that sign-off shows it catches. Everything else in the design, the ss Liberty and the whole-path check among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, and the views are in `doc/views.rst`.
+This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), also for the nets of a routed design as an extractor writes them, the unseen-corner check of ROMs against ngspice on the full nets, and the whole-path check of OpenSTA with our reduced nets and SDF against ngspice on paths of two to four stages, with six planted faults that sign-off shows they catch. Everything else in the design, the ss Liberty and the method comparison among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, the views are in `doc/views.rst`, and the whole paths are in `doc/paths.rst`.
 
 ## Set-up
 
@@ -12,7 +12,7 @@ Run the main job on the embedded default (characterise the six cells at tt and w
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/arwire characterize
 
-Install and pass the tests (pytest, a fresh characterisation of the three corners into `build/`, sign-off, then the unseen-corner check):
+Install and pass the tests (pytest, a fresh characterisation of the three corners into `build/`, sign-off, then the unseen-corner and whole-path checks):
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && bash tests/run
 
@@ -22,7 +22,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
 
-`arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. The committed files are its output, and a test checks that they still are.
+`arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. Beside the nets it writes the path designs into `tests/cases/paths/` (`--paths` for another folder): for each path a Verilog netlist of two to four of our cells, each driving a case net into the next one's first input with its side inputs tied as the stage run ties them, the SPEF file of the path's nets with the path's own pin names, and each net's reference subcircuit. The committed files are its output, and a test checks that they still are.
 
 `arwire reduce NET.spef --method 2|3 -o ROM.npz` reduces one net of a SPEF file (`--net` picks one when the file holds several) with the default counts of the net's class, or with `--moments`, `--order`, `--columns`, `--rho`, `--kappa` and `--taylor`. `--load nand2_1/A` puts that pin's capacitance from our Liberty (`--lib` for another, where a cell goes by its full name) on every sink, `--load pins` gives each sink the capacitance of its own pin of the cell that the SPEF's `*D` names, and `--load 2.5` puts 2.5 fF; without it the SPEF's own pin loads (`*L`) are used, and the command says when there are none. A router's extractor writes no `*L`, so give its nets `--load pins` with the Liberty of their cells: the views include the sink loads and are read with `-pin_cap_included`. The ROM keeps the loads and the net itself. It prints the order reached, the deflation counts, the kept-moment proof with its worst error as a share of the bound, and the slowest and fastest pole over the corners. The ROM is written only when every kept moment is within its bound and every corner has real negative poles and settles to 1; otherwise the command prints a `MISS` line for each missed moment, or refuses, and exits with status 1. A net whose basis would hold more than half of its unknowns is not reduced: the command says so, with the net's size, and writes the full net in the same file format.
 
@@ -32,6 +32,8 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire check corners` builds each case net's ROM at (1, 1) with both methods, sink loads from our Liberty's nand2_1 A pin, and runs it against ngspice on the case's own reference subcircuit at the 16 unseen corners, driven by inv_1 and inv_4 at 40 ps and 300 ps. Every stage delay, driver delay and slew, wire delay, sink slew and SDF wire delay must lie within 5% or 2 ps of the full net's. It prints the worst of each figure per net, a `MISS` line for every figure outside the bound and a `FAILED` line for every figure it could not get, and exits with status 1 on either. Without options it runs the CI sample (`tree_12`, `mesh_300`, `ladder_200` and `ladder_near`); `--nets` or `--all` picks other case nets, `--methods`, `--drivers`, `--slews` and `--corners` narrow the rest, `--sample faults` is the small sample the planted faults run on, and `--draw SEED --count N` checks N random corners as a score that never fails. The report and the runs go to `build/check/corners` (`-o`).
 
+`arwire check paths` times each path design at its corners, for both edges at the port `in`, from both sides. OpenSTA reads the path's reduced `*D_NET`s and writes its `write_path_spice` deck, whose nets are replaced by the generator's reference subcircuits at `.param rho kappa` and which ngspice runs with our cell netlists at a 1 ps step. Each net's stage runs on its realised corner model at the slew OpenSTA gives its driver's input, and one SDF file per path and corner holds every net's wire delays, naming each stage's driver and slews in its comments. A second OpenSTA session reads the reduced nets and that SDF. The path delay must lie within 10% of the deck's, each stage's wire delay within 5% or 2 ps of the deck's, every wire arc of the path must be annotated, and OpenSTA's log must hold no warning. It prints each stage's cell and wire delay from both sides, a `MISS` line for every figure or gate missed and a `FAILED` line for every figure it could not get, and exits with status 1 on either. A stage that loads its driver past the Liberty's `max_capacitance` at a corner is refused before any run. Without options it runs the CI sample (the four paths within their limits at (0.7, 0), (0.85, 0.5), (1.2, 1.5) and (1.4, 2)); `--paths`, `--corners` (`unseen` for the 16 unseen corners) and `--slew` change it, `--sample faults` is the planted fault's sample, and the report and the runs go to `build/check/paths` (`-o`).
+
 A refusal of any command is one line on stderr starting `arwire:`, with exit status 1.
 
 ## Tools
@@ -39,7 +41,7 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every characterisation run |
-| OpenSTA (`sta`) | reading our Liberty, SPEF and SDF, and its driver delays on them |
+| OpenSTA (`sta`) | reading our Liberty, SPEF and SDF, its driver delays on them, and the `write_path_spice` decks of whole paths |
 | Yosys | mapping a small design onto our Liberty |
 | Icarus Verilog (`iverilog`) | simulating the mapped design against its RTL |
 | `signoff` | the project's sign-off |
@@ -55,13 +57,13 @@ A refusal of any command is one line on stderr starting `arwire:`, with exit sta
 | `arwire/cells/` | the cell side: `cells`, `run`, `measure`, `characterize`, `liberty`, `verilog`, `mapping`, and the SPICE deck templates in `decks/` |
 | `arwire/nets/` | the net side: `net`, `spef`, `mna`, `netlist`, `cases` |
 | `arwire/reduction/` | `arnoldi`, `reduce`, `rom`, `proof`, `corner`, `realize` |
-| `arwire/timing/` | `stage`, `delaycalc`, `sdf`, `sta`, `views`, and `check` (the unseen-corner check) |
+| `arwire/timing/` | `stage`, `delaycalc`, `sdf`, `sta`, `views`, `check` (the unseen-corner check) and `paths` (the whole-path check) |
 | `arwire/cli.py` | the `arwire` command |
 | `cells/` | our transistor netlists |
 | `lib/`, `verilog/` | the committed Liberty and Verilog, each naming the command that wrote it |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | `arwire.toml`, `arwire_ss.toml` for the ss arcs, the locked `arwire.limits.toml` and `pending` |
-| `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
-| `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the design review table, the two scripts that measured the characterisation's time steps and processor time, and the trial of the kit's own netlists against its tables |
+| `tests/` | pytest, `cases/` (inputs we write, with the generated nets in `cases/nets/`, the path designs in `cases/paths/` and the planted faults in `cases/faults/`), `fixtures/` (files from elsewhere), `run` (the test command) |
+| `doc/` | characterisation notes, nets and the MNA form, the reduction, the corner model, the views, the whole paths, the design review table, the two scripts that measured the characterisation's time steps and processor time, and the trial of the kit's own netlists against its tables |
 
 The package has one folder for each side of the data flow. A module imports only from its own folder and from the `arwire/` rows above it in this table, so `cli.py` can import from every folder and the base from none. `tests/test_layout.py` checks every module's imports against it.
