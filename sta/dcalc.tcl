@@ -3,16 +3,8 @@
 # Liberty time unit), ARWIRE_DRIVERS (instance names) and, optionally, ARWIRE_SPEF (read with
 # -pin_cap_included) and ARWIRE_SDF.
 
-foreach name {ARWIRE_LIBERTY ARWIRE_NETLIST ARWIRE_TOP ARWIRE_SLEW ARWIRE_DRIVERS} {
-    if {![info exists env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $env(ARWIRE_LIBERTY)
-read_verilog $env(ARWIRE_NETLIST)
-link_design $env(ARWIRE_TOP)
+source [file join [file dirname [info script]] design.tcl]
+arwire_read_design {ARWIRE_SLEW ARWIRE_DRIVERS}
 if {[info exists env(ARWIRE_SPEF)]} {
     read_spef -pin_cap_included $env(ARWIRE_SPEF)
 }

@@ -3,16 +3,8 @@
 # ARWIRE_SPEF (read with -pin_cap_included), ARWIRE_SLEW (at port in, Liberty time unit), ARWIRE_CELLS (the
 # wrapped cell netlists) and ARWIRE_VDD.
 
-foreach name {ARWIRE_LIBERTY ARWIRE_NETLIST ARWIRE_TOP ARWIRE_SPEF ARWIRE_SLEW ARWIRE_CELLS} {
-    if {![info exists env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $env(ARWIRE_LIBERTY)
-read_verilog $env(ARWIRE_NETLIST)
-link_design $env(ARWIRE_TOP)
+source [file join [file dirname [info script]] design.tcl]
+arwire_read_design {ARWIRE_SPEF ARWIRE_SLEW ARWIRE_CELLS}
 read_spef -pin_cap_included $env(ARWIRE_SPEF)
 set_input_transition $env(ARWIRE_SLEW) [get_ports in]
 report_units

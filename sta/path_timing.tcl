@@ -4,16 +4,8 @@
 # ARWIRE_SLEW (at port in, Liberty time unit) and ARWIRE_STAGES (instance, input pin and output pin, three
 # words a stage).
 
-foreach name {ARWIRE_LIBERTY ARWIRE_NETLIST ARWIRE_TOP ARWIRE_SPEF ARWIRE_SDF ARWIRE_SLEW ARWIRE_STAGES} {
-    if {![info exists env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $env(ARWIRE_LIBERTY)
-read_verilog $env(ARWIRE_NETLIST)
-link_design $env(ARWIRE_TOP)
+source [file join [file dirname [info script]] design.tcl]
+arwire_read_design {ARWIRE_SPEF ARWIRE_SDF ARWIRE_SLEW ARWIRE_STAGES}
 read_spef -pin_cap_included $env(ARWIRE_SPEF)
 read_sdf $env(ARWIRE_SDF)
 set_input_transition $env(ARWIRE_SLEW) [get_ports in]

@@ -3,16 +3,8 @@
 # Inputs come from the environment: ARWIRE_LIBERTY, ARWIRE_NETLIST, ARWIRE_TOP, ARWIRE_SPEF and
 # ARWIRE_NETS (a list of net names).
 
-foreach name {ARWIRE_LIBERTY ARWIRE_NETLIST ARWIRE_TOP ARWIRE_SPEF ARWIRE_NETS} {
-    if {![info exists env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $env(ARWIRE_LIBERTY)
-read_verilog $env(ARWIRE_NETLIST)
-link_design $env(ARWIRE_TOP)
+source [file join [file dirname [info script]] design.tcl]
+arwire_read_design {ARWIRE_SPEF ARWIRE_NETS}
 read_spef $env(ARWIRE_SPEF)
 
 report_parasitic_annotation -report_unannotated

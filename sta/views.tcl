@@ -3,16 +3,8 @@
 # Inputs come from the environment: ARWIRE_LIBERTY, ARWIRE_NETLIST, ARWIRE_TOP, ARWIRE_SPEF, ARWIRE_WIRES
 # (net, driver and load, three words an arc, in OpenSTA's names) and optionally ARWIRE_SDF.
 
-foreach name {ARWIRE_LIBERTY ARWIRE_NETLIST ARWIRE_TOP ARWIRE_SPEF ARWIRE_WIRES} {
-    if {![info exists env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $env(ARWIRE_LIBERTY)
-read_verilog $env(ARWIRE_NETLIST)
-link_design $env(ARWIRE_TOP)
+source [file join [file dirname [info script]] design.tcl]
+arwire_read_design {ARWIRE_SPEF ARWIRE_WIRES}
 read_spef -pin_cap_included $env(ARWIRE_SPEF)
 if {[info exists env(ARWIRE_SDF)]} {
     read_sdf $env(ARWIRE_SDF)
