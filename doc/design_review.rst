@@ -352,9 +352,11 @@ the views of a routed design are rows U13 and U14 below.
        10%; one edge only was timed and nothing checked the annotation.
      - Each stage's wire delay is gated against its SDF value at 5% or 2 ps, every wire arc of the path
        must be annotated, both edges run, ``path_wires`` (inv_4 on ``tree_12`` and ``ladder_100``) has
-       wires of 17% to 34% of its delay, and the SDF names each stage's driver and slews.
+       wires of 15.5% to 37.1% of its delay at the unseen corners (``doc/paths.rst``), and the SDF
+       names each stage's driver and slews.
      - The planted ``doubled_path_sdf`` patch is a ``[[fault]]`` of ``signoff/arwire.toml`` and misses
-       every wire delay of ``path_wires`` at (1.2, 1.5) by 19 to 20 times the bound.
+       every wire delay of ``path_wires`` at (1.2, 1.5), by 19 to 19.9 times the bound in a run of the
+       patched copy here (``arwire check paths --sample faults``).
        ``test_renamed_pin_in_the_sdf_fails_the_annotation`` renames ``u3/A`` to ``u3/B`` in a written
        SDF and gets a ``MISS annotation`` line and OpenSTA's warning.
        ``test_sdf_names_each_stage_driver_and_slew`` reads the comment lines.

@@ -114,14 +114,14 @@ Results
 -------
 
 All four paths at the 16 unseen corners, both edges, 40 ps at ``in``, Method 3 ROMs built at (1, 1)
-and the tt Liberty, were run at commit ``COMMIT`` with
+and the tt Liberty, were run at commit ``82a29dd`` with
 
 ::
 
     arwire check paths --paths path_folded,path_wires,path_three,path_four --corners unseen
 
-It passed with 480 figures, no miss and no failed figure, in RUNTIME s with six jobs on the 2.0 GHz
-machine. The worst figure was a wire delay at 0.809 of its bound.
+It passed with 480 figures, no miss and no failed figure, in 130 s with six jobs on six cores here. The
+worst figure was a wire delay at 0.809 of its bound.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ machine. The worst figure was a wire delay at 0.809 of its bound.
      - 0.746 (``tree_12``, (0.7, 0))
      - 15.5% to 37.1%
    * - ``path_three``
-     - -3.63% at (0.85, 0), rise
+     - -3.63% at (0.7, 0), rise
      - 0.399 (``ladder_050``, (1.4, 2))
      - 1.3% to 4.3%
    * - ``path_four``
@@ -150,13 +150,15 @@ machine. The worst figure was a wire delay at 0.809 of its bound.
 
 The path delay errors come from the cell delays, which OpenSTA takes from our tables on the reduced net,
 while the wire delays are those of our own stage runs. On ``path_wires`` the wires are a fifth or more of
-the path delay at every corner but the fastest ones (15.5% at rho 0.7), so a wrong SDF shows there in
-the path delay as well as in the wire delays. The planted ``doubled_path_sdf`` patch, a ``[[fault]]`` of
-``signoff/arwire.toml``, runs ``path_wires`` at (1.2, 1.5) and misses every wire delay there by 19 to 20
-times the bound.
+the path delay at rho 1.2 and 1.4 on both edges and on the rising edge at rho 0.85, and down to 15.5% at
+rho 0.7, so a wrong SDF shows there in the path delay as well as in the wire delays. The planted
+``doubled_path_sdf`` patch, a ``[[fault]]`` of ``signoff/arwire.toml``, runs ``path_wires`` at
+(1.2, 1.5). In a run of the patched copy here (``arwire check paths --sample faults``) every wire delay
+missed by 19 to 19.9 times the bound, and the path delay by 2.27 and 2.67 times.
 
 ``tests/run`` runs the CI sample, the four paths at (0.7, 0), (0.85, 0.5), (1.2, 1.5) and (1.4, 2), and
-prints its wall time. On two cores the sample took CISAMPLE s.
+prints its wall time. On two cores here (``taskset -c 0,1``, at commit ``82a29dd``, while the run above
+had the other six) the sample took 91 s.
 
 Second check
 ------------

@@ -719,6 +719,10 @@ def corner_folder(folder, design, point):
 
 def spef_session(work, bench):
     """OpenSTA on the reduced nets: both decks and the slews at each stage's input."""
+    # decks of an earlier run in the same folder must not stand in for ones this run failed to write
+    for edge in EDGES:
+        for suffix in ("sp", "subckt"):
+            (work.folder / "sta" / f"{edge}.sp_1.{suffix}").unlink(missing_ok=True)
     log = sta.run("path_spice.tcl", work.folder / "sta", liberty=bench.lib, netlist=work.design.netlist,
                   top=work.design.name, spef=work.spef, slew=f"{bench.slew / bench.time_ps:.9g}", cells=bench.cells)
     for edge in EDGES:
