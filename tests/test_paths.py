@@ -349,6 +349,20 @@ def test_deck_holds_the_generators_nets_and_no_pin_capacitor(folded):
     assert ".param rho=0.7 kappa=0" in deck
 
 
+@pytest.mark.parametrize("old, new, says", [
+    ("* Net tree_05\n", "* Net other\n", "writes no block for net tree_05"),
+    (".tran 1e-13", ".tran 1e-13 2e-13\n.tran 1e-13", ".tran lines, not one"),
+    ('.include "models.sp"\n', "", "does not include a model file and a subcircuit file"),
+])
+def test_garbled_opensta_deck_refused(folded, old, new, says):
+    outcome, _ = folded
+    work = outcome.works[0]
+    written = work.decks["rise"]
+    assert old.split("\n")[0] in written
+    with pytest.raises(PathError, match=says):
+        paths.reference_deck(written.replace(old, new, 1), work.design, work.point, Path("models.spice"), "test")
+
+
 def test_run_deck_steps_at_one_picosecond(folded):
     # review finding R26: OpenSTA's deck steps at 0.1 ps
     outcome, _ = folded

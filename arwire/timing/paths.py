@@ -19,7 +19,7 @@ from .. import kit
 from ..cells import liberty, measure
 from ..cells.cells import CellError, cell as find_cell
 from ..cells.characterize import ERROR_PCT, ERROR_PS, allowed_error
-from ..cells.run import STEP_LIMIT, Run, RunError, cores, execute, read_columns
+from ..cells.run import STEP_LIMIT, Run, cores, execute, read_columns
 from ..errors import ArwireError
 from ..nets import spef
 from ..reduction import corner as corners, reduce
@@ -30,7 +30,6 @@ PATH_PCT = 10.0  # the path delay's bound, % of the reference deck's
 STEP_PS = 1.0  # the run copy's largest step; OpenSTA writes 0.1 ps
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
-KINDS = ("path delay", "wire delay", "annotation", "warning")
 
 
 class PathError(ArwireError):
@@ -387,17 +386,19 @@ def reference_deck(written, design, point, models, what):
         raise PathError(f"{what}: OpenSTA's deck does not include a model file and a subcircuit file")
 
     by_net = {item.net.name: item for item in design.stages}
-    replaced, out, subckt, skipping = set(), [], None, False
+    replaced, out, skipping, dropped = set(), [], False, False
     for line in lines:
-        words = line.split()
         lower = line.lower()
+        # the deck's own analysis, printout and end go, with any continuation lines of theirs
         if lower.startswith((".tran", ".print", ".end")) and not lower.startswith(".ends"):
+            dropped = True
             continue
+        if dropped and line.startswith("+"):
+            continue
+        dropped = False
         if line == includes[0]:
             out.append(f'.include "{models}"')
             continue
-        if words[:1] == [".subckt"]:
-            subckt = words[1]
         if line.startswith("* Net "):
             name = line[len("* Net "):].strip()
             if name in by_net:
