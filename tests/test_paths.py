@@ -446,3 +446,17 @@ def test_kept_warnings_and_refused_errors(tmp_path):
     script.write_text('puts "Warning 184: a warning"\nputs "Error 1605: an error"\nexit 0\n')
     with pytest.raises(sta.StaError, match="OpenSTA says: Error 1605"):
         sta.run(script, tmp_path / "three", keep_warnings=True)
+
+
+def test_failed_runs_are_failed_figures_not_passes(tmp_path, monkeypatch):
+    def broken(work, edge, bench):
+        raise PathError("a crossing is not found: no rising crossing")
+
+    monkeypatch.setattr(paths, "deck_run", broken)
+    sample = paths.Sample(("path_three",), ((1.0, 1.0),))
+    outcome = paths.run(sample, DESIGNS, LIBERTY, tmp_path, "test")
+    assert not outcome.passed and not outcome.figures and len(outcome.failures) == 2
+    lines = paths.report(outcome, sample, LIBERTY)
+    assert lines[-1].startswith("FAIL: 0 figures")
+    assert "FAILED path path_three, rho 1, kappa 1, rise at in: the reference deck failed: a crossing is not found: " \
+           "no rising crossing" in lines
