@@ -156,6 +156,11 @@ rho 0.7, so a wrong SDF shows there in the path delay as well as in the wire del
 (1.2, 1.5). In a run of the patched copy here (``arwire check paths --sample faults``) every wire delay
 missed by 19 to 19.9 times the bound, and the path delay by 2.27 and 2.67 times.
 
+The four paths also passed at the ff corner, with our ff Liberty, at (1, 1) and (1.4, 2) on both edges
+(``arwire check paths --lib lib/arwire_sky130_ff_n40C_1v95.lib --corners 1:1,1.4:2`` at commit
+``a9d6d3d``): 60 figures, the worst a wire delay at 0.677 of its bound. The ss Liberty is left out of the
+library while it misses the kit's tables, and the check has not been run with it.
+
 ``tests/run`` runs the CI sample, the four paths at (0.7, 0), (0.85, 0.5), (1.2, 1.5) and (1.4, 2), and
 prints its wall time. On two cores here (``taskset -c 0,1``, at commit ``82a29dd``, while the run above
 had the other six) the sample took 91 s.
