@@ -494,7 +494,8 @@ def command_check_paths(arguments):
     lib = Path(arguments.lib) if arguments.lib else DEFAULT_LIBERTY
     corners_text = ",".join(f"{rho:g}:{kappa:g}" for rho, kappa in sample.corners)
     command = (f"arwire check paths --paths {','.join(sample.paths)} --corners {corners_text} --slew {sample.slew:g}"
-               + (f" --lib {arguments.lib}" if arguments.lib else ""))
+               + (f" --lib {arguments.lib}" if arguments.lib else "")
+               + (f" --designs {arguments.designs}" if Path(arguments.designs) != DEFAULT_PATHS else ""))
     progress = None if arguments.quiet else Progress("check paths", unit="run")
     outcome = paths.run(sample, Path(arguments.designs), lib, Path(arguments.output), command, jobs=arguments.jobs,
                         progress=progress)
