@@ -19,6 +19,7 @@ from .. import __version__, kit
 from ..cells.cells import cell as cell_named
 from ..errors import ArwireError
 from . import mna, spef
+from .netlist import side_ties
 from .net import Capacitor, Coupling, Net, Pin, Resistor
 
 SEED = 1
@@ -820,10 +821,9 @@ def path_verilog(name, nets, instances, command):
     lines.append("")
     for instance, cell, pins in instances:
         related = cell.inputs[0]
-        arcs = [arc for arc in cell.arcs() if arc.related == related]
-        ties = [f".{pin}(1'b{value})" for pin, value in arcs[0].states[0]]
         output = pins.get(cell.output, "")
-        joined = ", ".join([f".{related}({pins[related]})", *ties, f".{cell.output}({output})"])
+        joined = ", ".join([f".{related}({pins[related]})", *side_ties(cell, related),
+                            f".{cell.output}({output})"])
         lines.append(f"  {cell.name} {instance} ({joined});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
