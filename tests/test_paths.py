@@ -282,8 +282,18 @@ def test_path_lines_in_ps():
     assert lines["u1/Y"].edge == "fall" and lines["u2/Y"].time == pytest.approx(254.93)
 
 
+def test_pin_on_the_path_with_its_edge():
+    lines = paths.path_lines(REPORT, "rise")
+    assert paths.at_pin(lines, "u1/Y", "rise", "fall").delay == pytest.approx(193.38)
+    with pytest.raises(PathError, match="is fall at u1/Y, where the deck is rise"):
+        paths.at_pin(lines, "u1/Y", "rise", "rise")
+    with pytest.raises(PathError, match="does not pass u3/A"):
+        paths.at_pin(lines, "u3/A", "rise", "fall")
+
+
 @pytest.mark.parametrize("old, new, says", [
     ("path rise\n", "", "no report_checks section for the rise edge"),
+    ("       Slew       Delay", "No paths found.\n       Slew       Delay", "finds no path for the rise edge"),
     ("   0.077631    0.000000    0.254930 ^ out (out)\n", "", "does not run from in to out"),
     ("0.242346    0.006000", "0.242346    0.0x6000", "garbled report_checks line"),
     (" time 1ns\n", "", "no time unit"),

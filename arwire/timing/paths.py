@@ -539,11 +539,20 @@ def path_lines(log, edge):
         except ValueError:
             raise PathError(f"garbled report_checks line: {line.strip()}") from None
         found.append(PathLine(matched.group(5), "rise" if matched.group(4) == "^" else "fall", slew, delay, time))
-    if not found or found[0].pin != "in" or found[-1].pin != "out":
-        raise PathError(f"the report_checks section for the {edge} edge at in does not run from in to out")
     if "No paths found." in lines[start + 1:stop]:
         raise PathError(f"OpenSTA finds no path for the {edge} edge at in")
+    if not found or found[0].pin != "in" or found[-1].pin != "out":
+        raise PathError(f"the report_checks section for the {edge} edge at in does not run from in to out")
     return {line.pin: line for line in found}
+
+
+def at_pin(lines, pin, edge, wanted):
+    """The report_checks line of a pin on the path for an edge at in, which must carry the edge `wanted`."""
+    if pin not in lines:
+        raise PathError(f"OpenSTA's {edge} path at in does not pass {pin}")
+    if lines[pin].edge != wanted:
+        raise PathError(f"OpenSTA's {edge} path at in is {lines[pin].edge} at {pin}, where the deck is {wanted}")
+    return lines[pin]
 
 
 @dataclass(frozen=True)
@@ -728,11 +737,9 @@ def spef_session(work, bench):
                   top=work.design.name, spef=work.spef, slew=f"{bench.slew / bench.time_ps:.9g}", cells=bench.cells)
     for edge in EDGES:
         lines = path_lines(log, edge)
-        for item in work.design.stages:
-            pin = deck_node(f"{item.instance}:{item.input_pin}")
-            if pin not in lines:
-                raise PathError(f"OpenSTA's {edge} path at in does not pass {pin}")
-            work.slews[edge, item.index] = lines[pin].slew
+        for item, before in zip(work.design.stages, [edge] + output_edges(work.design, edge)[:-1]):
+            pin = at_pin(lines, deck_node(f"{item.instance}:{item.input_pin}"), edge, before)
+            work.slews[edge, item.index] = pin.slew
         deck = work.folder / "sta" / f"{edge}.sp_1.sp"
         if not deck.is_file():
             raise PathError(f"write_path_spice wrote no {deck}")
@@ -809,16 +816,14 @@ def compare(work, bench):
         lines = path_lines(work.log, edge)
         measured = work.measured[edge]
         outputs = output_edges(design, edge)
-        end = lines.get(deck_node(design.end))
-        if end is None:
-            raise PathError(f"OpenSTA's {edge} path at in does not reach {deck_node(design.end)}")
+        end = at_pin(lines, deck_node(design.end), edge, outputs[-1])
         figures.append(Figure(design.name, point, edge, "path delay", f"in to {deck_node(design.end)}",
                               measured.path, end.time))
         stages = []
-        for item, output in zip(design.stages, outputs):
-            pin = lines[deck_node(f"{item.instance}:{item.input_pin}")]
-            driver = lines[deck_node(f"{item.instance}:{item.cell.output}")]
-            sink = lines[deck_node(item.sink)]
+        for item, output, before in zip(design.stages, outputs, [edge] + outputs[:-1]):
+            pin = at_pin(lines, deck_node(f"{item.instance}:{item.input_pin}"), edge, before)
+            driver = at_pin(lines, deck_node(f"{item.instance}:{item.cell.output}"), edge, output)
+            sink = at_pin(lines, deck_node(item.sink), edge, output)
             dcalc = delays[item.instance, output].delay
             if abs(dcalc - driver.delay) > 1e-3:
                 raise PathError(f"{item.label}: report_dcalc gives {dcalc:.4f} ps and report_checks "
