@@ -136,16 +136,52 @@ def test_diagonal_norm_estimate(diagonal, low):
 
 # deflation of the rho operator on E0^-1 b
 
-def test_uniform_ladder_rho_word_is_exactly_zero():
+def test_uniform_ladder_rho_word_is_zero_to_rounding():
+    # E0^-1 b is the all-ones node vector and Gw has zero row sums, so the image is zero in exact arithmetic.
+    # What is left is the solve's rounding of the unit start vector, which differs by host and library version
+    # (exact zeros on one host, entries of 3.2e-16 on another, about 1.1e-15 in norm). It is held a hundred
+    # times under the absolute floor that deflates it, as the unequal ladder's noise is; a wrong stamp gives O(1).
     for net in (ladder(uniform=True), case("ladder_uniform")):
         operator, start = rho_operator(net)
         image = operator.apply(start)
-        assert not np.any(image)
-        assert arnoldi.orthogonalise(image, [], 0.0) is None
+        assert np.linalg.norm(image) <= 0.01 * arnoldi.ABSOLUTE_FLOOR * operator.norm * np.linalg.norm(start)
 
         block = arnoldi.Block("rho")
-        assert not block.add(image, ("rho",))
+        assert not block.add(image, ("rho",), arnoldi.ABSOLUTE_FLOOR * operator.norm)
         assert block.vectors == [] and block.deflated == [("rho",)]
+
+
+@pytest.mark.parametrize("method", [2, 3])
+def test_uniform_ladder_rho_word_not_formed(method):
+    # the construction never applies the rho operator to E0^-1 b, whatever the solve's rounding
+    net = case("ladder_uniform")
+    system = mna.expand(mna.assemble(net))
+    _, start = rho_operator(net)
+    applied = []
+    original = arnoldi.operator
+
+    def counted(name, factor, matrix, size):
+        made = original(name, factor, matrix, size)
+        if name != "rho":
+            return made
+
+        def apply(vector):
+            applied.append(vector)
+            return made.apply(vector)
+
+        return arnoldi.Operator(name, apply, made.norm)
+
+    try:
+        arnoldi.operator = counted
+        if method == 2:
+            rom = reduce.method2(system, {"s": 3, "kappa": 1, "rho": 2})
+        else:
+            rom = reduce.method3(system, {"s": 2, "rho": 2, "kappa": 1}, columns={"s": 1, "rho": 1})
+    finally:
+        arnoldi.operator = original
+    assert all(abs(vector @ start) < 0.99 * np.linalg.norm(vector) for vector in applied)
+    assert rom.counts["structural"] >= 1
+    assert not any(word and all(item == "rho" for item in word) for word in rom.words + rom.deflated)
 
 
 def test_unequal_ladder_rho_word_is_noise_under_the_absolute_floor():

@@ -1,5 +1,7 @@
 """The generated nets: the technology LEF reader, the set's rules, the committed files and the reference SPICE."""
 
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -182,6 +184,24 @@ def test_set_as_written_holds_its_rules(generated):
 
 # committed files
 
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def same_text(written, committed):
+    """True when two texts differ only in numbers that lie within 1e-12 of each other.
+
+    A net's *D_NET total is a sum of up to 472 capacitances written to 17 digits, and Python 3.12 and later sum
+    floats with compensation, so mesh_300's total reads 0.9192185264 there and 0.919218526399998 under 3.11. Two
+    orders of such a sum stay within about 1e-13 of each other, while a changed wire value moves a number far more.
+    """
+    if written == committed:
+        return True
+    if NUMBER.split(written) != NUMBER.split(committed):
+        return False
+    return all(math.isclose(float(ours), float(theirs), rel_tol=1e-12, abs_tol=0.0)
+               for ours, theirs in zip(NUMBER.findall(written), NUMBER.findall(committed)))
+
+
 def test_committed_files_are_the_generators(tmp_path):
     cases.write(tmp_path / "nets")
     written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*") if path.is_file())
@@ -190,7 +210,7 @@ def test_committed_files_are_the_generators(tmp_path):
     assert f"nets/{cases.DESIGN}/{cases.DESIGN}.spef" in written and f"nets/{cases.DESIGN}/{cases.DESIGN}.v" in written
     assert {name for name, _, _ in cases.PATHS} == {path.name for path in PATHS.iterdir()}
     for name in written:
-        assert (tmp_path / name).read_text() == (NETS.parent / name).read_text(), name
+        assert same_text((tmp_path / name).read_text(), (NETS.parent / name).read_text()), name
 
 
 def test_paths_written_where_asked(tmp_path):

@@ -3,6 +3,7 @@
 import dataclasses
 import functools
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -215,8 +216,10 @@ def test_pole_lost_beside_a_far_slower_one_is_refused():
     system = rom.full_corner(mna.expand(mna.assemble(net)), 1.0, 1.0, exact=True, net="star")
     with pytest.raises(CornerError) as error:
         corner.build(system)
-    assert "net star at rho 1, kappa 1: the poles give a an Elmore delay of -0 ps where its moment gives 1 ps" \
-        in one_line(error)
+    # The lost delay is an exact zero, and whether it prints as -0 or 0 depends on how the BLAS kernel
+    # adds signed zeros, so either sign is taken.
+    assert re.search(r"net star at rho 1, kappa 1: the poles give a an Elmore delay of -?0 ps where its moment "
+                     r"gives 1 ps", one_line(error))
 
 
 MOMENT = np.array([10.0, 2e-15])

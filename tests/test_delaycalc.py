@@ -5,6 +5,7 @@ import functools
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from arwire.errors import ArwireError
@@ -339,13 +340,14 @@ def test_estimate_needs_our_thresholds():
         estimate(tree_model(), arc, 40.0)
 
 
-def test_single_resistor_net_with_rounding_below_zero():
-    # one R and C with nothing at the driver: c_near is zero, and comes out as -8.9e-16 fF at (1, 1)
+def test_single_resistor_net_with_rounding_about_zero():
+    # One R and C with nothing at the driver: c_near is zero, and comes out as -8.9e-16 fF at (1, 1) here. Its
+    # sign is the solve's rounding and can differ by host, so it is held to 64 units of rounding of y1.
     net = Net("rc", (Pin("drv", "O"), Pin("snk", "I")), (Resistor("1", "drv", "snk", 0.3),),
               (Capacitor("1", "snk", 7.0),))
     rom, _ = reduce.build(net, 2)
     model = corner.of_rom(rom, 1.0, 1.0)
     y1, y2, y3 = model.admittance
-    assert -1e-9 * y1 < y1 - y2 ** 2 / y3 < 0 and model.pi.c_near == 0
+    assert abs(y1 - y2 ** 2 / y3) <= 64 * np.finfo(float).eps * y1 and model.pi.c_near == 0
     found = estimate(model, tables(LIB, "inv_1"), 40.0)
     assert 0 < found.rise.effective.ceff <= 7.0 and found.rise.sinks[0].wire_delay > 0

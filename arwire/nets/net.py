@@ -107,7 +107,8 @@ class Net:
 
     @property
     def total_capacitance(self):
-        return sum(c.value for c in self.capacitors) + sum(c.value for c in self.couplings)
+        # fsum, so that the total written to a SPEF file is the same under every Python (3.12 changed sum)
+        return math.fsum([*(c.value for c in self.capacitors), *(c.value for c in self.couplings)])
 
     def check(self):
         """Raise NetError for the first fault found; returns the net itself."""

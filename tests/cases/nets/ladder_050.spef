@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder_050 0.042371488
+*D_NET ladder_050 0.042371488000000006
 *CONN
 *I ladder_050_drv:Y O
 *I ladder_050_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder_100 84.74297600000003
+*D_NET ladder_100 84.74297600000001
 *CONN
 *I ladder_100_drv:Y O
 *I ladder_100_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder_200 84.742976
+*D_NET ladder_200 84.74297600000001
 *CONN
 *I ladder_200_drv:Y O
 *I ladder_200_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder_folded 0.08829500779059608
+*D_NET ladder_folded 0.08829500779059611
 *CONN
 *I ladder_folded_drv:Y O
 *I ladder_folded_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET mesh_300 0.919218526399998
+*D_NET mesh_300 0.9192185264
 *CONN
 *I mesh_300_drv:Y O
 *I mesh_300_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET short_4 4.807920568505967
+*D_NET short_4 4.807920568505966
 *CONN
 *I short_4_drv:Y O
 *I short_4_ld1:A I

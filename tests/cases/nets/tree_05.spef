@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET tree_05 0.099922466192
+*D_NET tree_05 0.09992246619199999
 *CONN
 *I tree_05_drv:Y O
 *I tree_05_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET tree_08 0.16735579031200004
+*D_NET tree_08 0.16735579031199999
 *CONN
 *I tree_08_drv:Y O
 *I tree_08_ld1:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET tree_12 251.50102500000014
+*D_NET tree_12 251.501025
 *CONN
 *I tree_12_drv:Y O
 *I tree_12_ld1:A I

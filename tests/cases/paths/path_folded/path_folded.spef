@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET ladder_folded 0.08829500779059608
+*D_NET ladder_folded 0.08829500779059611
 *CONN
 *I u1:Y O
 *I u2:A I
@@ -551,7 +551,7 @@
 150 ladder_folded:149 u2:A 0.010021328506439192
 *END
 
-*D_NET tree_05 0.099922466192
+*D_NET tree_05 0.09992246619199999
 *CONN
 *I u2:Y O
 *I load2_1:A I

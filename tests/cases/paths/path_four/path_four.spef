@@ -15,7 +15,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET tree_08 0.16735579031200004
+*D_NET tree_08 0.16735579031199999
 *CONN
 *I u1:Y O
 *I load1_1:A I
@@ -1010,7 +1010,7 @@
 200 ladder_near:199 u4:A 5.6917480650727805
 *END
 
-*D_NET short_4 0.0048079205685059665
+*D_NET short_4 0.004807920568505966
 *CONN
 *I u4:Y O
 *I load4_1:A I

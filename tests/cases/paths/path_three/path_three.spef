@@ -203,7 +203,7 @@
 3 short_3:1 load2_1:A 8.683842556542062
 *END
 
-*D_NET ladder_050 42.371488
+*D_NET ladder_050 42.37148800000001
 *CONN
 *I u3:Y O
 *I u4:A I

@@ -15,7 +15,7 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET tree_12 251.50102500000014
+*D_NET tree_12 251.501025
 *CONN
 *I u1:Y O
 *I load1_1:A I
@@ -805,7 +805,7 @@
 299 tree_12:287 load1_11:A 0.00890995264039772
 *END
 
-*D_NET ladder_100 84.74297600000003
+*D_NET ladder_100 84.74297600000001
 *CONN
 *I u2:Y O
 *I u3:A I
