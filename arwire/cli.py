@@ -1,5 +1,7 @@
 """The arwire command."""
 
+# numpy, scipy and liberty-parser take over a second to import, so each command imports what it uses and the
+# parser is built from light modules alone; a test holds the copies below to the modules they stand for
 import argparse
 import dataclasses
 import math
@@ -9,21 +11,25 @@ import time
 from pathlib import Path
 
 from . import kit
-from .cells import characterize, liberty, mapping, verilog
 from .cells.cells import CELLS, CellError, cell as find_cell
 from .errors import ArwireError
-from .nets import cases, spef
-from .progress import Progress
-from .reduction import corner, proof, realize, reduce, rom as roms
-from .timing import check, paths, views
 
+ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_LIBERTY_TEXT = "lib/arwire_sky130_tt_025C_1v80.lib"
-DEFAULT_LIBERTY = Path(__file__).resolve().parent.parent / DEFAULT_LIBERTY_TEXT
-DEFAULT_CASES = Path(__file__).resolve().parent.parent / cases.FOLDER
-DEFAULT_PATHS = Path(__file__).resolve().parent.parent / cases.PATH_FOLDER
+DEFAULT_LIBERTY = ROOT / DEFAULT_LIBERTY_TEXT
+CASES_FOLDER = Path("tests") / "cases" / "nets"  # cases.FOLDER
+PATHS_FOLDER = Path("tests") / "cases" / "paths"  # cases.PATH_FOLDER
+CASES_SEED = 1  # cases.SEED
+CHECK_SAMPLES = ("ci", "faults")  # check.SAMPLES
+PATH_SAMPLES = ("ci", "faults")  # paths.SAMPLES
+DEFAULT_CASES = ROOT / CASES_FOLDER
+DEFAULT_PATHS = ROOT / PATHS_FOLDER
 
 
 def command_characterize(arguments):
+    from .cells import characterize, liberty, verilog
+    from .progress import Progress
+
     started = time.monotonic()
     names = arguments.cells.split(",") if arguments.cells else CELLS
     cells = [find_cell(name) for name in names]
@@ -67,6 +73,8 @@ def command_characterize(arguments):
 
 
 def command_map(arguments):
+    from .cells import mapping
+
     counts = mapping.map_design(arguments.design, arguments.lib, arguments.build, top=arguments.top)
     for name, count in counts.items():
         print(f"{name} {count}")
@@ -75,6 +83,8 @@ def command_map(arguments):
 
 
 def command_cases(arguments):
+    from .nets import cases
+
     started = time.monotonic()
     summaries, design = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef,
                                     paths=arguments.paths)
@@ -123,6 +133,8 @@ def column_limits(text):
 
 
 def nesting_order(text):
+    from .reduction import reduce
+
     names = tuple(name.strip() for name in text.split(","))
     for name in names:
         if name not in reduce.GROUPS:
@@ -158,6 +170,8 @@ def listed(names, most=10):
 
 
 def pick_net(path, name):
+    from .nets import spef
+
     nets = spef.read(path).nets
     names = list(nets)
     if name is None and len(nets) == 1:
@@ -183,6 +197,9 @@ def sink_loads(net, given, lib):
     With `pins` each sink that is an instance pin takes the capacitance of its own pin of the cell that the
     SPEF's *D names, and a port keeps its own *L.
     """
+    from .cells import liberty
+    from .reduction import reduce
+
     if given is None:
         if lib is not None:
             raise reduce.ReduceError("--lib names the Liberty of a --load CELL/PIN or pins, and no --load was given")
@@ -217,6 +234,19 @@ def sink_loads(net, given, lib):
     return {pin.node: value for pin in net.sinks}, text
 
 
+def new_file(path, what, error):
+    """Refuse an output file that exists or whose folder does not: arwire writes only new files."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"{path} is a folder; give the {what} to write")
+    if not path.parent.is_dir():
+        state = "is not a folder" if path.parent.exists() else "does not exist"
+        raise error(f"{path}: the folder {path.parent} {state}")
+    if path.exists():
+        raise error(f"{path} exists; arwire writes only new files, so give another name or remove it")
+    return path
+
+
 def corner_text(corner):
     return f"rho {corner[0]:g}, kappa {corner[1]:g}"
 
@@ -226,16 +256,15 @@ def command_reduce(arguments):
     if method == 2:
         for option, value in (("--order", arguments.nesting), ("--columns", arguments.columns)):
             if value is not None:
-                raise reduce.ReduceError(f"{option} applies to Method 3 only")
+                raise ArwireError(f"{option} applies to Method 3 only")
     output = Path(arguments.output)
-    if not output.parent.is_dir():
-        state = "is not a folder" if output.parent.exists() else "does not exist"
-        raise reduce.ReduceError(f"{output}: the folder {output.parent} {state}")
-    if output.is_dir():
-        raise reduce.ReduceError(f"{output} is a folder; give the ROM file to write")
     if output.exists() and Path(arguments.spef).exists() and output.samefile(arguments.spef):
-        raise reduce.ReduceError(f"{output} is the SPEF file read, so the ROM would overwrite it")
+        raise ArwireError(f"{output} is the SPEF file read, so the ROM would overwrite it")
+    new_file(output, "ROM file", ArwireError)
     net = pick_net(arguments.spef, arguments.net)
+
+    # numpy and scipy only once the net is read, so that a wrong file or net name is refused at once
+    from .reduction import proof, reduce
 
     nesting = reduce.NESTING if arguments.nesting is None else arguments.nesting
     expansion = {}
@@ -314,12 +343,10 @@ def wrapped(values, per_line=8, indent="  "):
 
 
 def command_corner(arguments):
+    from .reduction import corner, realize, rom as roms
+
     if arguments.subckt is not None:
-        folder = Path(arguments.subckt).parent
-        if not folder.is_dir():
-            raise corner.CornerError(f"{arguments.subckt}: the folder {folder} does not exist")
-        if Path(arguments.subckt).is_dir():
-            raise corner.CornerError(f"{arguments.subckt} is a folder; give the subcircuit file to write")
+        new_file(arguments.subckt, "subcircuit file", corner.CornerError)
     rom = roms.load(arguments.rom)
     model = corner.of_rom(rom, arguments.rho, arguments.kappa, exact=arguments.exact)
     foster = model.foster()
@@ -378,6 +405,9 @@ def positive_real(text):
 
 
 def command_views(arguments):
+    from .reduction import rom as roms
+    from .timing import views
+
     if (arguments.rho is None) != (arguments.kappa is None):
         raise views.ViewError("--rho and --kappa go together")
     if arguments.corners is not None and arguments.rho is not None:
@@ -385,10 +415,9 @@ def command_views(arguments):
     if arguments.corners is None and arguments.rho is None:
         raise views.ViewError("give --rho and --kappa, or --corners")
     output = Path(arguments.output)
-    if output.exists() and not output.is_dir():
-        raise views.ViewError(f"{output} is not a folder")
+    views.check_folder(output)
     rom = roms.load(arguments.rom)
-    find_cell(arguments.driver)
+    cell = find_cell(arguments.driver)
     if arguments.corners == "unseen":
         points = rom.corners()
     elif arguments.corners is not None:
@@ -401,13 +430,24 @@ def command_views(arguments):
     lib = Path(arguments.lib) if arguments.lib else DEFAULT_LIBERTY
     asked = " ".join(f"{rho:g}:{kappa:g}" for rho, kappa in points).replace(" ", ",")
     command = (f"arwire views {arguments.rom} --corners {asked} --driver {arguments.driver} "
-               f"--slew {arguments.slew:g}" + (f" --lib {arguments.lib}" if arguments.lib else ""))
-    results, report = views.write(rom, points, arguments.driver, arguments.slew, lib, output, command)
-    print(report.read_text(), end="")
-    for result in results:
-        for path in result.files:
-            print(f"wrote {path}")
+               f"--slew {arguments.slew:g}" + (f" --lib {arguments.lib}" if arguments.lib else "")
+               + (" --flat" if arguments.flat else ""))
+    results, report = views.write(rom, points, arguments.driver, arguments.slew, lib, output, command,
+                                  flat=arguments.flat)
+
+    # the worst of each figure here, every figure in the report
+    net = rom.source_net()
+    print(f"net {net.name} at {len(results)} corner{'s' if len(results) != 1 else ''}, driven by {cell.name} at an "
+          f"input slew of {arguments.slew:g} ps")
+    print("\n".join(views.summary(results)))
+    files = [path for result in results for path in result.files]
+    sdfs = sum(path.suffix == ".sdf" for path in files)
+    print(f"wrote {sdfs} SDF and {len(files) - sdfs} SPEF files to {output}")
     print(f"wrote {report}")
+    named = views.named_driver(net, cell)
+    if named:
+        print(f"arwire: warning: the SPEF's *D names {named} at the driver pin {net.driver.node} of net {net.name}, "
+              f"and these views are timed with {cell.name}", file=sys.stderr)
     return 0
 
 
@@ -434,6 +474,9 @@ def slews(text):
 
 
 def command_check_corners(arguments):
+    from .progress import Progress
+    from .timing import check
+
     started = time.monotonic()
     if arguments.all and arguments.nets:
         raise check.CheckError("give --nets or --all, not both")
@@ -478,6 +521,9 @@ def command_check_corners(arguments):
 
 
 def command_check_paths(arguments):
+    from .progress import Progress
+    from .timing import check, paths
+
     started = time.monotonic()
     sample = paths.SAMPLES[arguments.sample]
     changes = {}
@@ -608,8 +654,8 @@ def main(argv=None):
     map_command.set_defaults(handler=command_map)
 
     cases_command = commands.add_parser("cases", help="write the generated test nets as SPEF and reference SPICE")
-    cases_command.add_argument("-o", "--output", default=str(cases.FOLDER))
-    cases_command.add_argument("--seed", type=whole, default=cases.SEED)
+    cases_command.add_argument("-o", "--output", default=str(CASES_FOLDER))
+    cases_command.add_argument("--seed", type=whole, default=CASES_SEED)
     cases_command.add_argument("--lef", help="technology LEF (default: the kit's nominal one)")
     cases_command.add_argument("--paths", help="folder for the path designs (default: paths/ beside the nets)")
     cases_command.set_defaults(handler=command_cases)
@@ -658,14 +704,18 @@ def main(argv=None):
     views_command.add_argument("--driver", required=True, help="driving cell, for example inv_4")
     views_command.add_argument("--slew", type=positive_real, required=True, help="the driver's input slew in ps")
     views_command.add_argument("--lib", help=f"Liberty of the driving cell (default {DEFAULT_LIBERTY_TEXT})")
-    views_command.add_argument("-o", "--output", required=True, help="folder for the views and the report")
+    views_command.add_argument("--flat", action="store_true",
+                               help="write each instance path of the SDF as one escaped name (u_core\\/_103_), "
+                                    "for a flat netlist")
+    views_command.add_argument("-o", "--output", required=True,
+                               help="a new or empty folder for the views and the report")
     views_command.set_defaults(handler=command_views)
 
     check_command = commands.add_parser("check", help="check ROMs against ngspice on the full nets")
     checks = check_command.add_subparsers(dest="check", required=True)
     corners_command = checks.add_parser(
         "corners", help="sink delays of ROMs built at (1, 1) against ngspice on the full nets at unseen corners")
-    corners_command.add_argument("--sample", choices=sorted(check.SAMPLES), default="ci",
+    corners_command.add_argument("--sample", choices=CHECK_SAMPLES, default="ci",
                                  help="the fixed sample to run (default ci)")
     chosen = corners_command.add_mutually_exclusive_group()
     chosen.add_argument("--nets", type=names, help="comma-separated case nets in place of the sample's")
@@ -690,7 +740,7 @@ def main(argv=None):
     corners_command.set_defaults(handler=command_check_corners)
     paths_command = checks.add_parser(
         "paths", help="whole paths in ngspice against OpenSTA with our reduced nets and SDF")
-    paths_command.add_argument("--sample", choices=sorted(paths.SAMPLES), default="ci",
+    paths_command.add_argument("--sample", choices=PATH_SAMPLES, default="ci",
                                help="the fixed sample to run (default ci)")
     paths_command.add_argument("--paths", type=names, help="comma-separated path designs in place of the sample's")
     paths_command.add_argument("--corners", type=corner_list,

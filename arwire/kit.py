@@ -10,8 +10,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .errors import ArwireError
 
 KIT = "sky130A"
@@ -175,6 +173,9 @@ def header_text(path):
 def read_header(corner_name, path=None):
     corner(corner_name)
     path = Path(path) if path else kit_liberty(corner_name)
+    # liberty-parser takes half a second to import, so only the commands that read a header load it
+    from liberty.parser import parse_liberty
+
     try:
         library = parse_liberty(header_text(path))
     except KitError:
@@ -263,6 +264,8 @@ def cell_area(cell, path=None):
 def liberty_corner(path):
     """The corner a Liberty file was written for, from its default_operating_conditions."""
     path = Path(path)
+    from liberty.parser import parse_liberty
+
     try:
         library = parse_liberty(header_text(path))
     except KitError:

@@ -1,5 +1,6 @@
 """The arwire command as a user meets it: refusals, progress and the installed script."""
 
+import os
 import subprocess
 import sys
 import threading
@@ -396,8 +397,8 @@ def test_reduce_one_net_of_several(capsys, tmp_path):
     assert cli.main(["reduce", str(two), "--net", "tree_03", "--method", "2", "-o", str(tmp_path / "r.npz")]) == 0
     assert rom.load(tmp_path / "r.npz").net == "tree_03"
     assert "ladder_uniform, tree_03" in refused(capsys, ["reduce", str(two), "--method", "2",
-                                                         "-o", str(tmp_path / "r.npz")])
-    line = refused(capsys, ["reduce", str(two), "--net", "nokit", "--method", "2", "-o", str(tmp_path / "r.npz")])
+                                                         "-o", str(tmp_path / "r2.npz")])
+    line = refused(capsys, ["reduce", str(two), "--net", "nokit", "--method", "2", "-o", str(tmp_path / "r2.npz")])
     assert "no net nokit" in line and "ladder_uniform, tree_03" in line
 
 
@@ -493,11 +494,11 @@ def one_resistor(capacitance=True):
 # one vector for each of the n s levels. Any basis of that net is over half of it.
 def test_reduce_vector_limit(capsys, tmp_path):
     path = write_net(tmp_path / "one.spef", one_resistor())
-    options = ["--method", "3", "--order", "s,kappa", "--columns", "s=all", "-o", str(tmp_path / "r.npz")]
-    assert cli.main(["reduce", str(path), "--moments", "s=59,kappa=0"] + options) == 0
+    options = ["--method", "3", "--order", "s,kappa", "--columns", "s=all"]
+    assert cli.main(["reduce", str(path), "--moments", "s=59,kappa=0", "-o", str(tmp_path / "r.npz")] + options) == 0
     assert "would be more than half of the net's 3 unknowns" in capsys.readouterr().out
     assert "formed 61 vectors, over 20 times the net's 3 unknowns" in refused(
-        capsys, ["reduce", str(path), "--moments", "s=60,kappa=0"] + options)
+        capsys, ["reduce", str(path), "--moments", "s=60,kappa=0", "-o", str(tmp_path / "r2.npz")] + options)
 
 
 def test_reduce_no_finite_pole(capsys, tmp_path):
@@ -833,3 +834,51 @@ def test_reduce_into_a_closed_pipe_still_writes_the_rom(tmp_path):
     error = process.stderr.read().decode()
     assert process.wait() == 0 and error == ""
     assert rom.load(path).net == "tree_05"
+
+
+# outputs: the folder must exist and no file is overwritten, in reduce, corner and views alike
+
+def test_reduce_refuses_an_existing_rom_through_the_installed_script(tmp_path):
+    script = Path(sys.executable).parent / "arwire"
+    path = tmp_path / "rom.npz"
+    path.write_bytes(b"an earlier file")
+    done = subprocess.run([str(script), "reduce", str(SMALLEST), "--method", "2", "-o", str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr == f"arwire: {path} exists; arwire writes only new files, so give another name or remove it\n"
+    assert path.read_bytes() == b"an earlier file"
+
+
+def test_corner_refuses_an_existing_subcircuit(capsys, roms, tmp_path):
+    path = tmp_path / "tree.sub"
+    path.write_text("* an earlier file\n")
+    line = refused(capsys, ["corner", str(roms["tree_05"]), "--rho", "1", "--kappa", "1", "--subckt", str(path)])
+    assert line == f"arwire: {path} exists; arwire writes only new files, so give another name or remove it"
+    assert path.read_text() == "* an earlier file\n"
+
+
+# start-up
+
+def test_help_and_a_refused_net_load_no_heavy_package(tmp_path):
+    # numpy, scipy and liberty-parser took 1.4 s of a 1.7 s `arwire reduce --help`
+    script = Path(sys.executable).parent / "arwire"
+    for argv in (["--help"], ["reduce", "--help"], ["views", "--help"], ["check", "corners", "--help"],
+                 ["check", "paths", "--help"],
+                 ["reduce", str(SMALLEST), "--net", "nokit", "--method", "2", "-o", str(tmp_path / "r.npz")]):
+        done = subprocess.run([str(script), *argv], capture_output=True, text=True,
+                              env={**os.environ, "PYTHONPROFILEIMPORTTIME": "1"})
+        loaded = {line.split("|")[-1].strip() for line in done.stderr.splitlines() if line.startswith("import time:")}
+        assert len(loaded) > 20, done.stderr[-500:]
+        heavy = {name for name in loaded if name.split(".")[0] in ("numpy", "scipy", "liberty", "sympy", "matplotlib",
+                                                                    "spicelib", "tqdm")}
+        assert heavy == set(), (argv, sorted(heavy)[:5])
+
+
+def test_parser_constants_follow_their_modules():
+    from arwire.nets import cases
+    from arwire.timing import check, paths
+
+    assert cli.CASES_FOLDER == cases.FOLDER and cli.PATHS_FOLDER == cases.PATH_FOLDER
+    assert cli.CASES_SEED == cases.SEED
+    assert sorted(cli.CHECK_SAMPLES) == sorted(check.SAMPLES)
+    assert sorted(cli.PATH_SAMPLES) == sorted(paths.SAMPLES)

@@ -422,9 +422,10 @@ def test_path_delay_against_our_own_stage_runs(folded, tmp_path):
         assert abs(total - measured.path) <= 0.02 * measured.path, (edge, total, measured.path)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: nor2_1 driving tree_08 past its max_capacitance (2.5 ns "
-                                       "output ramp) misses the wire-delay bound, 1.72 of it at (0.7, 0), because "
-                                       "the receivers' inputs are taken as linear pin capacitances")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "nor2_1 driving tree_08 past its max_capacitance (2.5 ns output ramp) misses the wire-delay bound, 1.72 of it "
+    "at (0.7, 0); a full-net stage run misses as the ROM does, so the gap is not in the ROM; listed as "
+    "project:path-overload"))
 def test_overloaded_path_measured_past_its_limits(tmp_path):
     sample = paths.Sample(("path_overload",), ((0.7, 0.0),))
     outcome = paths.run(sample, DESIGNS, LIBERTY, tmp_path, "test", limits=False)

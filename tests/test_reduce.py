@@ -386,9 +386,9 @@ def test_proof_passes_with_a_sink_one_via_from_the_driver(method):
     assert any(row.output == "u1:A" and "kappa" in row.word for row in result.rows)
 
 
-@pytest.mark.xfail(strict=True, reason="the 131x miss of the design review does not show here: counting only s "
-                   "operators, the worst kappa word at the via sink is 7.7e-6 (Method 2) and 3.9e-6 (Method 3) "
-                   "of its bound")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "design review finding R9 did not reproduce: its 131x miss does not show here, since counting only s operators "
+    "the worst kappa word at the via sink is 7.7e-6 (Method 2) and 3.9e-6 (Method 3) of its bound"))
 @pytest.mark.parametrize("method", [2, 3])
 def test_floor_counting_only_s_would_miss_a_kappa_word(method):
     result = via_proof(method)

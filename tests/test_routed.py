@@ -245,17 +245,17 @@ def test_facing_pieces_on_two_layers_refused(monkeypatch):
 STAGED = {"u_core/_0009_": "a21oi_1", "_0031_": "nand2_1"}
 
 
-def staged(viewed, name, tmp_path, kind, with_sdf=False):
+def staged(viewed, name, tmp_path, kind, sdf_path=None, log=False):
     model, files = viewed[0][name]
     net = model.source_net()
     path = tmp_path / "stage.v"
     path.write_text(netlist.stage("top", net, "inv_1", STAGED[name], None))
     written = files[CORNERS[0]]
-    extra = {"sdf": written["sdf"]} if with_sdf else {}
+    extra = {"sdf": sdf_path} if sdf_path else {}
     driver = net.driver.node.rpartition(":")[0]
-    log = sta.run("dcalc.tcl", tmp_path / kind, liberty=LIBERTY, netlist=path, top="top", spef=written[kind],
-                  slew=0.04, drivers=[driver], **extra)
-    return sta.driver_delays(log), driver
+    text = sta.run("dcalc.tcl", tmp_path / kind, liberty=LIBERTY, netlist=path, top="top", spef=written[kind],
+                   slew=0.04, drivers=[driver], **extra)
+    return text if log else (sta.driver_delays(text), driver)
 
 
 @pytest.mark.parametrize("name", STAGED)
@@ -266,10 +266,38 @@ def test_stage_netlist_takes_the_spef_views(viewed, name, tmp_path):
         assert reduced[driver, edge].delay == pytest.approx(full[driver, edge].delay, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, raises=sta.StaError, reason=(
-    "netlist.stage writes a flat netlist, where u_core/_103_ is one escaped name; OpenSTA 3.1.0's SPEF reader "
-    "finds such a name from the SPEF's u_core/_103_:Y, but its SDF reader takes the / of u_core/_103_/Y as "
-    "hierarchy only (warning 185, pin not found); the same SDF annotates the design's own hierarchical netlist"))
-@pytest.mark.parametrize("name", ["u_core/_0009_"])
+def flat_views(viewed, name, folder):
+    """`arwire views --flat` of the net at the first corner, whose SDF names u_core/_103_ as one instance."""
+    index = NETS.index(name)
+    rho, kappa = CORNERS[0]
+    assert cli.main(["views", str(viewed[1] / f"net{index}.npz"), "--rho", f"{rho:g}", "--kappa", f"{kappa:g}",
+                     "--driver", "inv_1", "--slew", "40", "--flat", "-o", str(folder)]) == 0
+    return folder / f"{re.sub('/', '%2F', name)}_rho{rho:g}_kappa{kappa:g}.sdf"
+
+
+def test_flat_sdf_escapes_the_divider(viewed, tmp_path):
+    # netlist.stage writes u_core/_103_ as one escaped name, as a flattened netlist does, where the SDF of the
+    # design's own netlist keeps the hierarchy
+    name = "u_core/_0009_"
+    flat = flat_views(viewed, name, tmp_path / "flat").read_text()
+    hierarchical = viewed[0][name][1][CORNERS[0]]["sdf"].read_text()
+    assert "(INTERCONNECT u_core\\/_103_/Y u_core\\/_104_/A2 " in flat
+    assert "(INTERCONNECT u_core/_103_/Y u_core/_104_/A2 " in hierarchical
+    assert "// each instance path is one escaped name, for a flat netlist" in flat
+    assert "escaped name" not in hierarchical
+
+
+@pytest.mark.parametrize("name", ["u_core/_0009_", "_0031_"])
 def test_stage_netlist_takes_the_sdf(viewed, name, tmp_path):
-    staged(viewed, name, tmp_path, "reduced.spef", with_sdf=True)
+    # sta.run refuses a log with any warning, such as a pin of the SDF not found in the netlist
+    sdf_path = flat_views(viewed, name, tmp_path / "flat")
+    log = staged(viewed, name, tmp_path, "reduced.spef", sdf_path=sdf_path, log=True)
+    entries = sdf.read(sdf_path.read_text()).entries
+    read = {(wire.driver, wire.load): wire for wire in sta.wires(log)}
+    assert len(read) == len(entries) == len(viewed[0][name][0].source_net().sinks)
+    scale = sta.time_unit(log)
+    for entry in entries:
+        # the flat SDF reads back with the divider escaped inside the instance name
+        wire = read[tuple(sta_name(pin.replace("\\/", "/")) for pin in (entry.source, entry.load))]
+        assert wire.rise * scale == pytest.approx(entry.rise, abs=2e-6, rel=1e-6)
+        assert wire.fall * scale == pytest.approx(entry.fall, abs=2e-6, rel=1e-6)

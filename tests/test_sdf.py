@@ -129,6 +129,35 @@ def test_spef_escapes_taken_off(ours, written):
     assert back.source == ours.replace("\\", "")
 
 
+@pytest.mark.parametrize("ours, written", [
+    ("top/sub/u1:A", r"top\/sub\/u1/A"),
+    ("u_core/x\\/y:Y", r"u_core\/x\/y/Y"),
+    ("ld[2]:A", r"ld\[2\]/A"),
+    ("plain:Y", "plain/Y"),
+    ("in", "in"),
+])
+def test_flat_pin_paths(ours, written):
+    # a flattened netlist names u_core/_103_ as one instance, so every divider of the instance is escaped
+    assert sdf.pin_path(ours, flat=True) == written
+
+
+def test_flat_file_says_so():
+    flat, plain = dumps(flat=True), dumps()
+    assert "// each instance path is one escaped name, for a flat netlist" in flat.splitlines()
+    assert "escaped name" not in plain
+    assert flat.replace("// each instance path is one escaped name, for a flat netlist\n", "") == plain
+
+
+def test_the_spefs_driver_cell_named_beside_ours():
+    found = sdf.read(dumps(named="sky130_fd_sc_hd__buf_6"))
+    assert found.comments[2] == ("the SPEF's *D names sky130_fd_sc_hd__buf_6 at the driver pin, and these delays are "
+                                 "timed with sky130_fd_sc_hd__inv_1")
+    with pytest.raises(SdfError, match="not a cell name"):
+        dumps(named="buf 6")
+    with pytest.raises(SdfError, match="goes with one driver"):
+        dumps(driver=None, slew=None, stages=[("n", "sky130_fd_sc_hd__inv_1", 40.0, 40.0)], named="x")
+
+
 # refusals
 
 def refused(match, **changes):

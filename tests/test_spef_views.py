@@ -450,8 +450,9 @@ def test_opensta_reads_our_rnet_pi_model_rising(models, sta_rnet, name):
     check_pi(sta_rnet[(name, "rise")], models[name][1])
 
 
-@pytest.mark.xfail(strict=True, reason="tool: OpenSTA 3.1.0 keeps an *R_NET's pi model under the rise transition "
-                                       "only, so a falling output sees the pin capacitances alone")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "tool: OpenSTA 3.1.0 keeps an *R_NET's pi model under the rise transition only, so a falling output sees the "
+    "pin capacitances alone; listed as project:opensta-rnet-fall"))
 @pytest.mark.parametrize("name", NETS)
 def test_opensta_reads_our_rnet_pi_model_falling(models, sta_rnet, name):
     check_pi(sta_rnet[(name, "fall")], models[name][1])

@@ -48,10 +48,11 @@ def test_wire_capacitance_as_ours(report, name):
 
 FOLDED = ("tool: OpenSTA 3.1.0 grounds a capacitor between two nodes of one net at both ends, so on ladder_folded "
           "it counts 28.1 fF of our 88.3 fF twice and its wire delay is 1.85 times our Elmore delay, which leaves "
-          "floating capacitors out; no ngspice run has said which of the two delays is nearer")
+          "floating capacitors out; no ngspice run has said which of the two delays is nearer; listed as "
+          "project:opensta-floating")
 
 
-@pytest.mark.xfail(strict=True, reason=FOLDED)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=FOLDED)
 def test_folded_wire_capacitance_as_ours(report):
     nets, log = report
     total = nets["ladder_folded"].total_capacitance
@@ -79,7 +80,7 @@ def test_tree_wire_delays_near_elmore(report, name):
             assert value * 1e3 == pytest.approx(expected, rel=0.05, abs=0.05), wire
 
 
-@pytest.mark.xfail(strict=True, reason=FOLDED)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=FOLDED)
 def test_folded_wire_delay_near_elmore(report):
     nets, log = report
     ours = elmore(nets["ladder_folded"], liberty.pin_capacitance(LIBERTY, "sky130_fd_sc_hd__nand2_1", "A"))
@@ -87,8 +88,9 @@ def test_folded_wire_delay_near_elmore(report):
         assert wire.rise * 1e3 == pytest.approx(ours[wire.load], rel=0.05, abs=0.05), wire
 
 
-@pytest.mark.xfail(strict=True, reason="tool: OpenSTA 3.1.0 overstates the wire delays of a net with resistor loops "
-                                       "(mesh_300 up to 2.48 ns against our Elmore delays under 50 ps), with no warning")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "tool: OpenSTA 3.1.0 overstates the wire delays of a net with resistor loops (mesh_300 up to 2.48 ns against "
+    "our Elmore delays under 50 ps), with no warning; listed as project:opensta-loops"))
 def test_mesh_wire_delays_near_elmore(report):
     nets, log = report
     ours = elmore(nets["mesh_300"], liberty.pin_capacitance(LIBERTY, "sky130_fd_sc_hd__nand2_1", "A"))

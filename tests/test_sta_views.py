@@ -100,7 +100,7 @@ RNET_FALL = {
 def loop_miss(at):
     return pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "tool: OpenSTA 3.1.0 leaves out each resistor that closes a loop when it reduces a *D_NET to a pi model, "
-        "so on mesh_300 " + LOOPS[at]))
+        "so on mesh_300 " + LOOPS[at] + "; listed as project:opensta-loops"))
 
 
 def rnet_miss(name, at):
@@ -109,7 +109,7 @@ def rnet_miss(name, at):
         "tool: OpenSTA 3.1.0 stores an *R_NET's pi model under the rise transition only, so a falling output "
         f"sees the pin capacitance alone: on {name} at ({at[0]:g}, {at[1]:g}) inv_1's falling driver delay is "
         f"{found:.1f} ps with the *R_NET against {full:.1f} ps with the full *D_NET "
-        f"({(found - full) / full:+.1%}), with no warning"))
+        f"({(found - full) / full:+.1%}), with no warning; listed as project:opensta-rnet-fall"))
 
 
 def params(edges=(None,), fall_miss=False):

@@ -127,15 +127,23 @@ def test_bound_just_past_the_floor():
 
 # the command
 
-def test_command_writes_and_prints(capsys, tree, tmp_path):
+def test_command_writes_and_prints_a_summary(capsys, tree, tmp_path):
     path = tree[0]
-    assert cli.main(["views", str(path), "--rho", "1", "--kappa", "1", "--driver", "inv_1", "--slew", "300",
+    assert cli.main(["views", str(path), "--corners", "1:1,1.4:2", "--driver", "inv_1", "--slew", "300",
                      "-o", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert out.startswith(f"# written by arwire views {path} --corners 1:1 --driver inv_1 --slew 300\n")
-    assert "driver sky130_fd_sc_hd__inv_1 at an input slew of 300 ps, tt_025C_1v80" in out
-    assert out.endswith(f"wrote {tmp_path / 'tree_05_report.txt'}\n")
+    captured = capsys.readouterr()
+    report = tmp_path / "tree_05_report.txt"
+    lines = captured.out.splitlines()
+    assert lines[0] == "net tree_05 at 2 corners, driven by sky130_fd_sc_hd__inv_1 at an input slew of 300 ps"
+    # the worst of each kind, as the report closes, and where the rest went
+    closing = report.read_text().splitlines()[-5:]
+    assert lines[1:6] == closing and closing[0].startswith("driver-model error, worst wire delay: ")
+    assert lines[6:] == [f"wrote 2 SDF and 6 SPEF files to {tmp_path}", f"wrote {report}"]
+    assert report.read_text().startswith(f"# written by arwire views {path} --corners 1:1,1.4:2 --driver inv_1 "
+                                         f"--slew 300\n")
     assert (tmp_path / "tree_05_rho1_kappa1.sdf").is_file()
+    # tree_05's SPEF names no cell at its driver pin, so nothing is said of one
+    assert captured.err == ""
 
 
 @pytest.mark.parametrize("options, named", [
@@ -284,3 +292,73 @@ def test_file_stem(name, stem):
 
 def test_file_stems_of_two_names_differ():
     assert views.file_stem("a/b") != views.file_stem("a_b") != views.file_stem("a%2Fb")
+
+
+# the output folder, and the driver the SPEF names
+
+def test_command_refuses_a_folder_of_earlier_views(capsys, tree, tmp_path):
+    first = ["views", str(tree[0]), "--rho", "1", "--kappa", "1", "--driver", "inv_4", "--slew", "40",
+             "-o", str(tmp_path / "out")]
+    assert cli.main(first) == 0
+    capsys.readouterr()
+    before = {path.name: path.read_bytes() for path in (tmp_path / "out").iterdir() if path.is_file()}
+    script = Path(sys.executable).parent / "arwire"
+    again = subprocess.run([str(script), "views", str(tree[0]), "--rho", "1.4", "--kappa", "2", "--driver", "inv_1",
+                            "--slew", "40", "-o", str(tmp_path / "out")], capture_output=True, text=True)
+    assert again.returncode == 1 and again.stdout == ""
+    assert again.stderr == (f"arwire: {tmp_path / 'out'} is not empty; views go into a new or empty folder, so that "
+                            f"no earlier view is left beside a report that does not cover it\n")
+    assert {path.name: path.read_bytes() for path in (tmp_path / "out").iterdir() if path.is_file()} == before
+
+
+def test_command_takes_an_empty_folder_and_makes_a_new_one(capsys, tree, tmp_path):
+    (tmp_path / "empty").mkdir()
+    for folder in (tmp_path / "empty", tmp_path / "new"):
+        assert cli.main(["views", str(tree[0]), "--rho", "1", "--kappa", "1", "--driver", "inv_1", "--slew", "40",
+                         "-o", str(folder)]) == 0
+        assert (folder / "tree_05_report.txt").is_file()
+
+
+def test_command_refuses_a_folder_whose_own_folder_is_missing(capsys, tree, tmp_path):
+    # as arwire reduce refuses a ROM file in a folder that does not exist
+    line = refused(capsys, ["views", str(tree[0]), "--rho", "1", "--kappa", "1", "--driver", "inv_1", "--slew", "40",
+                            "-o", str(tmp_path / "a" / "b")])
+    assert line == f"arwire: {tmp_path / 'a' / 'b'}: the folder {tmp_path / 'a'} does not exist"
+    assert not (tmp_path / "a").exists()
+
+
+ROUTED = ROOT / "tests" / "cases" / "nets" / "routed" / "routed.spef"
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """The ROM of the routed design's net u_core/_0007_, whose *D names inv_4 at its driver pin."""
+    path = tmp_path_factory.mktemp("routed") / "long.npz"
+    assert cli.main(["reduce", str(ROUTED), "--net", "u_core/_0007_", "--method", "3", "--load", "pins",
+                     "-o", str(path)]) == 0
+    return path
+
+
+def test_a_driver_other_than_the_spefs_is_named(routed, tmp_path):
+    script = Path(sys.executable).parent / "arwire"
+    done = subprocess.run([str(script), "views", str(routed), "--rho", "1", "--kappa", "1", "--driver", "inv_1",
+                           "--slew", "40", "-o", str(tmp_path / "out")], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stderr == ("arwire: warning: the SPEF's *D names sky130_fd_sc_hd__inv_4 at the driver pin "
+                           "u_core/_101_:Y of net u_core/_0007_, and these views are timed with "
+                           "sky130_fd_sc_hd__inv_1\n")
+    report = (tmp_path / "out" / "u_core%2F_0007__report.txt").read_text()
+    assert ("the SPEF's *D names sky130_fd_sc_hd__inv_4 at the driver pin u_core/_101_:Y; every figure here is "
+            "timed with sky130_fd_sc_hd__inv_1") in report
+    comments = sdf.read((tmp_path / "out" / "u_core%2F_0007__rho1_kappa1.sdf").read_text()).comments
+    assert any("driver sky130_fd_sc_hd__inv_1, input slew 40.0 ps" in line for line in comments)
+    assert any("the SPEF's *D names sky130_fd_sc_hd__inv_4 at the driver pin, and these delays are timed with "
+               "sky130_fd_sc_hd__inv_1" in line for line in comments)
+
+
+def test_the_spefs_own_driver_is_not_remarked(capsys, routed, tmp_path):
+    assert cli.main(["views", str(routed), "--rho", "1", "--kappa", "1", "--driver", "inv_4", "--slew", "40",
+                     "-o", str(tmp_path / "out")]) == 0
+    assert capsys.readouterr().err == ""
+    assert "*D names" not in (tmp_path / "out" / "u_core%2F_0007__report.txt").read_text()
+    assert "*D names" not in (tmp_path / "out" / "u_core%2F_0007__rho1_kappa1.sdf").read_text()

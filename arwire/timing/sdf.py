@@ -70,9 +70,13 @@ def spef_parts(text):
     return parts + [part]
 
 
-def pin_path(name):
+def pin_path(name, flat=False):
     """Our pin name in SDF form; an unescaped `/` in the instance part is the hierarchy divider, and an escaped
-    one (x\\/y, one instance of a flat netlist) stays part of its level."""
+    one (x\\/y, one instance of a flat netlist) stays part of its level.
+
+    With `flat` the whole instance path is one escaped name (u_core\\/_103_/Y), for a flattened netlist whose
+    instance is named u_core/_103_ although the SPEF writes that name with the divider unescaped.
+    """
     if not isinstance(name, str) or not name:
         raise SdfError(f"pin name {name!r} is not a name")
     if any(not (character.isascii() and character.isprintable()) or character.isspace() for character in name):
@@ -80,8 +84,10 @@ def pin_path(name):
     instance, delimiter, pin = name.rpartition(DELIMITER)
     if not delimiter:
         return identifier(re.sub(r"\\(.)", r"\1", name), name, bit=True)
-    return DIVIDER.join(identifier(part, name) for part in spef_parts(instance)) + DIVIDER + \
-        identifier(pin, name, bit=True)
+    parts = spef_parts(instance)
+    if flat:
+        parts = [DIVIDER.join(parts)]
+    return DIVIDER.join(identifier(part, name) for part in parts) + DIVIDER + identifier(pin, name, bit=True)
 
 
 # values
@@ -119,11 +125,14 @@ def cell_name(driver):
     return driver
 
 
-def dumps(design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None):
+def dumps(design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None, named=None,
+          flat=False):
     """The text of a DELAYFILE; `corner` is (rho, kappa), `slew` the driver's input slew in ps.
 
     A file of a path's nets gives `stages` in place of one driver and slew: (net, driver cell, input slew of
-    the rise values, input slew of the fall values) for each net, each written on a comment line.
+    the rise values, input slew of the fall values) for each net, each written on a comment line. `named` is
+    the cell that the SPEF's *D gives the driver pin, where that is not `driver`. With `flat` each instance
+    path is written as one escaped name (see `pin_path`).
     """
     entries = list(entries)
     if not entries:
@@ -140,7 +149,12 @@ def dumps(design, entries, *, library_corner, corner, command, driver=None, slew
     where = f"rho {rho_text}, kappa {kappa_text}, library corner {comment(library_corner, 'library corner')}"
     if stages is None:
         drivers = [f"// driver {cell_name(driver)}, input slew {value(slew, 'the input slew')} ps, {where}"]
+        if named is not None:
+            drivers.append(f"// the SPEF's *D names {cell_name(named)} at the driver pin, and these delays are "
+                           f"timed with {driver}")
     else:
+        if named is not None:
+            raise SdfError("the SPEF's driver cell goes with one driver, not with the stages of a path")
         drivers = [f"// a path at {where}"]
         for stage in stages:
             try:
@@ -150,6 +164,8 @@ def dumps(design, entries, *, library_corner, corner, command, driver=None, slew
             drivers.append(f"// net {comment(net, 'net')}: driver {cell_name(cell)}, rise values at an input slew of "
                            f"{value(rise, 'the input slew')} ps, fall values at {value(fall, 'the input slew')} ps")
 
+    if flat:
+        drivers.append("// each instance path is one escaped name, for a flat netlist")
     lines = [
         f"// written by {comment(command, 'command')}",
         *drivers,
@@ -181,16 +197,17 @@ def dumps(design, entries, *, library_corner, corner, command, driver=None, slew
             raise SdfError(f"pin {entry.source} is both the source and the load")
         where = f"delay {entry.source} to {entry.load}"
         rise, fall = value(entry.rise, where + " rise"), value(entry.fall, where + " fall")
-        lines.append(f"    (INTERCONNECT {pin_path(entry.source)} {pin_path(entry.load)} "
+        lines.append(f"    (INTERCONNECT {pin_path(entry.source, flat)} {pin_path(entry.load, flat)} "
                      f"({rise}:{rise}:{rise}) ({fall}:{fall}:{fall}))")
     lines += ["   )", "  )", " )", ")"]
     return "\n".join(lines) + "\n"
 
 
-def write(path, design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None):
+def write(path, design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None, named=None,
+          flat=False):
     path = Path(path)
     path.write_text(dumps(design, entries, library_corner=library_corner, corner=corner, driver=driver,
-                          slew=slew, command=command, stages=stages))
+                          slew=slew, command=command, stages=stages, named=named, flat=flat))
     return path
 
 

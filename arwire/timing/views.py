@@ -47,6 +47,26 @@ def file_stem(name):
                    else "".join(f"%{byte:02X}" for byte in character.encode()) for character in name)
 
 
+def named_driver(net, cell):
+    """The cell that the SPEF's *D gives the net's driver pin, where it names one and that is not `cell`."""
+    named = net.driver.cell
+    return named if named and named != cell.name else None
+
+
+def check_folder(folder):
+    """Refuse a folder that already holds files, so that no report disagrees with the views beside it, and one
+    whose own folder does not exist, as `arwire reduce` refuses a ROM file there."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise ViewError(f"{folder} is not a folder")
+    if folder.is_dir() and any(folder.iterdir()):
+        raise ViewError(f"{folder} is not empty; views go into a new or empty folder, so that no earlier view "
+                        f"is left beside a report that does not cover it")
+    if not folder.parent.is_dir():
+        state = "is not a folder" if folder.parent.exists() else "does not exist"
+        raise ViewError(f"{folder}: the folder {folder.parent} {state}")
+
+
 def bound(reference):
     return max(ERROR_PCT / 100 * abs(reference), ERROR_PS)
 
@@ -75,13 +95,15 @@ def spef_views(net, model, loads, cell, stem, comment):
     return [(path, text) for path, _, text in texts]
 
 
-def write(rom, points, driver, slew, liberty_path, folder, command):
-    """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`; returns the corners.
+def write(rom, points, driver, slew, liberty_path, folder, command, flat=False):
+    """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`, which must be new or
+    empty; returns the corners and the report's path.
 
     Every SPEF view of every corner is written and read back as text, and the estimate made, before any file
     is written and before the first ngspice run, so that a net the views cannot carry is refused before any
-    simulation.
+    simulation. With `flat` the SDF writes each instance path as one escaped name, for a flat netlist.
     """
+    check_folder(folder)
     slew = stage.check_slew(slew)
     if not points:
         raise ViewError("no corner asked for")
@@ -91,6 +113,7 @@ def write(rom, points, driver, slew, liberty_path, folder, command):
     library_corner = kit.liberty_corner(liberty_path)
     arc = delaycalc.tables(liberty_path, cell.name)
     net = rom.source_net()
+    named = named_driver(net, cell)
     loads = rom.loads
     models = [corners.of_rom(rom, rho, kappa) for rho, kappa in points]
     folder = Path(folder)
@@ -105,9 +128,10 @@ def write(rom, points, driver, slew, liberty_path, folder, command):
         comment = [f"written by {command}", where, "sink pin capacitances included: read with -pin_cap_included"]
         # the SDF's names and header, with the delays still to come
         sdf.dumps(net.name, [sdf.Interconnect(model.driver, sink, 0.0, 0.0) for sink in model.sinks],
-                  library_corner=library_corner, corner=model.corner, driver=cell.name, slew=slew, command=command)
+                  library_corner=library_corner, corner=model.corner, driver=cell.name, slew=slew, command=command,
+                  named=named, flat=flat)
         prepared.append((model, estimated, stem, spef_views(net, model, loads, cell, stem, comment)))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(exist_ok=True)
     for *_, texts in prepared:
         for path, text in texts:
             path.write_text(text)
@@ -126,11 +150,11 @@ def write(rom, points, driver, slew, liberty_path, folder, command):
                 raise ViewError(f"{model.name()}: the stage run's sink {rise.sink} is not the model's {sink}")
             entries.append(sdf.Interconnect(model.driver, sink, rise.wire_delay, fall.wire_delay))
         written = sdf.write(Path(f"{stem}.sdf"), net.name, entries, library_corner=library_corner,
-                            corner=model.corner, driver=cell.name, slew=slew, command=command)
+                            corner=model.corner, driver=cell.name, slew=slew, command=command, named=named, flat=flat)
         files = (written, *(path for path, _ in texts))
         results.append(Corner(model.corner, model, simulated, estimated, files))
 
-    report = report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command)
+    report = report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command, flat)
     path = folder / f"{file_stem(net.name)}_report.txt"
     path.write_text(report)
     return results, path
@@ -185,7 +209,23 @@ def worst(found, figures=None):
     return picked
 
 
-def report_text(rom, net, cell, slew, library, results, command):
+def worst_lines(found):
+    """The worst driver-model error of each kind of figure."""
+    lines = []
+    for figures in (("wire delay",), ("stage delay",), ("driver delay",), ("sink slew", "driver slew")):
+        row = worst(found, figures)
+        lines.append(f"driver-model error, worst {' and '.join(figures)}: {row.error:+.4f} ps, {row.share:.3f} of "
+                     f"the bound, at {row.pin}, {row.edge}, rho {row.corner[0]:g}, kappa {row.corner[1]:g}")
+    lines.append("the driver-model error is reported, not a gate")
+    return lines
+
+
+def summary(results):
+    """The report's closing lines, from the corners `write` returned."""
+    return worst_lines([row for result in results for row in rows(result)])
+
+
+def report_text(rom, net, cell, slew, library, results, command, flat=False):
     """The report; `library` is the driver's Liberty file and its corner."""
     liberty_path, library_corner = library
     kind = "not reduced, the full net" if rom.unreduced else f"ROM of order {rom.order} from {rom.size} unknowns"
@@ -195,6 +235,9 @@ def report_text(rom, net, cell, slew, library, results, command):
         f"# written by {command}",
         f"net {net.name}: {kind}, Method {rom.settings.get('method')}, sink loads {load_text}",
         f"driver {cell.name} at an input slew of {slew:g} ps, {library_corner} ({liberty_path})",
+        *([f"the SPEF's *D names {named_driver(net, cell)} at the driver pin {net.driver.node}; every figure here "
+           f"is timed with {cell.name}"] if named_driver(net, cell) else []),
+        *(["SDF instance paths written flat, each as one escaped name"] if flat else []),
         "sim: ngspice, the driving cell's netlist on the realised corner model; est: the table-based estimate "
         "(effective capacitance on that Liberty's tables, the corner model's ramp response); error = est - sim, "
         f"and its share of the bound of {ERROR_PCT:g}% or {ERROR_PS:g} ps of sim",
@@ -214,10 +257,5 @@ def report_text(rom, net, cell, slew, library, results, command):
         for row in found:
             lines.append(f"{row.edge:5} {row.pin:24} {row.figure:12} {row.simulated:10.4f} {row.estimated:10.4f} "
                          f"{row.error:+10.4f} {row.share:7.3f}")
-    lines.append("")
-    for figures in (("wire delay",), ("stage delay",), ("driver delay",), ("sink slew", "driver slew")):
-        row = worst(everything, figures)
-        lines.append(f"driver-model error, worst {' and '.join(figures)}: {row.error:+.4f} ps, {row.share:.3f} of "
-                     f"the bound, at {row.pin}, {row.edge}, rho {row.corner[0]:g}, kappa {row.corner[1]:g}")
-    lines.append("the driver-model error is reported, not a gate")
+    lines += ["", *worst_lines(everything)]
     return "\n".join(lines) + "\n"
