@@ -15,7 +15,9 @@ with spicelib and measured in Python.
 The device models come from a header written into ``build/models/`` at run time. It holds the
 ``.param`` and ``.include`` lines of the corner's section of
 ``libs.tech/combined/sky130.lib.spice`` with absolute paths, and ``.temp``. Loading through ``.lib``
-on that file costs about 6 s a run where the includes cost 0.4 s.
+on that file costs about 6 s a run where the includes cost 0.4 s. We use the combined library because
+signoff simulates our cells with it too, which puts every ngspice figure in this document on the models
+that our tables are judged by.
 
 Stimulus and measurement
 ------------------------

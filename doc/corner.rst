@@ -104,6 +104,9 @@ unseen and the four range corners, truncated and exact, has only real negative p
 settle to 1, and a Foster form whose every element is positive and whose capacitances add up to
 ``y1`` within 1e-9 (``tests/test_corner.py::test_every_corner_of_every_case_net``).
 
+No sky130 model library is loaded for the ngspice runs below, because each deck holds only the
+realisation and an ideal source.
+
 The second checks, each from ``pytest tests/test_corner.py tests/test_realize.py -s``:
 
 .. list-table::

@@ -9,6 +9,11 @@ reduced model and the moment proof, the corner model and its realisation, the vi
 unseen-corner check with its planted faults and the whole-path check) are built; the rows say which parts are not, and each such
 part has a row in ``signoff/pending``.
 
+Every ngspice run of arwire that simulates a cell loads the sky130 models from the corner's section of the
+kit's combined library (``libs.tech/combined/sky130.lib.spice``), because that is the library signoff
+simulates with. The figures below from arwire's runs and from signoff's therefore come from the models
+signoff judges by.
+
 First review
 ------------
 
@@ -514,8 +519,8 @@ These cases were found by running the built commands, not by reading the plan.
        no run folder made, also through the installed script; ``tests/test_routed.py``, every net of
        the routed design through ``arwire reduce`` and ``arwire views`` at two corners with every view
        read by OpenSTA into the design's netlist with no warning; ``tests/test_spef_views.py`` and
-       ``tests/test_netlist.py``. The SDF of a hierarchical net read with the flat stage netlist is a
-       strict expected failure in ``tests/test_routed.py``.
+       ``tests/test_netlist.py``. The SDF of a hierarchical net is read with the flat stage netlist
+       through ``arwire views --flat`` (U15).
    * - U14
      - A router's extractor writes ``*D`` cells but no ``*L`` loads, so ``arwire reduce`` without
        ``--load`` gave every sink of a ``gcd`` net 0 fF, said only "the SPEF's own pin loads", and the
@@ -528,3 +533,40 @@ These cases were found by running the built commands, not by reading the plan.
      - ``tests/test_cli.py`` (each sink of ``u_core/_0007_`` from its own cell, a port sink, a full cell
        name, a sink with no ``*D`` refused), ``tests/test_liberty.py`` (one read for several pins, the
        list of a missing cell cut at ten) and ``tests/test_routed.py``, whose views load every sink so.
+   * - U15
+     - ``netlist.stage`` writes ``u_core/_103_`` as one escaped instance, as a flattened netlist does,
+       and OpenSTA 3.1.0 found that instance from the SPEF but not from our SDF, which writes the name
+       as hierarchy (warning 185). The test stood as a strict expected failure with no pending row.
+     - ``arwire views --flat`` writes each instance path as one escaped SDF name (``u_core\/_103_/Y``).
+     - ``tests/test_routed.py::test_stage_netlist_takes_the_sdf`` (every wire annotated with the SDF's
+       values and no warning) and ``test_flat_sdf_escapes_the_divider``; ``tests/test_sdf.py``.
+   * - U16
+     - A strict expected failure could name no row and no exception, so an import or argument error
+       would have counted as the listed miss.
+     - Every expected failure is strict, names its exception and names its row of
+       ``signoff/pending`` or, for a finding that did not reproduce (R9), its row here. This is the
+       fix of R34 of the sixth round of the plan review.
+     - ``tests/test_expected_failures.py``, which reads every test module, with made-up marks that
+       miss each part.
+   * - U17
+     - ``arwire views`` into a folder of earlier views overwrote them, and a run at another corner left
+       an SDF that no report covered. ``views -o`` made missing folders where ``reduce -o`` refused
+       them, and ``reduce -o`` overwrote any file but its own SPEF.
+     - ``reduce -o``, ``corner --subckt`` and ``views -o`` write only new files into a folder that
+       exists, and ``views`` refuses a folder that holds anything.
+     - ``tests/test_views.py`` and ``tests/test_cli.py``, through the installed script, with the earlier
+       files unchanged.
+   * - U18
+     - ``arwire views --driver`` timed a net with any of our cells whatever its SPEF's ``*D`` named at
+       the driver pin, and said nothing, so a net driven by the kit's buf_6 got an SDF timed with inv_1
+       with no word of it.
+     - A warning line on stderr when the two differ, and the report and every SDF header name both.
+     - ``tests/test_views.py::test_a_driver_other_than_the_spefs_is_named`` and
+       ``test_the_spefs_own_driver_is_not_remarked``; ``tests/test_sdf.py``.
+   * - U19
+     - ``arwire views`` printed its whole report, about 1,500 lines for a net at 16 corners, and
+       ``arwire reduce --help`` took 1.7 to 2.1 s, most of it importing numpy, scipy and liberty-parser.
+     - ``views`` prints the worst figure of each kind and the report's path. Each command imports what
+       it uses when it runs.
+     - ``tests/test_views.py::test_command_writes_and_prints_a_summary`` and
+       ``tests/test_cli.py::test_help_and_a_refused_net_load_no_heavy_package``.

@@ -260,7 +260,9 @@ from our own model, and both stand as failing tests with their reasons and as ro
   against our Elmore delay of 43.2 ps, since a floating capacitor adds nothing to the first moment.
   In ngspice, driven by inv_1 at 40 ps at (1, 1), the full net's wire delay is 44.35 ps on the
   rising edge, near the Elmore delay (``arwire check corners --nets ladder_folded --methods 2
-  --drivers inv_1 --slews 40 --corners 1:1``).
+  --drivers inv_1 --slews 40 --corners 1:1``). That run reads inv_1's devices from the tt section of
+  the kit's combined model library (``libs.tech/combined/sky130.lib.spice``). signoff simulates with
+  the same library, so the figure comes from the models signoff judges by.
 - It overstates the wire delays of a net with resistor loops, with no warning: on ``mesh_300``
   up to 2.48 ns against our Elmore delays of under 50 ps. In a trial with a hand-written SPEF of two
   parallel paths of 2 kOhm to one load, with 10 fF at each midpoint and 2.14 fF at the load, it

@@ -5,7 +5,9 @@ Whole paths
 Liberty, the reduced ``*D_NET`` of each net and an SDF file of our wire delays, and ngspice runs the same
 path with our cell netlists and the full nets. The path delay must agree within 10%, and each stage's wire
 delay within 5% or 2 ps. Every check runs at each corner asked for and for a rising and a falling edge at
-the input port.
+the input port. Every ngspice run of the check loads the sky130 models from the kit's combined library
+(``libs.tech/combined/sky130.lib.spice``), in the section for the Liberty's corner. That is the library
+signoff simulates with, and taking it here means the path figures rest on the models signoff judges by.
 
 Path designs
 ------------

@@ -255,7 +255,10 @@ The unseen-corner check
 ``cells/``, at input slews of 40 ps and 300 ps, at the 16 unseen corners (rho 0.7, 0.85, 1.2 and
 1.4 by kappa 0, 0.5, 1.5 and 2). The reference is the same stage on the case's own reference
 subcircuit, which the generator writes in ohm and farad from its own description of the net, so a
-fault of our SPEF reader shows up as a delay difference.
+fault of our SPEF reader shows up as a delay difference. Both stages take their sky130 devices from
+``libs.tech/combined/sky130.lib.spice``, the kit's combined library, at our Liberty's corner. We take
+it because signoff simulates with that library, and the figures below then come from the models
+signoff judges by.
 
 Both decks come from ``arwire/cells/decks/corners.sp``. The reference deck of a net, driver and slew runs
 all 16 corners in one ngspice process: for each corner it sets rho and kappa with ``alterparam`` and

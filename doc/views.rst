@@ -6,7 +6,9 @@ SPEF forms of the net, one set per corner, written for one driving cell and one 
 delays in the SDF come from ngspice runs of the driving cell's own transistor netlist on the realised
 corner model. Beside them, ``arwire/timing/delaycalc.py`` makes the table-based estimate that OpenSTA itself
 would make, and the report gives its difference from the ngspice figures as the driver-model error.
-That error is reported and never gated.
+That error is reported and never gated. The stage runs load the sky130 models of the Liberty's corner
+from the kit's combined library (``libs.tech/combined/sky130.lib.spice``), which signoff also simulates
+with. An SDF value or any other ngspice figure here is therefore made with the models signoff judges by.
 
 Sink loads
 ----------

@@ -862,8 +862,9 @@ def test_corner_refuses_an_existing_subcircuit(capsys, roms, tmp_path):
 def test_help_and_a_refused_net_load_no_heavy_package(tmp_path):
     # numpy, scipy and liberty-parser took 1.4 s of a 1.7 s `arwire reduce --help`
     script = Path(sys.executable).parent / "arwire"
-    for argv in (["--help"], ["reduce", "--help"], ["views", "--help"], ["check", "corners", "--help"],
-                 ["check", "paths", "--help"],
+    for argv in (["--help"], *([command, "--help"] for command in ("characterize", "map", "cases", "reduce",
+                                                                     "corner", "views")),
+                 ["check", "--help"], ["check", "corners", "--help"], ["check", "paths", "--help"],
                  ["reduce", str(SMALLEST), "--net", "nokit", "--method", "2", "-o", str(tmp_path / "r.npz")]):
         done = subprocess.run([str(script), *argv], capture_output=True, text=True,
                               env={**os.environ, "PYTHONPROFILEIMPORTTIME": "1"})

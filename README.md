@@ -10,13 +10,15 @@ On a fresh machine with the tools below on PATH, from the repository's root.
 
 Run the main job on the embedded default (characterise the six cells at tt and write `build/lib` and `build/verilog`; `--corner ss_100C_1v60` or `--corner ff_n40C_1v95` for the other corners):
 
-    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/arwire characterize
+    python3 -m venv .venv && .venv/bin/pip install -c constraints.txt -e . && .venv/bin/arwire characterize
 
 Install and pass the tests (pytest, a fresh characterisation of the three corners into `build/`, sign-off, then the unseen-corner and whole-path checks):
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && bash tests/run
+    python3 -m venv .venv && .venv/bin/pip install -c constraints.txt -e ".[test]" && bash tests/run
 
-CI (`.ci/run`) checks the tools, installs the package the same way and runs the second command.
+CI (`.ci/run`) checks the tools, installs the package the same way and runs the second command. `constraints.txt` pins every package that install brings in, so a fresh install has the same versions on every host and `tests/test_install.py` fails on a venv that differs from it. After a change to the dependencies in `pyproject.toml`, write it afresh from a new venv:
+
+    python3 -m venv /tmp/fresh && /tmp/fresh/bin/pip install -e ".[test]" && { head -n 1 constraints.txt; /tmp/fresh/bin/pip freeze --exclude-editable; } > /tmp/constraints.txt && mv /tmp/constraints.txt constraints.txt
 
 ## Use
 
@@ -28,26 +30,34 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
-`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why. Each view holds the one net, so a coupling to another net is written as a grounded capacitor at the net's own node, times kappa, as the MNA form and OpenSTA take it. A coupling between two nodes of the net stays floating. Every SPEF view of every corner is written and read back before the first ngspice run, so a net the views cannot carry is refused before any simulation. A net name such as `u_core/_0007_` is written as `u_core%2F_0007_` in the file names, and the SDF keeps the SPEF's hierarchy, so it annotates the design's hierarchical netlist.
+`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why. Each view holds the one net, so a coupling to another net is written as a grounded capacitor at the net's own node, times kappa, as the MNA form and OpenSTA take it. A coupling between two nodes of the net stays floating. Every SPEF view of every corner is written and read back before the first ngspice run, so a net the views cannot carry is refused before any simulation. A net name such as `u_core/_0007_` is written as `u_core%2F_0007_` in the file names, and the SDF keeps the SPEF's hierarchy, so it annotates the design's hierarchical netlist. For a flat netlist, where `\u_core/_103_` is one instance (as a place-and-route flow writes it, with the SPEF still saying `u_core/_103_`), `--flat` writes each instance path as one escaped SDF name, `u_core\/_103_/Y`. The command prints the worst driver-model error of each kind of figure and the report's path; every figure is in the report. The views are timed with the `--driver` given, whatever cell the SPEF's `*D` names at the net's driver pin. Where the two differ, the command says so in a warning line on stderr, and the report and every SDF header name both cells.
+
+`arwire reduce -o`, `arwire corner --subckt` and `arwire views -o` write only new files. The folder they write into must exist, and an existing output file is refused. `views` makes its output folder when it is missing and refuses one that holds anything, so that no report ever sits beside views it does not cover.
 
 `arwire check corners` builds each case net's ROM at (1, 1) with both methods, sink loads from our Liberty's nand2_1 A pin, and runs it against ngspice on the case's own reference subcircuit at the 16 unseen corners, driven by inv_1 and inv_4 at 40 ps and 300 ps. Every stage delay, driver delay and slew, wire delay, sink slew and SDF wire delay must lie within 5% or 2 ps of the full net's. It prints the worst of each figure per net, a `MISS` line for every figure outside the bound and a `FAILED` line for every figure it could not get, and exits with status 1 on either. Without options it runs the CI sample (`tree_12`, `mesh_300`, `ladder_200` and `ladder_near`); `--nets` or `--all` picks other case nets, `--methods`, `--drivers`, `--slews` and `--corners` narrow the rest, `--sample faults` is the small sample the planted faults run on, and `--draw SEED --count N` checks N random corners as a score that never fails. The report and the runs go to `build/check/corners` (`-o`).
 
 `arwire check paths` times each path design at its corners, for both edges at the port `in`, from both sides. OpenSTA reads the path's reduced `*D_NET`s and writes its `write_path_spice` deck, whose nets are replaced by the generator's reference subcircuits at `.param rho kappa` and which ngspice runs with our cell netlists at a 1 ps step. Each net's stage runs on its realised corner model at the slew OpenSTA gives its driver's input, and one SDF file per path and corner holds every net's wire delays, naming each stage's driver and slews in its comments. A second OpenSTA session reads the reduced nets and that SDF. The path delay must lie within 10% of the deck's, each stage's wire delay within 5% or 2 ps of the deck's, every wire arc of the path must be annotated, and OpenSTA's log must hold no warning. It prints each stage's cell and wire delay from both sides, a `MISS` line for every figure or gate missed and a `FAILED` line for every figure it could not get, and exits with status 1 on either. A stage that loads its driver past the Liberty's `max_capacitance` at a corner is refused before any run. Without options it runs the CI sample (the four paths within their limits at (0.7, 0), (0.85, 0.5), (1.2, 1.5) and (1.4, 2)); `--paths`, `--corners` (`unseen` for the 16 unseen corners) and `--slew` change it, `--sample faults` is the planted fault's sample, and the report and the runs go to `build/check/paths` (`-o`).
 
-A refusal of any command is one line on stderr starting `arwire:`, with exit status 1.
+A refusal of any command is one line on stderr starting `arwire:`, with exit status 1. Each command loads numpy, scipy and liberty-parser only when it runs, so `--help` and a refusal of the command line come at once (see Start-up time below).
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 | every characterisation run |
+| ngspice 45 | every characterisation run, the stage runs behind the SDF, and the references of both checks |
 | OpenSTA (`sta`) | reading our Liberty, SPEF and SDF, its driver delays on them, and the `write_path_spice` decks of whole paths |
 | Yosys | mapping a small design onto our Liberty |
 | Icarus Verilog (`iverilog`) | simulating the mapped design against its RTL |
 | `signoff` | the project's sign-off |
 | sky130A under `$PDK_ROOT` | device models, the Liberty header of each corner, cell areas from the LEF |
 
+Every ngspice run of arwire loads the sky130 devices from the corner's section of `libs.tech/combined/sky130.lib.spice`, written out as includes, because sign-off simulates with that library. The kit's other library, `libs.tech/ngspice/sky130.lib.spice`, is a different model set with different delays, so every ngspice figure in this repository and its documents comes from the combined one.
+
 `signoff run signoff/arwire.toml` is the project's sign-off. It simulates our netlists again and judges the Liberty and Verilog against them and against the kit's own tables. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run ends `SIGNOFF OPEN`, and no release is cut. `signoff/arwire_ss.toml` has signoff judge the arcs and logic of the ss Liberty that `arwire.toml` leaves out; `tests/run` runs it with `--only arcs,logic`.
+
+## Start-up time
+
+Each command imports numpy, scipy and liberty-parser only when it runs, and `arwire reduce` only once it has read the net. `arwire reduce --help` took 2.16 to 2.42 s at 0128ab4 and takes 0.10 to 0.19 s at 567bbaf. Refusing a net that is not in the file (`arwire reduce tests/cases/nets/tree_12.spef --net nokit --method 2 -o x.npz`) took 1.85 to 2.42 s and takes 0.15 to 0.24 s. Each range is five runs under `/usr/bin/time` through the installed script, each commit in a venv of its own installed with `constraints.txt`, on an 8-core Intel Xeon at 2.0 GHz. `tests/test_cli.py` checks that `--help` of every command, and that refusal, load none of those packages.
 
 ## Layout
 
