@@ -77,6 +77,16 @@ The report and SPEF files name the command that wrote them. The ngspice run fold
 a digit, ``_``, ``-``, ``.`` or a bracket is written as ``%XX``, so ``u_core/_0007_`` gives
 ``u_core%2F_0007__rho1_kappa1.sdf`` in the output folder itself.
 
+The output folder must be new or empty, and the folder it sits in must exist. A second run into the
+same folder at another corner or with another driver would otherwise leave views that no report
+covers. The command prints the worst driver-model error of each kind and the report's path, and
+leaves every other figure to the report.
+
+The views are timed with the cell given as ``--driver``. A SPEF from a routed design names the cell
+of the driver pin in ``*D``, and where that is another cell the command says so on stderr, and the
+report and every SDF header name both cells. The wire delays then belong to the given cell, not to
+the design's own driver.
+
 Every SPEF view of every corner asked for is written and read back as text, and the SDF's names and
 the table-based estimate are made, before any file is written and before the first ngspice run. A net that the views cannot carry is
 therefore refused before any simulation, and the output folder gets no ``runs/``. A view is read
@@ -120,8 +130,10 @@ five wire arcs in OpenROAD's own netlist of that design with no warning.
 Verilog escaped identifier (``\u_core/_103_``). OpenSTA 3.1.0's SPEF reader finds that flat instance
 from the SPEF's ``u_core/_103_:Y``, so the SPEF views of a hierarchical net read into the stage
 netlist with no warning. Its SDF reader takes the ``/`` of ``u_core/_103_/Y`` as hierarchy only and
-warns that the pin is not found (warning 185). The SDF of a hierarchical net therefore does not go
-with the stage netlist, and ``tests/test_routed.py`` keeps that case as a strict expected failure.
+warns that the pin is not found (warning 185). For a flat netlist like this one, ``arwire views
+--flat`` writes each instance path as one escaped SDF name (``u_core\/_103_/Y``), and a comment line
+of the SDF says so. ``tests/test_routed.py`` reads the flat SDF of ``u_core/_0009_`` and ``_0031_``
+into the stage netlist with no warning, and every wire delay comes back as written.
 
 A character that SPEF escapes stands for itself: ``d\[3\]`` is a net named ``d[3]``, and
 ``x\/u1`` is one instance of a flat netlist. The stage netlist writes them as ``\d[3]`` and

@@ -18,7 +18,7 @@ Install and pass the tests (pytest, a fresh characterisation of the three corner
 
 CI (`.ci/run`) checks the tools, installs the package the same way and runs the second command. `constraints.txt` pins every package that install brings in, so a fresh install has the same versions on every host and `tests/test_install.py` fails on a venv that differs from it. After a change to the dependencies in `pyproject.toml`, write it afresh from a new venv:
 
-    python3 -m venv /tmp/fresh && /tmp/fresh/bin/pip install -e ".[test]" && { head -n 1 constraints.txt; /tmp/fresh/bin/pip freeze --exclude-editable; } > /tmp/constraints.txt && mv /tmp/constraints.txt constraints.txt
+    fresh=$(mktemp -d) && python3 -m venv "$fresh" && "$fresh/bin/pip" install -e ".[test]" && { head -n 1 constraints.txt; "$fresh/bin/pip" freeze --exclude-editable; } > "$fresh/constraints.txt" && mv "$fresh/constraints.txt" constraints.txt
 
 ## Use
 
