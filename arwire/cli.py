@@ -415,7 +415,6 @@ def command_views(arguments):
     if arguments.corners is None and arguments.rho is None:
         raise views.ViewError("give --rho and --kappa, or --corners")
     output = Path(arguments.output)
-    views.check_folder(output)
     rom = roms.load(arguments.rom)
     cell = find_cell(arguments.driver)
     if arguments.corners == "unseen":
