@@ -564,8 +564,9 @@ These cases were found by running the built commands, not by reading the plan.
      - ``tests/test_views.py::test_a_driver_other_than_the_spefs_is_named`` and
        ``test_the_spefs_own_driver_is_not_remarked``; ``tests/test_sdf.py``.
    * - U19
-     - ``arwire views`` printed its whole report, about 1,500 lines for a net at 16 corners, and
-       ``arwire reduce --help`` took 1.7 to 2.1 s, most of it importing numpy, scipy and liberty-parser.
+     - ``arwire views`` printed its whole report, every figure of every corner, and ``arwire reduce
+       --help`` took 2.16 to 2.42 s at 0128ab4, most of it importing numpy, scipy and liberty-parser
+       (the runs of the README's *Start-up time*).
      - ``views`` prints the worst figure of each kind and the report's path. Each command imports what
        it uses when it runs.
      - ``tests/test_views.py::test_command_writes_and_prints_a_summary`` and
