@@ -6,11 +6,14 @@ import argparse
 import dataclasses
 import math
 import os
+import re
+import signal
 import sys
+import threading
 import time
 from pathlib import Path
 
-from . import kit
+from . import files, kit, processes
 from .cells.cells import CELLS, CellError, cell as find_cell
 from .errors import ArwireError
 
@@ -26,6 +29,18 @@ DEFAULT_CASES = ROOT / CASES_FOLDER
 DEFAULT_PATHS = ROOT / PATHS_FOLDER
 
 
+def library_stem(corner, cells):
+    """The Liberty's file name without .lib: the corner's library when every built cell is in it, else that name
+    followed by the cells' short names, so that a run of a few cells never takes the place of the library."""
+    from .cells import liberty
+
+    stem = liberty.library_name(corner)
+    if {cell.name for cell in cells} == {find_cell(name).name for name in CELLS}:
+        return stem
+    order = list(CELLS)
+    return "_".join([stem] + sorted({cell.short for cell in cells}, key=order.index))
+
+
 def command_characterize(arguments):
     from .cells import characterize, liberty, verilog
     from .progress import Progress
@@ -36,13 +51,18 @@ def command_characterize(arguments):
     build = Path(arguments.build)
     command = f"arwire characterize --corner {arguments.corner}" + (f" --cells {arguments.cells}" if arguments.cells else "")
     header = kit.read_header(arguments.corner)
+    stem = library_stem(arguments.corner, cells)
+    outputs = [build / "runs", build / "char" / arguments.corner, build / "lib"]
+    if arguments.corner == kit.TYPICAL:
+        outputs.append(build / "verilog")
+    for folder in outputs:
+        files.writable_folder(folder)
 
     progress = None if arguments.quiet else Progress(f"characterize {arguments.corner}")
     results = characterize.characterize(arguments.corner, cells, build, jobs=arguments.jobs, progress=progress,
                                         note=progress.note if arguments.verbose else None)
     kept, missed = [], []
     for result in results:
-        characterize.save(result, build / "char" / arguments.corner / f"{result['cell']}.json")
         limit = min(result["transition_limit_loads_ff"].items(), key=lambda item: item[1])
         print(f"{result['cell']}: max_capacitance {result['max_capacitance_ff']:g} fF "
               f"({limit[0]} reaches max_transition at {limit[1]:.1f} fF)")
@@ -56,19 +76,24 @@ def command_characterize(arguments):
                   f"({worst['ratio']:.2f} of the bound), {'pass' if arc['passed'] else 'MISS'}")
         (kept if all(arc["passed"] for arc in result["arcs"]) else missed).append(result)
 
+    # the outputs are written as one set, which Ctrl-C does not cut in two
     by_name = {cell.name: cell for cell in cells}
-    path = liberty.write(kept, header, build / "lib" / f"{liberty.library_name(arguments.corner)}.lib", command,
-                         lambda name, output: by_name[name].liberty_function)
-    print(f"wrote {path}")
-    # one Verilog model serves every corner, with the typical corner's delays
-    if arguments.corner == kit.TYPICAL:
-        for result in kept:
-            print(f"wrote {verilog.write(result, by_name[result['cell']], build / 'verilog', command)}")
-    else:
+    written = []
+    with processes.deferred():
+        for result in results:
+            characterize.save(result, build / "char" / arguments.corner / f"{result['cell']}.json")
+        written.append(liberty.write(kept, header, build / "lib" / f"{stem}.lib", command,
+                                     lambda name, output: by_name[name].liberty_function))
+        # one Verilog model serves every corner, with the typical corner's delays
+        if arguments.corner == kit.TYPICAL:
+            written += [verilog.write(result, by_name[result['cell']], build / "verilog", command) for result in kept]
+    for path in written:
+        print(f"wrote {path}")
+    if arguments.corner != kit.TYPICAL:
         print(f"no Verilog written: the models carry the delays of {kit.TYPICAL}")
     for result in missed:
         print(f"MISS {result['cell']} at {arguments.corner}: left out of the library (midpoint probe over the bound)")
-    print(f"characterised {len(results)} cell{'s' if len(results) != 1 else ''} at {arguments.corner} in {time.monotonic() - started:.1f} s")
+    print(f"characterised {counted(len(results), 'cell')} at {arguments.corner} in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -78,7 +103,7 @@ def command_map(arguments):
     counts = mapping.map_design(arguments.design, arguments.lib, arguments.build, top=arguments.top)
     for name, count in counts.items():
         print(f"{name} {count}")
-    print(f"{sum(counts.values())} cells, netlist in {Path(arguments.build) / mapping.NETLIST}")
+    print(f"{counted(sum(counts.values()), 'cell')}, netlist in {Path(arguments.build) / mapping.NETLIST}")
     return 0
 
 
@@ -89,14 +114,14 @@ def command_cases(arguments):
     summaries, design = cases.write(arguments.output, seed=arguments.seed, technology_path=arguments.lef,
                                     paths=arguments.paths)
     for item in summaries + design:
-        print(f"{item.name}: {item.kind}, {item.nodes} nodes, {item.sinks} sinks, {item.units}, slowest Elmore "
-              f"{item.fastest_ps:.2f} ps at the fastest corner, {item.slowest_ps:.2f} ps at the slowest")
+        print(f"{item.name}: {item.kind}, {counted(item.nodes, 'node')}, {counted(item.sinks, 'sink')}, {item.units}, "
+              f"slowest Elmore {item.fastest_ps:.2f} ps at the fastest corner, {item.slowest_ps:.2f} ps at the slowest")
     slow = sum(item.slow for item in summaries)
     folder = Path(arguments.output) / cases.DESIGN
-    print(f"wrote {len(summaries)} nets to {arguments.output} in {time.monotonic() - started:.1f} s; "
+    print(f"wrote {counted(len(summaries), 'net')} to {arguments.output} in {time.monotonic() - started:.1f} s; "
           f"{slow} reach {cases.SLOW_PS:g} ps at the fastest corner")
-    print(f"wrote the design {cases.DESIGN} of {len(design)} nets, its SPEF as a router's extractor writes it "
-          f"and its netlist, to {folder}")
+    print(f"wrote the design {cases.DESIGN} of {counted(len(design), 'net')}, its SPEF as a router's extractor "
+          f"writes it and its netlist, to {folder}")
     paths = Path(arguments.paths) if arguments.paths else Path(arguments.output).parent / cases.PATH_FOLDER.name
     print(f"wrote {len(cases.PATHS)} path designs, each a netlist, the SPEF file of its nets and their reference "
           f"subcircuits, to {paths}")
@@ -162,6 +187,11 @@ def pole_span(corner_poles):
             if fastest is None or pole < fastest[0]:
                 fastest = (float(pole), corner)
     return slowest, fastest
+
+
+def counted(count, word):
+    """`1 sink`, `2 sinks`, `3 branches`."""
+    return f"{count} {word}" + ("" if count == 1 else "es" if word.endswith(("s", "x", "ch", "sh")) else "s")
 
 
 def listed(names, most=10):
@@ -234,19 +264,6 @@ def sink_loads(net, given, lib):
     return {pin.node: value for pin in net.sinks}, text
 
 
-def new_file(path, what, error):
-    """Refuse an output file that exists or whose folder does not: arwire writes only new files."""
-    path = Path(path)
-    if path.is_dir():
-        raise error(f"{path} is a folder; give the {what} to write")
-    if not path.parent.is_dir():
-        state = "is not a folder" if path.parent.exists() else "does not exist"
-        raise error(f"{path}: the folder {path.parent} {state}")
-    if path.exists():
-        raise error(f"{path} exists; arwire writes only new files, so give another name or remove it")
-    return path
-
-
 def corner_text(corner):
     return f"rho {corner[0]:g}, kappa {corner[1]:g}"
 
@@ -260,7 +277,7 @@ def command_reduce(arguments):
     output = Path(arguments.output)
     if output.exists() and Path(arguments.spef).exists() and output.samefile(arguments.spef):
         raise ArwireError(f"{output} is the SPEF file read, so the ROM would overwrite it")
-    new_file(output, "ROM file", ArwireError)
+    files.new_file(output, "ROM file")
     net = pick_net(arguments.spef, arguments.net)
 
     # numpy and scipy only once the net is read, so that a wrong file or net name is refused at once
@@ -314,9 +331,9 @@ def command_reduce(arguments):
         print(f"order {rom.order}")
         print(f"vectors: {counts['formed']} formed, {counts['deflated']} deflated in their own sequence, "
               f"{counts['merged']} merged away, {counts['structural']} not formed (zero by structure)")
-        print(f"proof: {words} words x {len(rom.outputs)} outputs, {verdict}, worst {worst.ratio:.3g} of the bound "
-              f"at {proof.text(worst.word)}, output {worst.output}")
-    at_corners = f"{len(corners)} corner{'s' if len(corners) != 1 else ''}"
+        print(f"proof: {counted(words, 'word')} x {counted(len(rom.outputs), 'output')}, {verdict}, "
+              f"worst {worst.ratio:.3g} of the bound at {proof.text(worst.word)}, output {worst.output}")
+    at_corners = counted(len(corners), "corner")
     if slowest is None:
         print(f"poles: none finite at {at_corners}")
     else:
@@ -346,7 +363,7 @@ def command_corner(arguments):
     from .reduction import corner, realize, rom as roms
 
     if arguments.subckt is not None:
-        new_file(arguments.subckt, "subcircuit file", corner.CornerError)
+        files.new_file(arguments.subckt, "subcircuit file")
     rom = roms.load(arguments.rom)
     model = corner.of_rom(rom, arguments.rho, arguments.kappa, exact=arguments.exact)
     foster = model.foster()
@@ -364,7 +381,7 @@ def command_corner(arguments):
     print(f"pi model: c_near {pi.c_near:.6g} fF, r {pi.r:.6g} kOhm, c_far {pi.c_far:.6g} fF")
     direct = f"direct capacitance {foster.direct:.6g} fF" if foster.direct else \
         f"no direct capacitance (computed {foster.computed:.3g} fF, within {corner.DIRECT_NOISE:g} of y1)"
-    print(f"Foster form: {len(foster.branches)} branches, {direct}")
+    print(f"Foster form: {counted(len(foster.branches), 'branch')}, {direct}")
     print(f"poles, 1/ps ({len(model.poles)}, all real and negative):")
     print(wrapped(model.poles))
     print(f"{'sink':24} {'m0':>9} {'m1 ps':>11} {'m2 ps^2':>11} {'m3 ps^3':>11} {'Elmore ps':>11} {'d0':>10} "
@@ -377,7 +394,7 @@ def command_corner(arguments):
     if arguments.subckt is not None:
         command = (f"arwire corner {arguments.rom} --rho {arguments.rho:g} --kappa {arguments.kappa:g}"
                    + (" --exact" if arguments.exact else ""))
-        Path(arguments.subckt).write_text(realize.subckt(model, command))
+        files.write_text(arguments.subckt, realize.subckt(model, command))
         print(f"wrote {arguments.subckt}")
     return 0
 
@@ -432,16 +449,17 @@ def command_views(arguments):
                f"--slew {arguments.slew:g}" + (f" --lib {arguments.lib}" if arguments.lib else "")
                + (" --flat" if arguments.flat else ""))
     results, report = views.write(rom, points, arguments.driver, arguments.slew, lib, output, command,
-                                  flat=arguments.flat)
+                                  flat=arguments.flat, warn=lambda line: print(f"arwire: warning: {line}",
+                                                                               file=sys.stderr, flush=True))
 
     # the worst of each figure here, every figure in the report
     net = rom.source_net()
-    print(f"net {net.name} at {len(results)} corner{'s' if len(results) != 1 else ''}, driven by {cell.name} at an "
-          f"input slew of {arguments.slew:g} ps")
+    print(f"net {net.name} at {counted(len(results), 'corner')}, driven by {cell.name} at an input slew of "
+          f"{arguments.slew:g} ps")
     print("\n".join(views.summary(results)))
-    files = [path for result in results for path in result.files]
-    sdfs = sum(path.suffix == ".sdf" for path in files)
-    print(f"wrote {sdfs} SDF and {len(files) - sdfs} SPEF files to {output}")
+    written = [path for result in results for path in result.files]
+    sdfs = sum(path.suffix == ".sdf" for path in written)
+    print(f"wrote {sdfs} SDF and {len(written) - sdfs} SPEF files to {output}")
     print(f"wrote {report}")
     named = views.named_driver(net, cell)
     if named:
@@ -512,8 +530,8 @@ def command_check_corners(arguments):
     scored = arguments.draw is not None
     lines = check.report(outcome, sample, lib, scored=scored, exact=arguments.exact)
     lines.append(f"checked in {time.monotonic() - started:.0f} s")
-    report = Path(arguments.output) / "report.txt"
-    report.write_text(f"# written by {command}\n" + "\n".join(lines) + "\n")
+    report = files.write_text(Path(arguments.output) / check.REPORT,
+                              f"# written by {command}\n" + "\n".join(lines) + "\n")
     print("\n".join(lines))
     print(f"wrote {report}")
     return 0 if outcome.passed or scored else 1
@@ -546,8 +564,8 @@ def command_check_paths(arguments):
                         progress=progress)
     lines = paths.report(outcome, sample, lib)
     lines.append(f"checked in {time.monotonic() - started:.0f} s")
-    report = Path(arguments.output) / "report.txt"
-    report.write_text(f"# written by {command}\n" + "\n".join(lines) + "\n")
+    report = files.write_text(Path(arguments.output) / check.REPORT,
+                              f"# written by {command}\n" + "\n".join(lines) + "\n")
     print("\n".join(lines))
     print(f"wrote {report}")
     return 0 if outcome.passed else 1
@@ -600,7 +618,15 @@ class PipeGuard:
 
 
 class Parser(argparse.ArgumentParser):
-    """argparse, with a usage error given as one `arwire:` line and exit status 1 like any other refusal."""
+    """argparse, with a usage error given as one `arwire:` line and exit status 1 like any other refusal.
+
+    argparse takes a word such as -1:1 or -1e3 after an option for an option of its own, so `--rho -1:1` would be
+    refused as a missing value. No option of ours starts with a digit, so every word that does is a value here.
+    """
+
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self._negative_number_matcher = re.compile(r"^-\.?\d")
 
     def error(self, message):
         command = self.prog.removeprefix("arwire").strip()
@@ -631,6 +657,27 @@ def positive(text):
 
 
 def main(argv=None):
+    """Run one command; a refusal is one line and status 1, and Ctrl-C is one line and status 130."""
+    processes.reset()
+    try:
+        return command(argv)
+    except KeyboardInterrupt:
+        # a second Ctrl-C must not cut the clean-up short
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if main_thread() else None
+        try:
+            processes.stop()
+            print("arwire: interrupted", file=sys.stderr, flush=True)
+        finally:
+            if previous is not None:
+                signal.signal(signal.SIGINT, previous)
+        return 130
+
+
+def main_thread():
+    return threading.current_thread() is threading.main_thread()
+
+
+def command(argv):
     parser = Parser(prog="arwire", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 

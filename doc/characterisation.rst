@@ -15,7 +15,9 @@ with spicelib and measured in Python.
 The device models come from a header written into ``build/models/`` at run time. It holds the
 ``.param`` and ``.include`` lines of the corner's section of
 ``libs.tech/combined/sky130.lib.spice`` with absolute paths, and ``.temp``. Loading through ``.lib``
-on that file costs about 6 s a run where the includes cost 0.4 s. We use the combined library because
+on that file took 5.7 to 6.8 s a run where the includes took 0.26 to 0.39 s (three runs each of
+``ngspice -b`` on an operating point of inv_1 with a characterisation run's ``.spiceinit``, at
+9c8743e). We use the combined library because
 signoff simulates our cells with it too, which puts every ngspice figure in this document on the models
 that our tables are judged by.
 
@@ -52,8 +54,8 @@ output node.
 
 ``doc/step_trial.py`` runs 4 slews by 4 loads of inv_1, inv_4 and nor2_1 under several settings and
 compares each with the first one named. Against the fixed step of 1 ps that the tables used before
-(``python doc/step_trial.py fixed_1ps defaults chgtol chosen``), the worst differences as a share of
-0.5% or 0.2 ps were these.
+(``python doc/step_trial.py fixed_1ps defaults chgtol chosen`` at 4aa0c25, which brought in the script
+and the chosen setting), the worst differences as a share of 0.5% or 0.2 ps were these.
 
 .. list-table::
    :header-rows: 1
@@ -74,23 +76,25 @@ compares each with the first one named. Against the fixed step of 1 ps that the 
      - 2.4 s
      - 0.455 (inv_4's fall_transition at 10 ps and 0.5 fF, 3.016 ps against 3.107 ps)
 
-The worst of the chosen setting is where the fixed step itself was off. Against a fixed step of
-0.1 ps (``python doc/step_trial.py fixed_0.1ps fixed_1ps chosen``), the fixed 1 ps step's worst was
-0.459 of the bound, that same fall transition (3.015 ps at 0.1 ps), and the chosen setting's worst
-was 0.320, nor2_1's rise transition at 282 ps and 0.5 fF (62.780 ps against 62.680 ps). A point now
-takes 564 to 1,205 time points in a characterisation at tt where the fixed step took up to 10,000.
+The worst of the chosen setting is where the fixed step itself was off. Against a fixed step of 0.1 ps
+(``python doc/step_trial.py fixed_0.1ps fixed_1ps chosen`` at f1ae4b3), the fixed 1 ps step's worst was
+0.459 of the bound, that same fall transition (3.015 ps at 0.1 ps), and the chosen setting's worst was
+0.320, nor2_1's rise transition at 282 ps and 0.5 fF (62.780 ps against 62.680 ps). A point took 564 to
+1,205 time points in a characterisation at tt at f1ae4b3, where the fixed step took up to 10,000.
 
-Rebuilt with these settings, the tt Liberty has the same grids as before, reached after the same
-rounds. Its 3184 table entries all lie within 0.5% or 0.2 ps of the Liberty written at the fixed
-1 ps step, which is kept in ``tests/cases/liberty/``, and its 32 pin figures are unchanged. The worst
-entry is 0.455 of that bound, the inv_4 fall transition above. ``tests/test_liberty_compare.py``
-makes this comparison. Where two files have different grids it reads the older table at the newer
-points by bilinear interpolation, and it fails on any table or pin figure that only one file holds.
-A second simulation checks one delay and one slew of the written table. ``.meas`` in a deck of its
-own (``tests/cases/point_meas.sp``), stepped at a fixed 0.1 ps, gives inv_1's cell_fall at
-122.47 ps and 9.354 fF (the entry nearest 100 ps and 10 fF) as 79.711 ps against 79.704 ps in the
-table, and its fall_transition as 56.454 ps against 56.481 ps. These are 0.01% and 0.05% apart, and
-the test allows 0.2%.
+Rebuilt with these settings at 4aa0c25, the tt Liberty of the five cells of that time had the same
+grids as before, reached after the same rounds. Its 3184 table entries all lay within 0.5% or 0.2 ps of
+the Liberty written at the fixed 1 ps step, which is kept in ``tests/cases/liberty/``, and its 32 pin
+figures were unchanged. The worst entry was 0.455 of that bound, the inv_4 fall transition above. These
+figures come from ``tests/test_liberty_compare.py`` at f1ae4b3, which makes this comparison. Where two
+files have different grids it reads the older table at the newer points by bilinear interpolation, and
+it fails on any table or pin figure that only one file holds. A second simulation checks one delay and
+one slew of the written table. ``.meas`` in a deck of its own (``tests/cases/point_meas.sp``), stepped
+at a fixed 0.1 ps, gives inv_1's cell_fall at 122.47 ps and 9.354 fF (the entry nearest 100 ps and 10
+fF) as 79.711 ps against 79.704 ps in the table, and its fall_transition as 56.454 ps against 56.481
+ps. These are 0.01% and 0.05% apart, and the test allows 0.2%. These figures were printed by ``pytest
+tests/test_second_simulation.py -s`` at 9c8743e, as were those of the disable arcs and of Z's
+capacitance below.
 
 The pin capacitance run keeps a fixed step of 1 ps, or of a ten-thousandth of the transient where
 that is longer, because its charge is a trapezoidal sum over the written samples and it is one run
@@ -104,8 +108,9 @@ Processor time
 characterisation in its own process, so that process's time is the Python part and the time spent
 in the waveform reader is counted apart. It then runs each of the 51 decks again three ways: as
 written, without its waveform writes, and without its transients. The differences give the model
-loading, the stepping and the writing. Both columns were run on 8 cores of this machine (an 8-core
-2.0 GHz Xeon), 8 decks at a time, the first on the commit before the stepping changed.
+loading, the stepping and the writing. Both columns were run on 8 cores of an 8-core 2.0 GHz Xeon,
+8 decks at a time, the first on the code of 82cc103, the commit before the stepping changed, and the
+second at 4aa0c25, which changed it.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +144,8 @@ because the error control takes steps as short as 1e-17 s after the pulse's corn
 digits of ``wrdata`` write two such time points as the same number. The settle window, the grids and
 the probe are as before.
 
-The whole command, ``arwire characterize --corner tt_025C_1v80 -q``, was timed with
-``/usr/bin/time`` in one session on this machine, the commit before the stepping changed and the
-commit that changed it one after the other, on all 8 cores and held to two with
+The whole command, ``arwire characterize --corner tt_025C_1v80 -q``, was timed with ``/usr/bin/time``
+in one session on the same machine, at 82cc103 and then at 4aa0c25, on all 8 cores and held to two with
 ``taskset -c 0,1``. Both wrote the same Liberty as their committed one, byte for byte.
 
 .. list-table::
@@ -167,14 +171,15 @@ Side states
 -----------
 
 The sensitising side states of each arc are found from the cell's function: every assignment of the
-other inputs under which the output follows the related pin. Each state is simulated, and every
-entry of every table takes the largest value over the states. Delays and transitions are picked
-apart. We first let the transition follow the state with the largest delay, but on a21oi_1's B1 arc
-(three states: A1 and A2 at 00, 01 and 10) the slowest state changes from one entry to the next
-while the transitions of the states differ, so the fall transition table jumped between entries and
-missed the midpoint probe by 2.8 times the bound even at 8 by 12 points. The largest transition is
-continuous and bounds the transition of every state. The other combinational arcs have one state
-each.
+other inputs under which the output follows the related pin. Each state is simulated, and every entry
+of every table takes the largest value over the states. Delays and transitions are picked apart. We
+first let the transition follow the state with the largest delay, but on a21oi_1's B1 arc (three
+states: A1 and A2 at 00, 01 and 10) the slowest state changes from one entry to the next while the
+transitions of the states differ, so the fall transition table jumped between entries and missed the
+midpoint probe by 2.8 times the bound even at 8 by 12 points. That was a tt characterisation with the
+earlier rule, made on the work that became 0e9d7de and never committed in that form. The largest
+transition is continuous and bounds the transition of every state. The other combinational arcs have
+one state each.
 
 Three-state arcs
 ----------------
@@ -193,14 +198,18 @@ condition on Z, but that leaves the inner node of the output stack (between the 
 transistors) discharged. After a real disable that node keeps charge, which leaks away through the
 off device while another driver holds the bus, and which reaches Z first when the stage turns on. At
 ss, 1394 ps and 0.58 fF, the rise came after 23.7 ps with the initial condition and after 5.1, 15.5
-and 17.8 ps with holds of 0.3, 1.5 and 2.5 ns. signoff's enable runs (read from their decks in
-``build/signoff``) hold Z for about 1.5 ns, and gave 15.24 ps there. We take 1.5 ns.
+and 17.8 ps with holds of 0.3, 1.5 and 2.5 ns, in trial runs of the enable deck made while 5e9b524
+was written. signoff's enable runs (read from their decks in ``build/signoff``) hold Z for about
+1.5 ns, and gave 15.24 ps there in the signoff run of row U11 of *Design review findings*. We take
+1.5 ns.
 
 **Disable.** A static pull to the other rail can't be used while the driver is on, because the driver
 loses too much to it. With 10 kOhm, Z sits 27.7% (A low) and 58.7% (A high) of the swing off its rail
-at tt, 47.0% and 67.4% at ss and 18.0% and 54.7% at ff, so "10% toward the pull" is passed before
+at tt, 47.0% and 67.4% at ss and 18.0% and 53.3% at ff, so "10% toward the pull" is passed before
 the edge. Even with 100 kOhm it sits 1.8% to 9.2% off its rail, and at that strength the pull's own
-RC time is most of any voltage delay. Our definition uses the output stage's current, and it is
+RC time is most of any voltage delay. These are the operating points of
+``tests/test_three_state.py::test_static_pull_holds_the_output_off_its_rail``, printed at 9c8743e,
+and the same deck with 100 kOhm. Our definition uses the output stage's current, and it is
 written in every Liberty file that has a three-state cell.
 
     The output is held at the other rail by a voltage source, as another driver on the bus would
@@ -294,10 +303,11 @@ ramp has ended is counted, and the rise and fall figures come out nearly equal (
 between the two settled states). ``capacitance`` is the larger of the two.
 
 We first took the charge over the input ramp alone. A second simulation showed that this loses the
-Miller charge on the falling edge: inv_1's fall capacitance came out 1.940 fF against 2.142 fF from
-an AC small-signal sweep of the input bias at 1 kHz, integrated over the swing (9.4% low), while the
-rise figure agreed within 1.6%. With the settled window both agree within 0.1%
-(``tests/test_second_simulation.py``).
+Miller charge on the falling edge: inv_1's fall capacitance came out 1.940 fF (the Liberty of 50f35a4)
+against 2.142 fF from an AC small-signal sweep of the input bias at 1 kHz, integrated over the swing
+(9.4% low), while the rise figure agreed within 1.6%. With the settled window both agree within 0.1%.
+The AC figure and that agreement come from the pin figures of ``tests/test_second_simulation.py``,
+printed at 9c8743e.
 
 Verilog models
 --------------
@@ -416,7 +426,8 @@ arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 27.
 tables and our rising delays 35.8% under them (medians of the signed error per table kind, from the
 check's comparison file). To see which part is ours, ``python doc/kit_netlists.py --corner CORNER``
 characterises the kit's own netlists of the six cells, with their hvt PMOS, the same way and has
-signoff's reference check judge them.
+signoff's reference check judge them. The table below is from that command at 35734cb, which added
+it.
 
 .. list-table::
    :header-rows: 1

@@ -33,9 +33,9 @@ Units are ps, fF and kOhm, as in the rest of the package.
    * - Pi model
      - O'Brien and Savarino: ``c_far = y2^2 / y3``, ``r = -y3^2 / y2^3``, ``c_near = y1 - c_far``.
        ``c_near`` is never below zero for an RC net; within 1e-9 of ``y1`` it is rounding noise and
-       taken as zero (-8.9e-16 fF for one 0.3 kOhm resistor and 7 fF at (1, 1), in
-       ``tests/test_delaycalc.py::test_single_resistor_net_with_rounding_below_zero``), and below that the
-       model is refused
+       taken as zero (-8.9e-16 fF at 9c8743e for one 0.3 kOhm resistor and 7 fF at (1, 1), the net of
+       ``tests/test_delaycalc.py::test_single_resistor_net_with_rounding_about_zero``), and below that
+       the model is refused
      - A single R and C, the same with a driver capacitance, and a two-segment ladder by hand
    * - Poles and residues
      - The symmetric definite eigen-solve of the corner system with the current eliminated (see
@@ -55,7 +55,7 @@ that a real pole would be lost. The model is therefore also refused when a sink'
 the poles and residues differs from its moment by more than 1e-6 of itself plus 1e-9 ps. A star of
 one 1 ps branch and one 1e30 ps branch is refused this way. On the case nets the two agree within
 2e-13 of the delay, or within 1e-13 ps at the first sink of ``tree_05``, whose delay is zero
-(``tests/test_corner.py::test_every_corner_of_every_case_net``).
+(``tests/test_corner.py::test_every_corner_of_every_case_net``, which passed at 9c8743e).
 
 Responses
 ---------
@@ -87,8 +87,9 @@ pole and a direct capacitance. For a pole ``p`` whose admittance residue is ``a`
 ``R = p / a`` and ``C = -a / p^2``, and the direct capacitance is the admittance's ``s`` term. Every
 branch R and C must come out positive and finite, or the model is refused. On a net with no
 capacitance at the driver node the direct capacitance is zero in exact arithmetic and comes out as
-rounding noise of either sign (2.2e-16 fF on ``short_2`` at (1, 1), from ``arwire corner``), so a value within 1e-9 of ``y1`` is taken
-as zero and the element is left out. Outside that band a negative value is refused.
+rounding noise of either sign (2.2e-16 fF on ``short_2`` at (1, 1), from ``arwire corner`` on its
+Method 2 file at 9c8743e), so a value within 1e-9 of ``y1`` is taken as zero and the element is left
+out. Outside that band a negative value is refused.
 
 Each sink is a behavioural voltage source ``d0 v(drv) + sum of (r_k / -p_k) v(x_k)``, where each state
 node ``x_k`` has a 1 pF capacitor, a conductance of ``-p_k`` S to ground and a current ``-p_k v(drv)``
@@ -107,7 +108,7 @@ settle to 1, and a Foster form whose every element is positive and whose capacit
 No sky130 model library is loaded for the ngspice runs below, because each deck holds only the
 realisation and an ideal source.
 
-The second checks, each from ``pytest tests/test_corner.py tests/test_realize.py -s``:
+The second checks, each from ``pytest tests/test_corner.py tests/test_realize.py -s`` at 9c8743e:
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +147,9 @@ On ``ladder_folded`` the ROM's ``d0`` of 0.547 is 0.39 short of the full net's 0
 The command
 -----------
 
-``arwire corner ROM.npz --rho R --kappa K`` prints the model at one corner. For example
-``arwire corner tree_05.npz --rho 1.2 --kappa 0.5`` on the Method 3 ROM of ``tree_05`` prints::
+``arwire corner ROM.npz --rho R --kappa K`` prints the model at one corner. For example, at 9c8743e,
+``arwire corner tree_05.npz --rho 1.2 --kappa 0.5`` on the Method 3 ROM of ``tree_05`` (from
+``arwire reduce tests/cases/nets/tree_05.spef --method 3 -o tree_05.npz``) prints::
 
     net tree_05: ROM of order 21 from 121 unknowns, Method 3, at rho 1.2, kappa 0.5 (truncated 1/rho series)
     driver tree_05_drv:Y: y1 90.1839 fF, y2 -1417.49 fF ps, y3 24308.5 fF ps^2

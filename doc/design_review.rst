@@ -14,6 +14,11 @@ kit's combined library (``libs.tech/combined/sky130.lib.spice``), because that i
 simulates with. The figures below from arwire's runs and from signoff's therefore come from the models
 signoff judges by.
 
+A figure in the failing case of a review row (R1 to R26) is the reviewers' own, from *Design review of
+the arwire plan*, which gives the hand case, script or run behind it. The figures in the other columns,
+and those of the rows found in use, come from our own runs, and each names its run or the section of
+our documents that does.
+
 First review
 ------------
 
@@ -52,7 +57,8 @@ First review
        ``tests/test_check.py`` checks each against a ``.meas`` deck of its own on ``tree_05``. The
        planted ``doubled_admittance`` patch (every Foster branch capacitance doubled in ``realize``) is
        a ``[[fault]]`` of ``signoff/arwire.toml``; on the fault sample its worst stage delay is 12 times
-       the bound, while the wire delay moves 0.79 of it (``doc/reduction.rst``).
+       the bound, while the wire delay moves 0.79 of it (the fault runs at 260cb6b in *Reduction*,
+       Planted faults).
    * - R3
      - The pi model's capacitances were written into ``*C2_R1_C1`` in the wrong order, so OpenSTA
        saw a driver-pin delay 33% high.
@@ -70,17 +76,17 @@ First review
      - ``tests/cases/faults/kohm_as_ohm.patch`` keeps parsing ``*R_UNIT 1 KOHM`` and takes the factor
        of OHM. It is a ``[[fault]]`` of ``signoff/arwire.toml``, and ``arwire check corners`` on the
        fault sample misses the wire delay of ``ladder_200`` (written in kOhm) by up to 20 times the
-       bound.
+       bound in its fault run at 260cb6b.
    * - R5
      - Short nets stay under the 2 ps floor, so no scaling fault shows on them.
      - ``arwire cases`` asserts that a fixed share of nets has 10 ps or more at (0.7, 0), and the CI
        sample holds such a net written in kOhm.
-     - ``arwire cases`` refuses a set in which fewer than half the nets reach 10 ps or none of those
-       is in KOHM; ``tests/test_cases.py`` checks the rule just met and just missed, and that the
-       committed set (seven of the eleven that count, four in KOHM) holds it. The five short nets of
-       S2 are left out of the count, since they are the nets this finding says can't show a fault. The
-       CI sample of ``arwire check corners`` holds ``ladder_200`` (kOhm, 19.4 ps at (0.7, 0)) and
-       ``tree_12`` (kOhm, 54.1 ps), and the kOhm fault is caught on ``ladder_200``.
+     - ``arwire cases`` refuses a set in which fewer than half the nets reach 10 ps or none of those is
+       in KOHM; ``tests/test_cases.py`` checks the rule just met and just missed, and that the committed
+       set (seven of the eleven that count, four in KOHM) holds it. The five short nets of S2 are left
+       out of the count, since they are the nets this finding says can't show a fault. The CI sample of
+       ``arwire check corners`` holds ``ladder_200`` (kOhm, 19.4 ps at (0.7, 0)) and ``tree_12`` (kOhm,
+       54.1 ps), as ``cases.txt`` gives them, and the kOhm fault is caught on ``ladder_200``.
    * - R6
      - Without ``netlist``, signoff simulates the kit's hvt netlists against our standard-threshold
        tables (121 ps against 109 ps at one point).
@@ -104,7 +110,7 @@ First review
        ``test_proof_catches_sequences_continued_against_the_shared_basis`` applies a patch to a copy
        of the package that continues each Method 2 group from vectors orthogonalised against the
        groups before it. On ``ladder_200`` the proof then misses a kappa word at the sink by about
-       1.9e4 times its bound.
+       1.9e4 times its bound (1.87e4 with the test's patch applied to 9c8743e).
    * - R8
      - A rho range of [0.5, 2] at K = 5 makes the truncated series zero at rho = 2.
      - A range is refused when ``|e| >= 1`` or the series is over 1% off at either end, naming the
@@ -119,8 +125,9 @@ First review
      - ``tests/test_reduce.py::test_proof_passes_with_a_sink_one_via_from_the_driver`` (a sink 5 Ohm
        from the driver, with coupling on it, for both methods). The 131x miss itself did not show on
        that net: counting only s operators, its worst kappa word is 7.7e-6 (Method 2) and 3.9e-6
-       (Method 3) of the bound. ``test_floor_counting_only_s_would_miss_a_kappa_word`` stays in as an
-       expected failure with those figures.
+       (Method 3) of the bound (that test under ``pytest --runxfail`` at 9c8743e).
+       ``test_floor_counting_only_s_would_miss_a_kappa_word`` stays in as an expected failure with those
+       figures.
    * - R10
      - The dropped-cross-term fault passes on evenly coupled nets (2.6 ps against 3.6 ps).
      - The CI sample holds a ladder coupled only on its first fifth; each fault run prints its
@@ -128,8 +135,8 @@ First review
      - ``ladder_near`` of ``arwire cases`` is coupled on its first fifth only, and
        ``tests/test_cases.py`` checks that. ``tests/cases/faults/dropped_cross_term.patch`` is a
        ``[[fault]]`` of ``signoff/arwire.toml``: on the fault sample its wire delay on ``ladder_near``
-       misses by up to 13.5 times the bound (and on ``ladder_200`` by 4.25). Each fault run prints its
-       worst ratio in its summary line.
+       misses by up to 13.5 times the bound (and on ``ladder_200`` by 4.25) in its fault run at
+       260cb6b. Each fault run prints its worst ratio in its summary line.
    * - R11
      - Feeding the whole previous block into each Method 3 level reaches orders 33 and 49 only by
        chance.
@@ -170,12 +177,12 @@ is part of the description of the part it concerns.
        SDF INTERCONNECT carries, yet its stage error of 9.5 ps is inside the 10 ps bound.
      - The check also compares each sink's delay from the driver pin's 50% crossing, within 5% or
        2 ps of that delay itself, and applies the same comparison to the SDF values.
-     - ``arwire views`` writes each sink's wire delay from the driver pin's 50% crossing into
-       the SDF, from the stage run on the realised corner model, and ``tests/test_stage.py`` checks one
-       of them on ``tree_05`` against the same run on the full net (24.226 ps against 24.225 ps
-       rising). ``arwire check corners`` compares every sink's wire delay and the SDF value written
-       for it with the reference's wire delay at every corner, driver, slew and edge of its sample,
-       and ``tests/test_check.py`` checks both against a ``.meas`` deck.
+     - ``arwire views`` writes each sink's wire delay from the driver pin's 50% crossing into the SDF,
+       from the stage run on the realised corner model, and ``tests/test_stage.py`` checks one of them
+       on ``tree_05`` against the same run on the full net (24.226 ps against 24.225 ps rising, printed
+       at 9c8743e). ``arwire check corners`` compares every sink's wire delay and the SDF value written
+       for it with the reference's wire delay at every corner, driver, slew and edge of its sample, and
+       ``tests/test_check.py`` checks both against a ``.meas`` deck.
    * - S2
      - A net of three resistors has five unknowns, and the smallest useful basis (the all-ones
        vector, one s moment and the current column) is three columns, over half, so the net is
@@ -217,29 +224,29 @@ are built; the unseen-corner check and the tri-state buffer are not.
        within 1e-9. ``tests/test_sta_views.py`` runs OpenSTA on the files ``arwire views`` writes for
        ``ladder_200``, ``tree_05`` and ``mesh_300`` at (1, 1) and (1.4, 2), fails on any warning, and
        holds the reduced ``*D_NET``'s driver delays within 1% of the full ``*D_NET``'s on both edges
-       (within 0.05% on the ladder and the tree). The ``*R_NET`` on falling outputs stays as strict
-       expected failures with the measured error (-85% to -96%), listed as
+       (within 0.05% on the ladder and the tree in its run at df40faa). The ``*R_NET`` on falling
+       outputs stays as strict expected failures with the error measured there (-85% to -96%), listed as
        ``project:opensta-rnet-fall``. On ``mesh_300`` the full ``*D_NET`` itself is wrong in OpenSTA
        (``project:opensta-loops``), so that net's comparison is a listed tool miss too, and our own
        stamp of the full ``*D_NET`` stands in for it: its pi model must be within 1% of the reduced
        one's (``test_reduced_pi_as_full_net_stamped``, every net and corner of the test). At (1.4, 2)
        the reduced ``r`` is 4.1e-3 above the full net's on all three nets, from the truncated 1/rho
        series, and the capacitances agree within 1e-10 (a hand run of the same stamp on the views of
-       ``arwire views --corners unseen``).
+       ``arwire views --corners unseen`` at cc5664d).
        ``doc/views.rst`` says which form to give OpenSTA.
    * - R14
      - One SDF value per edge can't serve two input slews, and a ramp driver misses the
        transistor-driven wire delay by 1.86 times the bound.
      - Each SDF file names its driver and slew, and its wire delays come from ngspice runs of the
        driving cell on the realised corner model. ``delaycalc`` is reported, not gated.
-     - ``arwire views`` names the driver, input slew, rho and kappa in each SDF file and takes
-       its wire delays from one ngspice run of the driving cell on the realised corner models
-       (``arwire/timing/stage.py``); ``tests/test_views.py`` checks that the SDF holds those figures edge for
-       edge, and ``tests/test_stage.py`` checks one against the full net. ``delaycalc``'s error is
-       printed in the report; on ``ladder_200`` with inv_4 at 40 ps its wire delay misses by 4.3
-       times the bound (``doc/views.rst``). ``arwire check corners`` writes one SDF file per driver,
-       slew and corner, reads it back, and compares each value with the reference wire delay of the
-       same driver, slew and corner.
+     - ``arwire views`` names the driver, input slew, rho and kappa in each SDF file and takes its wire
+       delays from one ngspice run of the driving cell on the realised corner models
+       (``arwire/timing/stage.py``); ``tests/test_views.py`` checks that the SDF holds those figures
+       edge for edge, and ``tests/test_stage.py`` checks one against the full net. ``delaycalc``'s error
+       is printed in the report; on ``ladder_200`` with inv_4 at 40 ps its wire delay misses by 4.3
+       times the bound (*Timing views of a net*, Driver-model error, from runs at df40faa). ``arwire
+       check corners`` writes one SDF file per driver, slew and corner, reads it back, and compares each
+       value with the reference wire delay of the same driver, slew and corner.
    * - R15
      - The ROM deck never sees the pi model's ``c_far``, so doubling it moved no compared figure.
      - The admittance fault doubles the Foster branch capacitances in ``realize``, and the pi model
@@ -248,7 +255,8 @@ are built; the unseen-corner check and the tri-state buffer are not.
        ``arwire check corners`` through the driver and stage delays (12 times the bound on the stage
        delay). ``doubled_far_capacitance`` is caught by ``test_reduced_as_full`` of
        ``tests/test_sta_views.py``, whose miss line gives OpenSTA's driver delay on the reduced
-       ``*D_NET`` against the full one (up to 88 times its 1% bound).
+       ``*D_NET`` against the full one (up to 88 times its 1% bound). Both figures are from the fault
+       runs at 260cb6b.
    * - R16
      - A static 10 kOhm pull holds ebufn_1's output 28% to 47% of the swing off its rail, so the
        disable crossing never comes and an enable arc held by it never reaches 50%.
@@ -264,12 +272,13 @@ are built; the unseen-corner check and the tri-state buffer are not.
        the refusal stopped the check, so the fault counted as missed.
      - The patch inverts rho inside ``at`` after the range check; a refused corner is a failed
        figure and the check goes on.
-     - ``tests/cases/faults/rho_inverted.patch`` evaluates the series at 1/rho inside ``at``, after
-       the range check and around the truncated system's own check. It is a ``[[fault]]`` of
-       ``signoff/arwire.toml``; the fault sample's wire delay at rho 0.7 comes out 2.14 and 2.15 times the
-       reference's (15.8 times the bound on ``ladder_near``). ``arwire check corners`` logs a corner
-       the ROM refuses as a ``FAILED`` figure and goes on (``tests/test_check.py``), and the fault's
-       ``says`` text is the ``MISS wire delay`` line, never a refusal.
+     - ``tests/cases/faults/rho_inverted.patch`` evaluates the series at 1/rho inside ``at``, after the
+       range check and around the truncated system's own check. It is a ``[[fault]]`` of
+       ``signoff/arwire.toml``; in its fault run at 260cb6b the fault sample's wire delay at rho 0.7
+       came out 2.14 and 2.15 times the reference's (15.8 times the bound on ``ladder_near``). ``arwire
+       check corners`` logs a corner the ROM refuses as a ``FAILED`` figure and goes on
+       (``tests/test_check.py``), and the fault's ``says`` text is the ``MISS wire delay`` line, never a
+       refusal.
 
 Third round of the plan review
 ------------------------------
@@ -357,11 +366,11 @@ the views of a routed design are rows U13 and U14 below.
        10%; one edge only was timed and nothing checked the annotation.
      - Each stage's wire delay is gated against its SDF value at 5% or 2 ps, every wire arc of the path
        must be annotated, both edges run, ``path_wires`` (inv_4 on ``tree_12`` and ``ladder_100``) has
-       wires of 15.5% to 37.1% of its delay at the unseen corners (``doc/paths.rst``), and the SDF
-       names each stage's driver and slews.
+       wires of 15.5% to 37.1% of its delay at the unseen corners (*Whole paths*, Results, at
+       82a29dd), and the SDF names each stage's driver and slews.
      - The planted ``doubled_path_sdf`` patch is a ``[[fault]]`` of ``signoff/arwire.toml`` and misses
-       every wire delay of ``path_wires`` at (1.2, 1.5), by 19 to 19.9 times the bound in a run of the
-       patched copy here (``arwire check paths --sample faults``).
+       every wire delay of ``path_wires`` at (1.2, 1.5), by 19 to 19.9 times the bound in a run of a
+       patched copy of 82a29dd (``arwire check paths --sample faults``).
        ``test_renamed_pin_in_the_sdf_fails_the_annotation`` renames ``u3/A`` to ``u3/B`` in a written
        SDF and gets a ``MISS annotation`` line and OpenSTA's warning.
        ``test_sdf_names_each_stage_driver_and_slew`` reads the comment lines.
@@ -424,7 +433,8 @@ These cases were found by running the built commands, not by reading the plan.
    * - U3
      - OpenSTA 3.1.0 overstates the wire delays of a net with resistor loops and gives no warning.
        On ``mesh_300`` it reported up to 2.48 ns against our Elmore delays of under 50 ps, and on a
-       hand-written net of two parallel paths 33.0 ps against an Elmore delay of 12.1 ps.
+       hand-written net of two parallel paths 33.0 ps against an Elmore delay of 12.1 ps (both at
+       4bc5e1d, as *Nets, the MNA form and the test cases* says).
      - Not ours to fix. No figure of ours comes from OpenSTA on a full ``*D_NET`` with loops; the
        reduced ``*D_NET`` that ``arwire views`` writes for OpenSTA is a tree. The same loops put
        OpenSTA's own pi model of the full mesh, and so inv_1's driver delay, far off (``doc/views.rst``).
@@ -434,7 +444,8 @@ These cases were found by running the built commands, not by reading the plan.
    * - U4
      - OpenSTA 3.1.0 grounds a capacitor between two nodes of one net at both ends. On
        ``ladder_folded`` it sees 116.4 fF of wire capacitance where the net has 88.3 fF, and a wire
-       delay of 79.8 ps against our Elmore delay of 43.2 ps.
+       delay of 79.8 ps against our Elmore delay of 43.2 ps (``pytest --runxfail
+       tests/test_sta_spef.py`` at 9c8743e).
      - Not ours to fix. Our MNA stamps such a capacitor as floating in ``Cg``.
      - ``tests/test_sta_spef.py``, two failing tests kept with their reason, and
        ``project:opensta-floating`` in ``signoff/pending``.
@@ -455,9 +466,9 @@ These cases were found by running the built commands, not by reading the plan.
        settings, counts just below zero, and the vector limit met and just passed through
        ``main()``.
    * - U7
-     - A ROM's sink can jump at t = 0+ where the full net does not (0.132 of the step at a
-       ``tree_12`` sink under Method 3), and less than the full net where it does
-       (``ladder_folded``).
+     - A ROM's sink can jump at t = 0+ where the full net does not (0.132 of the step at a ``tree_12``
+       sink under Method 3, from the direct-term table of *Reduction*), and less than the full net where
+       it does (``ladder_folded``).
      - None to the basis (R18, R20). The direct term is a documented property of the ROM, and the
        realisation carries it (R19).
      - ``tests/test_rom.py::test_direct_term_table`` and its second calculation.
@@ -479,35 +490,39 @@ These cases were found by running the built commands, not by reading the plan.
        tolerances, inv_4's fall transition at 1.5 ns and 5.6 fF came out 315.0 ps against 153.6 ps at
        a fixed 1 ps step. The default ``chgtol`` (1e-14 C) is more than the charge of a 0.5 fF load,
        so the control never looked at the output node, and lowering it alone still left nor2_1's fall
-       transition 105.8 ps long (``doc/step_trial.py``).
+       transition 105.8 ps long (``python doc/step_trial.py fixed_1ps defaults chgtol chosen`` at
+       4aa0c25).
      - ``reltol=1e-4``, ``trtol=0.3`` and ``chgtol=1e-20`` in the table deck. Every entry of the
        rebuilt tt Liberty lies within 0.5% or 0.2 ps of the one written at the fixed step.
      - ``tests/test_liberty_compare.py``, ``tests/test_second_simulation.py``
        (``test_error_control_against_fixed_step``, which fails with ``chgtol`` alone, and
        ``test_liberty_entries_by_meas`` at a fixed 0.1 ps step).
    * - U11
-     - ebufn_1's enable arc with Z held at the other rail by an initial condition missed signoff at
-       ss between grid points: 23.72 ps in the table against 15.24 ps (1394 ps, 0.58 fF). The initial
-       condition leaves the inner node of the output stack empty, where after a real disable it keeps
-       charge that reaches Z first when the stage turns on.
+     - ebufn_1's enable arc with Z held at the other rail by an initial condition missed signoff at ss
+       between grid points: 23.72 ps in the table against 15.24 ps (1394 ps, 0.58 fF), in a signoff run
+       on the work that became 5e9b524. The initial condition leaves the inner node of the output stack
+       empty, where after a real disable it keeps charge that reaches Z first when the stage turns on.
      - The enable deck disables the output first, holds Z at the other rail for 1.5 ns with a 10 mS
-       conductance, and lets go as the enabling edge starts (15.46 ps at that point).
+       conductance, and lets go as the enabling edge starts (15.46 ps at that point in the ss tables
+       of 5e9b524).
      - ``tests/test_three_state.py`` (the hold's times) and signoff's arcs check at all three corners.
    * - U12
      - At ss_100C_1v60 the median error against the kit's tables is 27.347%, over the 25% limit. The
        kit's own netlists, characterised the same way, give 18.3%, with falling delays 28.7% under
        the kit's tables, and our standard-threshold PMOS puts our rising delays 35.8% under them.
+       These are the runs of *Cell characterisation*, Results, at 5e9b524 for our cells and 35734cb
+       for the kit's.
      - None in our method. The ss Liberty is left out of ``lib/`` and of ``signoff/arwire.toml``
        and stands in ``signoff/pending`` with its error.
      - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
        and logic, and ``doc/kit_netlists.py`` (its median arithmetic in ``tests/test_kit_netlists.py``).
    * - U13
-     - ``arwire views`` on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design ran
-       ngspice, wrote an SDF file and then refused the net, because its coupling to ``_166_:A0``, a pin
-       on ``net220``'s ``*CONN``, would read back from a file of that net alone as one to net ``_166_``.
-       500 of the design's 504 nets have such a coupling. ``netlist.stage`` also refused the
-       design's hierarchical names (``_119_/_134_``), and a hierarchical net name put the view files
-       into a folder that did not exist.
+     - ``arwire views`` on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design ran ngspice,
+       wrote an SDF file and then refused the net, because its coupling to ``_166_:A0``, a pin on
+       ``net220``'s ``*CONN``, would read back from a file of that net alone as one to net ``_166_``.
+       500 of the design's 504 nets have such a coupling, by our reader's count at 0b587f8.
+       ``netlist.stage`` also refused the design's hierarchical names (``_119_/_134_``), and a
+       hierarchical net name put the view files into a folder that did not exist.
      - The views of one net write each coupling to another net as a grounded capacitor at the net's
        own node, times kappa, and keep a coupling between two of its own nodes floating. Every SPEF
        view of every corner is written and read back, and the SDF's names checked, before the first
@@ -525,7 +540,8 @@ These cases were found by running the built commands, not by reading the plan.
      - A router's extractor writes ``*D`` cells but no ``*L`` loads, so ``arwire reduce`` without
        ``--load`` gave every sink of a ``gcd`` net 0 fF, said only "the SPEF's own pin loads", and the
        views, read with ``-pin_cap_included``, left the pins out (OpenSTA's total output capacitance
-       54.5 fF against 100.9 fF from the design's SPEF on ``net197``). ``--load CELL/PIN`` took only
+       54.5 fF against 100.9 fF from the design's SPEF on ``net197``, in a run on code before
+       b90759e, which fixed it). ``--load CELL/PIN`` took only
        our six cells, even with the kit's Liberty in ``--lib``, and read the Liberty once for each sink.
      - Pins keep their ``*D`` cell. ``--load pins`` gives each sink its own cell's pin capacitance from
        ``--lib``, read once, ``--load CELL/PIN`` takes any cell of that Liberty by its full name, and
@@ -571,3 +587,58 @@ These cases were found by running the built commands, not by reading the plan.
        it uses when it runs.
      - ``tests/test_views.py::test_command_writes_and_prints_a_summary`` and
        ``tests/test_cli.py::test_help_and_a_refused_net_load_no_heavy_package``.
+   * - U20
+     - Ctrl-C did not stop ``arwire check corners``: every queued ngspice run still went ahead, and the
+       command ended in a traceback after 21 to 24 s on a 33-run check. Every other command ended an
+       interrupt in a traceback, and ngspice in batch mode ignores the terminal's SIGINT.
+     - Each ngspice, OpenSTA and Yosys run starts in a process group of its own through one table
+       (``arwire/processes.py``). On Ctrl-C the command kills every group in it, lets no further tool
+       start, drops the queued tasks of its pools, prints ``arwire: interrupted`` and exits 130. The
+       installed script takes an interrupt during its first imports the same way.
+     - ``tests/test_interrupts.py``: ``characterize``, ``views``, ``check corners`` and ``check paths``
+       interrupted through the installed script, each with no tool of its run left and the same
+       result on the next run, and an interrupt placed in the import of numpy and of argparse.
+   * - U21
+     - A stopped or failed command could leave an output cut short, ``views`` left its SPEF files and
+       ``runs/`` so that the same command was then refused, and a stopped check left the earlier
+       ``report.txt`` beside runs it did not cover.
+     - Each output file is written under a temporary name and renamed when whole, and a set of outputs
+       is written with Ctrl-C held off until it is complete. ``views`` writes after its run and clears
+       its ``runs/`` when stopped. A check deletes the earlier report before its first run.
+     - ``tests/test_outputs.py::test_whole_or_nothing``, the views folder tests there, and
+       ``tests/test_interrupts.py``.
+   * - U22
+     - ``characterize`` found an output folder it could not write only after all its runs, and
+       ``reduce -o`` and ``corner --subckt`` printed their whole report before they failed.
+     - Every output folder is made if missing and proved writable with a probe file before the first
+       simulation or report line, and a folder under a file is named as such.
+     - ``tests/test_outputs.py``, through the installed script, with a folder linked to sysfs, which
+       takes no new file even from root.
+   * - U23
+     - ``characterize --cells inv_1`` into a build that held the six-cell Liberty wrote a one-cell file
+       of the same name.
+     - A run of fewer than the six cells writes a Liberty named after its cells, and its library has
+       the same name.
+     - ``tests/test_outputs.py::test_subset_keeps_the_library`` and
+       ``tests/test_interrupts.py::test_characterize``.
+   * - U24
+     - ``arwire views`` at a 100 ns input slew, or on a net past its driver's ``max_capacitance``,
+       exited 0 with a table estimate extrapolated far off the ngspice figure and no word of it.
+     - Views are still written, since the SDF comes from ngspice, but each limit passed (slew index,
+       ``max_capacitance``, last load index) is a warning line on stderr and at the head of the report.
+     - ``tests/test_view_limits.py``, just inside and just past each limit, with the most loaded
+       corner named in either order, and through the installed script.
+   * - U25
+     - ``--rho -1:1`` was refused as "expected one argument", ``--rho=-1:1`` spoke of a diverging
+       series, and ``--rho 1e-9:1`` ran for ever in the search for the least Taylor order.
+     - A word that starts with a minus sign and a digit is a value. A rho range must lie above 0, and
+       the least order comes from its closed form.
+     - ``tests/test_cli.py::test_negative_ranges_through_the_script`` and
+       ``test_rho_range_just_above_zero``; ``tests/test_mna.py::test_least_order_against_counting``.
+   * - U26
+     - A binary technology LEF ended in a traceback, an output pin or a word as a capacitance given to
+       ``--load`` read as "has no capacitance", ``map -o FILE`` and ``cases -o FILE`` said "File
+       exists", and ``map`` with a garbled Liberty table said only "ABC failed with status 6".
+     - Each is one line that names the file and what is wrong, and ``map`` reads every table of the
+       Liberty before Yosys runs.
+     - ``tests/test_messages.py``, through the installed script.

@@ -180,11 +180,15 @@ refuses to write a set in which fewer than half the nets reach an Elmore delay o
 fastest corner (rho = 0.7, kappa = 0, wire alone), or in which no such net is written in KOHM. The
 short nets are not counted, slow or not, because they stay under the 2 ps floor and the default
 counts keep them whole (tiny counts by hand can still reduce one: ``--moments s=1,kappa=0,rho=0``
-gives ``short_5`` an order of 3). The committed set has seven such nets among the eleven that count, four of them in KOHM
-(``cases.txt``, from ``arwire cases --seed 1``). The command writes all sixteen nets in 0.3 s by
-its own count (2.5 to 2.8 s with Python's start, ``time arwire cases -o /tmp/cases_t`` three times
-here), and reading, assembling and expanding the largest net (``mesh_300``,
-300 nodes and 565 resistors) takes 16 ms, the mean of 20 timed runs here.
+gives ``short_5`` an order of 3). The committed set has seven such nets among the eleven that
+count, four of them in KOHM (``cases.txt`` as ``arwire cases --seed 1`` writes it at 9c8743e, where
+``tests/test_cases.py`` finds every committed file the same as its output). The command writes all
+sixteen nets in 0.3 to 0.4 s by its own count, and in 0.92 to 0.96 s with Python's start (``time
+arwire cases -o /tmp/cases_t --paths /tmp/cases_tp``, three runs at 9c8743e). Reading, assembling and
+expanding the largest net (``mesh_300``, 300 nodes and 565 resistors) takes 31 ms, the mean of 20 runs
+of ``python -m timeit -n 20 -r 1 -s "from arwire.nets import spef, mna"
+"mna.expand(mna.assemble(spef.read('tests/cases/nets/mesh_300.spef').nets['mesh_300']))"`` at 9c8743e
+(31 to 33 ms over three such runs). Both were timed on an 8-core Intel Xeon at 2.0 GHz.
 
 The short nets are there for the path that does not reduce. A net of three resistors has five
 unknowns, and the smallest useful basis of three columns is over half of them, so such a net gets
@@ -194,14 +198,16 @@ node, neither to ground nor to an aggressor. On such a net the direct capacitanc
 is zero in exact arithmetic and comes out as rounding noise of either sign (*arwire architecture*,
 From a ROM to timing figures), so the realisation's test for that zero can be tried on it.
 ``short_4`` couples to one aggressor, ``short_5`` to both and the other three to none. Their Elmore
-delays are all under 1 ps, the largest being 0.59 ps on ``short_5`` at the slowest corner.
+delays are all under 1 ps, the largest being 0.59 ps on ``short_5`` at the slowest corner
+(``cases.txt``).
 
 The reference subcircuit of ``ladder_100``, driven by an ideal step in ngspice at rho = 1.2 and
 kappa = 0.5, reaches 50% at its sink at 26.149 ps, and the eigen-solution of our assembled matrices
-gives 26.149 ps (``tests/test_cases.py``). The short nets settle far too fast for a transient, so
+gives 26.149 ps. The short nets settle far too fast for a transient, so
 their subcircuits are compared in AC instead, at three frequencies around 1/(2 pi tau) for the
 slowest sink's Elmore delay tau, at the same corner. Every sink voltage agrees with a dense solve of
-our assembled system within 1e-6 relative, and the largest difference seen was 1.1e-9.
+our assembled system within 1e-6 relative, and the largest difference was 1.1e-9 (on ``short_1``).
+Both comparisons were printed by ``pytest tests/test_cases.py -s`` at 9c8743e.
 
 The routed design
 ~~~~~~~~~~~~~~~~~
@@ -209,7 +215,8 @@ The routed design
 A net from a placed and routed design looks different from the nets above, so ``arwire cases`` also
 writes one small design into ``tests/cases/nets/routed/``: ``routed.spef`` in the form OpenROAD's
 extractor writes, and ``routed.v``, the design's own netlist. We took the form from a file that
-OpenROAD 26Q2 extracted here from the flow's ``gcd`` design (504 nets), which is not committed.
+OpenROAD 26Q2 extracted here from the flow's ``gcd`` design (504 nets by our reader at 0b587f8), which
+is not committed.
 
 The design has six instances of our cells, eight nets and four ports. Four instances sit in
 ``u_core`` (module ``routed_core``), so their names are hierarchical (``u_core/_103_``), and so are
@@ -227,7 +234,7 @@ coupling capacitor instead of ground, half at each end. Facing pieces must be on
 ``u_core/_0007_`` has a met2 trunk of 24 pieces and three met1 branches of five, 43 resistors in
 all, so it is reduced (order 13 under Method 2 and 18 under Method 3 with the class counts, from
 ``arwire reduce tests/cases/nets/routed/routed.spef --net u_core/_0007_ --method 2 --load nand2_1/A``
-and the same with ``--method 3``). The
+and the same with ``--method 3``, at 9c8743e). The
 other seven nets have two to eight resistors and are kept whole. The design draws from a generator
 of its own, seeded from the same seed, so the other nets keep their draws, and ``cases.txt`` lists
 its nets below the others. No reference subcircuit is written for it, so it is not in the
@@ -256,15 +263,19 @@ from our own model, and both stand as failing tests with their reasons and as ro
 ``signoff/pending``:
 
 - It grounds a capacitor between two nodes of the same net at both ends. On ``ladder_folded`` it
-  reports 116.4 fF of wire capacitance where the net has 88.3 fF, and a wire delay of 79.8 ps
-  against our Elmore delay of 43.2 ps, since a floating capacitor adds nothing to the first moment.
-  In ngspice, driven by inv_1 at 40 ps at (1, 1), the full net's wire delay is 44.35 ps on the
-  rising edge, near the Elmore delay (``arwire check corners --nets ladder_folded --methods 2
-  --drivers inv_1 --slews 40 --corners 1:1``). That run reads inv_1's devices from the tt section of
-  the kit's combined model library (``libs.tech/combined/sky130.lib.spice``). signoff simulates with
-  the same library, so the figure comes from the models signoff judges by.
-- It overstates the wire delays of a net with resistor loops, with no warning: on ``mesh_300``
-  up to 2.48 ns against our Elmore delays of under 50 ps. In a trial with a hand-written SPEF of two
-  parallel paths of 2 kOhm to one load, with 10 fF at each midpoint and 2.14 fF at the load, it
-  gave 33.0 ps where the Elmore delay is 12.1 ps. The reduced ``*D_NET`` that later views write is a tree, so this does not reach the
-  flow's own timing, but a full ``*D_NET`` of a mesh must not be timed by OpenSTA.
+  reports 116.4 fF of wire capacitance where the net has 88.3 fF, and a wire delay of 79.8 ps against
+  our Elmore delay of 43.2 ps, since a floating capacitor adds nothing to the first moment (``pytest
+  --runxfail tests/test_sta_spef.py`` at 9c8743e). In ngspice, driven by inv_1 at 40 ps at (1, 1),
+  the full net's wire delay is 44.35 ps on the rising edge, near the Elmore delay (``arwire check
+  corners --nets ladder_folded --methods 2 --drivers inv_1 --slews 40 --corners 1:1`` at 9c8743e).
+  That run reads inv_1's devices from the tt section of the kit's combined model library
+  (``libs.tech/combined/sky130.lib.spice``). signoff simulates with the same library, so the figure
+  comes from the models signoff judges by.
+- It overstates the wire delays of a net with resistor loops, with no warning: on ``mesh_300`` up to
+  2.48 ns against our Elmore delays of under 50 ps. In a trial with a hand-written SPEF of two
+  parallel paths of 2 kOhm to one load, with 10 fF at each midpoint and 2.14 fF at the load, it gave
+  33.0 ps where the Elmore delay is 12.1 ps. The mesh figure is from ``tests/test_sta_spef.py`` at
+  4bc5e1d, where our reader and that test came in, and the trial was run by hand while that commit
+  was made.
+  The reduced ``*D_NET`` that later views write is a tree, so this does not reach the flow's own
+  timing, but a full ``*D_NET`` of a mesh must not be timed by OpenSTA.

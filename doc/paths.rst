@@ -49,7 +49,9 @@ Every stage of the first four keeps within its driver's ``max_capacitance`` at r
 slowest corner. The check refuses a stage past that limit before any run, because the tables end there
 and OpenSTA would time it from an extrapolation. ``path_overload`` is the first draft of ``path_four``:
 its nor2_1 drives ``tree_08`` (214 fF at kappa 2, against a limit of 85 fF) and inv_4 drives
-``mesh_300`` (958 fF against 705 fF). It is kept as a measured miss, below.
+``mesh_300`` (958 fF against 705 fF). These loads are the check's own at f2e41b3, and the mesh's came
+out the same in the refusal of ``arwire check paths --paths path_overload --corners 1.4:2`` at
+9c8743e. It is kept as a measured miss, below.
 
 The reference deck
 ------------------
@@ -69,11 +71,12 @@ folder, a copy of ``cells/*.spice`` in which each device size is a small subcirc
 cell ends with a comment line of its own name. The devices and sizes are those of ``cells/*.spice``.
 
 OpenSTA's deck steps at 0.1 ps. The run copy steps at 1 ps (a ten-thousandth of the stop time where that
-is longer), which the review measured as 0.09 ps on a four-stage path, against a run time of 2.3 s in
-place of 17.2 s. The waveforms are measured in Python: the path delay from ``in`` at 50% to the last
-sink at 50%, each cell delay from its input pin to its output pin, each wire delay from the driver pin to
-the path's sink, and each input slew from 20% to 80%. The Liberty's thresholds must be 50%, 20% and 80%,
-and every arc on the path must be negative unate; otherwise the check refuses.
+is longer), which the fourth round of *Design review of the arwire plan* measured as 0.09 ps on a
+four-stage path, against a run time of 2.3 s in place of 17.2 s. The waveforms are measured in Python:
+the path delay from ``in`` at 50% to the last sink at 50%, each cell delay from its input pin to its
+output pin, each wire delay from the driver pin to the path's sink, and each input slew from 20% to 80%.
+The Liberty's thresholds must be 50%, 20% and 80%, and every arc on the path must be negative unate;
+otherwise the check refuses.
 
 The SDF and OpenSTA
 -------------------
@@ -155,8 +158,8 @@ while the wire delays are those of our own stage runs. On ``path_wires`` the wir
 the path delay at rho 1.2 and 1.4 on both edges and on the rising edge at rho 0.85, and down to 15.5% at
 rho 0.7, so a wrong SDF shows there in the path delay as well as in the wire delays. The planted
 ``doubled_path_sdf`` patch, a ``[[fault]]`` of ``signoff/arwire.toml``, runs ``path_wires`` at
-(1.2, 1.5). In a run of the patched copy here (``arwire check paths --sample faults``) every wire delay
-missed by 19 to 19.9 times the bound, and the path delay by 2.27 and 2.67 times.
+(1.2, 1.5). In a run of a patched copy of 82a29dd (``arwire check paths --sample faults``) every wire
+delay missed by 19 to 19.9 times the bound, and the path delay by 2.27 and 2.67 times.
 
 The four paths also passed at the ff corner, with our ff Liberty, at (1, 1) and (1.4, 2) on both edges
 (``arwire check paths --lib lib/arwire_sky130_ff_n40C_1v95.lib --corners 1:1,1.4:2`` at commit
@@ -181,14 +184,15 @@ Misses and limits
 
 ``path_overload`` misses. Measured with the limit check left out
 (``tests/test_paths.py::test_overloaded_path_measured_past_its_limits``, a strict expected failure), its
-nor2_1 stage on ``tree_08`` gives an SDF wire delay of 42.07 ps against 46.04 ps in the deck at
-(0.7, 0), rising, 1.72 times the bound, and 116.67 ps against 124.00 ps at (1.4, 2). The driver's output
-ramp there is 2.5 ns. Our stage run on the full net gives 42.04 ps, so the ROM is not the cause. In a
-hand-edited copy of the deck, 2.14 fF capacitors in place of the seven off-path nand2_1 loads moved the
-wire delay to 43.15 ps, so most of the gap lies in the receivers' inputs, which the ROM can only hold as
-linear pin capacitances. A lone nand2_1 A pin under a 3 ns ramp takes 2.19 fF of charge to its 50%
-point, close to its Liberty 2.14 fF, so the charge alone does not explain it, and we have not traced it
-further.
+nor2_1 stage on ``tree_08`` gives an SDF wire delay of 42.07 ps against 46.04 ps in the deck at (0.7, 0),
+rising, 1.72 times the bound (that test run with ``pytest --runxfail`` at 9c8743e), and 116.67 ps against
+124.00 ps at (1.4, 2). The driver's output ramp there is 2.5 ns. Our stage run on the full net gives
+42.04 ps, so the ROM is not the cause. In a hand-edited copy of the deck, 2.14 fF capacitors in place of
+the seven off-path nand2_1 loads moved the wire delay to 43.15 ps, so most of the gap lies in the
+receivers' inputs, which the ROM can only hold as linear pin capacitances. A lone nand2_1 A pin under a
+3 ns ramp takes 2.19 fF of charge to its 50% point, close to its Liberty 2.14 fF, so the charge alone does
+not explain it, and we have not traced it further. The figures at (1.4, 2), of the full-net run, of the
+hand-edited deck and of the lone pin come from runs at f2e41b3, where the path check came in.
 
 The check reads flat netlists only: an instance name with a hierarchy divider is refused. Nets on a
 path couple only to aggressors outside it, which the deck grounds.

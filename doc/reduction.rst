@@ -100,10 +100,10 @@ with no finite pole. ``--columns rho=all`` lifts the class's limit of one group.
      - s 3, rho 1, kappa 2
      - s 2, rho 1
 
-The orders they give on the case nets, from ``arwire reduce tests/cases/nets/NAME.spef --method M``
-on each net, are below. Order counts ``Vv``'s columns and the current column. Merged counts the
-vectors dropped when the sequences were joined. No vector deflated inside its own sequence with
-these settings, and every net had one word vanish by structure (``M_rho E0^-1 b``).
+The orders they give on the case nets, from ``arwire reduce tests/cases/nets/NAME.spef --method M -o
+NAME.npz`` on each net at 9c8743e, are below. Order counts ``Vv``'s columns and the current column.
+Merged counts the vectors dropped when the sequences were joined. No vector deflated inside its own
+sequence with these settings, and every net had one word vanish by structure (``M_rho E0^-1 b``).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,8 @@ these settings, and every net had one word vanish by structure (``M_rho E0^-1 b`
      - 22 (9)
 
 The ladder defaults are small enough that the 20-segment ``ladder_uniform`` (22 unknowns) is still
-reduced. The short nets (3 to 7 unknowns) are not. Building any of these ROMs takes a few milliseconds.
+reduced. The short nets (3 to 7 unknowns) are not. Building any of these ROMs took 5 to 18 ms by the
+command's own count, on an 8-core Intel Xeon at 2.0 GHz.
 
 The ROM and its corners
 -----------------------
@@ -228,23 +229,24 @@ tree_12         3       22     ld4   0      0.132   0.000   0.132
 ==============  ======  =====  ====  =====  ======  ======  =====
 
 The table is checked by ``tests/test_rom.py::test_direct_term_table``, which computes every row and
-fails when the table is off by more than its last digit. In that run the ROMs of every net but
-``ladder_folded`` jump by at most 0.132 of the step in either direction (``tree_12``, Method 3) where
-the full net jumps 0, and both ROMs of ``tree_05`` give its first sink the full net's jump to 1. On
-``ladder_folded`` the ROM's jump falls up to 0.39 short of the full net's under both methods. As a
-second calculation, the tests compare ``d0`` with the transfer at s = 1e9/ps from a dense solve of
-the corner system, to 1e-6, on ``tree_12``'s sink ld4 under Method 3 and ``ladder_folded``'s sink
-under Method 2. The full net's ``d0`` is checked the same way on ``tree_05``'s first sink and on
-``ladder_folded`` at s = 1e10/ps, since that net's poles reach -6.6e4/ps.
+fails when the table is off by more than its last digit. ``pytest tests/test_rom.py`` passed at
+9c8743e, and its tests hold the table and the other figures of this section but the trial below. In
+that run the ROMs of every net but ``ladder_folded`` jump by at most 0.132 of the step in either
+direction (``tree_12``, Method 3) where the full net jumps 0, and both ROMs of ``tree_05`` give its
+first sink the full net's jump to 1. On ``ladder_folded`` the ROM's jump falls up to 0.39 short of the
+full net's under both methods. As a second calculation, the tests compare ``d0`` with the transfer at s
+= 1e9/ps from a dense solve of the corner system, to 1e-6, on ``tree_12``'s sink ld4 under Method 3 and
+``ladder_folded``'s sink under Method 2. The full net's ``d0`` is checked the same way on ``tree_05``'s
+first sink and on ``ladder_folded`` at s = 1e10/ps, since that net's poles reach -6.6e4/ps.
 
 Putting the driver node's unit vector and the t = 0+ response into the basis was tried in the third
-round of *Design review of the arwire plan*. It made the jumps agree at the corners tried, but it
-gained nothing on the figures the unseen-corner check gates (``tree_12`` under Method 3 at (1.4, 0):
-20-80% slew error 0.0116 of the bound before, 0.0107 after), it cost an order on every net, and the
-t = 0+ response changes with kappa where floating capacitors form a chain, so one vector can't serve
-the range. The basis is left as it is and the direct term is carried instead: the realisation gives
-each sink's source its ``d0``, without which the first sink of ``tree_05`` would settle at 0. A
-short net is kept whole, so its ``d0`` is the full net's own.
+round of *Design review of the arwire plan*, and the figures of this paragraph are that review's. It
+made the jumps agree at the corners tried, but it gained nothing on the figures the unseen-corner check
+gates (``tree_12`` under Method 3 at (1.4, 0): 20-80% slew error 0.0116 of the bound before, 0.0107
+after), it cost an order on every net, and the t = 0+ response changes with kappa where floating
+capacitors form a chain, so one vector can't serve the range. The basis is left as it is and the direct
+term is carried instead: the realisation gives each sink's source its ``d0``, without which the first
+sink of ``tree_05`` would settle at 0. A short net is kept whole, so its ``d0`` is the full net's own.
 
 The unseen-corner check
 -----------------------
@@ -271,9 +273,9 @@ the net's total resistance times its total capacitance at that corner and 20 kOh
 capacitance plus 5 fF. The waveforms are measured as the stage run measures them.
 
 Putting all 16 realised models into one deck costs more than it saves. On ``tree_12`` with inv_4 at
-40 ps and Method 3, the 16-corner deck of ``stage.rom_run`` took 130 s on one core, where one-corner
-decks took 2.4 s each (four corners timed, so about 38 s for 16), and one deck holding all 16 models
-behind selection resistors, run a corner at a time, took 7 min 46 s.
+40 ps and Method 3, the 16-corner deck of ``stage.rom_run`` took 130 s on one core, where one-corner decks
+took 2.4 s each (four corners timed, so about 38 s for 16), and one deck holding all 16 models behind
+selection resistors, run a corner at a time, took 7 min 46 s. These were trials on the code of 260cb6b.
 The ROM corners therefore run one to a deck, side by side in a pool of ``-j`` workers.
 
 These figures are compared at every corner, driver, slew and edge (edges are named by the driver
@@ -309,13 +311,13 @@ series from the projection.
 Samples
 ~~~~~~~
 
-The CI sample (``--sample ci``, the default) is ``tree_12`` (a tree of 12 sinks, kOhm),
-``mesh_300``, ``ladder_200`` (the long ladder in kOhm, 19.4 ps at (0.7, 0), review finding R5) and
-``ladder_near`` (coupled on its first fifth only, review finding R10), with both methods, both
-drivers, both slews and all 16 corners: 22528 figures. ``tests/run`` runs it after sign-off, and a
-miss or a failed figure fails CI. The fault sample (``--sample faults``) is ``ladder_near`` and
-``ladder_200`` under Method 3, inv_4 at 40 ps, at (0.7, 0) and (1.4, 2): 48 figures, enough to
-catch each of the four planted faults below.
+The CI sample (``--sample ci``, the default) is ``tree_12`` (a tree of 12 sinks, kOhm), ``mesh_300``,
+``ladder_200`` (the long ladder in kOhm, 19.4 ps at (0.7, 0) in ``cases.txt``, review finding R5) and
+``ladder_near`` (coupled on its first fifth only, review finding R10), with both methods, both drivers,
+both slews and all 16 corners: 22528 figures. ``tests/run`` runs it after sign-off, and a miss or a
+failed figure fails CI. The fault sample (``--sample faults``) is ``ladder_near`` and ``ladder_200``
+under Method 3, inv_4 at 40 ps, at (0.7, 0) and (1.4, 2): 48 figures, enough to catch each of the four
+planted faults below.
 
 Results
 ~~~~~~~
@@ -385,21 +387,24 @@ case net). Neither run had a miss or a failed figure.
      - 0.00282
      - 0.000671
 
-The CI sample gave 22528 figures in 249 s on 7 workers (25.5 min of processor time), and every net
-gave 56320 in 639 s on 6 workers (59 min). In ``.ci/run`` on a clean clone of commit 868982d, held to
-two cores with ``taskset -c 0,1``, the check on the CI sample took 568 s, signoff with its five fault
-runs 91 s, and the whole run 1244 s. Nearly every worst figure sits at rho 1.4, where the
-truncated series is 0.41% below 1/rho. That truncation is the whole of the worst error:
-``ladder_near``'s rising wire delay at (1.4, 0) with inv_4 at 40 ps is 0.0888 of the bound with the
-ROM's series and 0.0002 with ``--exact`` (``tests/test_check.py``). ``ladder_folded``, whose ROMs
-jump up to 0.39 less than the full net at t = 0+, stays within 0.085 of the bound on every figure.
-The short nets are kept whole, so what is left there is the difference between two ngspice runs
-of the same network, one as resistors and capacitors and one in Foster form.
+The CI sample gave 22528 figures in 249 s on 7 workers (25.5 min of processor time), and every net gave
+56320 in 639 s on 6 workers (59 min). In ``.ci/run`` on a clean clone of commit 868982d, held to two
+cores with ``taskset -c 0,1``, the check on the CI sample took 568 s, signoff with its five fault runs
+91 s, and the whole run 1244 s. Nearly every worst figure sits at rho 1.4, where the truncated series
+is 0.41% below 1/rho. That truncation is the whole of the worst error: ``ladder_near``'s rising wire
+delay at (1.4, 0) with inv_4 at 40 ps is 0.0888 of the bound with the ROM's series, and with
+``--exact`` no wire delay of that net and corner is over 0.0017 of it (``arwire check corners --nets
+ladder_near --methods 3 --drivers inv_4 --slews 40 --corners 1.4:0``, with and without ``--exact``, at
+9c8743e). ``tests/test_check.py`` holds the first above 0.08 and the second under 0.002.
+``ladder_folded``, whose ROMs jump up to 0.39 less than the full net at t = 0+, stays within 0.085 of
+the bound on every figure. The short nets are kept whole, so what is left there is the difference
+between two ngspice runs of the same network, one as resistors and capacitors and one in Foster form.
 
 ``tests/test_check.py`` checks the check's figures on ``tree_05`` at (1.2, 0.5) with inv_1 at 40 ps
 against a deck of its own (``tests/cases/corner_meas.sp``) in which ngspice measures them with
 ``.meas`` at a quarter of the time step: the reference deck's figures agreed within 0.016 ps and the
-ROM deck's within 0.017 ps, on a wire delay of 20.6 ps and driver delays of 330 ps and 567 ps.
+ROM deck's within 0.017 ps, on a wire delay of 20.6 ps and driver delays of 330 ps and 567 ps, in the
+run of that test at 868982d.
 
 Planted faults
 ~~~~~~~~~~~~~~

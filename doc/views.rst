@@ -23,7 +23,7 @@ extractor writes ``*D`` but no ``*L``. Without ``--load`` such a net's sinks car
 says so, and the views, read with ``-pin_cap_included``, would leave the pins out.
 
 A view carries one capacitance per sink pin, the Liberty's ``capacitance``, where the kit's Liberty
-also gives a ``rise_capacitance`` and a ``fall_capacitance`` for each edge. In a run here on
+also gives a ``rise_capacitance`` and a ``fall_capacitance`` for each edge. In a run at 5ad409a on
 ``net197`` of the ``gcd`` design (``arwire reduce gcd.spef --net net197 --method 2 --load pins
 --lib`` the kit's tt Liberty, then ``arwire views`` at (1, 1)), OpenSTA's ``report_dcalc`` for its
 driver ``place181`` gave total output capacitances of 99.11 fF and 94.60 fF on its two arcs with our
@@ -35,8 +35,8 @@ the net it was built from, which is what the full ``*D_NET`` at a corner is writ
 Every SPEF form below therefore includes the sink pin capacitances. Each file says so in its
 header (``*DESIGN_FLOW "PIN_CAP INPUT_ONLY"``) and must be read with ``read_spef -pin_cap_included``.
 With that flag OpenSTA adds no Liberty pin capacitance to a ``*D_NET``; without it the pins are
-counted twice (in a hand run of OpenSTA on ``ladder_200`` at (1, 1) with inv_1, 282.6 ps falling
-against 276.9 ps). For an ``*R_NET``
+counted twice (in a hand run of OpenSTA at df40faa on ``ladder_200`` at (1, 1) with inv_1, 282.6 ps
+falling against 276.9 ps). For an ``*R_NET``
 the flag makes no difference, since OpenSTA takes its pi model as holding the pin capacitances.
 
 Files
@@ -79,8 +79,26 @@ a digit, ``_``, ``-``, ``.`` or a bracket is written as ``%XX``, so ``u_core/_00
 
 The output folder must be new or empty, and the folder it sits in must exist. A second run into the
 same folder at another corner or with another driver would otherwise leave views that no report
-covers. The command prints the worst driver-model error of each kind and the report's path, and
-leaves every other figure to the report.
+covers. The one exception is a folder that holds nothing but the ``runs/`` of an earlier views whose
+run failed, which is cleared. The command prints the worst driver-model error of each kind and the
+report's path, and leaves every other figure to the report. Every file is written after the ngspice
+run, each under a temporary name that is renamed when the file is whole. A views stopped by Ctrl-C
+removes its ``runs/`` and the folder itself when it made it, so the same command can be given again.
+
+An input slew outside the driver arc's slew index, or a corner at which the net loads the driver past
+its output pin's ``max_capacitance`` or past the last load index of its tables, is not refused. The
+SDF comes from ngspice on the cell's own netlist, which holds at any slew and load, and STA flags such
+a pin as a ``max_capacitance`` violation of its own. Only the table-based estimate of the report is an
+extrapolation there. On ``tree_05`` at (1, 1), driven by inv_1 at a 100 ns input slew, the estimate of
+the falling driver delay is 28.25 ns against 1.18 ns from ngspice (``arwire reduce
+tests/cases/nets/tree_05.spef --method 2 --load nand2_1/A -o tree_05.npz`` and ``arwire views tree_05.npz
+--rho 1 --kappa 1 --driver inv_1 --slew 100000 -o OUT`` at @@COMMIT@@). So the command says so in one warning line on
+stderr for each limit passed, naming the limit, its value and the Liberty, how many corners pass it
+and the most loaded one, and the report carries the same lines at its head. The load is the whole
+capacitance the driver sees at the corner, the corner model's ``y1`` (which equals ``c_near + c_far``),
+so it covers the wire, the couplings times kappa and the sink pins held in the ROM. Our tt and ff
+Liberty files end every table at ``max_capacitance``, but the kit's tt Liberty ends the tables of
+nor2_1 and a21oi_1 up to 0.5 fF short of it, so the last load index is checked as well.
 
 The views are timed with the cell given as ``--driver``. A SPEF from a routed design names the cell
 of the driver pin in ``*D``, and where that is another cell the command says so on stderr, and the
@@ -109,13 +127,13 @@ Before this, the views were written after the ngspice run and kept such coupling
 b80c49b on ``net_1`` of OpenROAD's extraction of the flow's ``gcd`` design, ``arwire views
 net_1.npz --corners 1:1,1.4:2 --driver inv_1 --slew 40`` ran ngspice, wrote the first corner's SDF,
 and after 9.7 s refused the net because its coupling to ``_166_:A0`` would read back as one to net
-``_166_``, not ``net220``. By our reader's count, 500 of that design's 504 nets have a coupling to a
-pin of another net's instance.
+``_166_``, not ``net220``. By our reader's count at 0b587f8, 500 of that design's 504 nets have a
+coupling to a pin of another net's instance.
 
 OpenSTA's driver delays do not move. ``tests/test_sta_views.py`` writes the full ``*D_NET`` of
 ``ladder_near`` and ``tree_05`` at (1, 1) and (1.4, 2) in both forms, with the couplings kept on the
 aggressors' nodes and with them grounded, and holds inv_1's ``report_dcalc`` delay and slew within
-1e-6 relative on both edges. In a run here of the same script on ``tree_05`` at (1, 2), both forms
+1e-6 relative on both edges. In a run of the same script at 0b587f8 on ``tree_05`` at (1, 2), both forms
 gave 421.930581 ps falling and 727.081358 ps rising, against 303.319365 ps and 517.928243 ps with
 the couplings left out.
 
@@ -123,7 +141,7 @@ Names in such a design are hierarchical (``u_core/_103_``), with ``/`` as the SP
 SDF writes them with ``/`` as its own divider, so it annotates the design's hierarchical netlist:
 ``tests/test_routed.py`` reads every view of every net of the routed design (see *Nets, the MNA
 form and the test cases*) into ``routed.v`` with OpenSTA, with no warning, and every SDF wire delay
-comes back as written. In a run here, the SDF of ``gcd``'s net ``_119_/_005_`` annotated its
+comes back as written. In a run at 0b587f8, the SDF of ``gcd``'s net ``_119_/_005_`` annotated its
 five wire arcs in OpenROAD's own netlist of that design with no warning.
 
 ``netlist.stage``, which builds a flat netlist of our cells around one net, writes such a name as a
@@ -154,7 +172,7 @@ OpenSTA leaves out every resistor that closes a loop when it reduces a ``*D_NET`
 on ``mesh_300`` its pi model is far from the net's.
 
 OpenSTA's ``report_dcalc`` driver delays for inv_1 at a 40 ps input slew, with the views that
-``arwire views`` writes, in ps. They were measured with ``sta/dcalc.tcl`` as
+``arwire views`` writes, in ps. They were measured at df40faa with ``sta/dcalc.tcl`` as
 ``tests/test_sta_views.py`` runs it; that test holds the reduced net within 1% of the full one on both
 edges and the ``*R_NET`` within 1% on rising outputs, and keeps the ``*R_NET``'s falling outputs and
 the mesh as strict expected failures marked ``tool:``, with these figures in their reasons.
@@ -216,10 +234,11 @@ the mesh as strict expected failures marked ``tool:``, with these figures in the
 At (1.4, 2) the reduced net is 0.05% below the full one because the ROM's pi model comes from the
 truncated 1/rho series. On ``mesh_300`` OpenSTA's pi model of the full net at (1, 1) is C2 147.2 fF,
 Rpi 2.573 kOhm, C1 784.9 fF, where a dense solve of the net gives 18.81 fF, 0.0344 kOhm and 913.3 fF
-and our ROM agrees with the dense solve. For that reason the test also stamps the full ``*D_NET`` it
-wrote with our own MNA form and holds its pi model within the same 1% of the reduced one's, on every
-net and corner. The mesh's load of about 950 fF is also far past inv_1's
-``max_capacitance`` of 175 fF, so every mesh driver delay here is a table extrapolation.
+and our ROM agrees with the dense solve (runs at df40faa, as for the table). For that reason the test
+also stamps the full ``*D_NET`` it wrote with our own MNA form and holds its pi model within the same
+1% of the reduced one's, on every net and corner. The mesh's load of about 950 fF is also far past
+inv_1's ``max_capacitance`` of 175 fF, so every mesh driver delay here is a table extrapolation, and
+``arwire views`` warns of it for each of these runs.
 
 The stage run
 -------------
@@ -252,11 +271,11 @@ driver pin's rising edge. The figures are:
    * - Stage delay
      - Input 50% to sink 50%
 
-A deck of 16 corners costs about as much as 16 decks of one corner: ngspice's time goes into
-evaluating the transistors at every time point, and the copies add up. For ``tree_05`` with inv_4 at
-40 ps it took 22 to 27 s on one core, against 22 s for the 16 one-corner decks (a script timing
-``stage.rom_run`` under ``taskset -c 0``, three runs). The deck saves only the nodes it writes; run
-twice each with ``ngspice -b`` on the same 16-corner deck, that took 33.3 s down to 29.8 s and 31.1 s.
+A deck of 16 corners costs about as much as 16 decks of one corner: ngspice's time goes into evaluating
+the transistors at every time point, and the copies add up. For ``tree_05`` with inv_4 at 40 ps it took
+22 to 27 s on one core, against 22 s for the 16 one-corner decks (a script timing ``stage.rom_run``
+under ``taskset -c 0``, three runs at df40faa). The deck saves only the nodes it writes; run twice each
+with ``ngspice -b`` on the same 16-corner deck at 2718944, that took 33.3 s down to 29.8 s and 31.1 s.
 
 The table-based estimate
 ------------------------
@@ -283,7 +302,7 @@ Driver-model error
 
 The worst driver-model error per net over the 16 unseen corners, as a share of 5% or 2 ps of the
 ngspice figure, from ``arwire reduce tests/cases/nets/NET.spef --method 2 --load nand2_1/A -o
-NET.npz`` and ``arwire views NET.npz --corners unseen --driver D --slew S -o OUT``:
+NET.npz`` and ``arwire views NET.npz --corners unseen --driver D --slew S -o OUT`` at df40faa:
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +409,10 @@ from ngspice.
 Checks
 ------
 
+Every row below passed again at 9c8743e (``pytest tests/test_stage.py tests/test_delaycalc.py
+tests/test_spef_views.py tests/test_sdf.py -s``). The figures printed there, and the effective
+capacitances of the test's own iteration, were those given below.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -404,7 +427,7 @@ Checks
      - ROM: 24.226 and 24.123 ps; 223.953 and 117.425 ps
    * - One effective capacitance by hand (made-up 2 by 2 tables whose corners all differ),
        ``pytest tests/test_delaycalc.py``
-     - 12.98563162612704 fF after 9 rounds, written out in the test
+     - 12.98563162612704 fF after 9 rounds, from the iteration written out in the test
      - The same within 1e-9; tau doubled gives 11.403, T doubled 16.603, ``c_near`` and ``c_far``
        swapped 34.778
    * - Reduced ``*D_NET`` read back and stamped

@@ -76,6 +76,41 @@ def test_cases_written(capsys, tmp_path):
     assert cli.main(["cases", "-o", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "wrote 16 nets" in out and (tmp_path / "ladder_200.spef").is_file()
+    assert "ladder_uniform: ladder, 21 nodes, 1 sink, OHM FF" in out
+    assert "tree_03: tree, 60 nodes, 3 sinks, OHM FF" in out
+
+
+@pytest.mark.parametrize("count, word, text", [
+    (1, "sink", "1 sink"), (0, "sink", "0 sinks"), (2, "corner", "2 corners"), (1, "branch", "1 branch"),
+    (3, "branch", "3 branches"),
+])
+def test_counts(count, word, text):
+    assert cli.counted(count, word) == text
+
+
+# a value that starts with a minus sign is a value, with or without =
+@pytest.mark.parametrize("options, line", [
+    (["--rho", "-1:1"], "rho range [-1, 1] holds rho of -1; rho scales the wire resistance and must be more than 0"),
+    (["--rho=-1:1"], "rho range [-1, 1] holds rho of -1; rho scales the wire resistance and must be more than 0"),
+    (["--rho", "0:1"], "rho range [0, 1] holds rho of 0; rho scales the wire resistance and must be more than 0"),
+    (["--rho", "-.5:1"], "rho range [-0.5, 1] holds rho of -0.5; rho scales the wire resistance and must be more "
+                         "than 0"),
+    (["--kappa", "-1:2"], "kappa range [-1, 2] holds negative kappa"),
+    (["--kappa", "-1e-3:2"], "kappa range [-0.001, 2] holds negative kappa"),
+], ids=["rho", "rho_equals", "rho_zero", "rho_point", "kappa", "kappa_exponent"])
+def test_negative_ranges_through_the_script(tmp_path, options, line):
+    script = Path(sys.executable).with_name("arwire")
+    result = subprocess.run([script, "reduce", ROOT / "tests" / "cases" / "nets" / "ladder_uniform.spef", "--method",
+                             "2", *options, "-o", tmp_path / "x.npz"], capture_output=True, text=True)
+    assert (result.returncode, result.stderr) == (1, f"arwire: {line}\n")
+    assert not (tmp_path / "x.npz").exists()
+
+
+def test_rho_range_just_above_zero(capsys, tmp_path):
+    # positive, so the refusal is the series' own, and it comes at once
+    line = refused(capsys, ["reduce", str(ROOT / "tests" / "cases" / "nets" / "ladder_uniform.spef"), "--method",
+                            "2", "--rho", "1e-9:1", "-o", str(tmp_path / "x.npz")])
+    assert "the truncated 1/rho series is 100% off at rho = 1e-09" in line
 
 
 def test_map_liberty_missing(capsys, tmp_path):
@@ -264,7 +299,7 @@ def test_max_capacitance_is_the_least_limit(capsys, monkeypatch, tmp_path, limit
     out = capsys.readouterr().out
     assert (f"sky130_fd_sc_hd__nand2_1: max_capacitance {expected:g} fF ({arc} combinational reaches max_transition "
             f"at {min(limits.values()):.1f} fF)") in out
-    tables, pins = liberty.read_figures(tmp_path / "lib" / "arwire_sky130_tt_025C_1v80.lib")
+    tables, pins = liberty.read_figures(tmp_path / "lib" / "arwire_sky130_tt_025C_1v80_nand2_1.lib")
     assert pins[("sky130_fd_sc_hd__nand2_1", "Y", "max_capacitance")] == pytest.approx(expected)
 
 
@@ -621,8 +656,8 @@ def test_reduce_rom_folder_missing(capsys, tmp_path):
 def test_reduce_rom_folder_is_a_file(capsys, tmp_path):
     blocker = tmp_path / "file"
     blocker.write_text("")
-    assert "is not a folder" in refused(capsys, ["reduce", str(SMALLEST), "--method", "2",
-                                                 "-o", str(blocker / "rom.npz")])
+    line = refused(capsys, ["reduce", str(SMALLEST), "--method", "2", "-o", str(blocker / "rom.npz")])
+    assert line == f"arwire: {blocker / 'rom.npz'}: {blocker} is a file, not a folder"
 
 
 def test_reduce_own_nesting_with_fitting_defaults(capsys, tmp_path):

@@ -9,8 +9,8 @@ PACKAGE = Path(__file__).resolve().parent.parent / "arwire"
 
 # the layout table of the architecture, top row first
 FOLDERS = {"cells": 1, "nets": 2, "reduction": 3, "timing": 4, "report": 5}
-BASE = {"__init__", "kit", "errors", "progress"}
-COMMAND = {"cli", "__main__"}
+BASE = {"__init__", "kit", "errors", "progress", "processes", "files"}
+COMMAND = {"cli", "entry", "__main__"}
 TOP = 6
 PLACES = {
     "cells": {"cells", "run", "measure", "characterize", "liberty", "verilog", "mapping"},

@@ -372,3 +372,17 @@ def test_moment_count_refused():
     system = mna.expand(mna.assemble(ladder()))
     with pytest.raises(mna.MnaError, match="at least 1"):
         mna.moments(system.E0, system.capacitance(rho=1.0, kappa=1.0), system.b, 0)
+
+
+# the least K that would serve, against counting up from 1, and at once near |e| = 1
+@pytest.mark.parametrize("deviation", [0.1, 0.3, 0.5, 0.7, 0.9, 0.99])
+def test_least_order_against_counting(deviation):
+    order = 1
+    while deviation ** (order + 1) > mna.SERIES_LIMIT:
+        order += 1
+    assert mna.least_order(deviation) == order
+
+
+def test_least_order_near_one():
+    order = mna.least_order(1 - 1e-9)
+    assert (1 - 1e-9) ** (order + 1) <= mna.SERIES_LIMIT < (1 - 1e-9) ** order

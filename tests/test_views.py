@@ -196,7 +196,7 @@ def test_command_refuses_an_output_that_is_a_file(capsys, tree, tmp_path):
     path.write_text("")
     line = refused(capsys, ["views", str(tree[0]), "--rho", "1", "--kappa", "1", "--driver", "inv_1", "--slew",
                             "40", "-o", str(path)])
-    assert f"{path} is not a folder" in line
+    assert line == f"arwire: {path} is a file, not a folder"
 
 
 def test_command_refuses_a_rom_without_its_net(capsys, tree, tmp_path):

@@ -9,13 +9,13 @@ probe at the centre of every grid cell agrees with bilinear interpolation of the
 import itertools
 import json
 import math
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import files, kit, processes
 from ..errors import ArwireError
 from . import measure
 from .cells import instance, state_label
@@ -445,7 +445,7 @@ class Characterizer:
         return {"rise": max(rise), "fall": max(fall)}
 
 
-def characterize(corner_name, cells, build, jobs=None, executor=None, progress=None, note=None):
+def characterize(corner_name, cells, build, jobs=None, progress=None, note=None):
     """Characterise cells at one corner on a pool of workers.
 
     Each cell's max_capacitance is found first, one search an arc, and then every arc's tables and
@@ -475,27 +475,23 @@ def characterize(corner_name, cells, build, jobs=None, executor=None, progress=N
             return worker.arc_tables(cell, item)
         return worker.pin_capacitance(cell, item, cell.arcs())
 
-    own = executor is None
-    if own:
-        executor = ThreadPoolExecutor(max_workers=jobs or cores())
     if progress:
         progress.start(len(searches) + len(tasks))
     try:
-        found = run_tasks(executor, searches, call, progress)
-        limits = {}
-        for (cell, _, arc), load in zip(searches, found):
-            limits.setdefault(cell.name, []).append((load, arc))
-        for cell in cells:
-            load, arc = min(limits[cell.name], key=lambda pair: pair[0])
-            value = math.floor(load / MAX_CAPACITANCE_STEP_FF) * MAX_CAPACITANCE_STEP_FF
-            if value <= LOAD_MIN_FF:
-                raise CharacterizeError(f"{cell.name}: max_capacitance of {value:g} fF is no larger than the "
-                                        f"smallest load of {LOAD_MIN_FF:g} fF")
-            worker.max_capacitance[cell.name] = value
-        outcomes = run_tasks(executor, tasks, call, progress)
+        with processes.pool(jobs or cores()) as executor:
+            found = run_tasks(executor, searches, call, progress)
+            limits = {}
+            for (cell, _, arc), load in zip(searches, found):
+                limits.setdefault(cell.name, []).append((load, arc))
+            for cell in cells:
+                load, arc = min(limits[cell.name], key=lambda pair: pair[0])
+                value = math.floor(load / MAX_CAPACITANCE_STEP_FF) * MAX_CAPACITANCE_STEP_FF
+                if value <= LOAD_MIN_FF:
+                    raise CharacterizeError(f"{cell.name}: max_capacitance of {value:g} fF is no larger than the "
+                                            f"smallest load of {LOAD_MIN_FF:g} fF")
+                worker.max_capacitance[cell.name] = value
+            outcomes = run_tasks(executor, tasks, call, progress)
     finally:
-        if own:
-            executor.shutdown(wait=True, cancel_futures=True)
         if progress:
             progress.close()
 
@@ -696,5 +692,4 @@ def limit_crossing(loads, values, limit, what, refine):
 def save(result, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
-    return path
+    return files.write_text(path, json.dumps(result, indent=1))

@@ -11,9 +11,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from .. import files, processes
 from ..errors import ArwireError
+from . import liberty
 
 SCRIPT = "map.ys"
 LOG = "yosys.log"
@@ -38,14 +38,18 @@ class MappingError(ArwireError):
 
 
 def liberty_cells(path):
+    """The cell names of a Liberty whose every timing table reads as numbers.
+
+    ABC reads a word in a table as a number and maps on, and stops with no more than a status on a row of
+    the wrong length, so the tables are read here first.
+    """
     path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"Liberty file not found: {path}")
     try:
-        library = parse_liberty(path.read_text())
-        names = {str(group.args[0]).strip('"') for group in library.get_groups("cell")}
-    except Exception as error:
-        raise MappingError(f"{path}: Liberty does not parse: {error}") from None
+        library = liberty.parse(path)
+        liberty.timing_tables(library, path)
+    except liberty.LibertyError as error:
+        raise MappingError(str(error)) from None
+    names = {str(group.args[0]).strip('"') for group in library.get_groups("cell")}
     if not names:
         raise MappingError(f"{path}: Liberty has no cells")
     return names
@@ -108,7 +112,7 @@ def map_design(verilog_path, liberty_path, folder, top=None):
     # ABC's mapper cuts a library path at the first blank, and the merged library lives in this folder
     if any(character.isspace() for character in str(folder)):
         raise MappingError(f"mapping folder {str(folder)!r} holds a blank, which ABC cannot read; choose another -o")
-    folder.mkdir(parents=True, exist_ok=True)
+    files.writable_folder(folder)
     for name in (LOG, NETLIST, STATISTICS):
         (folder / name).unlink(missing_ok=True)
 
@@ -123,8 +127,8 @@ def map_design(verilog_path, liberty_path, folder, top=None):
 
     # ABC can hang when TMPDIR is a long path
     environment = dict(os.environ, TMPDIR="/tmp")
-    result = subprocess.run([yosys, "-q", "-l", LOG, "-s", SCRIPT], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    result = processes.run([yosys, "-q", "-l", LOG, "-s", SCRIPT], cwd=folder, env=environment,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = (folder / LOG).read_text(errors="replace") if (folder / LOG).is_file() else ""
     if result.returncode != 0:
         line = first_line(log, ("ERROR",)) or result.stderr.strip() or "no ERROR line in the log"

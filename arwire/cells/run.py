@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
+from .. import processes
 from ..errors import ArwireError
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -74,7 +75,7 @@ def execute(run):
     run.deck_path.write_text(run.deck)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("OMP_")}
     environment["OMP_NUM_THREADS"] = "1"
-    result = subprocess.run([ngspice(), "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=environment,
+    result = processes.run([ngspice(), "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     (folder / "stdout.txt").write_text(result.stdout)

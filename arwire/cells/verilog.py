@@ -2,6 +2,8 @@
 
 import math
 
+from .. import files
+
 # Each specify delay is the cell_rise and cell_fall entry whose slew and load lie nearest, on a log
 # scale, to these values.
 SPECIFY_SLEW_PS = 100.0
@@ -70,5 +72,4 @@ def module_text(result, cell, command):
 def write(result, cell, folder, command):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.v"
-    path.write_text(module_text(result, cell, command))
-    return path
+    return files.write_text(path, module_text(result, cell, command))

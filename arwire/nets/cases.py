@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import __version__, kit
+from .. import __version__, files, kit
 from ..cells.cells import cell as cell_named
 from ..errors import ArwireError
 from . import mna, spef
@@ -76,8 +76,13 @@ def read_technology(path):
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"{path}: technology LEF not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise CaseError(f"{path}: not a text file ({error.reason} at byte {error.start}), "
+                        f"so it does not read as a technology LEF") from None
     tokens = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         tokens += [(word, number) for word in line.split("#", 1)[0].replace(";", " ; ").split()]
 
     # LEF statements end in ';'; a block opens with a line such as LAYER met1 and closes with END met1
@@ -512,6 +517,12 @@ def write(folder=FOLDER, seed=SEED, technology_path=None, paths=None):
     command = f"arwire cases --seed {seed}"
     source = f"wire values from {kit.KIT} {technology_path.name}"
 
+    # every folder is made before the first file, so a plain file in the way stops the run before it writes one
+    folder = Path(folder)
+    paths = Path(paths) if paths else folder.parent / PATH_FOLDER.name
+    for place in [folder, folder / DESIGN, paths, *(paths / name for name, _, _ in PATHS)]:
+        files.writable_folder(place)
+
     cases = generate(technology, seed)
     nets = [case.net() for case in cases]
     summaries = [summarise(case, net) for case, net in zip(cases, nets)]
@@ -522,17 +533,13 @@ def write(folder=FOLDER, seed=SEED, technology_path=None, paths=None):
     design = {name: routed_net(item) for name, item in routed.items()}
     design_summaries = [summarise(routed[name].case, net) for name, net in design.items()]
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for case, net in zip(cases, nets):
         spef.write(folder / f"{case.name}.spef", [net], case.name, case.units,
                    comment=[f"written by {command}", f"{case.kind} {case.name}; {case.layers}; {source}"])
-        (folder / f"{case.name}.sp").write_text(case.reference(f"{command}; {source}"))
-    (folder / DESIGN).mkdir(exist_ok=True)
-    (folder / DESIGN / f"{DESIGN}.spef").write_text(routed_spef(design, f"{command}; {source}"))
-    (folder / DESIGN / f"{DESIGN}.v").write_text(routed_verilog(command))
-    write_paths(Path(paths) if paths else folder.parent / PATH_FOLDER.name, {case.name: case for case in cases},
-                f"{command}; {source}")
+        files.write_text(folder / f"{case.name}.sp", case.reference(f"{command}; {source}"))
+    files.write_text(folder / DESIGN / f"{DESIGN}.spef", routed_spef(design, f"{command}; {source}"))
+    files.write_text(folder / DESIGN / f"{DESIGN}.v", routed_verilog(command))
+    write_paths(paths, {case.name: case for case in cases}, f"{command}; {source}")
 
     lines = [
         f"# written by {command}; {source}",
@@ -545,7 +552,7 @@ def write(folder=FOLDER, seed=SEED, technology_path=None, paths=None):
             lines.append(f"# the nets of {DESIGN}/{DESIGN}.spef, which gives their values to six digits")
         lines.append(f"{item.name:16} {item.kind:6} {item.nodes:5d} {item.resistors:5d} {item.sinks:5d} "
                      f"{item.units:9} {item.fastest_ps:8.2f} {item.slowest_ps:8.2f}")
-    (folder / "cases.txt").write_text("\n".join(lines) + "\n")
+    files.write_text(folder / "cases.txt", "\n".join(lines) + "\n")
     return summaries, design_summaries
 
 
@@ -840,6 +847,6 @@ def write_paths(folder, cases, command):
         nets = [case.net() for case in renamed_cases]
         spef.write(where / f"{name}.spef", nets, name, units,
                    comment=[f"written by {command}", f"path {name}: {described}, then {END_CELL}"])
-        (where / f"{name}.v").write_text(path_verilog(name, [net.name for net in nets], instances, command))
+        files.write_text(where / f"{name}.v", path_verilog(name, [net.name for net in nets], instances, command))
         for case in renamed_cases:
-            (where / f"{case.name}.sp").write_text(case.reference(f"{command}; path {name}"))
+            files.write_text(where / f"{case.name}.sp", case.reference(f"{command}; path {name}"))

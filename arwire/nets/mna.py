@@ -283,10 +283,13 @@ class ParametricSystem(Grouped):
 
 
 def least_order(deviation):
-    """The smallest K whose truncated series is within the limit at |e| = deviation < 1."""
-    order = 1
+    """The smallest K whose truncated series is within the limit at |e| = deviation, 0 < deviation < 1."""
+    # from deviation^(K + 1) <= limit; a count up from 1 would take billions of steps near deviation 1
+    order = max(1, math.ceil(math.log(SERIES_LIMIT) / math.log(deviation)) - 1)
     while deviation ** (order + 1) > SERIES_LIMIT:
         order += 1
+    while order > 1 and deviation ** order <= SERIES_LIMIT:
+        order -= 1
     return order
 
 
@@ -330,6 +333,9 @@ def expand(mna, rho0=1.0, kappa0=1.0, order=5, rho_range=RHO_RANGE, kappa_range=
     order = int(order)
     rho_low, rho_high = span(rho_range, "rho")
     kappa_low, kappa_high = span(kappa_range, "kappa")
+    if rho_low <= 0:
+        raise MnaError(f"rho range [{rho_low:g}, {rho_high:g}] holds rho of {rho_low:g}; rho scales the wire "
+                       f"resistance and must be more than 0")
     if kappa_low < 0:
         raise MnaError(f"kappa range [{kappa_low:g}, {kappa_high:g}] holds negative kappa")
     check_series(rho0, order, rho_low, rho_high)

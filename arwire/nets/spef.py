@@ -13,7 +13,7 @@ from collections.abc import Mapping
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import __version__
+from .. import __version__, files
 from ..errors import ArwireError
 from .net import Capacitor, Coupling, Net, NetError, Pin, Resistor
 
@@ -638,9 +638,7 @@ def dumps(nets, design, units=Units(), comment=None, pin_caps=False):
 
 
 def write(path, nets, design, units=Units(), comment=None, pin_caps=False):
-    path = Path(path)
-    path.write_text(dumps(nets, design, units, comment, pin_caps))
-    return path
+    return files.write_text(path, dumps(nets, design, units, comment, pin_caps))
 
 
 # views of a net at a corner
@@ -789,9 +787,7 @@ def rnet_dumps(entries, design, units=Units(), comment=None):
 
 
 def rnet_write(path, entries, design, units=Units(), comment=None):
-    path = Path(path)
-    path.write_text(rnet_dumps(entries, design, units, comment))
-    return path
+    return files.write_text(path, rnet_dumps(entries, design, units, comment))
 
 
 # reading back what was written

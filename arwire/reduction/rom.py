@@ -16,6 +16,7 @@ import numpy as np
 import scipy.linalg
 import scipy.sparse
 
+from .. import files
 from ..errors import ArwireError
 from ..nets import mna
 from ..nets.net import Capacitor, Coupling, Net, Pin, Resistor
@@ -122,7 +123,7 @@ class ReducedModel(mna.Grouped):
                   "deflated": [list(word) for word in self.deflated], "settings": self.settings,
                   "counts": self.counts, "orthogonality": self.orthogonality, "seconds": self.seconds,
                   "unreduced": self.unreduced}
-        with open(path, "wb") as stream:
+        with files.replacing(path, "wb") as stream:
             np.savez(stream, header=np.array(json.dumps(header)), source=np.array(self.source), **arrays)
         return path
 

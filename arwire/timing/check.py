@@ -9,13 +9,13 @@ are measured as the stage run measures them, and every figure must lie within 5%
 import hashlib
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import files, kit, processes
 from ..cells import liberty
 from ..cells.cells import cell as find_cell, state_label
 from ..cells.characterize import ERROR_PCT, ERROR_PS, allowed_error, seconds, side_sources
@@ -31,6 +31,7 @@ LOAD = ("sky130_fd_sc_hd__nand2_1", "A")
 UNSEEN = tuple((rho, kappa) for rho in UNSEEN_RHO for kappa in UNSEEN_KAPPA)
 FIGURES = ("stage delay", "driver delay", "driver slew", "wire delay", "sink slew", "SDF wire delay")
 EDGES = ("rise", "fall")
+REPORT = "report.txt"  # in the check's folder, written last
 
 
 class CheckError(ArwireError):
@@ -397,9 +398,9 @@ def run(sample, case_folder, lib, folder, command, jobs=None, progress=None, exa
     corner_name = kit.liberty_corner(lib)
     load = liberty.pin_capacitance(lib, *LOAD)
     cases = {name: read_case(case_folder, name, load) for name in sample.nets}
-    folder = Path(folder)
-    if folder.exists() and not folder.is_dir():
-        raise CheckError(f"{folder} is not a folder")
+    # an earlier report must not sit beside runs it does not cover, should this run be stopped
+    folder = files.writable_folder(folder)
+    (folder / REPORT).unlink(missing_ok=True)
 
     outcome = Outcome(corner_name, load, cases, {})
     models = {}
@@ -431,7 +432,7 @@ def run(sample, case_folder, lib, folder, command, jobs=None, progress=None, exa
     if progress:
         progress.start(len(tasks))
     results = {}
-    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+    with processes.pool(jobs or cores()) as pool:
         futures = {pool.submit(function, *arguments): key for key, function, arguments in tasks}
         for future in as_completed(futures):
             key = futures[future]
@@ -501,7 +502,7 @@ def report(outcome, sample, lib, scored=False, exact=False):
     drivers = " and ".join(sample.drivers)
     slews = " and ".join(f"{slew:g}" for slew in sample.slews)
     lines = [f"check corners: {plural(len(outcome.cases), 'net')}, Method{'s' if len(sample.methods) > 1 else ''} "
-             f"{methods}, {drivers} at {slews} ps input slew, {len(sample.corners)} corners, {outcome.corner_name}, "
+             f"{methods}, {drivers} at {slews} ps input slew, {plural(len(sample.corners), 'corner')}, {outcome.corner_name}, "
              f"every sink loaded by {'/'.join(LOAD)} ({outcome.load:.6g} fF in {lib}); ROMs at "
              f"{'exact 1/rho' if exact else 'their truncated 1/rho series'}; each figure within {ERROR_PCT:g}% or "
              f"{ERROR_PS:g} ps of the full net's"]

@@ -74,6 +74,7 @@ class Arc:
     slew_derate: float
     input_threshold: tuple = (0.5, 0.5)
     output_threshold: tuple = (0.5, 0.5)
+    max_capacitance: float = None  # fF, the output pin's, or None where the Liberty gives none
 
     def delay_table(self, edge):
         return self.cell_rise if edge == "rise" else self.cell_fall
@@ -207,10 +208,7 @@ def tables(liberty_path, cell, related=None, output=None):
     """
     library, header = read_library(liberty_path)
     name = library_cell_name(cell)
-    groups = [group for group in library.get_groups("cell") if text(group.args[0]) == name]
-    if not groups:
-        present = ", ".join(text(group.args[0]) for group in library.get_groups("cell")) or "none"
-        raise DelayCalcError(f"{liberty_path}: no cell {name}; cells: {present}")
+    group = cell_group(library, name, liberty_path)
     if related is None or output is None:
         try:
             known = cells.cell(name)
@@ -220,10 +218,8 @@ def tables(liberty_path, cell, related=None, output=None):
         output = known.output if output is None else output
     where = f"{liberty_path}: {name} {related} to {output}"
 
-    pins = [pin for pin in groups[0].get_groups("pin") if any(text(arg) == output for arg in pin.args)]
-    if len(pins) != 1:
-        raise DelayCalcError(f"{where}: {len(pins)} pin groups named {output}, not one")
-    arcs = [timing for timing in pins[0].get_groups("timing")
+    pin = pin_group(group, output, where)
+    arcs = [timing for timing in pin.get_groups("timing")
             if related in text(timing.get("related_pin", "")).split()
             and text(timing.get("timing_type", "combinational")) == "combinational"]
     if len(arcs) != 1:
@@ -240,7 +236,95 @@ def tables(liberty_path, cell, related=None, output=None):
         slew_upper=(header.slew_upper_rise, header.slew_upper_fall),
         slew_derate=header.slew_derate,
         input_threshold=(header.input_rise, header.input_fall),
-        output_threshold=(header.delay_rise, header.delay_fall))
+        output_threshold=(header.delay_rise, header.delay_fall),
+        max_capacitance=limit(pin, cap_ff, f"{liberty_path}: {name} pin {output}"))
+
+
+def cell_group(library, name, liberty_path):
+    groups = [group for group in library.get_groups("cell") if text(group.args[0]) == name]
+    if not groups:
+        present = ", ".join(text(group.args[0]) for group in library.get_groups("cell")) or "none"
+        raise DelayCalcError(f"{liberty_path}: no cell {name}; cells: {present}")
+    return groups[0]
+
+
+def pin_group(group, name, where):
+    pins = [pin for pin in group.get_groups("pin") if any(text(arg) == name for arg in pin.args)]
+    if len(pins) != 1:
+        raise DelayCalcError(f"{where}: {len(pins)} pin groups named {name}, not one")
+    return pins[0]
+
+
+# the driver's limits
+
+def limit(pin, cap_ff, where):
+    """An output pin's max_capacitance in fF, or None where it has none."""
+    if "max_capacitance" not in pin:
+        return None
+    try:
+        value = float(text(pin["max_capacitance"])) * cap_ff
+    except (TypeError, ValueError):
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise DelayCalcError(f"{where}: max_capacitance {text(pin['max_capacitance'])} is not a positive number")
+    return value
+
+
+def max_capacitances(liberty_path, drivers):
+    """Each driving cell's output max_capacitance in fF, from one read of the Liberty."""
+    library, header = read_library(liberty_path)
+    found = {}
+    for driver in drivers:
+        where = f"{liberty_path}: {driver.name} pin {driver.output}"
+        pin = pin_group(cell_group(library, driver.name, liberty_path), driver.output, where)
+        value = limit(pin, header.cap_unit_pf * 1000.0, where)
+        if value is None:
+            raise DelayCalcError(f"{where} has no max_capacitance")
+        found[driver.name] = value
+    return found
+
+
+def limit_warnings(arc, slew, loads, liberty_path):
+    """Where the table estimate leaves the driver's tables, as warning lines: an input slew outside the arc's
+    slew index, and the corners whose load is past the output pin's max_capacitance or past the last load index.
+
+    `loads` holds a (where, fF) pair for each corner, the whole capacitance on the driver pin there: the net's
+    own, its couplings times kappa and the sink pins held in the ROM. That is the corner model's y1. A load that
+    is not a number and a pin with no max_capacitance are refused.
+    """
+    check_slew(slew)
+    found = [getattr(arc, kind) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    name = f"{arc.cell} {arc.related} to {arc.output}"
+    extrapolated = "so the table estimates are extrapolated"
+    lines = []
+    first, last = max(table.slews[0] for table in found), min(table.slews[-1] for table in found)
+    if slew < first:
+        lines.append(f"an input slew of {slew:g} ps is below the first slew index of {name} ({first:g} ps) in "
+                     f"{liberty_path}, {extrapolated}")
+    if slew > last:
+        lines.append(f"an input slew of {slew:g} ps is above the last slew index of {name} ({last:g} ps) in "
+                     f"{liberty_path}, {extrapolated}")
+
+    if arc.max_capacitance is None:
+        raise DelayCalcError(f"{liberty_path}: {arc.cell} pin {arc.output} has no max_capacitance")
+    for where, load in loads:
+        if not math.isfinite(load):
+            raise DelayCalcError(f"{where}: the load on {arc.cell} is {load}, not a number")
+    # the kit's tt Liberty ends the tables of nor2_1 and a21oi_1 up to 0.5 fF short of max_capacitance
+    end = min(table.loads[-1] for table in found)
+    over = [(load, where) for where, load in loads if load > arc.max_capacitance]
+    short = [(load, where) for where, load in loads if end < load <= arc.max_capacitance]
+    if over:
+        load, where = max(over)
+        lines.append(f"{arc.cell} is loaded past the max_capacitance of its pin {arc.output} "
+                     f"({arc.max_capacitance:g} fF in {liberty_path}) at {len(over)} of {len(loads)} corners, the "
+                     f"most {load:.6g} fF ({where}), {extrapolated} there")
+    if short:
+        load, where = max(short)
+        lines.append(f"{arc.cell} is loaded within its max_capacitance of {arc.max_capacitance:g} fF but past the "
+                     f"last load index of {name} ({end:g} fF in {liberty_path}) at {len(short)} of {len(loads)} "
+                     f"corners, the most {load:.6g} fF ({where}), {extrapolated} there")
+    return lines
 
 
 # effective capacitance

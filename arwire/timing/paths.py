@@ -11,11 +11,11 @@ within 5% or 2 ps of it.
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit, processes
 from ..cells import liberty, measure
 from ..cells.cells import CellError, cell as find_cell
 from ..cells.characterize import ERROR_PCT, ERROR_PS, allowed_error
@@ -24,7 +24,8 @@ from ..errors import ArwireError
 from ..nets import spef
 from ..reduction import corner as corners, reduce
 from . import sdf, sta, stage
-from .check import check_corners, worst
+from .check import REPORT, check_corners, worst
+from .delaycalc import max_capacitances
 
 PATH_PCT = 10.0  # the path delay's bound, % of the reference deck's
 STEP_PS = 1.0  # the run copy's largest step; OpenSTA writes 0.1 ps
@@ -274,26 +275,6 @@ def read_path(folder, name, lib):
 
 
 # the drivers' limits
-
-def max_capacitances(lib, cells):
-    """Each cell's output max_capacitance in fF, from the Liberty."""
-    try:
-        library = liberty.parse(lib)
-        scale = liberty.femtofarads(library, lib)
-    except liberty.LibertyError as error:
-        raise PathError(str(error)) from None
-    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    found = {}
-    for cell in cells:
-        if cell.name not in groups:
-            raise PathError(f"{lib}: no cell {cell.name}")
-        pins = [pin for pin in groups[cell.name].get_groups("pin") if str(pin.args[0]).strip('"') == cell.output]
-        try:
-            found[cell.name] = float(pins[0]["max_capacitance"]) * scale
-        except (IndexError, KeyError, TypeError, ValueError):
-            raise PathError(f"{lib}: {cell.name} pin {cell.output} has no max_capacitance") from None
-    return found
-
 
 def stage_load(item, loads, point):
     """fF on the stage's driver at (rho, kappa): the net's own capacitance, its couplings times kappa, and the
@@ -864,7 +845,7 @@ class Outcome:
 def pool_run(tasks, jobs, progress):
     """Run (key, function, arguments) tasks on threads; each result is the value or the ArwireError raised."""
     results = {}
-    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+    with processes.pool(jobs or cores()) as pool:
         futures = {pool.submit(function, *arguments): key for key, function, arguments in tasks}
         for future in as_completed(futures):
             key = futures[future]
@@ -900,9 +881,9 @@ def run(sample, path_folder, lib, folder, command, jobs=None, progress=None, lim
         found = max_capacitances(lib, sorted(drivers, key=lambda cell: cell.name))
         for design in designs.values():
             check_limits(design, points, found)
-    folder = Path(folder).resolve()
-    if folder.exists() and not folder.is_dir():
-        raise PathError(f"{folder} is not a folder")
+    # an earlier report must not sit beside runs it does not cover, should this run be stopped
+    folder = files.writable_folder(Path(folder).resolve())
+    (folder / REPORT).unlink(missing_ok=True)
 
     # every ROM, corner model and reduced SPEF file before the first run
     outcome = Outcome(corner_name, designs, {})

@@ -12,7 +12,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import __version__
+from .. import __version__, files
 from ..errors import ArwireError
 
 DIVIDER = "/"
@@ -205,10 +205,8 @@ def dumps(design, entries, *, library_corner, corner, command, driver=None, slew
 
 def write(path, design, entries, *, library_corner, corner, command, driver=None, slew=None, stages=None, named=None,
           flat=False):
-    path = Path(path)
-    path.write_text(dumps(design, entries, library_corner=library_corner, corner=corner, driver=driver,
-                          slew=slew, command=command, stages=stages, named=named, flat=flat))
-    return path
+    return files.write_text(path, dumps(design, entries, library_corner=library_corner, corner=corner, driver=driver,
+                                        slew=slew, command=command, stages=stages, named=named, flat=flat))
 
 
 # reading back

@@ -13,6 +13,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import processes
 from ..errors import ArwireError
 from ..reduction.corner import PiModel
 
@@ -44,7 +45,7 @@ def run(script, folder, keep_warnings=False, **variables):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("ARWIRE_")}
     for name, value in variables.items():
         environment[f"ARWIRE_{name.upper()}"] = " ".join(map(str, value)) if isinstance(value, (list, tuple)) else str(value)
-    result = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, env=environment,
+    result = processes.run([binary, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = folder / f"{script.stem}.log"
     log.write_text(result.stdout)

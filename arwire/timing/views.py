@@ -4,14 +4,15 @@ The SDF wire delays come from one ngspice run of the driving cell's transistor n
 corner models of every corner asked for. Beside them the table-based estimate of `delaycalc` is made from
 the same corner models, and its difference from the ngspice figures is reported as the driver-model error.
 Each corner also gets the full `*D_NET` with rho and kappa applied, the reduced `*D_NET` of the pi model and
-the `*R_NET`, all with the sink pin capacitances included. They are written and read back before the first
-ngspice run, so that a net they cannot carry costs no simulation.
+the `*R_NET`, all with the sink pin capacitances included. They are made and read back as text before the
+first ngspice run, so that a net they cannot carry costs no simulation, and written after it.
 """
 
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit, processes
 from ..cells.cells import cell as find_cell
 from ..errors import ArwireError
 from ..nets import spef
@@ -19,6 +20,7 @@ from ..reduction import corner as corners
 from . import delaycalc, sdf, stage
 
 ERROR_PCT, ERROR_PS = 5.0, 2.0  # the bound the driver-model error is reported against
+RUNS = "runs"  # the ngspice run's folder inside the views' folder
 
 
 class ViewError(ArwireError):
@@ -54,17 +56,28 @@ def named_driver(net, cell):
 
 
 def check_folder(folder):
-    """Refuse a folder that already holds files, so that no report disagrees with the views beside it, and one
-    whose own folder does not exist, as `arwire reduce` refuses a ROM file there."""
+    """Refuse a folder that already holds views, so that no report disagrees with the views beside it, and one
+    whose own folder does not exist or cannot be written, as `arwire reduce` refuses a ROM file there.
+
+    The ngspice runs of an earlier views that failed may be there alone, and are cleared before the new run.
+    """
     folder = Path(folder)
     if folder.exists() and not folder.is_dir():
-        raise ViewError(f"{folder} is not a folder")
-    if folder.is_dir() and any(folder.iterdir()):
-        raise ViewError(f"{folder} is not empty; views go into a new or empty folder, so that no earlier view "
-                        f"is left beside a report that does not cover it")
-    if not folder.parent.is_dir():
-        state = "is not a folder" if folder.parent.exists() else "does not exist"
-        raise ViewError(f"{folder}: the folder {folder.parent} {state}")
+        raise ViewError(f"{folder} is a file, not a folder")
+    if folder.is_dir():
+        held = [path for path in folder.iterdir() if path.name != RUNS or not runs_only(path)]
+        if held:
+            raise ViewError(f"{folder} is not empty; views go into a new or empty folder, so that no earlier view "
+                            f"is left beside a report that does not cover it")
+        files.writable_folder(folder)
+    else:
+        files.writable_folder(folder.parent, make=False, output=folder)
+
+
+def runs_only(folder):
+    """Whether `folder` holds run folders of ours and nothing else."""
+    return folder.is_dir() and all(path.is_dir() and (path / "deck.sp").is_file() or path.name == "models"
+                                   for path in folder.iterdir())
 
 
 def bound(reference):
@@ -95,13 +108,16 @@ def spef_views(net, model, loads, cell, stem, comment):
     return [(path, text) for path, _, text in texts]
 
 
-def write(rom, points, driver, slew, liberty_path, folder, command, flat=False):
+def write(rom, points, driver, slew, liberty_path, folder, command, flat=False, warn=None):
     """Write every view of the ROM's net at each (rho, kappa) of `points` into `folder`, which must be new or
-    empty; returns the corners and the report's path.
+    empty (see `check_folder`); returns the corners and the report's path.
 
-    Every SPEF view of every corner is written and read back as text, and the estimate made, before any file
-    is written and before the first ngspice run, so that a net the views cannot carry is refused before any
+    Every SPEF view of every corner is made and read back as text, and the estimate made, before any file is
+    written and before the first ngspice run, so that a net the views cannot carry is refused before any
     simulation. With `flat` the SDF writes each instance path as one escaped name, for a flat netlist.
+
+    An input slew or a load off the driver's tables is no reason to refuse, since the SDF comes from ngspice. It
+    is a warning line in the report and, before the run, a call of `warn` where one is given.
     """
     check_folder(folder)
     slew = stage.check_slew(slew)
@@ -116,6 +132,8 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False):
     named = named_driver(net, cell)
     loads = rom.loads
     models = [corners.of_rom(rom, rho, kappa) for rho, kappa in points]
+    warnings = delaycalc.limit_warnings(arc, slew, [(model.name(), model.admittance[0]) for model in models],
+                                        liberty_path)
     folder = Path(folder)
 
     # views and estimates before any run
@@ -131,14 +149,25 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False):
                   library_corner=library_corner, corner=model.corner, driver=cell.name, slew=slew, command=command,
                   named=named, flat=flat)
         prepared.append((model, estimated, stem, spef_views(net, model, loads, cell, stem, comment)))
+    # said once nothing is left to refuse, so that a refusal stays one line
+    for line in warnings if warn else ():
+        warn(line)
+
+    # The one ngspice run goes into runs/, and every view is written after it. On Ctrl-C the runs and a folder
+    # made here are taken away, so the folder is as it was and the command can be given again.
+    made = not folder.exists()
     folder.mkdir(exist_ok=True)
-    for *_, texts in prepared:
-        for path, text in texts:
-            path.write_text(text)
+    runs = folder / RUNS
+    shutil.rmtree(runs, ignore_errors=True)
+    try:
+        figures = stage.rom_run(models, cell, slew, library_corner, runs)
+    except KeyboardInterrupt:
+        shutil.rmtree(runs, ignore_errors=True)
+        if made:
+            folder.rmdir()
+        raise
 
-    figures = stage.rom_run(models, cell, slew, library_corner, folder / "runs")
-
-    results = []
+    results, outputs = [], []
     for model, estimated, stem, texts in prepared:
         simulated = {item.edge: item for item in figures if item.corner == model.corner}
         if set(simulated) != {"rise", "fall"}:
@@ -149,15 +178,19 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False):
             if rise.sink != sink or fall.sink != sink:
                 raise ViewError(f"{model.name()}: the stage run's sink {rise.sink} is not the model's {sink}")
             entries.append(sdf.Interconnect(model.driver, sink, rise.wire_delay, fall.wire_delay))
-        written = sdf.write(Path(f"{stem}.sdf"), net.name, entries, library_corner=library_corner,
-                            corner=model.corner, driver=cell.name, slew=slew, command=command, named=named, flat=flat)
-        files = (written, *(path for path, _ in texts))
-        results.append(Corner(model.corner, model, simulated, estimated, files))
+        text = sdf.dumps(net.name, entries, library_corner=library_corner, corner=model.corner, driver=cell.name,
+                         slew=slew, command=command, named=named, flat=flat)
+        texts = [(Path(f"{stem}.sdf"), text), *texts]
+        results.append(Corner(model.corner, model, simulated, estimated, tuple(path for path, _ in texts)))
+        outputs += texts
 
-    report = report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command, flat)
-    path = folder / f"{file_stem(net.name)}_report.txt"
-    path.write_text(report)
-    return results, path
+    report = folder / f"{file_stem(net.name)}_report.txt"
+    outputs.append((report, report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command,
+                                        flat, warnings)))
+    with processes.deferred():
+        for path, text in outputs:
+            files.write_text(path, text)
+    return results, report
 
 
 @dataclass(frozen=True)
@@ -225,7 +258,7 @@ def summary(results):
     return worst_lines([row for result in results for row in rows(result)])
 
 
-def report_text(rom, net, cell, slew, library, results, command, flat=False):
+def report_text(rom, net, cell, slew, library, results, command, flat=False, warnings=()):
     """The report; `library` is the driver's Liberty file and its corner."""
     liberty_path, library_corner = library
     kind = "not reduced, the full net" if rom.unreduced else f"ROM of order {rom.order} from {rom.size} unknowns"
@@ -238,6 +271,7 @@ def report_text(rom, net, cell, slew, library, results, command, flat=False):
         *([f"the SPEF's *D names {named_driver(net, cell)} at the driver pin {net.driver.node}; every figure here "
            f"is timed with {cell.name}"] if named_driver(net, cell) else []),
         *(["SDF instance paths written flat, each as one escaped name"] if flat else []),
+        *(f"warning: {line}" for line in warnings),
         "sim: ngspice, the driving cell's netlist on the realised corner model; est: the table-based estimate "
         "(effective capacitance on that Liberty's tables, the corner model's ramp response); error = est - sim, "
         f"and its share of the bound of {ERROR_PCT:g}% or {ERROR_PS:g} ps of sim",
