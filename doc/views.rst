@@ -92,7 +92,7 @@ a pin as a ``max_capacitance`` violation of its own. Only the table-based estima
 extrapolation there. On ``tree_05`` at (1, 1), driven by inv_1 at a 100 ns input slew, the estimate of
 the falling driver delay is 28.25 ns against 1.18 ns from ngspice (``arwire reduce
 tests/cases/nets/tree_05.spef --method 2 --load nand2_1/A -o tree_05.npz`` and ``arwire views tree_05.npz
---rho 1 --kappa 1 --driver inv_1 --slew 100000 -o OUT`` at @@COMMIT@@). So the command says so in one warning line on
+--rho 1 --kappa 1 --driver inv_1 --slew 100000 -o OUT`` at 1361eac). So the command says so in one warning line on
 stderr for each limit passed, naming the limit, its value and the Liberty, how many corners pass it
 and the most loaded one, and the report carries the same lines at its head. The load is the whole
 capacitance the driver sees at the corner, the corner model's ``y1`` (which equals ``c_near + c_far``),
