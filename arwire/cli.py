@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from . import files, kit, processes
+from .entry import stopped_by
 from .cells.cells import CELLS, CellError, cell as find_cell
 from .errors import ArwireError
 
@@ -661,16 +662,18 @@ def main(argv=None):
     processes.reset()
     try:
         return command(argv)
-    except KeyboardInterrupt:
-        # a second Ctrl-C must not cut the clean-up short
-        previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if main_thread() else None
+    except KeyboardInterrupt as error:
+        # a second signal must not cut the clean-up short
+        number = getattr(error, "number", signal.SIGINT)
+        previous = {other: signal.signal(other, signal.SIG_IGN) for other in processes.SIGNALS} \
+            if main_thread() else {}
         try:
             processes.stop()
-            print("arwire: interrupted", file=sys.stderr, flush=True)
+            print(f"arwire: {stopped_by(number)}", file=sys.stderr, flush=True)
         finally:
-            if previous is not None:
-                signal.signal(signal.SIGINT, previous)
-        return 130
+            for other, handler in previous.items():
+                signal.signal(other, handler)
+        return 128 + number
 
 
 def main_thread():

@@ -18,6 +18,7 @@ class Interrupted(KeyboardInterrupt):
     """A tool that the command's interrupt stopped, or would have started after it."""
 
 
+SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)  # the ones that stop a command
 lock = threading.RLock()
 running = set()
 stopping = threading.Event()
@@ -88,16 +89,20 @@ def pool(jobs):
 
 @contextmanager
 def deferred():
-    """Hold off Ctrl-C until the block is done, then act on it: for a step that must not be cut in two, such as
-    writing a set of output files. Only the main thread receives signals, so elsewhere this does nothing."""
+    """Hold off Ctrl-C, SIGTERM and SIGHUP until the block is done, then act on the first: for a step that must
+    not be cut in two, such as writing a set of output files. Only the main thread receives signals, so
+    elsewhere this does nothing."""
     if threading.current_thread() is not threading.main_thread():
         yield
         return
+    # only a signal that Python handles is held, so one left at its default or ignored keeps its own action
     caught = []
-    previous = signal.signal(signal.SIGINT, lambda number, frame: caught.append(frame))
+    previous = {number: signal.signal(number, lambda number, frame: caught.append((number, frame)))
+                for number in SIGNALS if callable(signal.getsignal(number))}
     try:
         yield
     finally:
-        signal.signal(signal.SIGINT, previous)
-        if caught and callable(previous):
-            previous(signal.SIGINT, caught[0])
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+        if caught:
+            previous[caught[0][0]](*caught[0])

@@ -589,15 +589,19 @@ These cases were found by running the built commands, not by reading the plan.
        ``tests/test_cli.py::test_help_and_a_refused_net_load_no_heavy_package``.
    * - U20
      - Ctrl-C did not stop ``arwire check corners``: every queued ngspice run still went ahead, and the
-       command ended in a traceback after 21 to 24 s on a 33-run check. Every other command ended an
-       interrupt in a traceback, and ngspice in batch mode ignores the terminal's SIGINT.
+       command ended in a traceback after 21 to 24 s on a 33-run check (``--nets tree_12 --drivers inv_1
+       --slews 40 --corners unseen -j 2``, tried through the installed script at 5b7c875). Every other
+       command ended an interrupt in a traceback, and ngspice in batch mode ignores SIGINT (an ngspice 45
+       run of that check's full-net deck sent SIGINT after 1 s ran on to the same waveforms, at 9c8743e).
      - Each ngspice, OpenSTA and Yosys run starts in a process group of its own through one table
        (``arwire/processes.py``). On Ctrl-C the command kills every group in it, lets no further tool
        start, drops the queued tasks of its pools, prints ``arwire: interrupted`` and exits 130. The
-       installed script takes an interrupt during its first imports the same way.
+       installed script takes an interrupt during its first imports the same way, and SIGTERM and SIGHUP
+       as Ctrl-C, since the tools in their own groups would not hear of them.
      - ``tests/test_interrupts.py``: ``characterize``, ``views``, ``check corners`` and ``check paths``
        interrupted through the installed script, each with no tool of its run left and the same
-       result on the next run, and an interrupt placed in the import of numpy and of argparse.
+       result on the next run, ``check corners`` sent SIGTERM and SIGHUP, and an interrupt placed in the
+       import of numpy and of argparse.
    * - U21
      - A stopped or failed command could leave an output cut short, ``views`` left its SPEF files and
        ``runs/`` so that the same command was then refused, and a stopped check left the earlier

@@ -40,8 +40,9 @@ def tools_under(folder):
 
 
 def as_terminal():
-    # a terminal's foreground job takes Ctrl-C, even where the test itself was started with it ignored
-    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    # a terminal's foreground job takes these signals, even where the test itself was started with them ignored
+    for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, signal.SIG_DFL)
 
 
 def start(argv):
@@ -49,9 +50,10 @@ def start(argv):
                             start_new_session=True, preexec_fn=as_terminal, cwd=ROOT)
 
 
-def interrupt(argv, folder, tool="ngspice"):
+def interrupt(argv, folder, tool="ngspice", number=signal.SIGINT):
     """Run the command until its first `tool` runs under `folder`, then press Ctrl-C as a terminal would, to the
-    command's whole process group. Returns the ended process, its output and error text."""
+    command's whole process group, or send it another signal as `kill` would, to the command alone. Returns
+    the ended process, its output and error text."""
     process = start(argv)
     for _ in range(POLLS):
         if any(name == tool for _, name in tools_under(folder)) or process.poll() is not None:
@@ -61,14 +63,17 @@ def interrupt(argv, folder, tool="ngspice"):
         process.kill()
         pytest.fail(f"no {tool} started under {folder} after {POLLS} looks")
     assert process.poll() is None, f"the command ended before {tool} could be interrupted"
-    os.killpg(process.pid, signal.SIGINT)
+    if number == signal.SIGINT:
+        os.killpg(process.pid, number)
+    else:
+        process.send_signal(number)
     out, err = process.communicate(timeout=ENDED_S)
     return process, out, err
 
 
-def check_interrupted(process, out, err, folder):
-    assert process.returncode == 130, (process.returncode, out, err)
-    assert err == "arwire: interrupted\n", err
+def check_interrupted(process, out, err, folder, status=130, line="arwire: interrupted"):
+    assert process.returncode == status, (process.returncode, out, err)
+    assert err == line + "\n", err
     assert "Traceback" not in out
     assert tools_under(folder) == []
 
@@ -95,12 +100,16 @@ def test_check_corners(tmp_path):
         whole.stdout.replace(str(tmp_path / "whole"), ""))
 
 
-def test_check_corners_leaves_no_earlier_report(tmp_path):
-    # an earlier run's report would describe other runs than the ones the stopped run left
+@pytest.mark.parametrize("number, status, line", [
+    (signal.SIGTERM, 143, "arwire: stopped by SIGTERM"), (signal.SIGHUP, 129, "arwire: stopped by SIGHUP"),
+], ids=["term", "hangup"])
+def test_check_corners_killed(tmp_path, number, status, line):
+    # the tools run in process groups of their own, so they hear of neither signal but from arwire; and an
+    # earlier run's report would describe other runs than the ones the stopped run left
     argv = ["check", "corners", "--nets", "tree_12", "--drivers", "inv_1", "--slews", "40", "--corners", "1.2:0.5",
             "-j", "1", "-q", "-o", tmp_path]
     (tmp_path / "report.txt").write_text("an earlier run's report\n")
-    check_interrupted(*interrupt(argv, tmp_path), tmp_path)
+    check_interrupted(*interrupt(argv, tmp_path, number=number), tmp_path, status, line)
     assert not (tmp_path / "report.txt").exists()
 
 
@@ -238,3 +247,25 @@ def test_deferred_holds_ctrl_c_to_the_end():
     finally:
         signal.signal(signal.SIGINT, previous)
     assert steps == ["after the signal"]
+
+
+def test_deferred_leaves_a_default_signal_alone():
+    # SIGTERM at its default action is not held, so it would still end the process at once
+    previous = signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    try:
+        with processes.deferred():
+            assert signal.getsignal(signal.SIGTERM) is signal.SIG_DFL
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
+def test_deferred_holds_a_handled_sigterm():
+    seen = []
+    previous = signal.signal(signal.SIGTERM, lambda number, frame: seen.append(number))
+    try:
+        with processes.deferred():
+            os.kill(os.getpid(), signal.SIGTERM)
+            assert seen == []
+        assert seen == [signal.SIGTERM]
+    finally:
+        signal.signal(signal.SIGTERM, previous)

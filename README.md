@@ -34,7 +34,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire reduce -o`, `arwire corner --subckt` and `arwire views -o` write only new files. The folder they write into must exist, and an existing output file is refused. `views` makes its output folder when it is missing and refuses one that holds anything but the `runs/` folder of an earlier views that failed, so that no report ever sits beside views it does not cover. Every command checks that it can write each of its output folders before its first ngspice run or report line, and names the folder when it cannot. Each output file is written under a temporary name and renamed when it is whole, so a failed or stopped command leaves either the earlier file or none. `check corners` and `check paths` delete an earlier `report.txt` from their folder before their first run.
 
-Ctrl-C stops any command at once with one line, `arwire: interrupted`, and exit status 130. arwire starts each ngspice, OpenSTA and Yosys run in a process group of its own, kills every one still running and drops those still queued. The outputs of `characterize` and `views` are written together after the last run, and an interrupt while they are written waits until the set is whole. A stopped `views` removes its `runs/` folder, and the folder itself when it made it, so the same command can be given again.
+Ctrl-C stops any command at once with one line, `arwire: interrupted`, and exit status 130. arwire starts each ngspice, OpenSTA and Yosys run in a process group of its own, kills every one still running and drops those still queued. SIGTERM and SIGHUP stop it the same way, with `arwire: stopped by SIGTERM` and status 143, or SIGHUP and 129, since the tools in their own groups would not hear of a closed terminal. The outputs of `characterize` and `views` are written together after the last run, and an interrupt while they are written waits until the set is whole. A stopped `views` removes its `runs/` folder, and the folder itself when it made it, so the same command can be given again.
 
 `arwire check corners` builds each case net's ROM at (1, 1) with both methods, sink loads from our Liberty's nand2_1 A pin, and runs it against ngspice on the case's own reference subcircuit at the 16 unseen corners, driven by inv_1 and inv_4 at 40 ps and 300 ps. Every stage delay, driver delay and slew, wire delay, sink slew and SDF wire delay must lie within 5% or 2 ps of the full net's. It prints the worst of each figure per net, a `MISS` line for every figure outside the bound and a `FAILED` line for every figure it could not get, and exits with status 1 on either. Without options it runs the CI sample (`tree_12`, `mesh_300`, `ladder_200` and `ladder_near`); `--nets` or `--all` picks other case nets, `--methods`, `--drivers`, `--slews` and `--corners` narrow the rest, `--sample faults` is the small sample the planted faults run on, and `--draw SEED --count N` checks N random corners as a score that never fails. The report and the runs go to `build/check/corners` (`-o`).
 
