@@ -41,8 +41,8 @@ class Trial(Characterizer):
         super().__init__("tt_025C_1v80", build)
         self.options, self.step = SETTINGS[setting]
 
-    def table_run(self, cell, arc, state, points, tag):
-        run = super().table_run(cell, arc, state, points, tag)
+    def table_run(self, cell, arc, state, points, tag, own=0.0):
+        run = super().table_run(cell, arc, state, points, tag, own)
         deck = run.deck if self.options is None else OPTIONS.sub(self.options, run.deck)
         stops = iter(timing(self.header, *point) for point in points)
 

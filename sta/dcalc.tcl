@@ -25,7 +25,7 @@ foreach name $env(ARWIRE_DRIVERS) {
         set direction [get_property $pin direction]
         if {$direction == "input" && [get_full_name [get_nets -of_objects $pin]] == "in"} {
             lappend from $pin
-        } elseif {$direction == "output"} {
+        } elseif {$direction == "output" || $direction == "tristate"} {
             lappend to $pin
         }
     }

@@ -351,3 +351,51 @@ def test_single_resistor_net_with_rounding_about_zero():
     assert abs(y1 - y2 ** 2 / y3) <= 64 * np.finfo(float).eps * y1 and model.pi.c_near == 0
     found = estimate(model, tables(LIB, "inv_1"), 40.0)
     assert 0 < found.rise.effective.ceff <= 7.0 and found.rise.sinks[0].wire_delay > 0
+
+
+# a three-state driver's own capacitance: read from its output pin, and counted at the driver pin
+
+def with_output_capacitance(lines):
+    return small_liberty().replace('direction : "output";', 'direction : "output";\n' + "\n".join(lines))
+
+
+@pytest.mark.parametrize("lines, own", [
+    ([], (0.0, 0.0)),
+    (["capacitance : 0.002;"], (2.0, 2.0)),
+    (["capacitance : 0.002;", "rise_capacitance : 0.0016;", "fall_capacitance : 0.0004;"], (1.6, 0.4)),
+    (["capacitance : 0.002;", "rise_capacitance : 0.0004;", "fall_capacitance : 0.0016;"], (0.4, 1.6)),
+    (["capacitance : 0.002;", "fall_capacitance : 0.0004;"], (2.0, 0.4)),
+], ids=["none", "capacitance", "rise_larger", "fall_larger", "fall_only"])
+def test_own_capacitance_read(tmp_path, lines, own):
+    assert tables(write(tmp_path, with_output_capacitance(lines)), "inv_1").own_capacitance == pytest.approx(own)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("rise_capacitance : lots;", "rise_capacitance lots is not a number"),
+    ("capacitance : -0.001;", "capacitance -0.001 is not a number of zero or more"),
+])
+def test_garbled_own_capacitance_refused(tmp_path, line, words):
+    with pytest.raises(DelayCalcError, match=words):
+        tables(write(tmp_path, with_output_capacitance([line])), "inv_1")
+
+
+def test_buffer_own_capacitance_from_liberty():
+    # rise_capacitance 0.00164545 pF and fall_capacitance 0.00157027 pF in the file
+    assert tables(LIB, "ebufn_1").own_capacitance == pytest.approx((1.64545, 1.57027))
+
+
+# With almost nothing past the resistor the effective capacitance is the near part, 7 fF, so the table is read
+# at 7 fF plus the own capacitance of each edge, within the 0.01 fF far part. The two edges' own capacitances
+# differ, in both orders, so a swap shows.
+@pytest.mark.parametrize("own", [(1.6, 0.4), (0.4, 1.6)], ids=["rise_larger", "fall_larger"])
+def test_estimate_counts_the_own_capacitance_at_the_driver(own):
+    net = Net("rc", (Pin("drv", "O"), Pin("snk", "I")), (Resistor("1", "drv", "snk", 0.1),),
+              (Capacitor("1", "drv", 7.0), Capacitor("2", "snk", 0.01)))
+    rom, _ = reduce.build(net, 2)
+    model = corner.of_rom(rom, 1.0, 1.0)
+    arc = dataclasses.replace(tables(LIB, "ebufn_1"), own_capacitance=own)
+    found = estimate(model, arc, 40.0)
+    for edge, extra in zip((found.rise, found.fall), own):
+        assert 7.0 + extra <= edge.effective.ceff <= 7.01 + extra
+        assert edge.delay == pytest.approx(arc.delay_table(edge.edge).at(40.0, edge.effective.ceff), rel=1e-12)
+    assert abs(found.rise.effective.ceff - found.fall.effective.ceff) > 1.0

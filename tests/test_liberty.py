@@ -76,7 +76,10 @@ def test_tables_fit_their_indices(library):
             loads = vector(table, "index_2")
             assert table.get_array("values").shape == (len(slews), len(loads)), (text(cell.args[0]), kind)
             assert np.all(np.diff(loads) > 0)
-            assert (loads[0], loads[-1]) == (0.0005, float(pin["max_capacitance"]))
+            # a three-state output's index counts its own capacitance, so it starts that much above 0.5 fF
+            first = 0.0005 + (float(pin["capacitance"]) if "three_state" in pin else 0.0)
+            assert loads[0] == pytest.approx(first, rel=1e-5), (text(cell.args[0]), kind)
+            assert loads[-1] == float(pin["max_capacitance"])
 
 
 def test_transitions_positive(library):

@@ -542,3 +542,66 @@ def test_rnet_read_back_refuses_what_changed(tree, small_rom):
     words = line.split()
     rnet_back_refused(text.replace(line, " ".join(words[:-1] + ["0"])), entries[:1], "other residues at tree_05_ld1:A")
     rnet_back_refused(text.replace("*R_NET tree_05 ", "*R_NET tree_05 1"), entries[:1], "total capacitance")
+
+
+# the driving pin's own capacitance (a three-state output's), which OpenSTA does not add under -pin_cap_included
+
+def test_corner_net_puts_the_driver_load_at_the_driver(small_rom):
+    scaled = spef.corner_net(small(), 1.2, 0.5, loads=LOADS, driver_load=1.6)
+    assert [(c.node, c.value) for c in scaled.capacitors if c.name.endswith(" own")] == [("d:Y", 1.6)]
+    plain = spef.corner_net(small(), 1.2, 0.5, loads=LOADS)
+    assert scaled.total_capacitance == same(plain.total_capacitance + 1.6)
+    assert moments(scaled)[1][0] == pytest.approx(corner.of_rom(small_rom, 1.2, 0.5, exact=True).admittance[0] + 1.6,
+                                                  rel=1e-9)
+    text = spef.dumps([scaled], "n", pin_caps=True, output_caps=True)
+    assert '*DESIGN_FLOW "PIN_CAP INPUT_OUTPUT"' in text
+    spef.read_back(text, [scaled], "n.spef")
+
+
+@pytest.mark.parametrize("load, match", [
+    (-5e-324, "the driver's own capacitance is -5e-324 fF, it must not be negative"),
+    (float("nan"), "the driver's own capacitance is nan, not a finite number"),
+    ("1.6", "the driver's own capacitance is '1.6'"),
+])
+def test_bad_driver_load_refused(tree, load, match):
+    corner_refused(match, 1.0, 1.0, driver_load=load)
+    net, rom = tree
+    with pytest.raises(SpefError, match=match):
+        spef.reduced_net(corner.of_rom(rom, 1.2, 0.5), net, driver_load=load)
+    with pytest.raises(SpefError, match=match):
+        spef.rnet_dumps([(net, corner.of_rom(rom, 1.2, 0.5), CELL, load)], "views")
+
+
+def test_no_driver_load_adds_nothing(tree):
+    net, rom = tree
+    model = corner.of_rom(rom, 1.2, 0.5)
+    assert spef.corner_net(net, 1.2, 0.5, driver_load=0.0) == spef.corner_net(net, 1.2, 0.5)
+    assert spef.reduced_net(model, net, driver_load=0.0) == spef.reduced_net(model, net)
+    assert spef.rnet_dumps([(net, model, CELL, 0.0)], "views") == spef.rnet_dumps([(net, model, CELL)], "views")
+
+
+def test_reduced_net_carries_the_driver_load(tree):
+    net, rom = tree
+    model = corner.of_rom(rom, 1.2, 0.5)
+    pi = model.pi
+    reduced = spef.reduced_net(model, net, driver_load=1.6)
+    assert sorted((c.node, c.value) for c in reduced.capacitors) == sorted(
+        [("tree_05_drv:Y", pi.c_near), ("tree_05_drv:Y", 1.6), ("tree_05:1", pi.c_far)])
+    back = spef.reads(spef.dumps([reduced], net.name)).nets[net.name]
+    assert moments(back)[1] == pytest.approx([model.admittance[0] + 1.6, *model.admittance[1:]], rel=1e-9)
+
+
+def test_rnet_carries_the_driver_load(tree, small_rom):
+    (net, model, cell), (other, other_model, other_cell) = entries_of(tree, small_rom)
+    text = spef.rnet_dumps([(net, model, cell, 1.6), (other, other_model, other_cell)], "views")
+    found = spef.rnet_reads(text)
+    pi = model.pi
+    assert found[net.name].total == same(model.admittance[0] + 1.6)
+    assert found[net.name].pi == (same(pi.c_near + 1.6), same(pi.r), same(pi.c_far))
+    assert found[other.name].total == same(other_model.admittance[0])
+    assert '*DESIGN_FLOW "PIN_CAP INPUT_OUTPUT"' in text
+    assert "and the driving pin capacitance where it has one" in text
+    spef.rnet_read_back(text, [(net, model, cell, 1.6), (other, other_model, other_cell)], "r.spef")
+    with pytest.raises(SpefError, match="total capacitance"):
+        spef.rnet_read_back(text, [(net, model, cell, 1.5), (other, other_model, other_cell)], "r.spef")
+    rnet_refused("or \\(net, model, driver cell, own fF\\)", [(net, model, cell, 1.6, 0.0)])

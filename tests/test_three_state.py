@@ -85,3 +85,128 @@ def test_output_capacitance_needs_a_three_state_pin(tmp_path):
     inverter = cell("inv_1")
     with pytest.raises(CharacterizeError, match="output Y has no three-state pin"):
         characterize.Characterizer("tt_025C_1v80", tmp_path).pin_capacitance(inverter, "Y", inverter.arcs())
+
+
+# The load index of a three-state output is the net's whole load as OpenSTA counts it, the output's own
+# capacitance included, so each run's capacitor is the index less the own capacitance of its edge.
+
+def with_own(tmp_path, rise, fall):
+    worker = characterize.Characterizer("tt_025C_1v80", tmp_path / "build")
+    worker.own_capacitance[BUFFER.name] = {"rise": rise, "fall": fall}
+    return worker
+
+
+@pytest.mark.parametrize("rise, fall", [(1.6, 0.4), (0.4, 1.6)], ids=["rise_larger", "fall_larger"])
+def test_first_load_above_the_larger_own_capacitance(tmp_path, rise, fall):
+    assert with_own(tmp_path, rise, fall).first_load(BUFFER) == pytest.approx(characterize.LOAD_MIN_FF + 1.6)
+
+
+def test_plain_output_has_no_own_capacitance(tmp_path):
+    worker = characterize.Characterizer("tt_025C_1v80", tmp_path / "build")
+    inverter = cell("inv_1")
+    assert worker.first_load(inverter) == characterize.LOAD_MIN_FF
+    assert worker.passes(inverter, inverter.arcs()[0], ()) == [(("rise", "fall"), 0.0)]
+
+
+def test_own_capacitance_needed_first(tmp_path):
+    with pytest.raises(CharacterizeError, match="the capacitance of Z is needed before its tables"):
+        characterize.Characterizer("tt_025C_1v80", tmp_path / "build").first_load(BUFFER)
+
+
+def test_one_deck_an_edge_where_the_capacitances_differ(tmp_path):
+    combinational, enable, disable = BUFFER.arcs()
+    low, high = enable.states
+    worker = with_own(tmp_path, 1.6, 0.4)
+    assert worker.passes(BUFFER, combinational, combinational.states[0]) == [(("rise",), 1.6), (("fall",), 0.4)]
+    assert worker.passes(BUFFER, enable, high) == [(("rise",), 1.6)]
+    assert worker.passes(BUFFER, enable, low) == [(("fall",), 0.4)]
+    assert worker.passes(BUFFER, disable, high) == [(("rise", "fall"), 0.0)]
+    assert with_own(tmp_path, 1.2, 1.2).passes(BUFFER, combinational, combinational.states[0]) == [
+        (("rise", "fall"), 1.2)]
+
+
+@pytest.mark.parametrize("load, refused", [(1.6, False), (1.5999, True)], ids=["equal", "just_under"])
+def test_capacitor_is_the_index_less_the_own_capacitance(tmp_path, load, refused):
+    worker = with_own(tmp_path, 1.6, 0.4)
+    arc = BUFFER.arcs()[0]
+    points = [(100.0, load), (100.0, 5.0)]
+    if refused:
+        with pytest.raises(CharacterizeError, match="a load of 1.5999 fF is less than Z's own 1.6 fF"):
+            worker.table_run(BUFFER, arc, arc.states[0], points, "grid", 1.6)
+        return
+    deck = worker.table_run(BUFFER, arc, arc.states[0], points, "grid", 1.6).deck
+    assert "alter cload = 0.000000e+00" in deck and "alter cload = 3.400000e-15" in deck
+
+
+# A second simulation of the same deck at the capacitors themselves. The two own capacitances differ by
+# 1.2 fF, which moves each delay by several picoseconds, so an edge given the other edge's capacitor shows.
+@pytest.mark.parametrize("kind", ["combinational", "three_state_enable"])
+def test_each_edge_runs_at_its_own_capacitor(tmp_path, kind):
+    arc = next(arc for arc in BUFFER.arcs() if arc.timing_type == kind)
+    slew, index = 100.0, 3.0
+    offset = with_own(tmp_path / "offset", 1.6, 0.4).simulate(BUFFER, arc, [(slew, index)], "offset")
+    plain = with_own(tmp_path / "plain", 0.0, 0.0)
+    by_edge = {edge: plain.simulate(BUFFER, arc, [(slew, index - own)], edge)
+               for edge, own in (("rise", 1.6), ("fall", 0.4))}
+    for state in arc.states:
+        for quantity, value in offset[state][(slew, index)].items():
+            edge = characterize.EDGE_OF[quantity]
+            same = by_edge[edge][state][(slew, index - (1.6 if edge == "rise" else 0.4))][quantity]
+            other = by_edge["fall" if edge == "rise" else "rise"][state]
+            swapped = next(iter(other.values()))[quantity]
+            assert value == pytest.approx(same, abs=0.05), (state, quantity)
+            assert abs(swapped - same) > 1.0, (state, quantity)
+
+
+def fake_tables(self, cell, arc):
+    worst = {"ratio": 0.5, "quantity": "cell_rise", "slew_ps": 100.0, "load_ff": 10.0, "simulated_ps": 50.0,
+             "error_ps": 1.0}
+    tables = {quantity: [[20.0, 60.0], [40.0, 90.0]] for quantity in characterize.QUANTITIES}
+    loads = None if arc.timing_type == "three_state_disable" else [self.first_load(cell), self.max_capacitance[cell.name]]
+    if loads is None:
+        tables = {quantity: [20.0, 40.0] for quantity in characterize.QUANTITIES}
+    return {"slews_ps": [10.0, 1500.0], "loads_ff": loads, "tables": tables,
+            "probe": [{"round": 1, "slews": 2, "loads": 2, "misses": 0, "worst": worst}], "passed": True}
+
+
+def test_output_capacitance_found_before_any_table(monkeypatch, tmp_path):
+    seen = []
+
+    def pin_capacitance(self, cell, pin, arcs):
+        seen.append(f"pin {pin}")
+        return {"rise": 1.6, "fall": 0.4} if pin == cell.output else {"rise": 2.0, "fall": 2.0}
+
+    def limit(self, cell, arc):
+        seen.append(f"search {arc.timing_type}")
+        assert self.own(cell) == {"rise": 1.6, "fall": 0.4}
+        return 50.0
+
+    monkeypatch.setattr(characterize.Characterizer, "pin_capacitance", pin_capacitance)
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", limit)
+    monkeypatch.setattr(characterize.Characterizer, "arc_tables", fake_tables)
+    [result] = characterize.characterize("tt_025C_1v80", [BUFFER], tmp_path, jobs=2)
+    assert seen[0] == "pin Z" and seen.count("pin Z") == 1
+    assert result["pins"]["Z"] == {"rise": 1.6, "fall": 0.4}
+    assert result["arcs"][0]["loads_ff"] == [pytest.approx(2.1), 50.0]
+
+
+# max_capacitance must lie above the smallest load index, which the own capacitance raises
+@pytest.mark.parametrize("own, refused", [(4.4, False), (4.6, True)])
+def test_max_capacitance_above_the_first_load(monkeypatch, tmp_path, own, refused):
+    monkeypatch.setattr(characterize.Characterizer, "pin_capacitance",
+                        lambda self, cell, pin, arcs: {"rise": own, "fall": 0.4} if pin == cell.output
+                        else {"rise": 2.0, "fall": 2.0})
+    monkeypatch.setattr(characterize.Characterizer, "transition_limit_load", lambda self, cell, arc: 7.0)
+    monkeypatch.setattr(characterize.Characterizer, "arc_tables", fake_tables)
+    if refused:
+        with pytest.raises(CharacterizeError, match="max_capacitance of 5 fF is no larger than the smallest load "
+                                                    "of 5.1 fF"):
+            characterize.characterize("tt_025C_1v80", [BUFFER], tmp_path, jobs=1)
+    else:
+        [result] = characterize.characterize("tt_025C_1v80", [BUFFER], tmp_path, jobs=1)
+        assert result["max_capacitance_ff"] == 5.0
+
+
+def test_own_load_definition_written_once():
+    text = (ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib").read_text()
+    assert text.count(liberty.OWN_LOAD_DEFINITION[0]) == 1

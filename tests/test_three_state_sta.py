@@ -12,10 +12,14 @@ import pytest
 
 from arwire import kit
 from arwire.cells import characterize
+from arwire.cells import liberty as cell_liberty
 from arwire.cells.cells import cell, instance
 from arwire.cells.characterize import allowed_error, seconds
 from arwire.cells.run import Run, execute
-from arwire.timing import paths, sta
+from arwire.nets import netlist
+from arwire.nets.net import Capacitor, Net, Pin, Resistor
+from arwire.reduction import reduce
+from arwire.timing import delaycalc, paths, sta, views
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -179,17 +183,12 @@ def misses(opensta_figures, ngspice_figures, what):
     return lines
 
 
-MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "project:three-state-own-load, the tables are indexed by the capacitor on Z alone while OpenSTA adds Z's own"))
-
-
 @pytest.fixture(scope="module", params=CORNERS)
 def corner(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     return request.param, folder, kit.write_model_header(request.param, folder / "models")
 
 
-@MISS
 def test_a_to_z_at_two_femtofarads(corner):
     name, folder, models = corner
     log = opensta(folder / "sta", name, "buffer", LOAD_FF, ["u1/A", "u1/Z"])
@@ -197,7 +196,6 @@ def test_a_to_z_at_two_femtofarads(corner):
     assert not found, "; ".join(found)
 
 
-@MISS
 @pytest.mark.parametrize("a", [1, 0], ids=["z_to_1", "z_to_0"])
 def test_enable_at_two_femtofarads(corner, a):
     name, folder, models = corner
@@ -208,7 +206,6 @@ def test_enable_at_two_femtofarads(corner, a):
     assert not found, "; ".join(found)
 
 
-@MISS
 def test_path_through_the_buffer(corner):
     name, folder, models = corner
     log = opensta(folder / "sta_chain", name, "chain", 0.0, ["u2/A", "u2/Z"], path=True)
@@ -222,3 +219,48 @@ def test_path_through_the_buffer(corner):
         if abs(error) > paths.PATH_PCT:
             found.append(f"{edge} at in {delay:.2f} ps against {simulated[edge]:.2f} ps ({error:+.1f}%)")
     assert not found, "; ".join(found)
+
+
+# The views of a net that ebufn_1 drives carry Z's own capacitance at the driver pin, since OpenSTA adds no pin
+# capacitance to a SPEF read with -pin_cap_included. OpenSTA then looks the tables up at the load they count,
+# and its driver delay with the reduced *D_NET agrees with the views' own ngspice run of the buffer.
+
+LOAD_CELL = "sky130_fd_sc_hd__nand2_1"
+
+
+def driven_net():
+    """Three 100 Ohm segments with 0.5 fF at each inner node, from ebufn_1's Z to one nand2_1 A pin."""
+    pins = (Pin("u1:Z", "O"), Pin("ld1:A", "I"))
+    resistors = (Resistor("1", "u1:Z", "w:1", 0.1), Resistor("2", "w:1", "w:2", 0.1),
+                 Resistor("3", "w:2", "ld1:A", 0.1))
+    capacitors = (Capacitor("1", "w:1", 0.5), Capacitor("2", "w:2", 0.5))
+    return Net("w", pins, resistors, capacitors).check()
+
+
+def test_views_of_a_net_the_buffer_drives(tmp_path):
+    lib = liberty("tt_025C_1v80")
+    net = driven_net()
+    rom, _ = reduce.build(net, 2, loads={"ld1:A": cell_liberty.pin_capacitance(lib, LOAD_CELL, "A")})
+    [result], _ = views.write(rom, [(1.0, 1.0)], "ebufn_1", SLEW_PS, lib, tmp_path / "views",
+                              "tests/test_three_state_sta.py")
+    own = max(delaycalc.tables(lib, "ebufn_1").own_capacitance)
+    design = tmp_path / "stage.v"
+    design.write_text(netlist.stage("w", net, BUFFER.name, LOAD_CELL))
+    _, _, reduced, _ = result.files
+    log = sta.run("dcalc.tcl", tmp_path / "sta", liberty=lib, netlist=design, top="w", spef=reduced,
+                  slew=SLEW_PS / 1000, drivers=["u1"])
+    found = sta.driver_delays(log)
+    lines = []
+    for edge in ("rise", "fall"):
+        simulated = result.simulated[edge].driver_delay
+        for what, value in (("OpenSTA", found["u1", edge].delay), ("estimate", getattr(result.estimated, edge).delay)):
+            ratio = abs(value - simulated) / allowed_error(simulated)
+            print(f"views of w, {edge}: {what} driver delay {value:.2f} ps, ngspice {simulated:.2f} ps, "
+                  f"{ratio:.2f} of the bound")
+            if ratio > 1:
+                lines.append(f"{what} {edge} {value:.2f} ps against {simulated:.2f} ps")
+        pi = found["u1", edge].pi
+        if pi is None or abs(pi.c_near - (result.model.pi.c_near + own)) > 1e-4 * own:
+            lines.append(f"OpenSTA's pi model {pi} on the {edge} edge, where c_near and Z make "
+                         f"{result.model.pi.c_near + own:.6g} fF")
+    assert not lines, "; ".join(lines)

@@ -9,11 +9,11 @@ module sky130_fd_sc_hd__ebufn_1 (Z, A, TE_B);
     assign Z = TE_B ? 1'bz : A;
 
     specify
-        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 6.519 fF (index_2 entry 4)
-        (A => Z) = (0.1473, 0.1282);
-        // three_state_enable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 10.93 fF (index_2 entry 9)
+        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 13.5 fF (index_2 entry 4)
+        (A => Z) = (0.2102, 0.1581);
+        // three_state_enable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 10.41 fF (index_2 entry 7)
         // three_state_disable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 5)
-        (TE_B => Z) = (0.1864, 0.1272, 0.0444, 0.1864, 0.0251, 0.1272);
+        (TE_B => Z) = (0.1614, 0.1159, 0.0444, 0.1614, 0.0251, 0.1159);
     endspecify
 endmodule
 `endcelldefine

@@ -4,6 +4,10 @@ One deck runs a list of (slew, load) points for one arc, side state and corner, 
 transients, so the device models are loaded once. Each point is one rising and one falling input
 edge, and the waveforms are measured in Python. The grid starts geometric and gains points until a
 probe at the centre of every grid cell agrees with bilinear interpolation of the written table.
+
+A load index is the whole capacitance a timer puts on the output. A three-state output has a
+capacitance of its own in the Liberty, which a timer adds to the net it drives, so its capacitor in the
+deck is the index less that capacitance, rise or fall as the measured edge is.
 """
 
 import itertools
@@ -22,6 +26,7 @@ from .cells import instance, state_label
 from .run import STEP_LIMIT, Run, cores, execute, read_columns, read_raw, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
 
 SLEW_RANGE_PS = (10.0, 1500.0)
 LOAD_MIN_FF = 0.5
@@ -162,10 +167,40 @@ class Characterizer:
         self.note = note
         self.cache = {}
         self.max_capacitance = {}
+        # fF of each three-state output, {"rise": ..., "fall": ...}, found before any of its tables
+        self.own_capacitance = {}
 
     def report(self, folder):
         if self.note:
             self.note(f"done {folder}")
+
+    def own(self, cell):
+        """The output's own capacitance by edge in fF: none unless it is three-state, and then found first."""
+        if not cell.three_state:
+            return {"rise": 0.0, "fall": 0.0}
+        if cell.name not in self.own_capacitance:
+            raise CharacterizeError(f"{cell.name}: the capacitance of {cell.output} is needed before its tables")
+        return self.own_capacitance[cell.name]
+
+    def first_load(self, cell):
+        """The smallest load index: the smallest capacitor in the deck on top of the output's own capacitance."""
+        return LOAD_MIN_FF + max(self.own(cell).values())
+
+    def passes(self, cell, arc, state):
+        """(output edges, own capacitance in fF) for each deck a point needs.
+
+        A point's capacitor is its load index less the output's own capacitance on the measured edge, so an
+        output whose rise and fall capacitances differ takes one deck per edge. The disable arc has no load.
+        """
+        if arc.timing_type == "three_state_disable":
+            return [(("rise", "fall"), 0.0)]
+        own = self.own(cell)
+        if arc.timing_type == "three_state_enable":
+            edge = "rise" if self.driven_high(cell, arc, state) else "fall"
+            return [((edge,), own[edge])]
+        if own["rise"] == own["fall"]:
+            return [(("rise", "fall"), own["rise"])]
+        return [(("rise",), own["rise"]), (("fall",), own["fall"])]
 
     def folder(self, cell, arc, state, tag):
         kind = "" if arc.timing_type == "combinational" else f"{arc.timing_type}_"
@@ -183,8 +218,8 @@ class Characterizer:
 
     # decks
 
-    def table_run(self, cell, arc, state, points, tag):
-        """A delay and slew deck of one input pulse a point.
+    def table_run(self, cell, arc, state, points, tag, own=0.0):
+        """A delay and slew deck of one input pulse a point, with `own` fF of each load index left off the capacitor.
 
         For an enable arc the pulse first disables the output, a hold then takes it to the rail it is
         not driven to, and the hold lets go as the enabling edge starts, which is the edge measured.
@@ -194,10 +229,14 @@ class Characterizer:
         enable = arc.timing_type == "three_state_enable"
         lines = []
         point_timing = enable_timing if enable else timing
+        for slew, load in points:
+            if load - own < 0:
+                raise CharacterizeError(f"{cell.name}: a load of {load:.6g} fF is less than {cell.output}'s own "
+                                        f"{own:.6g} fF")
         for k, (slew, load) in enumerate(points):
             times = point_timing(self.header, slew, load)
             lines += [
-                f"alter cload = {farads(load)}",
+                f"alter cload = {farads(load - own)}",
                 f"alter @vin[pulse] = [ {pulse(vdd, times)} ]",
                 *([f"alter @vhold[pulse] = [ {hold_pulse(times)} ]"] if enable else []),
                 f"tran 1e-12 {seconds(times.stop)} 0 {seconds(times.table_step)}",
@@ -211,10 +250,10 @@ class Characterizer:
         else:
             hold = "* no hold: the operating point sets the output"
         deck = render("table.sp", {**self.deck_values(cell, arc, state), "pulse": pulse(vdd, first),
-                                   "hold": hold, "load": farads(points[0][1]), "points": "\n".join(lines)})
+                                   "hold": hold, "load": farads(points[0][1] - own), "points": "\n".join(lines)})
         return Run(self.folder(cell, arc, state, tag), deck, [f"point{k}.raw" for k in range(len(points))])
 
-    def disable_run(self, cell, arc, state, points, tag):
+    def disable_run(self, cell, arc, state, points, tag, _own=0.0):
         """A disable deck: the output held at the other rail, and the three-state pin's rising edge."""
         vdd = self.corner.vdd
         lines = []
@@ -305,11 +344,18 @@ class Characterizer:
             todo = [point for point in points if key + (point,) not in self.cache]
             if not todo:
                 continue
-            run = build(cell, arc, state, todo, tag)
-            execute(run)
-            self.report(run.folder)
-            for k, point in enumerate(todo):
-                self.cache[key + (point,)] = measure_one(cell, arc, state, run.folder / f"point{k}.raw", *point)
+            found = {point: {} for point in todo}
+            passes = self.passes(cell, arc, state)
+            for edges, own in passes:
+                run = build(cell, arc, state, todo, tag if len(passes) == 1 else f"{tag}_{edges[0]}", own)
+                execute(run)
+                self.report(run.folder)
+                for k, point in enumerate(todo):
+                    figures = measure_one(cell, arc, state, run.folder / f"point{k}.raw", *point)
+                    found[point].update({quantity: value for quantity, value in figures.items()
+                                         if EDGE_OF[quantity] in edges})
+            for point in todo:
+                self.cache[key + (point,)] = found[point]
         return {state: {point: self.cache[(cell.name, arc.related, arc.timing_type, state, point)]
                         for point in points}
                 for state in arc.states}
@@ -341,7 +387,7 @@ class Characterizer:
         if arc.timing_type == "three_state_disable":
             return self.disable_tables(cell, arc)
         slews = list(np.geomspace(*SLEW_RANGE_PS, START_POINTS))
-        loads = list(np.geomspace(LOAD_MIN_FF, self.max_capacitance[cell.name], START_POINTS))
+        loads = list(np.geomspace(self.first_load(cell), self.max_capacitance[cell.name], START_POINTS))
         history = []
         for round_number in range(1, ROUNDS + 1):
             grid = [(s, c) for s in slews for c in loads]
@@ -448,14 +494,15 @@ class Characterizer:
 def characterize(corner_name, cells, build, jobs=None, progress=None, note=None):
     """Characterise cells at one corner on a pool of workers.
 
-    Each cell's max_capacitance is found first, one search an arc, and then every arc's tables and
-    every pin capacitance is one task. `progress` (a `progress.Progress`) hears of each finished task,
-    and `note` gets a line per ngspice run.
+    A three-state output's own capacitance is found first, since its load indices count it. Then each
+    cell's max_capacitance is found, one search an arc, and then every arc's tables and every input's
+    capacitance is one task. `progress` (a `progress.Progress`) hears of each finished task, and `note`
+    gets a line per ngspice run.
     """
     worker = Characterizer(corner_name, build, note)
     # a cell named twice would put two workers in one run folder
     cells = list(dict.fromkeys(cells))
-    searches, tasks = [], []
+    outputs, searches, tasks = [], [], []
     for cell in cells:
         for arc in cell.arcs():
             if arc.sense == "non_unate":
@@ -466,7 +513,7 @@ def characterize(corner_name, cells, build, jobs=None, progress=None, note=None)
         for pin in cell.inputs:
             tasks.append((cell, "pin", pin))
         if cell.three_state:
-            tasks.append((cell, "pin", cell.output))
+            outputs.append((cell, "pin", cell.output))
 
     def call(cell, kind, item):
         if kind == "search":
@@ -476,9 +523,11 @@ def characterize(corner_name, cells, build, jobs=None, progress=None, note=None)
         return worker.pin_capacitance(cell, item, cell.arcs())
 
     if progress:
-        progress.start(len(searches) + len(tasks))
+        progress.start(len(outputs) + len(searches) + len(tasks))
     try:
         with processes.pool(jobs or cores()) as executor:
+            for (cell, _, _), own in zip(outputs, run_tasks(executor, outputs, call, progress)):
+                worker.own_capacitance[cell.name] = own
             found = run_tasks(executor, searches, call, progress)
             limits = {}
             for (cell, _, arc), load in zip(searches, found):
@@ -486,9 +535,9 @@ def characterize(corner_name, cells, build, jobs=None, progress=None, note=None)
             for cell in cells:
                 load, arc = min(limits[cell.name], key=lambda pair: pair[0])
                 value = math.floor(load / MAX_CAPACITANCE_STEP_FF) * MAX_CAPACITANCE_STEP_FF
-                if value <= LOAD_MIN_FF:
+                if value <= worker.first_load(cell):
                     raise CharacterizeError(f"{cell.name}: max_capacitance of {value:g} fF is no larger than the "
-                                            f"smallest load of {LOAD_MIN_FF:g} fF")
+                                            f"smallest load of {worker.first_load(cell):.4g} fF")
                 worker.max_capacitance[cell.name] = value
             outcomes = run_tasks(executor, tasks, call, progress)
     finally:
@@ -511,6 +560,8 @@ def characterize(corner_name, cells, build, jobs=None, progress=None, note=None)
                                    "states": [state_label(state) for state in item.states], **outcome})
         else:
             result["pins"][item] = outcome
+    for cell, _, pin in outputs:
+        results[cell.name]["pins"][pin] = worker.own_capacitance[cell.name]
     return [results[cell.name] for cell in cells]
 
 

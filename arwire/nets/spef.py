@@ -561,11 +561,12 @@ def check_nodes(nets, owners):
                                 f"as one to net {far}, not {coupling.net}")
 
 
-def dumps(nets, design, units=Units(), comment=None, pin_caps=False):
+def dumps(nets, design, units=Units(), comment=None, pin_caps=False, output_caps=False):
     """The SPEF text of the nets (a list, or a dict of name -> Net).
 
     With `pin_caps` the header says that the capacitances include the input pins' own, as a net from
-    `corner_net` or `reduced_net` does; OpenSTA still needs `read_spef -pin_cap_included` to take them so.
+    `corner_net` or `reduced_net` does, and with `output_caps` too the driving output's own as well;
+    OpenSTA still needs `read_spef -pin_cap_included` to take them so.
     """
     if not isinstance(units, Units):
         raise SpefError(f"units must be spef.Units, not {type(units).__name__}")
@@ -582,7 +583,7 @@ def dumps(nets, design, units=Units(), comment=None, pin_caps=False):
         '*VENDOR "arwire"',
         '*PROGRAM "arwire"',
         f"*VERSION {quoted(__version__)}",
-        f'*DESIGN_FLOW "PIN_CAP {"INPUT_ONLY" if pin_caps else "NONE"}"',
+        f'*DESIGN_FLOW "PIN_CAP {("INPUT_OUTPUT" if output_caps else "INPUT_ONLY") if pin_caps else "NONE"}"',
         "*DIVIDER /",
         "*DELIMITER :",
         "*BUS_DELIMITER [ ]",
@@ -637,8 +638,8 @@ def dumps(nets, design, units=Units(), comment=None, pin_caps=False):
     return "\n".join(text) + "\n"
 
 
-def write(path, nets, design, units=Units(), comment=None, pin_caps=False):
-    return files.write_text(path, dumps(nets, design, units, comment, pin_caps))
+def write(path, nets, design, units=Units(), comment=None, pin_caps=False, output_caps=False):
+    return files.write_text(path, dumps(nets, design, units, comment, pin_caps, output_caps))
 
 
 # views of a net at a corner
@@ -653,13 +654,22 @@ def finite(value, what):
     return float(value)
 
 
-def corner_net(net, rho, kappa, loads=None):
+def driver_capacitor(net, driver_load):
+    """The driving pin's own capacitance as a grounded capacitor at the driver, or none for 0 fF."""
+    if finite(driver_load, f"net {net.name}: the driver's own capacitance") < 0:
+        raise SpefError(f"net {net.name}: the driver's own capacitance is {driver_load!r} fF, it must not be "
+                        "negative")
+    return (Capacitor(f"{net.driver.node} own", net.driver.node, float(driver_load)),) if driver_load else ()
+
+
+def corner_net(net, rho, kappa, loads=None, driver_load=0.0):
     """The net at (rho, kappa) with each sink's pin load as a grounded capacitor, for -pin_cap_included.
 
     Resistors are scaled by rho. Each coupling to another net becomes a grounded capacitor at the net's
     own node, scaled by kappa, which is the net the MNA form stamps with aggressors at AC ground. A
     floating capacitor between two nodes of the net itself stays as it is, as `mna.assemble` puts it in
-    Cg. `loads` maps sink nodes to fF in place of the pins' own loads.
+    Cg. `loads` maps sink nodes to fF in place of the pins' own loads. `driver_load` is the driving pin's
+    own capacitance in fF (a three-state output's), which a timer adds to the net as it adds the sinks'.
     """
     net.check()
     rho, kappa = finite(rho, "rho"), finite(kappa, "kappa")
@@ -667,6 +677,7 @@ def corner_net(net, rho, kappa, loads=None):
         raise SpefError(f"net {net.name}: rho is {rho!r}, it must be positive")
     if kappa < 0:
         raise SpefError(f"net {net.name}: kappa is {kappa!r}, it must not be negative")
+    own = driver_capacitor(net, driver_load)
     if loads is not None and not isinstance(loads, Mapping):
         raise SpefError(f"net {net.name}: loads must map sink pins to fF, not {type(loads).__name__}")
     loads = dict(loads or {})
@@ -691,7 +702,7 @@ def corner_net(net, rho, kappa, loads=None):
     # couplings to other nets are written grounded; OpenSTA grounds them too when it reduces the net.
     grounded = tuple(Capacitor(f"{coupling.name} to {coupling.net}", coupling.node, coupling.value * kappa)
                      for coupling in net.couplings if coupling.net != net.name)
-    capacitors = (*net.capacitors, *grounded, *pin_loads)
+    capacitors = (*net.capacitors, *grounded, *pin_loads, *own)
     return Net(net.name, tuple(pins), resistors, capacitors, net.floating).check()
 
 
@@ -712,17 +723,19 @@ def matched(model, net):
     return pi.c_near, pi.r, pi.c_far
 
 
-def reduced_net(model, net):
+def reduced_net(model, net, driver_load=0.0):
     """The pi model of a corner model as a small `Net` whose admittance moments are the pi model's.
 
     c_near sits at the driver pin, r runs to the far node <net>:1 with c_far, and each sink pin hangs off
-    the far node through SINK_LINK. The sink loads are inside the model, so the pins carry none.
+    the far node through SINK_LINK. The sink loads are inside the model, so the pins carry none. The
+    driving pin's own capacitance `driver_load` (fF) is a capacitor of its own at the driver pin.
     """
     c_near, r, c_far = matched(model, net)
     driver, far = net.driver.node, f"{net.name}:1"
     if any(pin.node == far for pin in net.pins):
         raise SpefError(f"net {net.name}: a pin is named {far}, the far node of the reduced net")
     capacitors = [Capacitor("near", driver, c_near)] if c_near else []
+    capacitors += driver_capacitor(net, driver_load)
     capacitors.append(Capacitor("far", far, c_far))
     resistors = [Resistor("pi", driver, far, r)]
     resistors += [Resistor(f"link {pin.node}", far, pin.node, SINK_LINK) for pin in net.sinks]
@@ -730,16 +743,30 @@ def reduced_net(model, net):
     return Net(net.name, pins, tuple(resistors), tuple(capacitors)).check()
 
 
+def rnet_entry(entry, index):
+    """(net, model, driver cell, driver's own capacitance in fF) of an `rnet_dumps` entry, whose last part may be
+    left out for 0 fF."""
+    try:
+        net, model, cell, *rest = entry
+    except (TypeError, ValueError):
+        raise SpefError(f"entry {index} is not (net, model, driver cell)") from None
+    if len(rest) > 1:
+        raise SpefError(f"entry {index} is not (net, model, driver cell) or (net, model, driver cell, own fF)")
+    own = driver_capacitor(net, rest[0]) if rest else ()
+    return net, model, cell, own[0].value if own else 0.0
+
+
 def rnet_dumps(entries, design, units=Units(), comment=None):
     """SPEF text with one *R_NET for each (net, corner model, driver cell) in `entries`.
 
     *C2_R1_C1 gives c_near first, as OpenSTA reads the first field as the driver-side capacitance. Each
     load has its Elmore delay and the model's poles and residues (*Q and *K, both per time unit). A sink's
-    direct term d0 has no place in this form and is left out.
+    direct term d0 has no place in this form and is left out. An entry may give the driving pin's own
+    capacitance in fF as a fourth part, which then counts in c_near and the total, as the sinks' pins do.
     """
     if not isinstance(units, Units):
         raise SpefError(f"units must be spef.Units, not {type(units).__name__}")
-    entries = list(entries)
+    entries = [rnet_entry(entry, index) for index, entry in enumerate(entries, 1)]
     if not entries:
         raise SpefError("no nets to write as *R_NET")
     time = UNIT_WORDS["*T_UNIT"][units.time]
@@ -748,24 +775,23 @@ def rnet_dumps(entries, design, units=Units(), comment=None):
     rate = 1.0 / time
     if isinstance(comment, str):
         comment = [comment]
+    outputs = any(own for *_, own in entries)
     notes = [*(comment or ()), f"poles and residues in 1/{units.time.lower()}, Elmore delays in {units.time.lower()}",
-             "load pin capacitances are inside the pi models, for read_spef -pin_cap_included"]
-    text = [dumps([], design, units, notes, pin_caps=True).rstrip("\n")]
+             f"load pin capacitances{', and the driving pin capacitance where it has one,' if outputs else ''} "
+             "are inside the pi models, for read_spef -pin_cap_included"]
+    text = [dumps([], design, units, notes, pin_caps=True, output_caps=outputs).rstrip("\n")]
 
     names = set()
-    for index, entry in enumerate(entries, 1):
-        try:
-            net, model, cell = entry
-        except (TypeError, ValueError):
-            raise SpefError(f"entry {index} is not (net, model, driver cell)") from None
+    for net, model, cell, own in entries:
         if net.name in names:
             raise SpefError(f"net {net.name} is given twice")
         names.add(net.name)
         where = f"net {net.name}"
         c_near, r, c_far = matched(model, net)
+        c_near += own
         text += [
             "",
-            f"*R_NET {written_name(net.name, 'net')} {number(model.admittance[0], capacitance, where + ' y1')}",
+            f"*R_NET {written_name(net.name, 'net')} {number(model.admittance[0] + own, capacitance, where + ' y1')}",
             f"*DRIVER {written_name(net.driver.node, 'pin')}",
             f"*CELL {written_name(cell, 'cell')}",
             f"*C2_R1_C1 {number(c_near, capacitance, where + ' c_near')} {number(r, resistance, where + ' r')} "
@@ -979,18 +1005,19 @@ def read_back(text, nets, source):
 
 def rnet_read_back(text, entries, source):
     """Read the *R_NETs of `text` and refuse it unless each (net, model, cell) of `entries` comes back."""
-    entries = list(entries)
+    entries = [rnet_entry(entry, index) for index, entry in enumerate(entries, 1)]
     found = rnet_reads(text, source)
-    if list(found) != [net.name for net, _, _ in entries]:
+    if list(found) != [net.name for net, *_ in entries]:
         raise SpefError(f"{source}: reads back as *R_NETs {', '.join(found)}, not "
-                        f"{', '.join(net.name for net, _, _ in entries)}")
-    for net, model, cell in entries:
+                        f"{', '.join(net.name for net, *_ in entries)}")
+    for net, model, cell, own in entries:
         back, where = found[net.name], f"{source}: *R_NET {net.name} reads back with"
         if (back.driver, back.cell) != (net.driver.node, cell):
             raise SpefError(f"{where} driver {back.driver} of cell {back.cell}, not {net.driver.node} of {cell}")
-        expected = matched(model, net)
-        if not close(back.total, model.admittance[0]):
-            raise SpefError(f"{where} total capacitance {back.total!r}, not {model.admittance[0]!r}")
+        c_near, r, c_far = matched(model, net)
+        expected = (c_near + own, r, c_far)
+        if not close(back.total, model.admittance[0] + own):
+            raise SpefError(f"{where} total capacitance {back.total!r}, not {model.admittance[0] + own!r}")
         if not all(close(ours, theirs) for ours, theirs in zip(back.pi, expected)):
             raise SpefError(f"{where} pi model {back.pi}, not {expected}")
         if list(back.loads) != [pin.node for pin in net.sinks]:

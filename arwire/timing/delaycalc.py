@@ -75,6 +75,9 @@ class Arc:
     input_threshold: tuple = (0.5, 0.5)
     output_threshold: tuple = (0.5, 0.5)
     max_capacitance: float = None  # fF, the output pin's, or None where the Liberty gives none
+    # fF, (rise, fall), the output pin's own capacitance, which a three-state output has and a timer adds to its
+    # net, so that the tables are looked up at the net's load with it
+    own_capacitance: tuple = (0.0, 0.0)
 
     def delay_table(self, edge):
         return self.cell_rise if edge == "rise" else self.cell_fall
@@ -237,7 +240,8 @@ def tables(liberty_path, cell, related=None, output=None):
         slew_derate=header.slew_derate,
         input_threshold=(header.input_rise, header.input_fall),
         output_threshold=(header.delay_rise, header.delay_fall),
-        max_capacitance=limit(pin, cap_ff, f"{liberty_path}: {name} pin {output}"))
+        max_capacitance=limit(pin, cap_ff, f"{liberty_path}: {name} pin {output}"),
+        own_capacitance=own_capacitance(pin, cap_ff, f"{liberty_path}: {name} pin {output}"))
 
 
 def cell_group(library, name, liberty_path):
@@ -270,6 +274,25 @@ def limit(pin, cap_ff, where):
     return value
 
 
+def own_capacitance(pin, cap_ff, where):
+    """An output pin's own (rise, fall) capacitance in fF, from rise_capacitance and fall_capacitance or else
+    capacitance, and (0, 0) where it has none."""
+    found = []
+    for edge in EDGES:
+        name = f"{edge}_capacitance" if f"{edge}_capacitance" in pin else "capacitance"
+        if name not in pin:
+            found.append(0.0)
+            continue
+        try:
+            value = float(text(pin[name])) * cap_ff
+        except (TypeError, ValueError):
+            value = math.nan
+        if not (math.isfinite(value) and value >= 0):
+            raise DelayCalcError(f"{where}: {name} {text(pin[name])} is not a number of zero or more")
+        found.append(value)
+    return tuple(found)
+
+
 def max_capacitances(liberty_path, drivers):
     """Each driving cell's output max_capacitance in fF, from one read of the Liberty."""
     library, header = read_library(liberty_path)
@@ -289,8 +312,9 @@ def limit_warnings(arc, slew, loads, liberty_path):
     slew index, and the corners whose load is past the output pin's max_capacitance or past the last load index.
 
     `loads` holds a (where, fF) pair for each corner, the whole capacitance on the driver pin there: the net's
-    own, its couplings times kappa and the sink pins held in the ROM. That is the corner model's y1. A load that
-    is not a number and a pin with no max_capacitance are refused.
+    own, its couplings times kappa and the sink pins held in the ROM, which is the corner model's y1, and the
+    driver pin's own capacitance where it has one. A load that is not a number and a pin with no
+    max_capacitance are refused.
     """
     check_slew(slew)
     found = [getattr(arc, kind) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
@@ -418,16 +442,18 @@ def check_thresholds(arc):
 def estimate(model, arc, slew):
     """The table-based estimate for `arc` driving the corner model `model` at input slew `slew` (ps).
 
-    For each edge of the driver pin, its Ceff, its delay and slew from the tables at Ceff, and per sink the
-    corner model's response to the ramp of T. The response is linear, so a falling ramp crosses 50% at the
-    same times as a rising one. Slews are as the Liberty counts them, the 20% to 80% time over
-    slew_derate_from_library.
+    For each edge of the driver pin, its Ceff with the pin's own capacitance of that edge at the driver (a
+    three-state output's, which the tables count in their load), its delay and slew from the tables at Ceff,
+    and per sink the corner model's response to the ramp of T. The response is linear, so a falling ramp
+    crosses 50% at the same times as a rising one. Slews are as the Liberty counts them, the 20% to 80% time
+    over slew_derate_from_library.
     """
     check_thresholds(arc)
     pi = model.pi
     edges = {}
-    for edge in EDGES:
-        effective = effective_capacitance(pi, arc, slew, edge)
+    for edge, own in zip(EDGES, arc.own_capacitance):
+        # the output's own capacitance sits at the driver pin, where a timer puts it
+        effective = effective_capacitance(corner.PiModel(pi.c_near + own, pi.r, pi.c_far), arc, slew, edge)
         # timing() takes a 20-80% slew and ramps over slew / 0.6
         timings = model.timing(effective.ramp * (corner.HIGH - corner.LOW))
         sinks = tuple(Sink(name, timing.delay, timing.slew / arc.slew_derate, effective.delay + timing.delay)

@@ -84,19 +84,24 @@ def bound(reference):
     return max(ERROR_PCT / 100 * abs(reference), ERROR_PS)
 
 
-def spef_views(net, model, loads, cell, stem, comment):
-    """Each SPEF view of the net at the model's corner as (path, text), every one read back as it was written."""
-    full = spef.corner_net(net, *model.corner, loads)
-    reduced = spef.reduced_net(model, net)
-    entries = [(net, model, cell.name)]
+def spef_views(net, model, loads, cell, stem, comment, own=0.0):
+    """Each SPEF view of the net at the model's corner as (path, text), every one read back as it was written.
+
+    `own` is the driver pin's own capacitance in fF, which the views carry at the driver as they carry the sink
+    pins' at the sinks, because read with -pin_cap_included OpenSTA adds neither.
+    """
+    full = spef.corner_net(net, *model.corner, loads, driver_load=own)
+    reduced = spef.reduced_net(model, net, driver_load=own)
+    entries = [(net, model, cell.name, own)]
     texts = [
         (Path(f"{stem}.full.spef"), [full], spef.dumps(
             [full], net.name, comment=comment + ["the full net with every resistor times rho, and every coupling to "
                                                  "another net times kappa and grounded at the net's own node"],
-            pin_caps=True)),
+            pin_caps=True, output_caps=bool(own))),
         (Path(f"{stem}.reduced.spef"), [reduced], spef.dumps(
             [reduced], net.name, comment=comment + ["the pi model of the corner model as a small RC network; wire "
-                                                    "delays come from the SDF of the same corner"], pin_caps=True)),
+                                                    "delays come from the SDF of the same corner"],
+            pin_caps=True, output_caps=bool(own))),
         (Path(f"{stem}.rnet.spef"), None, spef.rnet_dumps(
             entries, net.name, comment=comment + ["pi model, Elmore delays, poles and residues of the corner model"])),
     ]
@@ -132,7 +137,9 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False, 
     named = named_driver(net, cell)
     loads = rom.loads
     models = [corners.of_rom(rom, rho, kappa) for rho, kappa in points]
-    warnings = delaycalc.limit_warnings(arc, slew, [(model.name(), model.admittance[0]) for model in models],
+    # a three-state driver's own capacitance, which OpenSTA adds to the net and the tables' loads count
+    own = max(arc.own_capacitance)
+    warnings = delaycalc.limit_warnings(arc, slew, [(model.name(), model.admittance[0] + own) for model in models],
                                         liberty_path)
     folder = Path(folder)
 
@@ -143,12 +150,13 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False, 
         stem = folder / f"{file_stem(net.name)}_{corner_label(model.corner)}"
         where = (f"net {net.name} at rho {model.corner[0]:g}, kappa {model.corner[1]:g}, driven by {cell.name} "
                  f"at an input slew of {slew:g} ps ({library_corner})")
-        comment = [f"written by {command}", where, "sink pin capacitances included: read with -pin_cap_included"]
+        pins = "sink and driver pin capacitances" if own else "sink pin capacitances"
+        comment = [f"written by {command}", where, f"{pins} included: read with -pin_cap_included"]
         # the SDF's names and header, with the delays still to come
         sdf.dumps(net.name, [sdf.Interconnect(model.driver, sink, 0.0, 0.0) for sink in model.sinks],
                   library_corner=library_corner, corner=model.corner, driver=cell.name, slew=slew, command=command,
                   named=named, flat=flat)
-        prepared.append((model, estimated, stem, spef_views(net, model, loads, cell, stem, comment)))
+        prepared.append((model, estimated, stem, spef_views(net, model, loads, cell, stem, comment, own)))
     # said once nothing is left to refuse, so that a refusal stays one line
     for line in warnings if warn else ():
         warn(line)
@@ -186,7 +194,7 @@ def write(rom, points, driver, slew, liberty_path, folder, command, flat=False, 
 
     report = folder / f"{file_stem(net.name)}_report.txt"
     outputs.append((report, report_text(rom, net, cell, slew, (liberty_path, library_corner), results, command,
-                                        flat, warnings)))
+                                        flat, warnings, arc.own_capacitance)))
     with processes.deferred():
         for path, text in outputs:
             files.write_text(path, text)
@@ -258,8 +266,9 @@ def summary(results):
     return worst_lines([row for result in results for row in rows(result)])
 
 
-def report_text(rom, net, cell, slew, library, results, command, flat=False, warnings=()):
-    """The report; `library` is the driver's Liberty file and its corner."""
+def report_text(rom, net, cell, slew, library, results, command, flat=False, warnings=(), own=(0.0, 0.0)):
+    """The report; `library` is the driver's Liberty file and its corner, `own` the driver pin's own (rise, fall)
+    capacitance in fF."""
     liberty_path, library_corner = library
     kind = "not reduced, the full net" if rom.unreduced else f"ROM of order {rom.order} from {rom.size} unknowns"
     loads = sorted(set(rom.loads.values()))
@@ -271,6 +280,9 @@ def report_text(rom, net, cell, slew, library, results, command, flat=False, war
         *([f"the SPEF's *D names {named_driver(net, cell)} at the driver pin {net.driver.node}; every figure here "
            f"is timed with {cell.name}"] if named_driver(net, cell) else []),
         *(["SDF instance paths written flat, each as one escaped name"] if flat else []),
+        *([f"{cell.output} has a capacitance of its own, {own[0]:.6g} fF rising and {own[1]:.6g} fF falling, which "
+           f"the estimate puts at the driver pin and the SPEF views carry there as {max(own):.6g} fF"]
+          if any(own) else []),
         *(f"warning: {line}" for line in warnings),
         "sim: ngspice, the driving cell's netlist on the realised corner model; est: the table-based estimate "
         "(effective capacitance on that Liberty's tables, the corner model's ramp response); error = est - sim, "
