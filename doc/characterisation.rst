@@ -236,12 +236,40 @@ figure, which we have not explained; ``capacitance`` takes the larger, rise figu
 ``TE_B``'s own capacitance is taken as any input's, but the output is not checked to settle in that
 run, because it floats while ``TE_B`` is high.
 
+**Z's load.** OpenSTA adds the capacitance of every pin on a net to the net's load, Z's own among
+them, and looks the tables up at that total. The A to Z and enable tables are therefore indexed by
+the whole load with Z's capacitance counted. Each run puts the index less Z's ``rise_capacitance`` on
+Z for a rising edge and less its ``fall_capacitance`` for a falling one, because Z's junctions are
+already in the transistors. Z's capacitance is measured before any other run of the cell, and the
+A to Z points take one deck for each edge, since the two capacitances differ. The loads start 0.5 fF
+above Z's larger capacitance (2.145 fF at tt), and ``max_capacitance`` is a total load too. The
+Liberty file's comment says the same.
+
+``tests/test_three_state_sta.py`` times each arc with OpenSTA's ``report_dcalc`` on the committed
+Liberty at a 100 ps input slew and ``set_load`` of 2 fF, against ngspice on our netlist with a 2 fF
+capacitor on Z, and the chain inv_1, ebufn_1, inv_1 with no wires against the same chain in ngspice.
+The worst of each at ``pytest tests/test_three_state_sta.py -s`` on e8854f3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst arc figure (share of 5% or 2 ps)
+     - Path, rise and fall at the input
+   * - tt_025C_1v80
+     - A to Z cell_fall, 92.40 ps against 93.66 ps (0.27)
+     - +3.6% and +2.9%
+   * - ff_n40C_1v95
+     - enable cell_rise, 64.13 ps against 65.00 ps (0.27)
+     - +4.8% and +2.2%
+
 Index grids
 -----------
 
 The grids are our own. Slews start as 7 geometric points from 10 ps to 1.5 ns and loads as 7
-geometric points from 0.5 fF to the cell's ``max_capacitance``. After each round the table is probed
-by ngspice at the centre of every grid cell, in every side state, and the slowest state is compared
+geometric points from 0.5 fF (for ebufn_1, 0.5 fF above Z's own capacitance) to the cell's
+``max_capacitance``. After each round the table is probed by ngspice at the centre of every grid
+cell, in every side state, and the slowest state is compared
 with bilinear interpolation of the picked table. Where any of the four quantities misses by more than
 5% or 2 ps (the larger), the slew and load midpoints of that cell are added to the grid. At most 4
 rounds and 16 points an axis are allowed. An arc still missing after that is left out of the Liberty
@@ -283,10 +311,10 @@ runs of the results below.
      - 86.1 fF, 85 fF
      - 65.7 fF, 65 fF
      - 100.7 fF, 100 fF
-   * - ebufn_1
-     - 88.1 fF, 85 fF (enable)
-     - 67.0 fF, 65 fF (enable)
-     - 103.3 fF, 100 fF (enable)
+   * - ebufn_1 (Z's capacitance included)
+     - 89.7 fF, 85 fF (enable)
+     - 68.7 fF, 65 fF (enable)
+     - 104.8 fF, 100 fF (enable)
 
 At tt the search gives the loads that a hand sweep at a fixed 1 ps step had given before, so the five
 older cells' tables are unchanged. inv_1's 195.0 fF at ff lies just under 195 fF, so that cell's
@@ -324,11 +352,11 @@ causes itself.
 Results
 -------
 
-Made by ``arwire characterize --corner CORNER`` for each corner with the code of 5e9b524, and by
-``signoff run -v`` on those files in a copy of the project whose ``signoff/arwire.toml`` also listed
-the ss Liberty. The tt and ff files are the committed ones, and CI's rebuilt check on 83d35d2 found
-the files it characterised afresh the same byte for byte. Each entry gives the grid (slews by loads) and the worst midpoint probe, the
-worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell in the last round.
+Made by ``arwire characterize --corner CORNER`` for each corner with the code of e8854f3, which
+gave the five cells other than ebufn_1 the same text, byte for byte, as the tt and ff files committed
+before it. The tt and ff files are the committed ones. Each entry gives the grid (slews by loads) and the worst midpoint
+probe, the worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell in the
+last round.
 
 .. list-table::
    :header-rows: 1
@@ -374,13 +402,13 @@ worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell
      - 7 by 7; cell_fall 19.1 ps low at 462.4 ps, 0.83
      - 10 by 12; cell_fall 1.6 ps low at 16.4 ps, 0.81
    * - ebufn_1 A to Z
-     - 7 by 7; cell_rise 4.0 ps low at 134.1 ps, 0.60
-     - 7 by 7; cell_fall 7.3 ps low at 263.5 ps, 0.55
-     - 8 by 9; cell_rise 1.9 ps low at 57.7 ps, 0.66
+     - 7 by 7; cell_rise 5.5 ps low at 144.1 ps, 0.76
+     - 7 by 7; cell_fall 8.0 ps low at 256.7 ps, 0.62
+     - 8 by 8; cell_rise 2.3 ps low at 61.6 ps, 0.74
    * - ebufn_1 TE_B to Z enable
-     - 11 by 12; cell_rise 2.1 ps low at 65.2 ps, 0.65
-     - 10 by 11; cell_rise 3.0 ps low at 72.5 ps, 0.83
-     - 11 by 14; cell_rise 1.9 ps low at 53.2 ps, 0.73
+     - 11 by 11; cell_rise 1.5 ps low at 7.9 ps, 0.76
+     - 11 by 10; cell_rise 1.6 ps low at 29.9 ps, 0.78
+     - 12 by 11; cell_rise 1.5 ps low at -27.0 ps, 0.75
    * - ebufn_1 TE_B to Z disable
      - 8 slews; cell_fall 1.8 ps high at 25.6 ps, 0.92
      - 10 slews; cell_fall 1.8 ps high at 39.0 ps, 0.90
@@ -392,13 +420,24 @@ fault runs, and all of ``.ci/run`` 1522 s. The enable arc is the longest task of
 its transients hold the bus for 1.5 ns before every measured edge and its rounds run one after
 another.
 
-signoff's arcs check passed all 297 items of the three corners. Its worst delay or slew at tt was
-a21oi_1's A1 to Y rise delay between grid points, 62.82 ps in the table against 65.51 ps in ngspice
-(0.82 of the bound). At ss it was ebufn_1's enable fall between grid points, 80.25 ps against
-83.73 ps (0.83), and at ff nand2_1's B to Y rise slew between grid points, 263.5 ps against 268.6 ps
-(0.38). Those margins are thin at tt and ss, because our probe looks only at cell centres.
+``signoff run -v`` on those files at e8854f3 (``signoff/arwire.toml``, and ``signoff/arwire_ss.toml``
+with ``--only arcs,logic`` for ss) passed every arcs item outside ebufn_1's A to Z and enable tables.
+Outside them its worst delay or slew at tt was a21oi_1's A1 to Y rise delay between grid points, 62.82 ps
+in the table against 65.51 ps in ngspice (0.82 of the bound). At ss it was a21oi_1's A2 to Y rise
+delay between grid points, 239.3 ps against 246.5 ps (0.58), and at ff nand2_1's B to Y rise slew
+between grid points, 263.5 ps against 268.6 ps (0.38). The margin is thin at tt, because our probe
+looks only at cell centres.
 
-Its reference check gave these medians of the error against the kit's tables of the same corner.
+signoff's arcs check puts a table's load index on Z as the whole capacitor, beside Z's own junctions,
+so it counts Z's capacitance twice on ebufn_1's A to Z and enable tables. 15 of its 198 items at tt
+and ff and 13 of its 99 at ss miss, most of them at small loads (at tt, 122.5 ps and an index of
+2.145 fF, cell_rise 94.27 ps in its run against 73.27 ps in the table). They stand in
+``signoff/pending`` as rows of the tool, and the OpenSTA comparison under Three-state arcs stands in
+for them.
+
+Its reference check gave these medians of the error against the kit's tables of the same corner,
+with the ss Liberty listed in a copy of ``signoff/arwire.toml`` (``signoff run --only reference -v``
+at e8854f3).
 
 .. list-table::
    :header-rows: 1
@@ -408,26 +447,30 @@ Its reference check gave these medians of the error against the kit's tables of 
      - Entries
      - Furthest cell
    * - tt_025C_1v80
-     - 11.231%
-     - 3360
-     - a21oi_1, 16.2%
+     - 12.137%
+     - 3476
+     - ebufn_1, 21.9%
    * - ss_100C_1v60
-     - 27.347%
-     - 2468
-     - a21oi_1, 32.3%
+     - 29.564%
+     - 2676
+     - ebufn_1, 36.8%
    * - ff_n40C_1v95
-     - 10.16%
-     - 4772
+     - 10.272%
+     - 4960
      - ebufn_1, 11.4%
+
+ebufn_1's index counts Z's own capacitance, so at a small index its entries are those of a smaller
+capacitor on Z, and they sit under the kit's entries of the same index. That puts it furthest at
+every corner. a21oi_1 comes next at tt and ss, at 16.2% and 32.3%.
 
 ss misses, so its Liberty is left out of ``lib/`` and of ``signoff/arwire.toml`` and stands in
 ``signoff/pending`` with its error. ``tests/run`` still characterises it and has signoff judge its
-arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 27.3% under the kit's
-tables and our rising delays 35.8% under them (medians of the signed error per table kind, from the
+arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 28.7% under the kit's
+tables and our rising delays 37.7% under them (medians of the signed error per table kind, from the
 check's comparison file). To see which part is ours, ``python doc/kit_netlists.py --corner CORNER``
 characterises the kit's own netlists of the six cells, with their hvt PMOS, the same way and has
-signoff's reference check judge them. The table below is from that command at 35734cb, which added
-it.
+signoff's reference check judge them. The table below is from that command with the code of
+e8854f3.
 
 .. list-table::
    :header-rows: 1
@@ -439,17 +482,17 @@ it.
      - rise_transition
      - fall_transition
    * - tt_025C_1v80
-     - 7.64%
-     - +3.9%
-     - -8.9%
-     - -0.7%
-     - -5.8%
+     - 7.40%
+     - +3.1%
+     - -9.6%
+     - -0.9%
+     - -6.1%
    * - ss_100C_1v60
-     - 18.30%
-     - -6.3%
-     - -28.7%
-     - -11.7%
-     - -21.2%
+     - 19.47%
+     - -7.8%
+     - -29.4%
+     - -12.3%
+     - -23.4%
 
 So at ss the kit's tables lie far from what the combined models give for the kit's own cells, most of
 all on falling edges, and our standard-threshold PMOS adds the rest on rising ones. The kit's netlists

@@ -505,13 +505,14 @@ These cases were found by running the built commands, not by reading the plan.
      - The enable deck disables the output first, holds Z at the other rail for 1.5 ns with a 10 mS
        conductance, and lets go as the enabling edge starts (15.46 ps at that point in the ss tables
        of 5e9b524).
-     - ``tests/test_three_state.py`` (the hold's times) and signoff's arcs check at all three corners.
+     - ``tests/test_three_state.py`` (the hold's times), and ``tests/test_three_state_sta.py``, whose
+       own deck holds Z for 1.5 ns before each enable at tt and ff. signoff's arcs check of the enable
+       tables stands in ``signoff/pending`` as a tool row, because it counts Z twice (U27).
    * - U12
-     - At ss_100C_1v60 the median error against the kit's tables is 27.347%, over the 25% limit. The
-       kit's own netlists, characterised the same way, give 18.3%, with falling delays 28.7% under
-       the kit's tables, and our standard-threshold PMOS puts our rising delays 35.8% under them.
-       These are the runs of *Cell characterisation*, Results, at 5e9b524 for our cells and 35734cb
-       for the kit's.
+     - At ss_100C_1v60 the median error against the kit's tables is 29.564%, over the 25% limit. The
+       kit's own netlists, characterised the same way, give 19.47%, with falling delays 29.4% under
+       the kit's tables, and our standard-threshold PMOS puts our rising delays 37.7% under them.
+       These are the runs of *Cell characterisation*, Results, with the code of e8854f3.
      - None in our method. The ss Liberty is left out of ``lib/`` and of ``signoff/arwire.toml``
        and stands in ``signoff/pending`` with its error.
      - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
@@ -646,3 +647,8 @@ These cases were found by running the built commands, not by reading the plan.
      - Each is one line that names the file and what is wrong, and ``map`` reads every table of the
        Liberty before Yosys runs.
      - ``tests/test_messages.py``, through the installed script.
+   * - U27
+     - OpenSTA added ebufn_1's own Z capacitance to tables indexed by the capacitor on Z alone (A to
+       Z +21.9% at 2 fF).
+     - The tables are indexed by the total, Z included.
+     - ``tests/test_three_state_sta.py``.

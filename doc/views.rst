@@ -39,6 +39,17 @@ counted twice (in a hand run of OpenSTA at df40faa on ``ladder_200`` at (1, 1) w
 falling against 276.9 ps). For an ``*R_NET``
 the flag makes no difference, since OpenSTA takes its pi model as holding the pin capacitances.
 
+A three-state driver has a capacitance of its own on its output pin, which OpenSTA adds to the net
+like any other pin's, and our ebufn_1 tables are indexed by the load with it (see
+``doc/characterisation.rst``). Its views therefore carry Z's ``capacitance`` at the driver pin too,
+as a capacitor of its own in both ``*D_NET`` forms and inside ``c_near`` and the total of the
+``*R_NET``, and the header says ``*DESIGN_FLOW "PIN_CAP INPUT_OUTPUT"``. The table estimate adds Z's
+``rise_capacitance`` or ``fall_capacitance`` to ``c_near`` for each edge, and the limit warnings
+count it in the load. The stage runs need nothing, since the transistors carry Z's junctions. On a
+three-segment net from ebufn_1 to one nand2_1 pin at (1, 1) and a 100 ps slew, OpenSTA's driver
+delay with the reduced ``*D_NET`` was 101.09 ps rising and 99.99 ps falling against 101.99 ps and
+100.69 ps from the views' own ngspice run (``pytest tests/test_three_state_sta.py -s`` on e8854f3).
+
 Files
 -----
 

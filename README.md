@@ -22,7 +22,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 ## Use
 
-`arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. With `--cells` naming fewer than the six cells, the Liberty takes a name of its own with the cells in it (`--cells nand2_1,inv_1` writes `arwire_sky130_tt_025C_1v80_inv_1_nand2_1.lib`, whose library has the same name), so that a run of a few cells never takes the place of the whole library. The Verilog models of those cells are written over the ones in `build/verilog`. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
+`arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. With `--cells` naming fewer than the six cells, the Liberty takes a name of its own with the cells in it (`--cells nand2_1,inv_1` writes `arwire_sky130_tt_025C_1v80_inv_1_nand2_1.lib`, whose library has the same name), so that a run of a few cells never takes the place of the whole library. The Verilog models of those cells are written over the ones in `build/verilog`. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. Its A to Z and `three_state_enable` tables are indexed by the net's whole load with Z's own capacitance in it, because OpenSTA adds that capacitance to the net it drives, and its `max_capacitance` counts it too. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
 
 `arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. Beside the nets it writes the path designs into `tests/cases/paths/` (`--paths` for another folder): for each path a Verilog netlist of two to four of our cells, each driving a case net into the next one's first input with its side inputs tied as the stage run ties them, the SPEF file of the path's nets with the path's own pin names, and each net's reference subcircuit. The committed files are its output, and a test checks that they still are.
 
@@ -30,7 +30,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 `arwire corner ROM.npz --rho R --kappa K` prints the corner model of that file's net at one corner: the admittance moments and pi model at the driver pin, the Foster form, the poles, and for each sink the moments m0 to m3, the Elmore delay, the jump at t = 0+ and the 50% delay and 20% to 80% slew of its step response. `--exact` uses 1/rho itself in place of the ROM's series, and `--subckt FILE` writes the model as an ngspice subcircuit with ports `drv`, `ld1`, `ld2` and so on.
 
-`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why. Each view holds the one net, so a coupling to another net is written as a grounded capacitor at the net's own node, times kappa, as the MNA form and OpenSTA take it. A coupling between two nodes of the net stays floating. Every SPEF view of every corner is made and read back as text before the first ngspice run, so a net the views cannot carry is refused before any simulation. An input slew outside the driver's tables (10 to 1500 ps in our Liberty), or a corner that loads the driver past its `max_capacitance` or past the tables' last load, is not refused, since the SDF comes from ngspice, but each limit passed is a warning line on stderr and at the head of the report, because the table estimate beside it is then an extrapolation. A net name such as `u_core/_0007_` is written as `u_core%2F_0007_` in the file names, and the SDF keeps the SPEF's hierarchy, so it annotates the design's hierarchical netlist. For a flat netlist, where `\u_core/_103_` is one instance (as a place-and-route flow writes it, with the SPEF still saying `u_core/_103_`), `--flat` writes each instance path as one escaped SDF name, `u_core\/_103_/Y`. The command prints the worst driver-model error of each kind of figure and the report's path; every figure is in the report. The views are timed with the `--driver` given, whatever cell the SPEF's `*D` names at the net's driver pin. Where the two differ, the command says so in a warning line on stderr, and the report and every SDF header name both cells.
+`arwire views ROM.npz --rho R --kappa K --driver inv_4 --slew 40 -o DIR` writes the net's views at that corner for that driving cell and input slew (ps): an SDF file of wire delays from an ngspice run of the cell's netlist on the realised corner model, the full `*D_NET` with rho and kappa applied, a reduced `*D_NET` of the pi model, the `*R_NET`, and a report of every figure beside the table-based estimate from our Liberty (`--lib`), whose difference is the driver-model error. `--corners 1.2:0.5,0.7:2` takes several corners in one ngspice run, and `--corners unseen` the ROM's 16 unseen corners. Give OpenSTA the reduced `*D_NET` with `read_spef -pin_cap_included` and the SDF of the same corner; `doc/views.rst` says why. Each view holds the one net, so a coupling to another net is written as a grounded capacitor at the net's own node, times kappa, as the MNA form and OpenSTA take it. A coupling between two nodes of the net stays floating. Every SPEF view of every corner is made and read back as text before the first ngspice run, so a net the views cannot carry is refused before any simulation. An input slew outside the driver's tables (10 to 1500 ps in our Liberty), or a corner that loads the driver past its `max_capacitance` or past the tables' last load, is not refused, since the SDF comes from ngspice, but each limit passed is a warning line on stderr and at the head of the report, because the table estimate beside it is then an extrapolation. A net name such as `u_core/_0007_` is written as `u_core%2F_0007_` in the file names, and the SDF keeps the SPEF's hierarchy, so it annotates the design's hierarchical netlist. For a flat netlist, where `\u_core/_103_` is one instance (as a place-and-route flow writes it, with the SPEF still saying `u_core/_103_`), `--flat` writes each instance path as one escaped SDF name, `u_core\/_103_/Y`. The command prints the worst driver-model error of each kind of figure and the report's path; every figure is in the report. A three-state driver's own output capacitance (ebufn_1's Z) is carried at the driver pin of every SPEF view as well, and the header then says `PIN_CAP INPUT_OUTPUT`. The views are timed with the `--driver` given, whatever cell the SPEF's `*D` names at the net's driver pin. Where the two differ, the command says so in a warning line on stderr, and the report and every SDF header name both cells.
 
 `arwire reduce -o`, `arwire corner --subckt` and `arwire views -o` write only new files. The folder they write into must exist, and an existing output file is refused. `views` makes its output folder when it is missing and refuses one that holds anything but the `runs/` folder of an earlier views that failed, so that no report ever sits beside views it does not cover. Every command checks that it can write each of its output folders before its first ngspice run or report line, and names the folder when it cannot. Each output file is written under a temporary name and renamed when it is whole, so a failed or stopped command leaves either the earlier file or none. `check corners` and `check paths` delete an earlier `report.txt` from their folder before their first run.
 
