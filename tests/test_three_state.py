@@ -161,10 +161,11 @@ def test_each_edge_runs_at_its_own_capacitor(tmp_path, kind):
 def fake_tables(self, cell, arc):
     worst = {"ratio": 0.5, "quantity": "cell_rise", "slew_ps": 100.0, "load_ff": 10.0, "simulated_ps": 50.0,
              "error_ps": 1.0}
-    tables = {quantity: [[20.0, 60.0], [40.0, 90.0]] for quantity in characterize.QUANTITIES}
-    loads = None if arc.timing_type == "three_state_disable" else [self.first_load(cell), self.max_capacitance[cell.name]]
-    if loads is None:
-        tables = {quantity: [20.0, 40.0] for quantity in characterize.QUANTITIES}
+    if arc.timing_type == "three_state_disable":
+        loads, tables = None, {quantity: [20.0, 40.0] for quantity in characterize.QUANTITIES}
+    else:
+        loads = [self.first_load(cell), self.max_capacitance[cell.name]]
+        tables = {quantity: [[20.0, 60.0], [40.0, 90.0]] for quantity in characterize.QUANTITIES}
     return {"slews_ps": [10.0, 1500.0], "loads_ff": loads, "tables": tables,
             "probe": [{"round": 1, "slews": 2, "loads": 2, "misses": 0, "worst": worst}], "passed": True}
 

@@ -32,8 +32,8 @@ START_PS = 20.0
 SETTLE_PS = 1500.0  # after each edge, many times the stage's time constant at 2 fF
 STEP_PS = 0.1
 
-ARC_LINE = re.compile(r"(\S+) ([\^v]) -> (\S+) (\^|v|Z1|Z0)")
-OUTPUT_EDGES = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall"}
+ARC_LINE = re.compile(r"(\S+) ([\^v]) -> (\S+) (\^|v|Z1|Z0|0Z|1Z)")
+OUTPUT_EDGES = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall"}  # the disable arcs' 0Z and 1Z are not read
 
 
 def liberty(corner):
@@ -63,7 +63,11 @@ def dcalc(log, start, end):
     assert heads, f"no arc in the report_dcalc of {start} to {end}"
     found = {}
     for k, head in enumerate(heads):
-        edge = OUTPUT_EDGES[ARC_LINE.fullmatch(body[head].strip()).group(4)]
+        to = ARC_LINE.fullmatch(body[head].strip()).group(4)
+        if to not in OUTPUT_EDGES:
+            continue
+        edge = OUTPUT_EDGES[to]
+        assert edge not in found, f"two {edge} arcs in the report_dcalc of {start} to {end}"
         stop = heads[k + 1] if k + 1 < len(heads) else len(body)
         delay, slew, _ = sta.dcalc_arc(body[head + 1:stop], f"{start} to {end} {edge}")
         found[edge] = (delay * scale, slew * scale)
@@ -124,7 +128,8 @@ def simulate_a_to_z(folder, corner, models):
     second = START_PS + ramp + width
     meas = (edge_meas("rise", header, vdd, "z", "rise", 0.0, "a", "rise")
             + edge_meas("fall", header, vdd, "z", "fall", second, "a", "fall"))
-    text = deck(corner, models, "ebufn_1 A to Z with a linear load", [f"va a 0 {pulse(vdd, ramp, width)}", "vte te_b 0 0"],
+    sources = [f"va a 0 {pulse(vdd, ramp, width)}", "vte te_b 0 0"]
+    text = deck(corner, models, "ebufn_1 A to Z with a linear load", sources,
                 [buffer_line("a", "te_b", "z"), f"cz z 0 {LOAD_FF:g}f"], second + ramp + SETTLE_PS, meas)
     folder = execute(Run(folder, text, []))
     return {edge: measured(folder, edge) for edge in ("rise", "fall")}
