@@ -649,6 +649,6 @@ These cases were found by running the built commands, not by reading the plan.
      - ``tests/test_messages.py``, through the installed script.
    * - U27
      - OpenSTA added ebufn_1's own Z capacitance to tables indexed by the capacitor on Z alone (A to
-       Z +21.9% at 2 fF).
+       Z +21.9% at 2 fF, at 4e1b58d).
      - The tables are indexed by the total, Z included.
      - ``tests/test_three_state_sta.py``.
