@@ -15,15 +15,12 @@ from arwire.cells.characterize import Characterizer, allowed_error, bilinear, li
 
 ROOT = Path(__file__).resolve().parent.parent
 
-MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                         reason="project:between-points: the grid refinement probes only each cell's centre")
-
 # corner, cell, related pin, timing type, quantity, input slew in ps, load in fF (None for a disable table)
 CASES = [
-    pytest.param(("ff_n40C_1v95", "nor2_1", "B", "combinational", "rise_transition", 80.9, 0.93), marks=MISS),
+    ("ff_n40C_1v95", "nor2_1", "B", "combinational", "rise_transition", 80.9, 0.93),
     ("tt_025C_1v80", "nor2_1", "A", "combinational", "cell_fall", 990.0, 21.6),
-    pytest.param(("tt_025C_1v80", "ebufn_1", "TE_B", "three_state_disable", "cell_fall", 42.6, None), marks=MISS),
-    pytest.param(("ff_n40C_1v95", "ebufn_1", "TE_B", "three_state_disable", "cell_fall", 70.5, None), marks=MISS),
+    ("tt_025C_1v80", "ebufn_1", "TE_B", "three_state_disable", "cell_fall", 42.6, None),
+    ("ff_n40C_1v95", "ebufn_1", "TE_B", "three_state_disable", "cell_fall", 70.5, None),
 ]
 
 
@@ -56,3 +53,23 @@ def test_table_between_points(tmp_path, case):
     ratio = abs(table - simulated) / allowed_error(simulated)
     print(f"{case_id(case)}: table {table:.3f} ps, ngspice {simulated:.3f} ps, {ratio:.2f} of the bound")
     assert ratio <= 1, f"table {table:.3f} ps against ngspice {simulated:.3f} ps, {ratio:.2f} of the bound"
+
+
+# At ss the disable 1 to Z delay steps between two slews 0.05 ps apart. A table bracketing the step interpolates
+# across it, and meets the bound on both sides only if the step is no larger than the two bounds together.
+STEP_CORNER = "ss_100C_1v60"
+STEP_SLEWS_PS = (47.15, 47.20)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="project:ss-disable-step: the measured delay steps by more than a table can follow")
+def test_disable_step_a_table_can_follow(tmp_path):
+    cell = cells.cell("ebufn_1")
+    arc = next(arc for arc in cell.arcs() if arc.timing_type == "three_state_disable")
+    points = [(slew, 0.0) for slew in STEP_SLEWS_PS]
+    characterizer = Characterizer(STEP_CORNER, tmp_path / "build")
+    before, after = slowest(characterizer.simulate(cell, arc, points, "step"), None, None, points)["cell_fall"]
+    print(f"{STEP_CORNER} disable cell_fall: {before:.3f} ps at {STEP_SLEWS_PS[0]} ps, {after:.3f} ps at "
+          f"{STEP_SLEWS_PS[1]} ps")
+    assert abs(before - after) <= allowed_error(before) + allowed_error(after), (
+        f"a step of {abs(before - after):.3f} ps against {allowed_error(before) + allowed_error(after):.3f} ps")

@@ -281,6 +281,25 @@ def test_outcomes_keep_task_order(monkeypatch, tmp_path):
     assert result["pins"] == {"A": {"rise": 2.0, "fall": 2.5}}
 
 
+def test_missed_arc_leaves_its_cell_out(capsys, fake_simulations, monkeypatch, tmp_path):
+    def missing_nor(self, cell, arc):
+        result = fake_arc_tables(self, cell, arc)
+        if cell.name == "sky130_fd_sc_hd__nor2_1" and arc.related == "B":
+            result["probe"][0]["worst"]["ratio"] = 1.3
+            result["passed"] = False
+        return result
+
+    monkeypatch.setattr(characterize.Characterizer, "arc_tables", missing_nor)
+    assert cli.main(["characterize", "-q", "--cells", "inv_1,nor2_1", "-o", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "sky130_fd_sc_hd__nor2_1 B->Y: 2 x 2, probe worst cell_rise +1.00 ps at 50.0 ps (1.30 of the bound), MISS" in out
+    assert ("MISS sky130_fd_sc_hd__nor2_1 at tt_025C_1v80: left out of the library (a probe between grid points over "
+            "the bound)") in out
+    library = (tmp_path / "lib").glob("*.lib")
+    text = "".join(path.read_text() for path in library)
+    assert "sky130_fd_sc_hd__inv_1" in text and "sky130_fd_sc_hd__nor2_1" not in text
+
+
 def test_cell_named_twice_runs_once(capsys, fake_simulations, tmp_path):
     assert cli.main(["characterize", "--cells", "inv_1,sky130_fd_sc_hd__inv_1", "-o", str(tmp_path)]) == 0
     lines = capsys.readouterr().err.splitlines()

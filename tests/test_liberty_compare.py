@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from arwire.cells import liberty
@@ -13,14 +14,29 @@ REBUILT = ROOT / "lib" / "arwire_sky130_tt_025C_1v80.lib"
 PCT, FLOOR_PS = 0.5, 0.2
 
 
+def on_grid(entry, tables):
+    """Whether an entry's point is one of the older file's own index points, where its table is read exactly."""
+    if entry["slew_ps"] is None:
+        return True
+    slews, loads, _ = tables[tuple(entry["where"].split("/"))]
+    at = np.isclose(slews, entry["slew_ps"], rtol=1e-6).any()
+    return bool(at and (loads is None or np.isclose(loads, entry["load_ff"], rtol=1e-6).any()))
+
+
 def test_rebuilt_tt_against_fixed_step():
-    # the fixed-step file was written before ebufn_1 was built, so only that cell is not in both
+    # The fixed-step file was written before ebufn_1 was built, so only that cell is not in both. Its grids
+    # are the first rounds' of that time, and the refinement has since added points between them; between
+    # its points the fixed-step table is an interpolation, whose own error is up to the 5% or 2 ps of the
+    # refinement, so the step control is judged at the fixed-step file's own points.
     entries, unmatched = compare(TODAY, REBUILT, PCT, FLOOR_PS)
     assert unmatched and all(line.startswith("sky130_fd_sc_hd__ebufn_1/") for line in unmatched)
-    worst = max(entries, key=lambda entry: entry["ratio"])
-    print(f"{len(entries)} entries, worst {worst['where']} {worst['today']:.4f} -> {worst['rebuilt']:.4f} "
-          f"at {worst['slew_ps']}, {worst['load_ff']} ({worst['ratio']:.3f} of the bound)")
-    assert len(entries) > 3000
+    tables, _ = liberty.read_figures(TODAY)
+    shared = [entry for entry in entries if on_grid(entry, tables)]
+    worst = max(shared, key=lambda entry: entry["ratio"])
+    print(f"{len(shared)} of {len(entries)} entries at the fixed-step file's points, worst {worst['where']} "
+          f"{worst['today']:.4f} -> {worst['rebuilt']:.4f} at {worst['slew_ps']}, {worst['load_ff']} "
+          f"({worst['ratio']:.3f} of the bound)")
+    assert len(shared) > 3000
     assert worst["ratio"] <= 1
 
 

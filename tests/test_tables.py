@@ -1,11 +1,11 @@
-"""Side-state picking, bilinear look-up and the centre probe."""
+"""Side-state picking, bilinear look-up and the probes between grid points."""
 
 import numpy as np
 import pytest
 
-from arwire.cells import characterize
+from arwire.cells import cells, characterize
 from arwire.cells.characterize import (QUANTITIES, CharacterizeError, bilinear, limit_crossing, linear, probe_misses,
-                                       probe_misses_linear, slowest)
+                                       probe_misses_linear, probe_points, probe_points_linear, slowest)
 
 
 # slowest side state
@@ -102,19 +102,40 @@ def test_bilinear_shape_mismatch_fails(xs, ys, table):
         bilinear(xs, ys, table, 0.5, 0.5)
 
 
-# centre probe
+# probes at the centre and the quarters' centres of grid cells
 
 SLEWS = [10.0, 20.0, 40.0]
 LOADS = [1.0, 3.0, 9.0]
-CENTRES = [((SLEWS[i] + SLEWS[i + 1]) / 2, (LOADS[j] + LOADS[j + 1]) / 2) for i in range(2) for j in range(2)]
+SHARES = characterize.CENTRE_SHARES + characterize.QUARTER_SHARES
+
+
+def test_probe_points_by_hand():
+    probes = probe_points(SLEWS, LOADS, SHARES)
+    assert len(probes) == 4 * 5
+    assert [where for where, _ in probes[:5]] == [(0, 0)] * 5
+    # grid cell (1, 0) runs from 20 to 40 ps and from 1 to 3 fF
+    cell = dict((shares, point) for (where, point), shares in zip(probes, SHARES * 4) if where == (1, 0))
+    assert cell[(0.5, 0.5)] == pytest.approx((30.0, 2.0))
+    assert cell[(0.25, 0.75)] == pytest.approx((25.0, 2.5))
+    assert cell[(0.75, 0.25)] == pytest.approx((35.0, 1.5))
+
+
+def test_probe_points_of_some_cells():
+    probes = probe_points(SLEWS, LOADS, characterize.QUARTER_SHARES, [(0, 1)])
+    assert [where for where, _ in probes] == [(0, 1)] * 4
+    assert [point for _, point in probes] == [pytest.approx(point) for point in
+                                              [(12.5, 4.5), (12.5, 7.5), (17.5, 4.5), (17.5, 7.5)]]
 
 
 def probe_case(function, moved, value_at):
-    """Exact tables and probes of a bilinear function, with one fall_transition centre moved."""
+    """Exact tables and probes of a bilinear function, with the fall_transition of one probe moved."""
     tables = {quantity: [[function(s, c) for c in LOADS] for s in SLEWS] for quantity in QUANTITIES}
-    probed = {quantity: [function(s, c) for s, c in CENTRES] for quantity in QUANTITIES}
-    probed["fall_transition"][moved] = value_at(probed["fall_transition"][moved])
-    return probe_misses(tables, SLEWS, LOADS, probed)
+    probes = probe_points(SLEWS, LOADS, SHARES)
+    probed = {quantity: [function(s, c) for _, (s, c) in probes] for quantity in QUANTITIES}
+    for k, change in moved.items():
+        probed["fall_transition"][k] = value_at(probed["fall_transition"][k], change)
+    misses, worst, _ = probe_misses(tables, SLEWS, LOADS, probes, probed)
+    return (misses, worst), probes
 
 
 def small(s, c):
@@ -125,29 +146,77 @@ def large(s, c):
     return 3 * s + 5 * c + 7 * s * c
 
 
+def shifted(value, offset):
+    return value + offset
+
+
+def scaled(value, share):
+    # the simulated value sits `share` of itself above the table, and the bound is 5% of the simulated value
+    return value / (1 - share)
+
+
 def test_probe_exact_has_no_miss():
-    misses, worst = probe_case(large, 0, lambda value: value)
+    (misses, worst), _ = probe_case(large, {}, shifted)
     assert misses == []
     assert worst["ratio"] == pytest.approx(0.0, abs=1e-12)
 
 
+# probe 13 is a quarter's centre of grid cell (1, 0), off the cell's centre; values near 1 ps, so the
+# 2 ps floor is the bound
 @pytest.mark.parametrize("offset, missed", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
 def test_probe_floor(offset, missed):
-    # values near 1 ps, so the 2 ps floor is the bound
-    misses, worst = probe_case(small, 2, lambda value: value + offset)
+    (misses, worst), probes = probe_case(small, {13: offset}, shifted)
+    assert probes[13] == ((1, 0), pytest.approx((35.0, 1.5)))
     assert misses == ([(1, 0)] if missed else [])
     assert worst["quantity"] == "fall_transition"
     assert worst["ratio"] == pytest.approx(abs(offset) / characterize.ERROR_PS)
 
 
+# probe 19 is the last quarter of grid cell (1, 1), the last interval of both axes
 @pytest.mark.parametrize("share, missed", [(0.0505, True), (0.0495, False)])
 def test_probe_percent(share, missed):
-    # values of hundreds of ps; the simulated value sits `share` of itself above the table, and the
-    # bound is 5% of the simulated value
-    misses, worst = probe_case(large, 3, lambda value: value / (1 - share))
+    (misses, worst), probes = probe_case(large, {19: share}, scaled)
     assert misses == ([(1, 1)] if missed else [])
     assert worst["ratio"] == pytest.approx(share / 0.05)
-    assert (worst["slew_ps"], worst["load_ff"]) == CENTRES[3]
+    assert (worst["slew_ps"], worst["load_ff"]) == pytest.approx((35.0, 7.5)) == probes[19][1]
+
+
+# the largest ratio of each cell, here with the two probes of cell (1, 0) at 0.3 and 0.7 of the bound in both
+# orders
+@pytest.mark.parametrize("offsets", [{10: 0.6, 13: 1.4}, {10: 1.4, 13: 0.6}], ids=["centre_less", "centre_more"])
+def test_probe_ratios_per_cell(offsets):
+    tables = {quantity: [[small(s, c) for c in LOADS] for s in SLEWS] for quantity in QUANTITIES}
+    probes = probe_points(SLEWS, LOADS, SHARES)
+    probed = {quantity: [small(s, c) for _, (s, c) in probes] for quantity in QUANTITIES}
+    for k, offset in offsets.items():
+        probed["cell_rise"][k] += offset
+    misses, _, ratios = probe_misses(tables, SLEWS, LOADS, probes, probed)
+    assert misses == []
+    assert ratios[(1, 0)] == pytest.approx(0.7)
+    assert ratios[(0, 0)] == pytest.approx(0.0, abs=1e-12)
+
+
+# two misses of unequal size, in both orders: the worst is the larger, and both cells miss
+@pytest.mark.parametrize("moved", [{1: 0.08, 16: 0.06}, {1: 0.06, 16: 0.08}], ids=["first_larger", "last_larger"])
+def test_probe_worst_of_two(moved):
+    (misses, worst), probes = probe_case(large, moved, scaled)
+    larger = max(moved, key=moved.get)
+    assert misses == [(0, 0), (1, 1)]
+    assert worst["ratio"] == pytest.approx(moved[larger] / 0.05)
+    assert (worst["slew_ps"], worst["load_ff"]) == pytest.approx(probes[larger][1])
+
+
+@pytest.mark.parametrize("garble", ["short", "no_quantity"])
+def test_probe_garbled_fails(garble):
+    tables = {quantity: [[large(s, c) for c in LOADS] for s in SLEWS] for quantity in QUANTITIES}
+    probes = probe_points(SLEWS, LOADS, SHARES)
+    probed = {quantity: [large(s, c) for _, (s, c) in probes] for quantity in QUANTITIES}
+    if garble == "short":
+        probed["cell_rise"] = probed["cell_rise"][:-1]
+    else:
+        del probed["rise_transition"]
+    with pytest.raises(CharacterizeError, match="probe"):
+        probe_misses(tables, SLEWS, LOADS, probes, probed)
 
 
 # linear look-up of a table over the slew alone; every entry differs and the intervals have other slopes
@@ -171,29 +240,58 @@ def test_linear_garbled_fails(xs, values):
         linear(xs, values, 15.0)
 
 
+def test_probe_points_linear_by_hand():
+    probes = probe_points_linear([10.0, 20.0, 60.0])
+    assert len(probes) == 2 * len(characterize.PROBE_SHARES_LINEAR)
+    assert [i for i, _ in probes] == [0] * 7 + [1] * 7
+    assert [x for _, x in probes] == pytest.approx([11.25, 12.5, 13.75, 15.0, 16.25, 17.5, 18.75,
+                                                    25.0, 30.0, 35.0, 40.0, 45.0, 50.0, 55.0])
+
+
 def line_case(moved, value_at):
-    """Exact linear tables and centre probes, with one cell_fall centre moved."""
+    """Exact linear tables and probes, with the cell_fall of some probes moved."""
     slews = [10.0, 20.0, 40.0, 80.0]
     tables = {quantity: [100.0 + 2 * s for s in slews] for quantity in QUANTITIES}
-    centres = [(slews[i] + slews[i + 1]) / 2 for i in range(3)]
-    probed = {quantity: [100.0 + 2 * c for c in centres] for quantity in QUANTITIES}
-    probed["cell_fall"][moved] = value_at(probed["cell_fall"][moved])
-    return probe_misses_linear(tables, slews, probed)
+    probes = probe_points_linear(slews)
+    probed = {quantity: [100.0 + 2 * x for _, x in probes] for quantity in QUANTITIES}
+    for k, change in moved.items():
+        probed["cell_fall"][k] = value_at(probed["cell_fall"][k], change)
+    misses, worst, _ = probe_misses_linear(tables, slews, probes, probed)
+    return (misses, worst), probes
 
 
+# probe 14 is the first eighth of the last interval, at 45 ps: 190 ps there, so 5% of it is over the floor
 @pytest.mark.parametrize("share, missed", [(0.0505, True), (0.0495, False)])
 def test_probe_linear_percent(share, missed):
-    # the last interval's centre is 220 ps, so 5% of it is over the 2 ps floor
-    misses, worst = line_case(2, lambda value: value / (1 - share))
+    (misses, worst), probes = line_case({14: share}, scaled)
+    assert probes[14] == (2, 45.0)
     assert misses == ([2] if missed else [])
     assert worst["quantity"] == "cell_fall"
     assert worst["ratio"] == pytest.approx(share / 0.05)
-    assert worst["slew_ps"] == 60.0
+    assert worst["slew_ps"] == 45.0
+
+
+@pytest.mark.parametrize("moved", [{2: 0.08, 20: 0.06}, {2: 0.06, 20: 0.08}], ids=["first_larger", "last_larger"])
+def test_probe_linear_worst_of_two(moved):
+    (misses, worst), probes = line_case(moved, scaled)
+    larger = max(moved, key=moved.get)
+    assert misses == [0, 2]
+    assert worst["ratio"] == pytest.approx(moved[larger] / 0.05)
+    assert worst["slew_ps"] == probes[larger][1]
 
 
 def test_probe_linear_exact_has_no_miss():
-    misses, worst = line_case(0, lambda value: value)
+    (misses, worst), _ = line_case({}, scaled)
     assert misses == [] and worst["ratio"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_probe_linear_garbled_fails():
+    slews = [10.0, 20.0, 40.0]
+    tables = {quantity: [1.0, 2.0, 3.0] for quantity in QUANTITIES}
+    probes = probe_points_linear(slews)
+    probed = {quantity: [2.0] * (len(probes) - 1) for quantity in QUANTITIES}
+    with pytest.raises(CharacterizeError, match="probe"):
+        probe_misses_linear(tables, slews, probes, probed)
 
 
 # the load at which the transition reaches its limit
@@ -234,3 +332,162 @@ def test_limit_crossing_fine_sweep_must_bracket():
 
     with pytest.raises(CharacterizeError, match="does not bracket"):
         limit_crossing(COARSE, [50.0, 100.0, 200.0, 400.0], 150.0, "line", off)
+
+
+# the refinement on a table with a bend at a quarter of a grid cell's slew interval, off its centre; the
+# centre alone would pass the cell
+
+FIRST_SLEWS = np.geomspace(*characterize.SLEW_RANGE_PS, characterize.START_POINTS)
+BEND_PS = FIRST_SLEWS[2] + 0.25 * (FIRST_SLEWS[3] - FIRST_SLEWS[2])
+# the bend's slope, so that a chord over the whole interval misses by 2.49 ps at the bend and by 1.66 ps
+# at the centre, against the 2 ps floor
+BEND_SLOPE = 13.3 / (FIRST_SLEWS[3] - FIRST_SLEWS[2])
+
+
+def bent(slew, load):
+    value = 5.0 + 0.01 * slew + 0.1 * load + BEND_SLOPE * max(0.0, slew - BEND_PS)
+    return {quantity: value for quantity in QUANTITIES}
+
+
+def fake_simulate(self, cell, arc, points, tag):
+    return {state: {point: bent(*point) for point in points} for state in arc.states}
+
+
+def inverter_worker(tmp_path):
+    inverter = cells.cell("inv_1")
+    worker = characterize.Characterizer("tt_025C_1v80", tmp_path)
+    worker.max_capacitance[inverter.name] = 100.0
+    return worker, inverter
+
+
+def refined(monkeypatch, tmp_path, simulate, disable=False):
+    """What the refinement makes of inv_1's arc, or of ebufn_1's disable arc, on a fake simulation."""
+    monkeypatch.setattr(characterize.Characterizer, "simulate", simulate)
+    if disable:
+        buffer = cells.cell("ebufn_1")
+        arc = next(arc for arc in buffer.arcs() if arc.timing_type == "three_state_disable")
+        return characterize.Characterizer("tt_025C_1v80", tmp_path).arc_tables(buffer, arc)
+    worker, inverter = inverter_worker(tmp_path)
+    return worker.arc_tables(inverter, inverter.arcs()[0])
+
+
+def test_refinement_finds_a_bend_off_the_centre(monkeypatch, tmp_path):
+    result = refined(monkeypatch, tmp_path, fake_simulate)
+    first, second = result["probe"]
+    assert first["misses"] == characterize.START_POINTS - 1
+    assert first["worst"]["ratio"] == pytest.approx(2.49 / 2, abs=0.01)
+    assert first["worst"]["slew_ps"] == pytest.approx(BEND_PS)
+    assert result["passed"] and second["misses"] == 0
+    assert result["slews_ps"][3] == pytest.approx((FIRST_SLEWS[2] + FIRST_SLEWS[3]) / 2)
+    assert second["worst"]["ratio"] == pytest.approx(1.66 / 2, abs=0.01)
+
+
+def test_disable_refinement_finds_a_bend_off_the_centre(monkeypatch, tmp_path):
+    result = refined(monkeypatch, tmp_path, fake_simulate, disable=True)
+    first, second = result["probe"]
+    assert first["misses"] == 1 and first["worst"]["slew_ps"] == pytest.approx(BEND_PS)
+    assert first["worst"]["ratio"] == pytest.approx(2.49 / 2, abs=0.01)
+    assert result["passed"] and second["misses"] == 0
+    assert result["slews_ps"][3] == pytest.approx((FIRST_SLEWS[2] + FIRST_SLEWS[3]) / 2)
+    assert len(result["slews_ps"]) == characterize.START_POINTS + 1
+
+
+# a step in the table that no grid can follow: the refinement stops at its limits and reports the arc missed
+
+def stepped(self, cell, arc, points, tag):
+    def values(slew, load):
+        return {quantity: 10.0 + (30.0 if slew > BEND_PS else 0.0) for quantity in QUANTITIES}
+    return {state: {point: values(*point) for point in points} for state in arc.states}
+
+
+def test_refinement_reports_a_miss_at_its_limits(monkeypatch, tmp_path):
+    result = refined(monkeypatch, tmp_path, stepped)
+    assert not result["passed"]
+    assert len(result["probe"]) <= characterize.ROUNDS
+    assert len(result["slews_ps"]) <= characterize.MAX_POINTS and len(result["loads_ff"]) <= characterize.MAX_POINTS
+    assert result["probe"][-1]["misses"] > 0 and result["probe"][-1]["worst"]["ratio"] > 1
+    # the grid given is the one of the tables and of the last round's probes
+    for quantity in QUANTITIES:
+        assert np.shape(result["tables"][quantity]) == (len(result["slews_ps"]), len(result["loads_ff"]))
+    assert (result["probe"][-1]["slews"], result["probe"][-1]["loads"]) == (len(result["slews_ps"]),
+                                                                           len(result["loads_ff"]))
+
+
+def test_disable_refinement_reports_a_miss_at_its_limits(monkeypatch, tmp_path):
+    result = refined(monkeypatch, tmp_path, stepped, disable=True)
+    assert not result["passed"] and len(result["probe"]) == characterize.ROUNDS
+    assert result["probe"][-1]["slews"] == len(result["slews_ps"]) == len(result["tables"]["cell_fall"])
+
+
+# a cell's quarters are probed when its centre comes within QUARTERS_FROM of the bound, and not below it
+
+def test_quarters_probed_from_half_the_bound(monkeypatch, tmp_path):
+    worker, inverter = inverter_worker(tmp_path)
+    slews = list(FIRST_SLEWS)
+    loads = list(np.geomspace(worker.first_load(inverter), 100.0, characterize.START_POINTS))
+    # the centres of grid cells (1, 1) and (4, 2) sit 1.02 ps and 0.98 ps off an exact plane, against the
+    # 2 ps floor
+    offsets = {centre: offset for (_, centre), offset in
+               zip(probe_points(slews, loads, characterize.CENTRE_SHARES, [(1, 1), (4, 2)]), (1.02, 0.98))}
+    asked = []
+
+    def simulate(self, cell, arc, points, tag):
+        asked.extend(points)
+        return {state: {point: {quantity: 5.0 + 0.01 * point[0] + 0.1 * point[1] + offsets.get(point, 0.0)
+                                for quantity in QUANTITIES} for point in points} for state in arc.states}
+
+    monkeypatch.setattr(characterize.Characterizer, "simulate", simulate)
+    result = worker.arc_tables(inverter, inverter.arcs()[0])
+    assert result["passed"] and result["probe"][0]["worst"]["ratio"] == pytest.approx(0.51)
+    quarters = set(asked) - {(s, c) for s in slews for c in loads} - set(
+        point for _, point in probe_points(slews, loads, characterize.CENTRE_SHARES))
+    assert quarters == {point for _, point in probe_points(slews, loads, characterize.QUARTER_SHARES, [(1, 1)])}
+
+
+# a cell is split where a probe comes within SPLIT_FROM of the bound; the arc passes unless a probe of its last
+# round misses the bound
+
+def centre_bump(tmp_path, offset_ps):
+    """A fake simulation of an exact plane, but for `offset_ps` at the centre of grid cell (1, 1) of inv_1's
+    first grid."""
+    worker, cell = inverter_worker(tmp_path)
+    loads = np.geomspace(worker.first_load(cell), worker.max_capacitance[cell.name], characterize.START_POINTS)
+    [(_, centre)] = probe_points(list(FIRST_SLEWS), list(loads), characterize.CENTRE_SHARES, [(1, 1)])
+
+    def simulate(self, cell, arc, points, tag):
+        return {state: {point: {quantity: 5.0 + 0.01 * point[0] + 0.1 * point[1]
+                                + (offset_ps if point == centre else 0.0) for quantity in QUANTITIES}
+                        for point in points} for state in arc.states}
+    return simulate, centre
+
+
+@pytest.mark.parametrize("offset, split", [(1.82, True), (1.78, False)])
+def test_split_from_under_the_bound(monkeypatch, tmp_path, offset, split):
+    simulate, centre = centre_bump(tmp_path, offset)
+    result = refined(monkeypatch, tmp_path, simulate)
+    assert result["passed"] and result["probe"][0]["misses"] == 0
+    assert result["probe"][0]["worst"]["ratio"] == pytest.approx(offset / 2)
+    assert len(result["probe"]) == (2 if split else 1)
+    assert (centre[0] in result["slews_ps"] and centre[1] in result["loads_ff"]) == split
+
+
+@pytest.mark.parametrize("offset, passed", [(1.98, True), (2.02, False)])
+def test_last_round_passes_within_the_bound(monkeypatch, tmp_path, offset, passed):
+    monkeypatch.setattr(characterize, "ROUNDS", 1)
+    simulate, _ = centre_bump(tmp_path, offset)
+    result = refined(monkeypatch, tmp_path, simulate)
+    assert result["passed"] == passed and len(result["probe"]) == 1
+    assert len(result["slews_ps"]) == len(result["loads_ff"]) == characterize.START_POINTS
+
+
+@pytest.mark.parametrize("offset, split", [(1.82, True), (1.78, False)])
+def test_disable_split_from_under_the_bound(monkeypatch, tmp_path, offset, split):
+    [(_, bumped)] = [probe for probe in probe_points_linear(list(FIRST_SLEWS)) if probe[0] == 2][3:4]
+
+    def simulate(self, cell, arc, points, tag):
+        return {state: {point: {quantity: 5.0 + 0.01 * point[0] + (offset if point[0] == bumped else 0.0)
+                                for quantity in QUANTITIES} for point in points} for state in arc.states}
+
+    result = refined(monkeypatch, tmp_path, simulate, disable=True)
+    assert result["passed"] and result["probe"][0]["worst"]["ratio"] == pytest.approx(offset / 2)
+    assert len(result["slews_ps"]) == characterize.START_POINTS + (1 if split else 0)

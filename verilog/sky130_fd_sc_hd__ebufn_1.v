@@ -12,7 +12,7 @@ module sky130_fd_sc_hd__ebufn_1 (Z, A, TE_B);
         // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 13.5 fF (index_2 entry 4)
         (A => Z) = (0.2102, 0.1581);
         // three_state_enable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 10.41 fF (index_2 entry 7)
-        // three_state_disable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 5)
+        // three_state_disable cell_rise and cell_fall at slew 122.5 ps (index_1 entry 6)
         (TE_B => Z) = (0.1614, 0.1159, 0.0444, 0.1614, 0.0251, 0.1159);
     endspecify
 endmodule

@@ -9,9 +9,9 @@ module sky130_fd_sc_hd__nand2_1 (Y, A, B);
     assign Y = ~(A & B);
 
     specify
-        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.354 fF (index_2 entry 6)
+        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.354 fF (index_2 entry 7)
         (A => Y) = (0.1094, 0.1036);
-        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.354 fF (index_2 entry 5)
+        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 9.354 fF (index_2 entry 6)
         (B => Y) = (0.1154, 0.1012);
     endspecify
 endmodule

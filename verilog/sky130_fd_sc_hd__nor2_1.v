@@ -9,8 +9,8 @@ module sky130_fd_sc_hd__nor2_1 (Y, A, B);
     assign Y = ~(A | B);
 
     specify
-        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 6.519 fF (index_2 entry 4)
-        (A => Y) = (0.1417, 0.0750);
+        // cell_rise and cell_fall at slew 122.5 ps (index_1 entry 4) and load 10.93 fF (index_2 entry 8)
+        (A => Y) = (0.1932, 0.0926);
         // cell_rise and cell_fall at slew 87.8 ps (index_1 entry 4) and load 10.93 fF (index_2 entry 9)
         (B => Y) = (0.1731, 0.0756);
     endspecify

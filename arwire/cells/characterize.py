@@ -2,8 +2,8 @@
 
 One deck runs a list of (slew, load) points for one arc, side state and corner, with `alter` between
 transients, so the device models are loaded once. Each point is one rising and one falling input
-edge, and the waveforms are measured in Python. The grid starts geometric and gains points until a
-probe at the centre of every grid cell agrees with bilinear interpolation of the written table.
+edge, and the waveforms are measured in Python. The grid starts geometric and gains points until
+probes inside every grid cell agree with bilinear interpolation of the written table.
 
 A load index is the whole capacitance a timer puts on the output. A three-state output has a
 capacitance of its own in the Liberty, which a timer adds to the net it drives, so its capacitor in the
@@ -33,6 +33,21 @@ LOAD_MIN_FF = 0.5
 START_POINTS = 7
 ROUNDS = 4
 MAX_POINTS = 16
+# Where a grid cell is probed, as shares of its slew and load intervals. Every cell is probed at its centre,
+# where a smooth table's interpolation misses most. A bend in the table can miss most elsewhere, so a cell
+# whose centre comes within QUARTERS_FROM of the bound is probed at the centres of its four quarters too:
+# over a single bend along one axis the centre sees at least half the largest error. A missing cell is
+# split at its centre, so its quarters' centres are the new cells' centres, already simulated.
+CENTRE_SHARES = ((0.5, 0.5),)
+QUARTER_SHARES = ((0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75))
+QUARTERS_FROM = 0.5
+# A cell or interval is split where a probe comes within SPLIT_FROM of the bound, and not only where one
+# misses, because the largest error of a cell can lie between its probes, a little above the largest of
+# them. An arc passes when no probe of its last round misses the bound.
+SPLIT_FROM = 0.9
+# Where each interval of a table over the slew alone is probed, as shares of it: a one-axis table is cheap
+# to probe, and the disable delay steps where the end of the input ramp meets its crossing
+PROBE_SHARES_LINEAR = (0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
 
 ERROR_PCT = 5.0
 ERROR_PS = 2.0
@@ -341,7 +356,8 @@ class Characterizer:
             build, measure_one = self.table_run, self.measure_point
         for state in arc.states:
             key = (cell.name, arc.related, arc.timing_type, state)
-            todo = [point for point in points if key + (point,) not in self.cache]
+            todo = list({point_key(point): point for point in points
+                         if key + (point_key(point),) not in self.cache}.values())
             if not todo:
                 continue
             found = {point: {} for point in todo}
@@ -355,8 +371,8 @@ class Characterizer:
                     found[point].update({quantity: value for quantity, value in figures.items()
                                          if EDGE_OF[quantity] in edges})
             for point in todo:
-                self.cache[key + (point,)] = found[point]
-        return {state: {point: self.cache[(cell.name, arc.related, arc.timing_type, state, point)]
+                self.cache[key + (point_key(point),)] = found[point]
+        return {state: {point: self.cache[(cell.name, arc.related, arc.timing_type, state, point_key(point))]
                         for point in points}
                 for state in arc.states}
 
@@ -393,21 +409,30 @@ class Characterizer:
             grid = [(s, c) for s in slews for c in loads]
             picked = slowest(self.simulate(cell, arc, grid, f"grid{round_number}"), slews, loads)
 
-            centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                       for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-            probed = slowest(self.simulate(cell, arc, centres, f"probe{round_number}"), None, None, centres)
-            misses, worst = probe_misses(picked, slews, loads, probed)
+            probes = probe_points(slews, loads, CENTRE_SHARES)
+            _, _, ratios = probe_misses(picked, slews, loads, probes,
+                                        self.probe(cell, arc, probes, f"probe{round_number}"))
+            close = [where for where, ratio in ratios.items() if ratio >= QUARTERS_FROM]
+            probes += probe_points(slews, loads, QUARTER_SHARES, close)
+            probed = self.probe(cell, arc, probes, f"quarters{round_number}")
+            misses, worst, ratios = probe_misses(picked, slews, loads, probes, probed)
             history.append({"round": round_number, "slews": len(slews), "loads": len(loads),
                             "misses": len(misses), "worst": worst})
-            if not misses:
-                return {"slews_ps": slews, "loads_ff": loads, "tables": picked, "probe": history, "passed": True}
-            new_slews = {(slews[i] + slews[i + 1]) / 2 for i, _ in misses}
-            new_loads = {(loads[j] + loads[j + 1]) / 2 for _, j in misses}
+            split = [where for where, ratio in ratios.items() if ratio > SPLIT_FROM]
+            if not split or round_number == ROUNDS:
+                break
+            new_slews = {(slews[i] + slews[i + 1]) / 2 for i, _ in split}
+            new_loads = {(loads[j] + loads[j + 1]) / 2 for _, j in split}
             if len(slews) + len(new_slews) > MAX_POINTS or len(loads) + len(new_loads) > MAX_POINTS:
                 break
             slews = sorted(slews + list(new_slews))
             loads = sorted(loads + list(new_loads))
-        return {"slews_ps": slews, "loads_ff": loads, "tables": picked, "probe": history, "passed": False}
+        return {"slews_ps": slews, "loads_ff": loads, "tables": picked, "probe": history, "passed": not misses}
+
+    def probe(self, cell, arc, probes, tag):
+        """The slowest state's quantities at the points of (place, point) probes, in their order."""
+        points = [point for _, point in probes]
+        return slowest(self.simulate(cell, arc, points, tag), None, None, points)
 
     def disable_tables(self, cell, arc):
         """Disable tables over the input slew alone, because the held output leaves no load to index."""
@@ -416,17 +441,16 @@ class Characterizer:
         for round_number in range(1, ROUNDS + 1):
             grid = [(slew, 0.0) for slew in slews]
             picked = slowest(self.simulate(cell, arc, grid, f"grid{round_number}"), None, None, grid)
-            centres = [((slews[i] + slews[i + 1]) / 2, 0.0) for i in range(len(slews) - 1)]
-            probed = slowest(self.simulate(cell, arc, centres, f"probe{round_number}"), None, None, centres)
-            misses, worst = probe_misses_linear(picked, slews, probed)
+            probes = probe_points_linear(slews)
+            probed = self.probe(cell, arc, [(i, (slew, 0.0)) for i, slew in probes], f"probe{round_number}")
+            misses, worst, ratios = probe_misses_linear(picked, slews, probes, probed)
             history.append({"round": round_number, "slews": len(slews), "loads": 0,
                             "misses": len(misses), "worst": worst})
-            if not misses:
-                return {"slews_ps": slews, "loads_ff": None, "tables": picked, "probe": history, "passed": True}
-            if len(slews) + len(misses) > MAX_POINTS:
+            split = [i for i, ratio in ratios.items() if ratio > SPLIT_FROM]
+            if not split or round_number == ROUNDS or len(slews) + len(split) > MAX_POINTS:
                 break
-            slews = sorted(slews + [(slews[i] + slews[i + 1]) / 2 for i in misses])
-        return {"slews_ps": slews, "loads_ff": None, "tables": picked, "probe": history, "passed": False}
+            slews = sorted(slews + [(slews[i] + slews[i + 1]) / 2 for i in split])
+        return {"slews_ps": slews, "loads_ff": None, "tables": picked, "probe": history, "passed": not misses}
 
     def pin_capacitance(self, cell, pin, arcs):
         """Rise and fall capacitance of an input in fF, charge over swing, slowest sensitising state.
@@ -665,24 +689,55 @@ def bilinear(xs, ys, table, x, y):
                  + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
-def probe_misses(tables, slews, loads, probed):
-    """Grid cells whose centre misses bilinear interpolation by more than 5% or 2 ps, and the worst case."""
-    misses, worst = [], None
-    k = 0
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            x, y = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
-            for quantity in QUANTITIES:
-                simulated = probed[quantity][k]
-                error = bilinear(slews, loads, tables[quantity], x, y) - simulated
-                ratio = abs(error) / allowed_error(simulated)
-                if worst is None or ratio > worst["ratio"]:
-                    worst = {"ratio": ratio, "quantity": quantity, "slew_ps": x, "load_ff": y,
-                             "simulated_ps": simulated, "error_ps": error}
-                if ratio > 1 and (i, j) not in misses:
-                    misses.append((i, j))
-            k += 1
-    return misses, worst
+def point_key(point):
+    """A point as the cache knows it: two computations of one share of an interval may differ in the last bit."""
+    return tuple(float(f"{value:.12g}") for value in point)
+
+
+def probe_points(slews, loads, shares, cells=None):
+    """((slew interval, load interval), (slew, load)) of probes at `shares` of each grid cell, or of `cells`."""
+    if cells is None:
+        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    return [((i, j), (slews[i] + u * (slews[i + 1] - slews[i]), loads[j] + v * (loads[j + 1] - loads[j])))
+            for i, j in cells for u, v in shares]
+
+
+def check_probed(probes, probed):
+    """Refuse simulated probes that are not one value of each quantity for each probe."""
+    for quantity in QUANTITIES:
+        if quantity not in probed:
+            raise CharacterizeError(f"no {quantity} among the probes' figures")
+        if len(probed[quantity]) != len(probes):
+            raise CharacterizeError(f"{len(probed[quantity])} values of {quantity} for {len(probes)} probes")
+
+
+def judge(interpolated, simulated, quantity, slew, load, worst):
+    """The ratio of a probe's error to the 5% or 2 ps bound, and the worst case so far with this one counted."""
+    error = interpolated - simulated
+    ratio = abs(error) / allowed_error(simulated)
+    if worst is None or ratio > worst["ratio"]:
+        worst = {"ratio": ratio, "quantity": quantity, "slew_ps": slew, "load_ff": load,
+                 "simulated_ps": simulated, "error_ps": error}
+    return ratio, worst
+
+
+def probe_misses(tables, slews, loads, probes, probed):
+    """Grid cells where a probe misses bilinear interpolation by more than 5% or 2 ps, the worst case, and the
+    largest ratio of error to bound in each probed cell.
+
+    `probes` are (grid cell, point) as probe_points gives them, and `probed` the simulated quantities in
+    their order.
+    """
+    check_probed(probes, probed)
+    misses, worst, ratios = [], None, {}
+    for k, (where, (x, y)) in enumerate(probes):
+        for quantity in QUANTITIES:
+            ratio, worst = judge(bilinear(slews, loads, tables[quantity], x, y), probed[quantity][k],
+                                 quantity, x, y, worst)
+            ratios[where] = max(ratios.get(where, 0.0), ratio)
+            if ratio > 1 and where not in misses:
+                misses.append(where)
+    return misses, worst, ratios
 
 
 def linear(xs, values, x):
@@ -697,21 +752,24 @@ def linear(xs, values, x):
     return float((1 - u) * values[i] + u * values[i + 1])
 
 
-def probe_misses_linear(tables, slews, probed):
-    """Intervals of a one-axis table whose centre misses linear interpolation by more than 5% or 2 ps, and the worst case."""
-    misses, worst = [], None
-    for i in range(len(slews) - 1):
-        x = (slews[i] + slews[i + 1]) / 2
+def probe_points_linear(slews):
+    """(interval, slew) of every probe of a table over the slew alone, at PROBE_SHARES_LINEAR of each interval."""
+    return [(i, slews[i] + u * (slews[i + 1] - slews[i])) for i in range(len(slews) - 1) for u in PROBE_SHARES_LINEAR]
+
+
+def probe_misses_linear(tables, slews, probes, probed):
+    """Intervals of a one-axis table where a probe misses linear interpolation by more than 5% or 2 ps, the worst
+    case, and the largest ratio of error to bound in each interval; `probes` are (interval, slew) as
+    probe_points_linear gives them."""
+    check_probed(probes, probed)
+    misses, worst, ratios = [], None, {}
+    for k, (i, x) in enumerate(probes):
         for quantity in QUANTITIES:
-            simulated = probed[quantity][i]
-            error = linear(slews, tables[quantity], x) - simulated
-            ratio = abs(error) / allowed_error(simulated)
-            if worst is None or ratio > worst["ratio"]:
-                worst = {"ratio": ratio, "quantity": quantity, "slew_ps": x, "load_ff": None,
-                         "simulated_ps": simulated, "error_ps": error}
+            ratio, worst = judge(linear(slews, tables[quantity], x), probed[quantity][k], quantity, x, None, worst)
+            ratios[i] = max(ratios.get(i, 0.0), ratio)
             if ratio > 1 and i not in misses:
                 misses.append(i)
-    return misses, worst
+    return misses, worst, ratios
 
 
 def limit_crossing(loads, values, limit, what, refine):
