@@ -220,8 +220,19 @@ written in every Liberty file that has a three-state cell.
 
 The held output has no load to index, so the disable tables are indexed by the input slew alone
 (templates ``slew_N`` with one variable). The deck is ``arwire/cells/decks/disable.sp``. The grid starts at
-the same 7 slews and gains the midpoint of every interval whose centre misses linear interpolation by
-more than 5% or 2 ps. signoff does not simulate ``three_state_disable`` arcs (its arcs check says so
+the same 7 slews. Each interval is probed at every eighth of it, and gains its midpoint where a probe
+comes within 0.9 of the 5% or 2 ps bound against linear interpolation (see Index grids).
+
+The 1 to Z delay can step. The current through the holding source steps up as the ``TE_B`` ramp
+ends, and near the slew at which the ramp's end meets the current's 10% crossing, the crossing jumps
+from after the step to before it. At ss the delay goes from 43.716 ps at 47.15 ps of slew to 39.340 ps
+at 47.20 ps (``pytest tests/test_between_points.py -s`` at 3ca2209). A table that brackets
+a step interpolates across it, and meets the bound on both sides of it only if the two bounds add up to
+the step. At ss they come to 4.19 ps against a step of 4.38 ps, so the arc misses and ebufn_1 is left
+out of the ss Liberty (``signoff/pending``). At tt and ff the disable tables meet the bound at every
+probe (Results).
+
+signoff does not simulate ``three_state_disable`` arcs (its arcs check says so
 in a note), so our own second simulation stands in. ``tests/cases/disable_meas.sp`` holds Z with its
 own source, ramps ``TE_B`` at a fixed 0.1 ps step and lets ngspice's ``meas`` find the crossings. At
 tt and 122.47 ps it gave 44.434 ps and 15.095 ps for 0 to Z against 44.421 ps and 15.102 ps in the
@@ -248,7 +259,7 @@ Liberty file's comment says the same.
 ``tests/test_three_state_sta.py`` times each arc with OpenSTA's ``report_dcalc`` on the committed
 Liberty at a 100 ps input slew and ``set_load`` of 2 fF, against ngspice on our netlist with a 2 fF
 capacitor on Z, and the chain inv_1, ebufn_1, inv_1 with no wires against the same chain in ngspice.
-The worst of each at ``pytest tests/test_three_state_sta.py -s`` on e8854f3:
+The worst of each at ``pytest tests/test_three_state_sta.py -s`` on 3ca2209:
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +271,7 @@ The worst of each at ``pytest tests/test_three_state_sta.py -s`` on e8854f3:
      - A to Z cell_fall, 92.40 ps against 93.66 ps (0.27)
      - +3.6% and +2.9%
    * - ff_n40C_1v95
-     - enable cell_rise, 64.13 ps against 65.00 ps (0.27)
+     - A to Z cell_fall, 72.54 ps against 73.47 ps (0.25)
      - +4.8% and +2.2%
 
 Index grids
@@ -268,12 +279,19 @@ Index grids
 
 The grids are our own. Slews start as 7 geometric points from 10 ps to 1.5 ns and loads as 7
 geometric points from 0.5 fF (for ebufn_1, 0.5 fF above Z's own capacitance) to the cell's
-``max_capacitance``. After each round the table is probed by ngspice at the centre of every grid
-cell, in every side state, and the slowest state is compared
-with bilinear interpolation of the picked table. Where any of the four quantities misses by more than
-5% or 2 ps (the larger), the slew and load midpoints of that cell are added to the grid. At most 4
-rounds and 16 points an axis are allowed. An arc still missing after that is left out of the Liberty
-with its cell and reported as a miss with its worst probe.
+``max_capacitance``. After each round the table is probed by ngspice inside every grid cell, in every
+side state, and the slowest state is compared with bilinear interpolation of the picked table, against
+the bound of 5% or 2 ps (the larger). Every cell is probed at its centre, where a smooth table's
+interpolation misses most. A bend in the table can miss most elsewhere in the cell, so a cell whose
+centre comes within half the bound is probed at the centres of its four quarters too. Over a single
+bend along one axis, the centre sees at least half the largest error.
+
+Where any of the four quantities comes within 0.9 of the bound at a probe of a cell, the slew and load
+midpoints of that cell are added to the grid, and the quarters' centres become the centres of the new
+cells. The split starts under the bound because a cell's largest error can lie between its probes, a
+little above the largest of them. At most 4 rounds and 16 points an axis are allowed. An arc passes
+when no probe of its last round misses the bound. An arc that misses is left out of the Liberty with
+its cell and reported as a miss with its worst probe.
 
 ``max_capacitance`` is the load at which the largest output transition of any arc and side state,
 at the slowest input slew of the tables (1.5 ns), reaches the library's ``default_max_transition`` of
@@ -352,11 +370,9 @@ causes itself.
 Results
 -------
 
-Made by ``arwire characterize --corner CORNER`` for each corner with the code of e8854f3, which
-gave the five cells other than ebufn_1 the same text, byte for byte, as the tt and ff files committed
-before it. The tt and ff files are the committed ones. Each entry gives the grid (slews by loads) and the worst midpoint
-probe, the worst ratio of error to the 5% or 2 ps bound over the centres of every grid cell in the
-last round.
+Made by ``arwire characterize --corner CORNER`` for each corner with the code of 3ca2209. The tt and
+ff files are the committed ones. Each entry gives the grid (slews by loads) and the worst probe of the
+last round, as the worst ratio of error to the 5% or 2 ps bound.
 
 .. list-table::
    :header-rows: 1
@@ -367,77 +383,75 @@ last round.
      - ff_n40C_1v95
    * - inv_1 A to Y
      - 10 by 12; cell_fall 29.1 ps low at 871.9 ps, 0.67
-     - 9 by 9; cell_rise 3.8 ps low at 84.4 ps, 0.90
-     - 12 by 13; cell_fall 3.3 ps low at 107.0 ps, 0.62
+     - 10 by 10; cell_rise 2.3 ps low at 59.4 ps, 0.77
+     - 12 by 13; cell_fall 2.6 ps low at 83.9 ps, 0.63
    * - inv_4 A to Y
-     - 11 by 12; cell_fall 2.2 ps low at 59.5 ps, 0.73
-     - 10 by 10; fall_transition 24.8 ps high at 628.0 ps, 0.79
+     - 11 by 12; cell_fall 1.6 ps low at 42.6 ps, 0.73
+     - 10 by 11; cell_rise 1.7 ps low at 42.7 ps, 0.79
      - 13 by 12; cell_fall 5.2 ps low at 158.8 ps, 0.66
    * - nand2_1 A to Y
-     - 9 by 11; cell_fall 3.0 ps low at 92.8 ps, 0.65
-     - 8 by 8; cell_rise 9.0 ps low at 182.4 ps, 0.98
-     - 10 by 11; cell_fall 2.0 ps low at 51.7 ps, 0.76
+     - 10 by 12; cell_fall 1.3 ps low at 44.6 ps, 0.56
+     - 9 by 10; cell_rise 3.6 ps low at 86.9 ps, 0.83
+     - 10 by 11; cell_fall 1.5 ps low at 34.4 ps, 0.77
    * - nand2_1 B to Y
-     - 8 by 9; cell_fall 3.7 ps low at 86.2 ps, 0.86
-     - 7 by 7; cell_rise 21.2 ps low at 431.7 ps, 0.98
-     - 10 by 11; cell_fall 2.0 ps low at 51.6 ps, 0.77
+     - 9 by 11; cell_fall 1.6 ps low at 49.3 ps, 0.64
+     - 8 by 9; cell_rise 8.5 ps low at 200.4 ps, 0.85
+     - 10 by 12; cell_fall 1.6 ps low at 34.7 ps, 0.78
    * - nor2_1 A to Y
-     - 7 by 7; cell_fall 17.0 ps low at 352.3 ps, 0.97
+     - 8 by 13; cell_fall 2.0 ps low at 59.0 ps, 0.67
      - 7 by 7; cell_fall 18.4 ps low at 478.5 ps, 0.77
-     - 9 by 13; cell_fall 1.6 ps low at 33.9 ps, 0.78
+     - 10 by 13; cell_fall 1.6 ps low at 33.9 ps, 0.78
    * - nor2_1 B to Y
-     - 10 by 13; cell_fall 16.7 ps low at 503.9 ps, 0.66
+     - 10 by 14; cell_fall 2.1 ps low at 63.6 ps, 0.65
      - 7 by 7; cell_rise 18.9 ps low at 452.9 ps, 0.83
-     - 10 by 12; rise_transition 1.8 ps low at 39.7 ps, 0.89
+     - 12 by 14; cell_fall 1.7 ps low at 13.1 ps, 0.87
    * - a21oi_1 A1 to Y
      - 7 by 7; cell_fall 20.1 ps low at 449.4 ps, 0.90
      - 7 by 7; cell_fall 22.0 ps low at 602.2 ps, 0.73
-     - 8 by 13; cell_fall 2.0 ps low at 45.4 ps, 0.88
+     - 9 by 13; cell_fall 3.2 ps low at 98.9 ps, 0.66
    * - a21oi_1 A2 to Y
      - 7 by 7; cell_fall 11.4 ps low at 268.1 ps, 0.85
      - 7 by 7; cell_fall 12.2 ps low at 399.9 ps, 0.61
-     - 8 by 12; cell_fall 1.8 ps low at 40.0 ps, 0.91
+     - 9 by 12; cell_fall 1.5 ps low at 47.0 ps, 0.65
    * - a21oi_1 B1 to Y
-     - 8 by 12; cell_fall 2.0 ps low at 50.5 ps, 0.81
+     - 9 by 13; cell_fall 3.2 ps low at 97.8 ps, 0.65
      - 7 by 7; cell_fall 19.1 ps low at 462.4 ps, 0.83
-     - 10 by 12; cell_fall 1.6 ps low at 16.4 ps, 0.81
+     - 11 by 12; cell_fall 1.7 ps low at 43.0 ps, 0.81
    * - ebufn_1 A to Z
      - 7 by 7; cell_rise 5.5 ps low at 144.1 ps, 0.76
      - 7 by 7; cell_fall 8.0 ps low at 256.7 ps, 0.62
      - 8 by 8; cell_rise 2.3 ps low at 61.6 ps, 0.74
    * - ebufn_1 TE_B to Z enable
-     - 11 by 11; cell_rise 1.5 ps low at 7.9 ps, 0.76
-     - 11 by 10; cell_rise 1.6 ps low at 29.9 ps, 0.78
-     - 12 by 11; cell_rise 1.5 ps low at -27.0 ps, 0.75
+     - 12 by 11; cell_rise 1.5 ps low at 7.9 ps, 0.76
+     - 11 by 11; cell_rise 1.6 ps low at 29.9 ps, 0.78
+     - 12 by 12; cell_rise 1.5 ps low at -27.0 ps, 0.75
    * - ebufn_1 TE_B to Z disable
-     - 8 slews; cell_fall 1.8 ps high at 25.6 ps, 0.92
-     - 10 slews; cell_fall 1.8 ps high at 39.0 ps, 0.90
-     - 7 slews; cell_fall 1.9 ps high at 20.7 ps, 0.96
+     - 9 slews; cell_fall 1.6 ps high at 25.9 ps, 0.80
+     - 10 slews; cell_fall 2.3 ps low at 43.7 ps, 1.04, missed (ebufn_1 left out)
+     - 9 slews; cell_fall 1.5 ps high at 20.7 ps, 0.75
 
-In CI on a clean clone of 44a41de held to two cores (``taskset -c 0,1``), the characterisation took
-187 s at tt, 156 s at ss and 215 s at ff, ``signoff run signoff/arwire.toml`` 141 s with its five
-fault runs, and all of ``.ci/run`` 1522 s. The enable arc is the longest task of each corner, because
-its transients hold the bus for 1.5 ns before every measured edge and its rounds run one after
-another.
+Each corner's characterisation at 3ca2209, run on two cores of its own (``taskset``, ``-j 2``) of
+an 8-core host while the other two ran, took 281 s at tt, 250 s at ss and 336 s at ff. The enable
+arc is the longest task of each corner, because its transients hold the bus for 1.5 ns before every
+measured edge and its rounds run one after another.
 
-``signoff run -v`` on those files at e8854f3 (``signoff/arwire.toml``, and ``signoff/arwire_ss.toml``
+``signoff run -v`` on those files at 3ca2209 (``signoff/arwire.toml``, and ``signoff/arwire_ss.toml``
 with ``--only arcs,logic`` for ss) passed every arcs item outside ebufn_1's A to Z and enable tables.
 Outside them its worst delay or slew at tt was a21oi_1's A1 to Y rise delay between grid points, 62.82 ps
 in the table against 65.51 ps in ngspice (0.82 of the bound). At ss it was a21oi_1's A2 to Y rise
-delay between grid points, 239.3 ps against 246.5 ps (0.58), and at ff nand2_1's B to Y rise slew
-between grid points, 263.5 ps against 268.6 ps (0.38). The margin is thin at tt, because our probe
-looks only at cell centres.
+delay between grid points, 239.3 ps against 246.5 ps (0.58), and at ff a21oi_1's A2 to Y fall delay
+between grid points, 42.22 ps against 43.18 ps (0.44).
 
 signoff's arcs check puts a table's load index on Z as the whole capacitor, beside Z's own junctions,
 so it counts Z's capacitance twice on ebufn_1's A to Z and enable tables. 15 of its 198 items at tt
-and ff and 13 of its 99 at ss miss, most of them at small loads (at tt, 122.5 ps and an index of
-2.145 fF, cell_rise 94.27 ps in its run against 73.27 ps in the table). They stand in
-``signoff/pending`` as rows of the tool, and the OpenSTA comparison under Three-state arcs stands in
-for them.
+and ff miss, most of them at small loads (at tt, 122.5 ps and an index of 2.145 fF, cell_rise
+94.27 ps in its run against 73.27 ps in the table). They stand in ``signoff/pending`` as rows of the
+tool, and the OpenSTA comparison under Three-state arcs stands in for them. ebufn_1 is not in the ss
+Liberty, so at ss the check judges the 81 items of the other five cells.
 
 Its reference check gave these medians of the error against the kit's tables of the same corner,
 with the ss Liberty listed in a copy of ``signoff/arwire.toml`` (``signoff run --only reference -v``
-at e8854f3).
+at 3ca2209).
 
 .. list-table::
    :header-rows: 1
@@ -447,30 +461,30 @@ at e8854f3).
      - Entries
      - Furthest cell
    * - tt_025C_1v80
-     - 12.137%
-     - 3476
-     - ebufn_1, 21.9%
+     - 11.555%
+     - 4032
+     - ebufn_1, 21.7%
    * - ss_100C_1v60
-     - 29.564%
-     - 2676
-     - ebufn_1, 36.8%
+     - 26.316%
+     - 2468
+     - a21oi_1, 32.3%
    * - ff_n40C_1v95
-     - 10.272%
-     - 4960
-     - ebufn_1, 11.4%
+     - 10.288%
+     - 5440
+     - ebufn_1, 12.5%
 
 ebufn_1's index counts Z's own capacitance, so at a small index its entries are those of a smaller
-capacitor on Z, and they sit under the kit's entries of the same index. That puts it furthest at
-every corner. a21oi_1 comes next at tt and ss, at 16.2% and 32.3%.
+capacitor on Z, and they sit under the kit's entries of the same index. That puts it furthest at tt
+and ff. a21oi_1 comes next at tt, at 15.5%, and is furthest at ss, where ebufn_1 is left out.
 
 ss misses, so its Liberty is left out of ``lib/`` and of ``signoff/arwire.toml`` and stands in
 ``signoff/pending`` with its error. ``tests/run`` still characterises it and has signoff judge its
-arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 28.7% under the kit's
-tables and our rising delays 37.7% under them (medians of the signed error per table kind, from the
-check's comparison file). To see which part is ours, ``python doc/kit_netlists.py --corner CORNER``
+arcs and logic with ``signoff/arwire_ss.toml``. At ss our falling delays are 24.9% under the kit's
+tables and our rising delays 35.7% under them (medians of the signed error per table kind, from the
+check's comparison file of that run). To see which part is ours, ``python doc/kit_netlists.py --corner CORNER``
 characterises the kit's own netlists of the six cells, with their hvt PMOS, the same way and has
 signoff's reference check judge them. The table below is from that command with the code of
-e8854f3.
+3ca2209.
 
 .. list-table::
    :header-rows: 1
@@ -482,17 +496,17 @@ e8854f3.
      - rise_transition
      - fall_transition
    * - tt_025C_1v80
-     - 7.40%
-     - +3.1%
-     - -9.6%
-     - -0.9%
-     - -6.1%
+     - 7.22%
+     - +3.3%
+     - -8.6%
+     - -0.7%
+     - -5.8%
    * - ss_100C_1v60
-     - 19.47%
-     - -7.8%
-     - -29.4%
-     - -12.3%
-     - -23.4%
+     - 18.63%
+     - -7.0%
+     - -29.1%
+     - -12.2%
+     - -23.2%
 
 So at ss the kit's tables lie far from what the combined models give for the kit's own cells, most of
 all on falling edges, and our standard-threshold PMOS adds the rest on rising ones. The kit's netlists

@@ -509,10 +509,10 @@ These cases were found by running the built commands, not by reading the plan.
        own deck holds Z for 1.5 ns before each enable at tt and ff. signoff's arcs check of the enable
        tables stands in ``signoff/pending`` as a tool row, because it counts Z twice (U27).
    * - U12
-     - At ss_100C_1v60 the median error against the kit's tables is 29.564%, over the 25% limit. The
-       kit's own netlists, characterised the same way, give 19.47%, with falling delays 29.4% under
-       the kit's tables, and our standard-threshold PMOS puts our rising delays 37.7% under them.
-       These are the runs of *Cell characterisation*, Results, with the code of e8854f3.
+     - At ss_100C_1v60 the median error against the kit's tables is 26.316%, over the 25% limit. The
+       kit's own netlists, characterised the same way, give 18.63%, with falling delays 29.1% under
+       the kit's tables, and our standard-threshold PMOS puts our rising delays 35.7% under them.
+       These are the runs of *Cell characterisation*, Results, with the code of 3ca2209.
      - None in our method. The ss Liberty is left out of ``lib/`` and of ``signoff/arwire.toml``
        and stands in ``signoff/pending`` with its error.
      - ``tests/run``, which characterises ss afresh and runs ``signoff/arwire_ss.toml`` on its arcs
@@ -652,3 +652,8 @@ These cases were found by running the built commands, not by reading the plan.
        Z +21.9% at 2 fF, at 4e1b58d).
      - The tables are indexed by the total, Z included.
      - ``tests/test_three_state_sta.py``.
+   * - U28
+     - Tables missed between grid points, off the probed centres (ff nor2_1 B rise_transition
+       1.16 of the bound, ebufn_1's disable 1.30, at 52dbfde).
+     - Cells are probed off the centre too, and split from 0.9 of the bound.
+     - ``tests/test_between_points.py``, ``tests/test_tables.py``.

@@ -2,7 +2,7 @@
 
 arwire asks whether one parametric reduced-order model of an RC net, built once at the nominal extraction, can replace re-extraction and re-reduction at every interconnect corner. It reads nets from SPEF, reduces them in wire resistance scale rho and coupling scale kappa with Methods 2 and 3 of *Parameter independent model order reduction* (Feng, 2005), and writes the timing views that OpenSTA and Yosys read. The cells that drive and load those nets are characterised by arwire itself, from our own transistor netlists of six sky130_fd_sc_hd cells, so that every delay it reports comes from our own ngspice runs.
 
-This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), also for the nets of a routed design as an extractor writes them, the unseen-corner check of ROMs against ngspice on the full nets, and the whole-path check of OpenSTA with our reduced nets and SDF against ngspice on paths of two to four stages, with six planted faults that sign-off shows they catch. Everything else in the design, the ss Liberty and the method comparison among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, the views are in `doc/views.rst`, and the whole paths are in `doc/paths.rst`.
+This release characterises all six cells (`inv_1`, `inv_4`, `nand2_1`, `nor2_1`, `a21oi_1` and the three-state buffer `ebufn_1`) at the kit's three corners, writes the Liberty of `tt_025C_1v80` and `ff_n40C_1v95` and the Verilog models, and maps a small design onto each of those Liberty files with Yosys. The `ss_100C_1v60` tables are built and agree with ngspice, but for `ebufn_1`, whose disable delay steps there by more than a table can follow, so that cell is left out of them. Their median error against the kit's own ss tables is over the limit, so that Liberty is left out until it is within it. Of the reduction flow it has the SPEF reader and writer, the MNA form of a net in rho and kappa with the Taylor expansion of 1/rho and the generated test nets, Methods 2 and 3 with the reduced model and the kept-moment proof, the corner model of a net at any (rho, kappa) with its SPICE realisation, the timing views of a net at its corners (SDF wire delays from ngspice runs of the driving cell, and three SPEF forms that OpenSTA reads), also for the nets of a routed design as an extractor writes them, the unseen-corner check of ROMs against ngspice on the full nets, and the whole-path check of OpenSTA with our reduced nets and SDF against ngspice on paths of two to four stages, with six planted faults that sign-off shows they catch. Everything else in the design, the ss Liberty and the method comparison among it, is listed with its reason in `signoff/pending`. How the cells are characterised is in `doc/characterisation.rst`, how nets are read, stamped and generated is in `doc/nets.rst`, how they are reduced and how the ROMs fare at the unseen corners is in `doc/reduction.rst`, the corner model is in `doc/corner.rst`, the views are in `doc/views.rst`, and the whole paths are in `doc/paths.rst`.
 
 ## Set-up
 
