@@ -93,7 +93,8 @@ def command_characterize(arguments):
     if arguments.corner != kit.TYPICAL:
         print(f"no Verilog written: the models carry the delays of {kit.TYPICAL}")
     for result in missed:
-        print(f"MISS {result['cell']} at {arguments.corner}: left out of the library (a probe between grid points over the bound)")
+        print(f"MISS {result['cell']} at {arguments.corner}: left out of the library "
+              f"(a probe between grid points over the bound)")
     print(f"characterised {counted(len(results), 'cell')} at {arguments.corner} in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -292,7 +292,8 @@ def test_missed_arc_leaves_its_cell_out(capsys, fake_simulations, monkeypatch, t
     monkeypatch.setattr(characterize.Characterizer, "arc_tables", missing_nor)
     assert cli.main(["characterize", "-q", "--cells", "inv_1,nor2_1", "-o", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "sky130_fd_sc_hd__nor2_1 B->Y: 2 x 2, probe worst cell_rise +1.00 ps at 50.0 ps (1.30 of the bound), MISS" in out
+    assert ("sky130_fd_sc_hd__nor2_1 B->Y: 2 x 2, probe worst cell_rise +1.00 ps at 50.0 ps (1.30 of the bound), "
+            "MISS") in out
     assert ("MISS sky130_fd_sc_hd__nor2_1 at tt_025C_1v80: left out of the library (a probe between grid points over "
             "the bound)") in out
     library = (tmp_path / "lib").glob("*.lib")
