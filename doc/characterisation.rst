@@ -225,12 +225,12 @@ comes within 0.9 of the 5% or 2 ps bound against linear interpolation (see Index
 
 The 1 to Z delay can step. The current through the holding source steps up as the ``TE_B`` ramp
 ends, and near the slew at which the ramp's end meets the current's 10% crossing, the crossing jumps
-from after the step to before it. At ss the delay goes from 43.716 ps at 47.15 ps of slew to 39.340 ps
-at 47.20 ps (``pytest tests/test_between_points.py -s`` at 3ca2209). A table that brackets
-a step interpolates across it, and meets the bound on both sides of it only if the two bounds add up to
-the step. At ss they come to 4.19 ps against a step of 4.38 ps, so the arc misses and ebufn_1 is left
-out of the ss Liberty (``signoff/pending``). At tt and ff the disable tables meet the bound at every
-probe (Results).
+from after the step to before it. At ss the delay goes from 43.709 ps at 47.10 ps of slew to 39.378 ps
+at 47.25 ps (``pytest tests/test_between_points.py -s``, with the characterisation code of 3ca2209). A
+table that brackets a step interpolates across it, and meets the bound on both sides of it only if the
+two bounds add up to the step. At ss they come to 4.19 ps against 4.33 ps, so the arc misses and
+ebufn_1 is left out of the ss Liberty (``signoff/pending``). At tt and ff the disable tables meet the
+bound at every probe (Results).
 
 signoff does not simulate ``three_state_disable`` arcs (its arcs check says so
 in a note), so our own second simulation stands in. ``tests/cases/disable_meas.sp`` holds Z with its

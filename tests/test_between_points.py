@@ -55,10 +55,10 @@ def test_table_between_points(tmp_path, case):
     assert ratio <= 1, f"table {table:.3f} ps against ngspice {simulated:.3f} ps, {ratio:.2f} of the bound"
 
 
-# At ss the disable 1 to Z delay steps between two slews 0.05 ps apart. A table bracketing the step interpolates
+# At ss the disable 1 to Z delay steps between two slews 0.15 ps apart. A table bracketing the step interpolates
 # across it, and meets the bound on both sides only if the step is no larger than the two bounds together.
 STEP_CORNER = "ss_100C_1v60"
-STEP_SLEWS_PS = (47.15, 47.20)
+STEP_SLEWS_PS = (47.10, 47.25)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
