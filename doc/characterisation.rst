@@ -201,7 +201,9 @@ ss, 1394 ps and 0.58 fF, the rise came after 23.7 ps with the initial condition 
 and 17.8 ps with holds of 0.3, 1.5 and 2.5 ns, in trial runs of the enable deck made while 5e9b524
 was written. signoff's enable runs (read from their decks in ``build/signoff``) hold Z for about
 1.5 ns, and gave 15.24 ps there in the signoff run of row U11 of *Design review findings*. We take
-1.5 ns.
+1.5 ns. The enable tables therefore hold for a bus held 1.5 ns before the enable. A bus held long
+enough for that node to discharge, as with the initial condition, enables later and falls outside the
+5% or 2 ps bound: at ss, 1394 ps and 0.58 fF, 23.7 ps against 15.5 ps in the trial runs above.
 
 **Disable.** A static pull to the other rail can't be used while the driver is on, because the driver
 loses too much to it. With 10 kOhm, Z sits 27.7% (A low) and 58.7% (A high) of the swing off its rail

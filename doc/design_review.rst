@@ -657,3 +657,8 @@ These cases were found by running the built commands, not by reading the plan.
        1.16 of the bound, ebufn_1's disable 1.30, at 52dbfde).
      - Cells are probed off the centre too, and split from 0.9 of the bound.
      - ``tests/test_between_points.py``, ``tests/test_tables.py``.
+   * - U29
+     - The README omitted that the enable tables hold for a bus held 1.5 ns, and that Yosys's own
+       ``abc -liberty`` stops with "status B" on our Liberty files.
+     - The README and *Cell characterisation* say both.
+     - Documents only.

@@ -22,7 +22,7 @@ CI (`.ci/run`) checks the tools, installs the package the same way and runs the 
 
 ## Use
 
-`arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. With `--cells` naming fewer than the six cells, the Liberty takes a name of its own with the cells in it (`--cells nand2_1,inv_1` writes `arwire_sky130_tt_025C_1v80_inv_1_nand2_1.lib`, whose library has the same name), so that a run of a few cells never takes the place of the whole library. The Verilog models of those cells are written over the ones in `build/verilog`. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say. Its A to Z and `three_state_enable` tables are indexed by the net's whole load with Z's own capacitance in it, because OpenSTA adds that capacitance to the net it drives, and its `max_capacitance` counts it too. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
+`arwire characterize --corner CORNER` runs for minutes and shows its progress on stderr: a bar on a terminal, and elsewhere (a CI log, say) one line for each finished task, counting each cell arc's `max_capacitance` search, an arc's tables and each pin capacitance as one task each. It writes the corner's Liberty into `build/lib`, and at `tt_025C_1v80` the Verilog models into `build/verilog`, since one model serves every corner. With `--cells` naming fewer than the six cells, the Liberty takes a name of its own with the cells in it (`--cells nand2_1,inv_1` writes `arwire_sky130_tt_025C_1v80_inv_1_nand2_1.lib`, whose library has the same name), so that a run of a few cells never takes the place of the whole library. The Verilog models of those cells are written over the ones in `build/verilog`. ebufn_1's `three_state_disable` arcs are defined by the output stage's current, as the Liberty file's comment and `doc/characterisation.rst` say, and its `three_state_enable` tables hold for a bus held 1.5 ns before the enable (see `doc/characterisation.rst`). Its A to Z and `three_state_enable` tables are indexed by the net's whole load with Z's own capacitance in it, because OpenSTA adds that capacitance to the net it drives, and its `max_capacitance` counts it too. `-q` silences it and `-v` adds a line for every ngspice run. `arwire map DESIGN --lib LIBERTY` maps a Verilog design onto a Liberty with Yosys and prints the cell counts. Yosys's own `abc -liberty` stops with "status B" on our Liberty files, which hold no buffer cell. `arwire map` therefore runs ABC's classic `map` mapper, and a Yosys script of your own needs the same `-script` (`ABC_SCRIPT` in `arwire/cells/mapping.py`). Its run folder (`-o`) keeps the script, the log, the netlist and the Liberty merged for ABC; ABC can't read a path with a blank in it, so such a folder is refused.
 
 `arwire cases` writes the generated test nets into `tests/cases/nets/` (`-o` for another folder): for each net a SPEF file and a reference SPICE subcircuit, from the kit's technology LEF and a fixed seed (`--seed`), and a summary table `cases.txt`. It also writes `routed/`, a small design of our cells in the form a router's extractor writes (`*NAME_MAP`, hierarchical names, `*I` pins with `*D` cells, couplings to pins and nodes of other nets) with its own netlist. Beside the nets it writes the path designs into `tests/cases/paths/` (`--paths` for another folder): for each path a Verilog netlist of two to four of our cells, each driving a case net into the next one's first input with its side inputs tied as the stage run ties them, the SPEF file of the path's nets with the path's own pin names, and each net's reference subcircuit. The committed files are its output, and a test checks that they still are.
 
