@@ -493,7 +493,7 @@ These cases were found by running the built commands, not by reading the plan.
        transition 105.8 ps long (``python doc/step_trial.py fixed_1ps defaults chgtol chosen`` at
        4aa0c25).
      - ``reltol=1e-4``, ``trtol=0.3`` and ``chgtol=1e-20`` in the table deck. Every entry of the
-       rebuilt tt Liberty lies within 0.5% or 0.2 ps of the one written at the fixed step.
+       rebuilt tt Liberty at the fixed-step file's points lies within 0.5% or 0.2 ps of it.
      - ``tests/test_liberty_compare.py``, ``tests/test_second_simulation.py``
        (``test_error_control_against_fixed_step``, which fails with ``chgtol`` alone, and
        ``test_liberty_entries_by_meas`` at a fixed 0.1 ps step).

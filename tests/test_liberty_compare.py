@@ -24,10 +24,9 @@ def on_grid(entry, tables):
 
 
 def test_rebuilt_tt_against_fixed_step():
-    # The fixed-step file was written before ebufn_1 was built, so only that cell is not in both. Its grids
-    # are the first rounds' of that time, and the refinement has since added points between them; between
-    # its points the fixed-step table is an interpolation, whose own error is up to the 5% or 2 ps of the
-    # refinement, so the step control is judged at the fixed-step file's own points.
+    # The fixed-step file was written before ebufn_1 was built, so only that cell is not in both. The
+    # refinement has since added grid points that it lacks; between its own points its table is an
+    # interpolation, with up to 5% or 2 ps of error of its own, so the step control is judged at its points.
     entries, unmatched = compare(TODAY, REBUILT, PCT, FLOOR_PS)
     assert unmatched and all(line.startswith("sky130_fd_sc_hd__ebufn_1/") for line in unmatched)
     tables, _ = liberty.read_figures(TODAY)
